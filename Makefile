@@ -1,0 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/gigquad.toml
+
+CELLS := ota_core adaptive_bias cmfb bias_tree vcm_ref tgate comparator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LOGIC := build/test_ctrl/test_ctrl.spice
+PROBE := build/bench/ota_probe.spice
+
+FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm test_input test_idle cmfb_idle
+CELL_BENCHES := ota ota_test tgate comparator bias_tree test_ctrl
+BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
+
+.PHONY: all views netlists logic probe typical test check clean
+all: views typical
+
+views: netlists logic probe
+
+netlists: $(NETLISTS)
+
+logic: $(LOGIC)
+
+probe: $(PROBE)
+
+# xschem exits 0 even where a symbol is missing, so check the subcircuit
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -qi '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit $* (build/xschem/$*.log)"; rm -f $@; exit 1; }
+
+$(LOGIC): rtl/test_ctrl.sv synth/test_ctrl.tcl
+	@mkdir -p build/test_ctrl
+	TMPDIR=/tmp yosys -q -l build/test_ctrl/yosys.log -c synth/test_ctrl.tcl
+
+$(PROBE): netlist/ota.spice scripts/cmfb_probe.tcl
+	tclsh scripts/cmfb_probe.tcl netlist/ota.spice $@
+
+# each bench at the typical corner, in its own run folder
+typical: $(BENCHES:%=build/typical/%.log)
+
+build/typical/%.log: views
+	@mkdir -p build/typical
+	signoff sim $(CONFIG) $* --corner tt --samples 0 > $@.part 2>&1 || { cat $@.part; exit 1; }
+	@mv $@.part $@
+	@grep -v '^Not a sign-off' $@
+
+test:
+	tclsh tests/run.tcl
+
+check: views test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

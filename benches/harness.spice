@@ -1,0 +1,36 @@
+.include netlist/gigquad.spice
+.include netlist/biquad.spice
+.include build/test_ctrl/test_ctrl.spice
+
+.param input_offset=0 adc_load=2p
+
+xdut inp inn outp outn vcm ibias clk rst_n test osc_out vdd 0 gigquad
+
+* bench supply for the digital drivers, so that their power is not counted
+vdigital digital 0 {vdd}
+
+* Bias current from VDD with the bench source's own impedance. It follows
+* the supply as it ramps, because a fixed source at VDD = 0 would lift the
+* pads above the supply through the junctions.
+bbench vdd ibias i = 10u * min(1, max(0, v(vdd) / {vdd}))
+rbench vdd ibias 1meg
+
+* The source sits at the nominal VCM of 0.6 VDD. A follower of the VCM pin
+* would close a loop through the open input gates that gave a false
+* operating point with VCM below ground.
+vcommon common_base 0 {0.6 * vdd}
+voffset common common_base {input_offset}
+esource_p source_p common vd 0 0.5
+esource_n source_n common vd 0 -0.5
+rsource_p source_p inp 1k
+rsource_n source_n inn 1k
+
+* digital pins through kit buffers
+xclock clock_source 0 0 digital digital clk sky130_fd_sc_hd__buf_2
+xreset reset_source 0 0 digital digital rst_n sky130_fd_sc_hd__buf_2
+xtest test_source 0 0 digital digital test sky130_fd_sc_hd__buf_2
+
+* ADC in track mode and the tester's pin
+cadc_p outp 0 {adc_load}
+cadc_n outn 0 {adc_load}
+ctester osc_out 0 10p

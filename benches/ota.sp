@@ -1,0 +1,70 @@
+* ota: dc transfer, branch currents and open-loop gain
+.include netlist/ota.spice
+
+.param vcm_level={0.6*vdd}
+* Tighten the tolerances, since solver error at the default ones swamps the slope of the output current.
+.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+
+vdd VDD 0 {vdd}
+vcm VCM 0 {vcm_level}
+ibn 0 IBN 1u
+ibp IBP 0 1u
+vadapt ADAPT_OFF 0 0
+
+* differential drive through 1 kOhm a side
+vdm drive 0 dc 0 ac 1
+einp inp_source VCM drive 0 0.5
+einn inn_source VCM drive 0 -0.5
+rinp inp_source INP 1k
+rinn inn_source INN 1k
+
+* outputs held at VCM, the sources read the output currents
+vop hold_p VCM 0
+von hold_n VCM 0
+rop OUTP hold_p 1m
+ron OUTN hold_n 1m
+cload_p OUTP 0 2p
+cload_n OUTN 0 2p
+cload OUTP OUTN 2.4p
+
+xdut INP INN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD 0 ota
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* Device currents are read by instance name, which holds for the schematic netlist only.
+save v(INP) v(INN) i(vop) i(von) i(vdd)
+save @m.xdut.xcore.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
+save @m.xdut.xcore.xm15.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm16.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[id]
+save @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]
+dc vdm -0.35 0.35 0.0025
+let vdiff = v(INP)-v(INN)
+let iout_p = i(vop)
+let iout_n = i(von)
+let branch_p = @m.xdut.xcore.xm11.msky130_fd_pr__pfet_01v8_lvt[id]
+let branch_n = @m.xdut.xcore.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
+let sink_p = @m.xdut.xcore.xm15.msky130_fd_pr__nfet_01v8[id]
+let sink_n = @m.xdut.xcore.xm16.msky130_fd_pr__nfet_01v8[id]
+let tail_p = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[id]
+let tail_n = @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]
+* IBP is sunk from VDD through the OTA, so it is taken out of the supply current.
+let supply = -i(vdd)-1u
+wrdata ota_dc.txt vdiff iout_p iout_n branch_p branch_n sink_p sink_n tail_p tail_n supply
+
+* transconductance phase with the outputs held
+save i(vop) i(von) v(OUTP) v(OUTN)
+ac dec 10 1e5 1e8
+let gm_ac = (i(vop)-i(von))/2
+wrdata ota_gm_ac.txt real(gm_ac) imag(gm_ac)
+
+* open-loop gain with the outputs released into their load
+alter rop 1e12
+alter ron 1e12
+ac dec 10 1 1e8
+let gain = v(OUTP)-v(OUTN)
+wrdata ota_gain_ac.txt real(gain) imag(gain)
+.endc
+.end

@@ -1,0 +1,25 @@
+gigquad power-up
+.include benches/harness.spice
+.include netlist/ota.spice
+
+* supply and bench current ramp together over 10 us
+vdd vdd 0 pwl(0 0 10u {vdd})
+vd vd 0 dc 0
+
+vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+vreset reset_source 0 pwl(0 0 5u 0 5.001u {vdd})
+vtest test_source 0 0
+
+.control
+set num_threads=1
+save v(vdd) v(outp) v(outn) v(vcm)
+tran 10n 60u 0 20n uic
+let supply = v(vdd)
+let outp = v(outp) - v(vcm)
+let outn = v(outn) - v(vcm)
+set wr_singlescale
+set wr_vecnames
+let reference = v(vcm)
+wrdata powerup.txt supply outp outn reference
+.endc
+.end
