@@ -12,7 +12,7 @@ FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm tes
 CELL_BENCHES := ota ota_test tgate comparator bias_tree test_ctrl
 BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 
-.PHONY: all views netlists logic probe typical test check clean
+.PHONY: all views netlists logic probe typical test check plots clean
 all: views typical
 
 views: netlists logic probe
@@ -51,6 +51,15 @@ test:
 
 check: views test
 	signoff run $(CONFIG)
+
+# drawn from the tt runs of the last signoff run
+RUNS := build/signoff/gigquad/spec
+plots:
+	@mkdir -p doc/plots
+	tclsh scripts/plot.tcl $(RUNS)/ac/tt/ac.txt frequency gain 1 \
+	  "Frequency response at tt, schematic (make plots)" "frequency (Hz)" "gain (dB)" doc/plots/frequency_response.png
+	tclsh scripts/plot.tcl $(RUNS)/test/tt/test.txt time output 0 \
+	  "Test mode at tt, schematic (make plots)" "time (us)" "OUTP - OUTN (V)" doc/plots/test_mode.png 1e6 1
 
 clean:
 	rm -rf build

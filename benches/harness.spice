@@ -15,10 +15,10 @@ vdigital digital 0 {vdd}
 bbench vdd ibias i = 10u * min(1, max(0, v(vdd) / {vdd}))
 rbench vdd ibias 1meg
 
-* The source sits at the nominal VCM of 0.6 VDD. A follower of the VCM pin
-* would close a loop through the open input gates that gave a false
-* operating point with VCM below ground.
-vcommon common_base 0 {0.6 * vdd}
+* The source sits at 0.6 VDD, the nominal VCM, and follows the supply as it
+* ramps. A follower of the VCM pin would close a loop through the open input
+* gates that gave a false operating point with VCM below ground.
+ecommon common_base 0 vdd 0 0.6
 voffset common common_base {input_offset}
 esource_p source_p common vd 0 0.5
 esource_n source_n common vd 0 -0.5

@@ -39,8 +39,10 @@ Findings of the first review
      - With the test tail at one eighth, Gm3t Rt was 0.64 to 1.2 at ff_hot,
        so the oscillator did not start.
      - blocks osc rows
-     - Test bias of one half, Gm3t Rt at least 1.8 at ff_hot.
-     - ``test`` bench (``amplitude_mvpp``, ``freq_ratio``) at every corner
+     - Test bias of one half. Gm3t Rt is about 1.4 at tt and 1.3 at
+       ff_hot, below the planned 1.8, because Rt of 150 kOhm keeps the
+       amplitude under 0.45 Vpp; start-up still takes at most 22.3 us.
+     - ``test`` bench (``amplitude_mvpp``, ``startup_us``) at every corner
    * - 4
      - With its sense stage on, the damping OTA's current grows faster than
        Rt's, and the loop relaxes at 0.43 to 0.60 of f0.
@@ -138,5 +140,9 @@ Cases of the second reading
      - With the ADC idle, the 2 pF per side that CB counts on is missing and
        the test frequency is about 1.18 times the loaded cutoff.
      - fails osc_ratio in production
-     - Open; the datasheet requires the ADC in track mode during test.
-     - ``test_idle`` bench, listed as pending
+     - Node B carries 2 pF of its own to VSS on each side, which keeps its
+       common-mode loop stable with the ADC idle (65 to 77 deg). The ratio
+       with the ADC idle is still 1.10 to 1.11, so the case stays open and
+       the datasheet asks for the ADC in track mode during test.
+     - ``test_idle`` and ``cmfb_idle`` benches at every corner; the ratio
+       is listed as pending

@@ -1,31 +1,4 @@
-proc fail {message} {
-    puts stderr "post_bias_tree: $message"
-    exit 1
-}
-
-proc read_table {path wanted} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    set names [lindex $lines 0]
-    foreach name $wanted {
-        if {[lsearch -exact $names $name] < 0} { fail "no column $name in $path" }
-    }
-    set count 0
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} { fail "row of [llength $line] fields under [llength $names] names in $path" }
-        foreach name $names value $line {
-            if {![string is double -strict $value]} { fail "not a number: $value in $path" }
-            lappend columns($name) $value
-        }
-        incr count
-    }
-    if {$count < 3} { fail "fewer than three load positions in $path" }
-    set table {}
-    foreach name $wanted { dict set table $name $columns($name) }
-    return $table
-}
+source [file join [file dirname [info script]] measure.tcl]
 
 set sourced {ibn1 ibn2 ibn3 ibn4 icomp}
 set sunk {ibp1 ibp2 ibp3 ibp4}
@@ -34,39 +7,47 @@ set halved {ibn3 ibp3}
 set columns {v-sweep v(vdd) i(vibias) i(bikick) i(vtree)}
 foreach output $outputs { lappend columns i(b$output) }
 
+# one run with every column and at least three load positions
+proc load {path names} {
+    set table [measure::read_table $path]
+    foreach name $names { measure::column $table $name }
+    if {[llength [measure::column $table v-sweep]] < 3} { error "fewer than three load positions in $path" }
+    return $table
+}
+
 if {$argc == 2} {
     lassign $argv normal_path test_path
 } elseif {$argc == 0 && [info exists env(SIGNOFF_DIR)]} {
-    set normal_path [file join $env(SIGNOFF_DIR) bias_tree_normal.txt]
-    set test_path [file join $env(SIGNOFF_DIR) bias_tree_test.txt]
+    set normal_path [measure::run_file bias_tree_normal.txt]
+    set test_path [measure::run_file bias_tree_test.txt]
 } else {
-    fail "give the normal and test files, or set SIGNOFF_DIR"
+    error "give the normal and test files, or set SIGNOFF_DIR"
 }
-set normal [read_table $normal_path $columns]
-set test [read_table $test_path $columns]
+set normal [load $normal_path $columns]
+set test [load $test_path $columns]
 
 # load positions run from 0 (bottom of each range) to 1 (top)
-set positions [dict get $normal v-sweep]
-if {$positions ne [dict get $test v-sweep]} { fail "the two runs load the outputs at different positions" }
+set positions [measure::column $normal v-sweep]
+if {$positions ne [measure::column $test v-sweep]} { error "the two runs load the outputs at different positions" }
 if {abs([lindex $positions 0]) > 1e-6 || abs([lindex $positions end] - 1) > 1e-6} {
-    fail "loads cover [lindex $positions 0] to [lindex $positions end], not 0 to 1"
+    error "loads cover [lindex $positions 0] to [lindex $positions end], not 0 to 1"
 }
 set middle -1
 foreach position $positions {
     incr middle
     if {abs($position - 0.5) < 1e-6} break
 }
-if {abs([lindex $positions $middle] - 0.5) > 1e-6} { fail "no load at the middle of the range" }
+if {abs([lindex $positions $middle] - 0.5) > 1e-6} { error "no load at the middle of the range" }
 
 proc current {table output row} {
-    return [lindex [dict get $table i(b$output)] $row]
+    return [lindex [measure::column $table i(b$output)] $row]
 }
 
 # error against the mirror ratio of the measured bench current
 set error_max 0.0
 set moved_max 0.0
 for {set row 0} {$row < [llength $positions]} {incr row} {
-    set unit [expr {[lindex [dict get $normal i(vibias)] $row] / 10}]
+    set unit [expr {[lindex [measure::column $normal i(vibias)] $row] / 10}]
     foreach output $outputs {
         set error_max [expr {max($error_max, abs([current $normal $output $row] / $unit - 1))}]
         if {$output in $halved} continue
@@ -79,7 +60,7 @@ for {set row 0} {$row < [llength $positions]} {incr row} {
 set supply_max -inf
 foreach table [list $normal $test] {
     for {set row 0} {$row < [llength $positions]} {incr row} {
-        set own [expr {[lindex [dict get $table i(vtree)] $row] - [lindex [dict get $table i(bikick)] $row]}]
+        set own [expr {[lindex [measure::column $table i(vtree)] $row] - [lindex [measure::column $table i(bikick)] $row]}]
         foreach output $sourced {
             set own [expr {$own - [current $table $output $row]}]
         }
@@ -87,22 +68,22 @@ foreach table [list $normal $test] {
     }
 }
 
-set kick_on [dict get $normal i(bikick)]
+set kick_on [measure::column $normal i(bikick)]
 set kick_off_max 0.0
-foreach value [dict get $test i(bikick)] {
+foreach value [measure::column $test i(bikick)] {
     set kick_off_max [expr {max($kick_off_max, abs($value))}]
 }
 
-puts [format "ibias_ua = %.4g" [expr {[lindex [dict get $normal i(vibias)] $middle] * 1e6}]]
+measure::figure ibias_ua [expr {[lindex [measure::column $normal i(vibias)] $middle] * 1e6}]
 foreach output $outputs {
-    puts [format "%s_ua = %.4g" $output [expr {[current $normal $output $middle] * 1e6}]]
+    measure::figure ${output}_ua [expr {[current $normal $output $middle] * 1e6}]
 }
-puts [format "error_pct = %.3g" [expr {$error_max * 100}]]
+measure::figure error_pct [expr {$error_max * 100}] %.3g
 foreach output $halved {
-    puts [format "halving_ratio_%s = %.4g" $output [expr {[current $test $output $middle] / [current $normal $output $middle]}]]
+    measure::figure halving_ratio_$output [expr {[current $test $output $middle] / [current $normal $output $middle]}]
 }
-puts [format "moved_pct = %.3g" [expr {$moved_max * 100}]]
-puts [format "kick_on_ua = %.4g" [expr {[lindex $kick_on $middle] * 1e6}]]
-puts [format "kick_on_min_ua = %.4g" [expr {[tcl::mathfunc::min {*}$kick_on] * 1e6}]]
-puts [format "kick_off_na = %.4g" [expr {$kick_off_max * 1e9}]]
-puts [format "tree_supply_ua = %.4g" [expr {$supply_max * 1e6}]]
+measure::figure moved_pct [expr {$moved_max * 100}] %.3g
+measure::figure kick_on_ua [expr {[lindex $kick_on $middle] * 1e6}]
+measure::figure kick_on_min_ua [expr {[tcl::mathfunc::min {*}$kick_on] * 1e6}]
+measure::figure kick_off_na [expr {$kick_off_max * 1e9}]
+measure::figure tree_supply_ua [expr {$supply_max * 1e6}]

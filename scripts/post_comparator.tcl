@@ -1,33 +1,8 @@
-proc fail {message} {
-    puts stderr "post_comparator: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] measure.tcl]
 
-proc read_table {path wanted} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set channel [open $path r]
-    set lines [split [string trim [read $channel]] "\n"]
-    close $channel
-    set names [lindex $lines 0]
-    foreach name $wanted {
-        if {[lsearch -exact $names $name] < 0} { fail "no column $name in $path" }
-    }
-    set count 0
-    foreach line [lrange $lines 1 end] {
-        if {[llength $line] != [llength $names]} { fail "row of [llength $line] fields under [llength $names] names in $path" }
-        foreach name $names value $line {
-            if {![string is double -strict $value]} { fail "not a number: $value in $path" }
-            lappend columns($name) $value
-        }
-        incr count
-    }
-    if {$count < 2} { fail "no waveform in $path" }
-    set table {}
-    foreach name $wanted { dict set table $name $columns($name) }
-    return $table
-}
-
-# crossings of level as {time direction value}, with value the other column interpolated there
+# Crossings of level as {time direction value}, with value the other column
+# interpolated there. A sample at the level counts as high, so rises and falls
+# alternate, which measure::crossings does not promise.
 proc crossings {times values level {other {}}} {
     if {$other eq {}} { set other $values }
     set found {}
@@ -76,6 +51,9 @@ proc edges_before {edges limit} {
     return $count
 }
 
+# Mean over the window, with a step cut by the window taking the mean of its
+# whole step. Keep this rather than measure::average, which interpolates the
+# cut ends and so would move supply_ua and off_supply_na slightly.
 proc average {times values start stop} {
     set area 0.0
     for {set i 1} {$i < [llength $times]} {incr i} {
@@ -90,32 +68,40 @@ proc average {times values start stop} {
 if {$argc == 2} {
     lassign $argv sweep_path run_path
 } elseif {$argc == 0 && [info exists env(SIGNOFF_DIR)]} {
-    set sweep_path [file join $env(SIGNOFF_DIR) comparator_sweep.txt]
-    set run_path [file join $env(SIGNOFF_DIR) comparator_run.txt]
+    set sweep_path [measure::run_file comparator_sweep.txt]
+    set run_path [measure::run_file comparator_run.txt]
 } else {
-    fail "give the sweep and run files, or set SIGNOFF_DIR"
+    error "give the sweep and run files, or set SIGNOFF_DIR"
 }
-set sweep [read_table $sweep_path {time v(vdd) difference v(out)}]
-set run [read_table $run_path {time v(vdd) difference v(marker) v(en) v(out) i(vcomparator)}]
+set sweep [measure::read_table $sweep_path]
+set sweep_times [measure::column $sweep time]
+set sweep_supply [measure::column $sweep v(vdd)]
+set sweep_differences [measure::column $sweep difference]
+set sweep_output [measure::column $sweep v(out)]
+set run [measure::read_table $run_path]
+set times [measure::column $run time]
+set supply [measure::column $run v(vdd)]
+set differences [measure::column $run difference]
+set markers [measure::column $run v(marker)]
+set enables [measure::column $run v(en)]
+set output [measure::column $run v(out)]
+set currents [measure::column $run i(vcomparator)]
 
 # hysteresis
-set half [expr {[lindex [dict get $sweep v(vdd)] 0] / 2}]
-set sweep_times [dict get $sweep time]
-set sweep_differences [dict get $sweep difference]
-set sweep_edges [crossings $sweep_times [dict get $sweep v(out)] $half $sweep_differences]
+set half [expr {[lindex $sweep_supply 0] / 2}]
+set sweep_edges [crossings $sweep_times $sweep_output $half $sweep_differences]
 set first_rise [lsearch -index 1 -exact $sweep_edges rise]
-if {$first_rise < 0} { fail "OUT never rises in the threshold sweep" }
+if {$first_rise < 0} { error "OUT never rises in the threshold sweep" }
 set following_fall [lsearch -index 1 -exact -start $first_rise $sweep_edges fall]
-if {$following_fall < 0} { fail "OUT never falls after its first rise in the threshold sweep" }
+if {$following_fall < 0} { error "OUT never falls after its first rise in the threshold sweep" }
 set upper [lindex $sweep_edges $first_rise 2]
 set lower [lindex $sweep_edges $following_fall 2]
 
 # delay from each marker edge to the next OUT edge of the same sense
-set times [dict get $run time]
-set half [expr {[lindex [dict get $run v(vdd)] 0] / 2}]
-set output_edges [crossings $times [dict get $run v(out)] $half]
-set marker_edges [crossings $times [dict get $run v(marker)] 0.5]
-if {[llength $marker_edges] < 2} { fail "fewer than two input steps in $run_path" }
+set half [expr {[lindex $supply 0] / 2}]
+set output_edges [crossings $times $output $half]
+set marker_edges [crossings $times $markers 0.5]
+if {[llength $marker_edges] < 2} { error "fewer than two input steps in $run_path" }
 set delay_max -1
 for {set i 0} {$i < [llength $marker_edges]} {incr i} {
     lassign [lindex $marker_edges $i] start direction
@@ -127,13 +113,12 @@ for {set i 0} {$i < [llength $marker_edges]} {incr i} {
             break
         }
     }
-    if {$response eq {} || [lindex $response 0] > $limit} { fail "OUT does not answer the input step at $start s" }
-    if {[lindex $response 1] ne $direction} { fail "OUT answers the input $direction at $start s with a [lindex $response 1]" }
+    if {$response eq {} || [lindex $response 0] > $limit} { error "OUT does not answer the input step at $start s" }
+    if {[lindex $response 1] ne $direction} { error "OUT answers the input $direction at $start s with a [lindex $response 1]" }
     set delay_max [expr {max($delay_max, [lindex $response 0] - $start)}]
 }
 
 # supply current over the settled second half of the hold before each step
-set currents [dict get $run i(vcomparator)]
 set supply_max -inf
 set previous [lindex $times 0]
 foreach marker $marker_edges {
@@ -143,26 +128,26 @@ foreach marker $marker_edges {
 }
 
 # disabled, with 200 ns allowed for OUT to fall after EN
-set enable_edges [crossings $times [dict get $run v(en)] $half]
-if {[llength $enable_edges] != 1 || [lindex $enable_edges 0 1] ne "fall"} { fail "EN must fall exactly once in $run_path" }
+set enable_edges [crossings $times $enables $half]
+if {[llength $enable_edges] != 1 || [lindex $enable_edges 0 1] ne "fall"} { error "EN must fall exactly once in $run_path" }
 set disable [lindex $enable_edges 0 0]
 set settled [expr {$disable + 200e-9}]
 set end [lindex $times end]
-if {$end - $settled < 1e-6} { fail "less than 1 us of disabled waveform in $run_path" }
+if {$end - $settled < 1e-6} { error "less than 1 us of disabled waveform in $run_path" }
 set off_level -inf
-foreach time $times level [dict get $run v(out)] {
+foreach time $times level $output {
     if {$time >= $settled} { set off_level [expr {max($off_level, $level)}] }
 }
 set off_supply [average $times $currents $settled $end]
 
 # edges beyond one for each crossing of the hysteresis band
 set expected [expr {[traversals $sweep_times $sweep_differences $upper $lower inf]
-                    + [traversals $times [dict get $run difference] $upper $lower $disable]}]
+                    + [traversals $times $differences $upper $lower $disable]}]
 set extra [expr {[llength $sweep_edges] + [edges_before $output_edges $disable] - $expected}]
 
-puts [format "hysteresis_mv = %.4g" [expr {($upper - $lower) * 1e3}]]
-puts [format "delay_ns = %.4g" [expr {$delay_max * 1e9}]]
-puts [format "supply_ua = %.4g" [expr {$supply_max * 1e6}]]
-puts [format "off_level = %.4g" $off_level]
-puts [format "off_supply_na = %.4g" [expr {$off_supply * 1e9}]]
-puts "extra_edges = $extra"
+measure::figure hysteresis_mv [expr {($upper - $lower) * 1e3}]
+measure::figure delay_ns [expr {$delay_max * 1e9}]
+measure::figure supply_ua [expr {$supply_max * 1e6}]
+measure::figure off_level $off_level
+measure::figure off_supply_na [expr {$off_supply * 1e9}]
+measure::figure extra_edges $extra %d

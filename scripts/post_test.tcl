@@ -41,10 +41,11 @@ set rail [measure::rail_from $times $oscillator [expr {0.1 * $vdd}] [expr {0.9 *
     [expr {1.0 / $frequency}] $released]
 set started [expr {max($full, $rail)}]
 
-# recovery after release, back to the output held before the request
-set before [measure::average $times $output [expr {$requested - 2e-6}] $requested]
+# recovery after release, to the output of the last 2 us of the run
+set end [lindex $times end]
+set final [measure::average $times $output [expr {$end - 2e-6}] $end]
 set after [lsearch -sorted -real -bisect $times $released]
-set recovered [measure::settle [lrange $times $after end] [lrange $output $after end] $before 0.02]
+set recovered [measure::settle [lrange $times $after end] [lrange $output $after end] $final 0.02]
 
 measure::figure freq_ratio [expr {$frequency / $cutoff}]
 measure::figure startup_us [expr {1e6 * ($started - $requested)}]

@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 820 1000 0 1 {name=l89 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 860 1030 0 0 {name=l90 sig_type=std_logic lab=CASCODE_N}
 C {devices/lab_pin.sym} 860 1000 0 0 {name=l91 sig_type=std_logic lab=VDD}
 T {0.2 uA for the NMOS cascode bias} 880 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1000 0 0 {name=M23 L=20 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1000 0 0 {name=M23 L=20 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 970 0 0 {name=l92 sig_type=std_logic lab=CASCODE_N}
 C {devices/lab_pin.sym} 1240 1000 0 1 {name=l93 sig_type=std_logic lab=CASCODE_N}
 C {devices/lab_pin.sym} 1280 1030 0 0 {name=l94 sig_type=std_logic lab=VSS}
