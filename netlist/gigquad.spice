@@ -10,6 +10,7 @@ xfilter INP INN OUTP OUTN kick_node VCM ibn1 ibp1 ibn2 ibp2 ibn3 ibp3 ibn4 ibp4 
 * test mode
 xctrl CLK RST_N TEST comp_en test_bias norm rev kick VDD VSS test_ctrl
 xcomp OUTP OUTN comp_en icomp comp_out VDD VSS comparator
+* buf_8 gives edges of a few ns into the tester's 10 pF
 xdrive comp_out VSS VSS VDD VDD OSC_OUT sky130_fd_sc_hd__buf_8
 
 * estimated wire loads
