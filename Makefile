@@ -50,6 +50,8 @@ test:
 	tclsh tests/run.tcl
 
 check: views test
+	@echo 'open items, signoff/pending:'
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # drawn from the tt runs of the last signoff run
