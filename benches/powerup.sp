@@ -13,7 +13,6 @@ vtest test_source 0 0
 .control
 set num_threads=1
 save v(vdd) v(outp) v(outn) v(vcm)
-option rshunt=1e12
 tran 10n 60u 0 20n uic
 let supply = v(vdd)
 let outp = v(outp) - v(vcm)
