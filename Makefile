@@ -7,21 +7,25 @@ CELLS := ota_core adaptive_bias cmfb bias_tree vcm_ref tgate comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/test_ctrl/test_ctrl.spice
 PROBE := build/bench/ota_probe.spice
+LAYOUT := build/layout/ota.gds build/ota/ota.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm test_input test_idle cmfb_idle
 CELL_BENCHES := ota ota_test tgate comparator bias_tree test_ctrl
 BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 
-.PHONY: all views netlists logic probe typical test check plots clean
+.PHONY: all views netlists logic probe layout typical test check plots clean
 all: views typical
 
-views: netlists logic probe
+views: netlists logic probe layout
 
 netlists: $(NETLISTS)
 
 logic: $(LOGIC)
 
 probe: $(PROBE)
+
+layout: $(LAYOUT)
 
 # xschem exits 0 even where a symbol is missing, so check the subcircuit
 build/xschem/%.spice: xschem/%.sch
@@ -36,6 +40,22 @@ $(LOGIC): rtl/test_ctrl.sv synth/test_ctrl.tcl
 
 $(PROBE): netlist/ota.spice scripts/cmfb_probe.tcl
 	tclsh scripts/cmfb_probe.tcl netlist/ota.spice $@
+
+# magic exits 0 after an error in its script, so check that the GDS was written
+build/layout/ota.gds: layout/ota.tcl netlist/ota.spice $(NETLISTS)
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1
+	@test -s $@ || { grep -i error build/layout/ota.log; echo "magic wrote no $@ (build/layout/ota.log)"; exit 1; }
+
+# The Cw lines are ideal capacitors that stand in for this layout's wiring in
+# the schematic simulation. LVS would count them as devices, so they stay out
+# until the drawn OTA replaces the schematic in the filter.
+build/ota/ota.spice: netlist/ota.spice build/xschem/ota_core.spice build/xschem/adaptive_bias.spice build/xschem/cmfb.spice
+	@mkdir -p build/ota
+	cat build/xschem/ota_core.spice build/xschem/adaptive_bias.spice build/xschem/cmfb.spice > $@.part
+	grep -v '^Cw' netlist/ota.spice >> $@.part
+	@mv $@.part $@
 
 # each bench at the typical corner, in its own run folder
 typical: $(BENCHES:%=build/typical/%.log)
@@ -54,10 +74,11 @@ check: views test
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-# drawn from the tt runs of the last signoff run
+# the layout from its GDS, the rest from the tt runs of the last signoff run
 RUNS := build/signoff/gigquad/spec
-plots:
+plots: build/layout/ota.gds
 	@mkdir -p doc/plots
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/ota.gds -rd image=doc/plots/ota_layout.png
 	tclsh scripts/plot.tcl $(RUNS)/ac/tt/ac.txt frequency gain 1 \
 	  "Frequency response at tt, schematic (make plots)" "frequency (Hz)" "gain (dB)" doc/plots/frequency_response.png
 	tclsh scripts/plot.tcl $(RUNS)/test/tt/test.txt time output 0 \

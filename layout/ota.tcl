@@ -1,0 +1,694 @@
+set root [pwd]
+set output build/layout/ota.gds
+set cells {core ota_core adaptive adaptive_bias cmfb cmfb}
+set ports {INP INN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD VSS}
+
+drc off
+load ota
+units internal
+snap internal
+
+# placement, rows from the bottom
+# A group is {pattern count members ?dummies? ?part/parts?}. alternate repeats the
+# members in turn, centroid lays two members out as ABBA, sequence takes the
+# members as written, and spread interleaves {member units ...} evenly. count
+# is the units (or resistor segments) of each member.
+set rows {
+    {capacitors {{sequence - {cmfb.C1 cmfb.C2}}}}
+    {resistors {
+        {alternate 4 {core.R1}}
+        {alternate 8 {adaptive.R1 adaptive.R2}}
+        {alternate 10 {cmfb.R1 cmfb.R2}}}}
+    {nmos {{alternate 2 {core.M5 core.M6} dummies}}}
+    {nmos {{sequence - {adaptive.M3 adaptive.M7 adaptive.M13 cmfb.M12
+        adaptive.M13 adaptive.M7 adaptive.M3} dummies}}}
+    {nmos {{spread - {core.M3 9 core.M4 9 core.M17 5} dummies}}}
+    {nmos {{alternate 29 {core.M15 core.M16} dummies 1/3}}}
+    {nmos {{alternate 29 {core.M15 core.M16} dummies 2/3}}}
+    {nmos {{alternate 29 {core.M15 core.M16} dummies 3/3}}}
+    {nmos {
+        {sequence - {core.M23}}
+        {sequence - {cmfb.M3 cmfb.M7 core.M20 cmfb.M8 cmfb.M4} dummies}
+        {alternate 2 {adaptive.M2 adaptive.M6} dummies}
+        {sequence - {adaptive.M14}}
+        {alternate 2 {core.M13 core.M14} dummies}}}
+    {nmos {
+        {centroid 4 {core.M1 core.M2} dummies}
+        {centroid 2 {adaptive.M5 adaptive.M1} dummies}
+        {centroid 2 {adaptive.M4 adaptive.M8} dummies}
+        {sequence - {cmfb.M1 cmfb.M2 cmfb.M6 cmfb.M5} dummies}}}
+    {pmos {
+        {alternate 5 {core.M9 core.M10} dummies}
+        {alternate 2 {core.M11 core.M12} dummies}
+        {sequence - {core.M18 core.M19}}}}
+    {pmos {{alternate 9 {core.M7 core.M8} dummies 1/2}}}
+    {pmos {{alternate 9 {core.M7 core.M8} dummies 2/2}}}
+    {pmos {
+        {sequence - {adaptive.M9 adaptive.M11}}
+        {centroid 2 {adaptive.M10 adaptive.M12} dummies}
+        {sequence - {cmfb.M9 cmfb.M10 cmfb.M11}}
+        {sequence - {core.M21 core.M22}}}}
+}
+
+# drawing rules in internal units of 5 nm
+proc u {microns} {expr {int(round($microns * 200.0))}}
+set gap [u 0.6]
+set ring_clearance [u 0.5]
+set resistor_clearance [u 0.8]
+set tap_width [u 0.41]
+set track_width [u 0.4]
+set track_pitch [u 0.8]
+set channel_margin [u 0.8]
+set stub_width [u 0.26]
+set trunk_width [u 0.5]
+set trunk_pitch [u 1.3]
+set power_width [u 2.0]
+
+# netlists
+proc spice_lines {path} {
+    set lines {}
+    set file [open $path]
+    foreach line [split [read $file] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    close $file
+    return $lines
+}
+
+proc subcircuit {path name} {
+    set pins {}
+    set body {}
+    set inside 0
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [lindex $words 1] eq $name} {
+            set pins [lrange $words 2 end]
+            set inside 1
+        } elseif {$inside && [string equal -nocase [lindex $words 0] .ends]} {
+            return [list $pins $body]
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    error "$path holds no subcircuit $name"
+}
+
+proc parameter {line name} {
+    if {![regexp -nocase "\\s${name}=(\[0-9.eE+-\]+)" $line -> value]} {
+        error "no $name in: $line"
+    }
+    return $value
+}
+
+# flat devices keyed by block and instance, core.M1, nets in lower case
+set devices [dict create]
+lassign [subcircuit netlist/ota.spice ota] top_pins top_body
+foreach line $top_body {
+    set words [regexp -all -inline {\S+} $line]
+    if {![string match -nocase x* [lindex $words 0]]} continue
+    set block [string range [lindex $words 0] 1 end]
+    set cell [lindex $words end]
+    lassign [subcircuit build/xschem/$cell.spice $cell] pins body
+    set map [dict create]
+    foreach pin $pins net [lrange $words 1 end-1] {
+        dict set map [string tolower $pin] [string tolower $net]
+    }
+    foreach device $body {
+        set words [regexp -all -inline {\S+} $device]
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        set nets {}
+        foreach net [lrange $words 1 [lsearch $words $model]-1] {
+            set net [string tolower $net]
+            if {[dict exists $map $net]} {
+                lappend nets [dict get $map $net]
+            } else {
+                lappend nets $block.$net
+            }
+        }
+        set record [dict create model [string range $model 14 end] nets $nets \
+            w [parameter $device W] l [parameter $device L]]
+        if {[string match *fet* $model]} {
+            dict set record nf [parameter $device nf]
+        }
+        dict set devices $block.[string range [lindex $words 0] 1 end] $record
+    }
+}
+
+# unit sequence of each group, split among the rows that hold its parts
+proc sequence {pattern count members} {
+    set order {}
+    switch $pattern {
+        alternate {
+            for {set i 0} {$i < $count} {incr i} {
+                lappend order {*}$members
+            }
+        }
+        centroid {
+            lassign $members a b
+            for {set i 0} {$i < $count} {incr i} {
+                lappend order {*}[expr {$i % 2 ? [list $b $a] : [list $a $b]}]
+            }
+        }
+        sequence {set order $members}
+        spread {
+            set places {}
+            foreach {key units} $members {
+                for {set i 0} {$i < $units} {incr i} {
+                    lappend places [list [expr {($i + 0.5) / $units}] $key]
+                }
+            }
+            foreach place [lsort -real -index 0 $places] {lappend order [lindex $place 1]}
+        }
+        default {error "unknown pattern $pattern"}
+    }
+    return $order
+}
+
+# the units of a group in this row, and whether dummies end it
+proc group_order {group} {
+    lassign $group pattern count members
+    set order [sequence $pattern $count $members]
+    set dummies 0
+    foreach option [lrange $group 3 end] {
+        if {$option eq "dummies"} {
+            set dummies 1
+        } else {
+            lassign [split $option /] index parts
+            set size [expr {double([llength $order]) / $parts}]
+            set first [expr {int(round(($index - 1) * $size))}]
+            set last [expr {int(round($index * $size)) - 1}]
+            set order [lrange $order $first $last]
+        }
+    }
+    list $order $dummies
+}
+
+# Split each device into its units. A finger count that does not divide
+# among the units is spread as evenly as it goes, and a one-finger device
+# is split in width.
+set placed [dict create]
+foreach row $rows {
+    foreach group [lindex $row 1] {
+        foreach key [lindex [group_order $group] 0] {
+            dict incr placed $key
+        }
+    }
+}
+foreach key [dict keys $devices] {
+    if {![dict exists $placed $key]} {
+        error "$key has no place in the rows"
+    }
+}
+set units [dict create]
+dict for {key count} $placed {
+    if {![dict exists $devices $key]} {
+        error "$key is placed but not in the netlists"
+    }
+    set device [dict get $devices $key]
+    dict with device {
+        set list {}
+        if {[string match *fet* $model]} {
+            if {$nf >= $count} {
+                for {set i 0} {$i < $count} {incr i} {
+                    set fingers [expr {($nf * ($i + 1)) / $count - ($nf * $i) / $count}]
+                    lappend list [list w [expr {double($w) / $nf}] l $l nf $fingers]
+                }
+                if {$nf % $count} {
+                    puts "warning: $key has $nf fingers in $count unequal units"
+                }
+            } else {
+                for {set i 0} {$i < $count} {incr i} {
+                    lappend list [list w [expr {double($w) / $count}] l $l nf 1]
+                }
+            }
+        } elseif {[string match res* $model]} {
+            for {set i 0} {$i < $count} {incr i} {
+                lappend list [list w $w l [expr {double($l) / $count}]]
+            }
+        } else {
+            lappend list [list w $w l $l]
+        }
+    }
+    dict set units $key $list
+}
+
+# generator parameters of a unit
+proc generator {model size} {
+    dict with size {}
+    if {[string match *fet* $model]} {
+        set extra [list w $w l $l nf $nf guard 0 topc 0 botc 1]
+    } elseif {$model eq "res_high_po"} {
+        # the generators come in fixed widths; any width extracts as res_high_po
+        set model res_high_po_[expr {$w < 0.5 ? "0p35" : "0p69"}]
+        set extra [list w $w wmax $w l $l guard 0]
+    } else {
+        set extra [list w $w l $l]
+    }
+    set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] $extra]
+    return [list sky130::sky130_fd_pr__$model $parameters]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc layer_box {layers area} {
+    box values {*}$area
+    select area $layers
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# geometry of a generated cell in its own coordinates
+set shapes [dict create]
+proc measure {cell model} {
+    global shapes
+    if {[dict exists $shapes $cell]} {return [dict get $shapes $cell]}
+    pushstack $cell
+    select top cell
+    set bounds [box values]
+    lassign $bounds x1 y1 x2 y2
+    set shape [dict create bounds $bounds]
+    if {[string match *fet* $model]} {
+        set gates [layer_box {nmos,pmos,nmoslvt,pmoslvt} $bounds]
+        lassign $gates gx1 gy1 gx2 gy2
+        dict set shape gates $gates
+        dict set shape contacts [layer_box metal1 [list $gx1 $y1 $gx2 $gy1]]
+    } elseif {[string match res* $model]} {
+        set middle [expr {($y1 + $y2) / 2}]
+        dict set shape top [layer_box metal1 [list $x1 $middle $x2 $y2]]
+        dict set shape bottom [layer_box metal1 [list $x1 $y1 $x2 $middle]]
+    } else {
+        set strip [layer_box metal4 [list [expr {$x2 - [u 1.0]}] $y1 $x2 $y2]]
+        dict set shape strip $strip
+        dict set shape plate [layer_box metal4 [list $x1 $y1 [expr {[lindex $strip 0] - [u 0.2]}] $y2]]
+    }
+    popstack
+    dict set shapes $cell $shape
+    return $shape
+}
+
+proc shift {area dx dy} {
+    lassign $area x1 y1 x2 y2
+    list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+}
+
+
+# Generate one unit and work out where it goes: its lower left corner at x,
+# a MOS unit's channel bottom on y, a resistor's middle on y. The unit is
+# moved there once its row has its final place. Pins are {net side x y}.
+set instance_count 0
+proc draw_unit {model size nets x y} {
+    global instance_count
+    lassign [generator $model $size] gencell parameters
+    set name unit[incr instance_count]
+    # Magic refuses a cell on an exact copy of itself, so each starts apart
+    box values [expr {$instance_count * 2}] 0 [expr {$instance_count * 2}] 0
+    magic::gencell $gencell $name {*}$parameters
+    set shape [measure [instance list celldef $name] $model]
+    lassign [dict get $shape bounds] x1 y1 x2 y2
+    set dx [expr {$x - $x1}]
+    set pins {}
+    set straps {}
+    if {[string match *fet* $model]} {
+        lassign [dict get $shape gates] gx1 gy1 gx2 gy2
+        set dy [expr {$y - $gy1}]
+        # fingers alternate drain and source from the left
+        lassign $nets drain gate source
+        set fingers [dict get $size nf]
+        set pitch [expr {($gx2 - $gx1 + [u 0.29]) / $fingers}]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set sx [expr {$gx1 - [u 0.145] + $i * $pitch + $dx}]
+            lappend pins [list [expr {$i % 2 ? $source : $drain}] top $sx [expr {$gy2 + $dy}]]
+        }
+        set strap [shift [dict get $shape contacts] $dx $dy]
+        lappend straps $strap
+        set middle [expr {$gx1 + $dx + ($fingers / 2) * $pitch + $pitch / 2 - [u 0.145]}]
+        lappend pins [list $gate bottom $middle [lindex $strap 1]]
+    } elseif {[string match res* $model]} {
+        set dy [expr {$y - ($y1 + $y2) / 2}]
+        lassign [shift [dict get $shape top] $dx $dy] tx1 ty1 tx2 ty2
+        lassign [shift [dict get $shape bottom] $dx $dy] bx1 by1 bx2 by2
+        lappend pins [list [lindex $nets 1] top [expr {($tx1 + $tx2) / 2}] $ty2]
+        lappend pins [list [lindex $nets 0] bottom [expr {($bx1 + $bx2) / 2}] $by1]
+    } else {
+        set dy [expr {$y - $y1}]
+        lappend pins [list [lindex $nets 0] plate {*}[shift [dict get $shape plate] $dx $dy]]
+        lappend pins [list [lindex $nets 1] strip {*}[shift [dict get $shape strip] $dx $dy]]
+    }
+    set bounds [shift [list $x1 $y1 $x2 $y2] $dx $dy]
+    return [dict create instances [list [list $name {*}[lrange $bounds 0 1]]] \
+        bounds $bounds pins $pins straps $straps]
+}
+
+proc union {a b} {
+    if {$a eq ""} {return $b}
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]
+}
+
+proc grow {area amount} {
+    lassign $area x1 y1 x2 y2
+    list [expr {$x1 - $amount}] [expr {$y1 - $amount}] [expr {$x2 + $amount}] [expr {$y2 + $amount}]
+}
+
+proc merge {row unit} {
+    dict lappend row instances {*}[dict get $unit instances]
+    dict lappend row pins {*}[dict get $unit pins]
+    dict lappend row straps {*}[dict get $unit straps]
+    dict set row bounds [union [dict get $row bounds] [dict get $unit bounds]]
+    return $row
+}
+
+# nets of the next unit of a device; resistor segments form a chain whose
+# joints alternate between the top and bottom ends
+set next [dict create]
+proc unit_of {key} {
+    global devices units next
+    set index [expr {[dict exists $next $key] ? [dict get $next $key] : 0}]
+    dict set next $key [expr {$index + 1}]
+    set device [dict get $devices $key]
+    set model [dict get $device model]
+    set nets [dict get $device nets]
+    set count [llength [dict get $units $key]]
+    if {[string match *fet* $model]} {
+        set nets [lrange $nets 0 2]
+    } elseif {[string match res* $model]} {
+        set joint [list [lindex $nets 0]]
+        for {set i 1} {$i < $count} {incr i} {lappend joint $key.$i}
+        lappend joint [lindex $nets 1]
+        set ends [lrange $joint $index $index+1]
+        set nets [expr {$index % 2 ? [lreverse $ends] : $ends}]
+    }
+    list $model [lindex [dict get $units $key] $index] $nets
+}
+
+# devices, row by row, each row on its own axis for now
+set drawn {}
+foreach row $rows {
+    lassign $row kind groups
+    set record [dict create kind $kind instances {} pins {} straps {} bounds {}]
+    set x 0
+    set y 0
+    foreach group $groups {
+        lassign [group_order $group] order dummies
+        set list {}
+        foreach key $order {lappend list [unit_of $key]}
+        # a dummy is one finger of its neighbour, tied to the rail
+        if {$dummies} {
+            set rail [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+            set rail [list $rail $rail $rail]
+            foreach end {0 end} {
+                lassign [lindex $list $end] model size
+                set dummy [list $model [dict replace $size nf 1] $rail]
+                set list [expr {$end eq "0" ? [linsert $list 0 $dummy] : [linsert $list end $dummy]}]
+            }
+        }
+        foreach item $list {
+            set unit [draw_unit {*}$item $x $y]
+            set record [merge $record $unit]
+            if {$kind eq "capacitors"} {
+                set y [expr {[lindex [dict get $unit bounds] 3] + [u 4.0]}]
+            } else {
+                set x [expr {[lindex [dict get $unit bounds] 2] + $gap}]
+            }
+        }
+        set x [expr {$x + [u 1.5]}]
+    }
+    lappend drawn $record
+}
+
+# rows on one vertical axis, the capacitors at the right end of the widest
+set outers {}
+set right 0
+foreach record $drawn {
+    if {[dict get $record kind] eq "capacitors"} {
+        lappend outers {}
+        continue
+    }
+    set clearance [expr {[dict get $record kind] eq "resistors" ? $resistor_clearance : $ring_clearance}]
+    set outer [grow [dict get $record bounds] [expr {$clearance + $tap_width}]]
+    lappend outers $outer
+    lassign $outer x1 y1 x2 y2
+    set right [expr {max($right, ($x2 - $x1) / 2)}]
+}
+set shifts {}
+foreach record $drawn outer $outers {
+    lassign [dict get $record bounds] x1 y1 x2 y2
+    if {$outer eq ""} {
+        lappend shifts [expr {$right - $x2}]
+    } else {
+        lassign $outer x1 y1 x2 y2
+        lappend shifts [expr {-($x1 + $x2) / 2}]
+    }
+}
+
+# pins of each channel: the top pins of the row below, then the bottom pins
+# of the row above
+set channels {}
+for {set i 0} {$i <= [llength $drawn]} {incr i} {
+    set below {}
+    set above {}
+    if {$i > 0} {
+        foreach pin [dict get [lindex $drawn $i-1] pins] {
+            if {[lindex $pin 1] eq "top"} {
+                lappend below [lreplace $pin 2 2 [expr {[lindex $pin 2] + [lindex $shifts $i-1]}]]
+            }
+        }
+    }
+    if {$i < [llength $drawn]} {
+        foreach pin [dict get [lindex $drawn $i] pins] {
+            if {[lindex $pin 1] eq "bottom"} {
+                lappend above [lreplace $pin 2 2 [expr {[lindex $pin 2] + [lindex $shifts $i]}]]
+            }
+        }
+    }
+    lappend channels [list $below $above]
+}
+
+# A net reached from more than one side of a channel, a capacitor, a ring or
+# a port gets a trunk of metal3 right of the rows.
+set reach [dict create]
+set side 0
+foreach channel $channels {
+    foreach group $channel {
+        incr side
+        foreach pin $group {dict set reach [lindex $pin 0] $side 1}
+    }
+}
+foreach record $drawn {
+    foreach pin [dict get $record pins] {
+        if {[lindex $pin 1] in {plate strip}} {dict set reach [lindex $pin 0] [incr side] 1}
+    }
+}
+set trunks [dict create]
+set trunk_x [expr {$right + [u 3.0]}]
+foreach net [list vss vdd {*}[lmap port $ports {string tolower $port}] {*}[dict keys $reach]] {
+    if {[dict exists $trunks $net]} continue
+    if {$net ni {vss vdd} && [string toupper $net] ni $ports && [dict size [dict get $reach $net]] < 2} continue
+    set width [expr {$net in {vss vdd} ? $power_width : $trunk_width}]
+    dict set trunks $net [list [expr {$trunk_x + $width / 2}] $width]
+    set trunk_x [expr {$trunk_x + $width + $trunk_pitch - $trunk_width}]
+}
+
+# tracks of one side of a channel by the left edge rule
+proc tracks {group} {
+    global trunks
+    set spans [dict create]
+    foreach pin $group {
+        lassign $pin net side x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    set ends {}
+    set assigned {}
+    foreach item [lsort -integer -index 1 [lmap {net span} $spans {list $net {*}$span}]] {
+        lassign $item net low high
+        set low [expr {$low - [u 0.3]}]
+        set high [expr {[dict exists $trunks $net] ? [lindex [dict get $trunks $net] 0] : $high} + [u 0.3]]
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + [u 0.6] > $low} {incr track}
+        if {$track == [llength $ends]} {lappend ends $high} else {lset ends $track $high}
+        lappend assigned [list $net $track $low $high]
+    }
+    list [llength $ends] $assigned
+}
+
+# stack the rows and channels
+set y 0
+set offsets {}
+set channel_tracks {}
+foreach channel $channels index [lsearch -all $channels *] {
+    lassign [tracks [lindex $channel 0]] lower_count lower
+    lassign [tracks [lindex $channel 1]] upper_count upper
+    if {$index > 0} {
+        set outer [lindex $outers $index-1]
+        if {$outer eq ""} {set outer [dict get [lindex $drawn $index-1] bounds]}
+        set y [expr {[lindex $outer 3] + [lindex $offsets end] + $channel_margin}]
+    }
+    set first [expr {$y + $track_width / 2}]
+    lappend channel_tracks [list $lower $first $upper [expr {$first + $lower_count * $track_pitch}]]
+    set y [expr {$first + ($lower_count + $upper_count) * $track_pitch - $track_pitch + $track_width / 2 + $channel_margin}]
+    if {$index < [llength $drawn]} {
+        set outer [lindex $outers $index]
+        if {$outer eq ""} {set outer [dict get [lindex $drawn $index] bounds]}
+        lappend offsets [expr {$y - [lindex $outer 1]}]
+    }
+}
+
+# via stacks centred on a point
+proc via1 {x y} {
+    rect via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    rect metal1 [expr {$x - 36}] [expr {$y - 26}] [expr {$x + 36}] [expr {$y + 26}]
+    rect metal2 [expr {$x - 26}] [expr {$y - 36}] [expr {$x + 26}] [expr {$y + 36}]
+}
+proc via2 {x y} {
+    rect via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    rect metal2 [expr {$x - 28}] [expr {$y - 38}] [expr {$x + 28}] [expr {$y + 38}]
+    rect metal3 [expr {$x - 38}] [expr {$y - 33}] [expr {$x + 38}] [expr {$y + 33}]
+}
+proc via3 {x y} {
+    rect via3 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    rect metal4 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
+    rect metal3 [expr {$x - 42}] [expr {$y - 32}] [expr {$x + 42}] [expr {$y + 32}]
+}
+
+set trunk_ends [dict create]
+proc reach_trunk {net y} {
+    global trunk_ends
+    dict lappend trunk_ends $net $y
+}
+
+# devices to their places and their gate straps
+foreach record $drawn dx $shifts dy $offsets {
+    foreach instance [dict get $record instances] {
+        lassign $instance name x y
+        select cell $name
+        move to [expr {$x + $dx}] [expr {$y + $dy}]
+    }
+    select clear
+    foreach strap [dict get $record straps] {
+        rect metal1 {*}[shift $strap $dx $dy]
+    }
+}
+
+# channels: a track of metal2 for each net, stubs of metal1 from the pins
+foreach channel $channels placed $channel_tracks index [lsearch -all $channels *] {
+    lassign $placed lower lower_y upper upper_y
+    foreach group $channel assigned [list $lower $upper] base [list $lower_y $upper_y] row [list [expr {$index - 1}] $index] {
+        foreach item $assigned {
+            lassign $item net track low high
+            set ty [expr {$base + $track * $track_pitch}]
+            rect metal2 $low [expr {$ty - $track_width / 2}] $high [expr {$ty + $track_width / 2}]
+            if {[dict exists $trunks $net]} {
+                via2 [lindex [dict get $trunks $net] 0] $ty
+                reach_trunk $net $ty
+            }
+            foreach pin $group {
+                lassign $pin pin_net side x py
+                if {$pin_net ne $net} continue
+                set py [expr {$py + [lindex $offsets $row]}]
+                set half [expr {$stub_width / 2}]
+                if {$side eq "top"} {
+                    rect metal1 [expr {$x - $half}] [expr {$py - 20}] [expr {$x + $half}] $ty
+                } else {
+                    rect metal1 [expr {$x - $half}] [expr {$py + 20}] [expr {$x + $half}] $ty
+                }
+                via1 $x $ty
+            }
+        }
+    }
+}
+
+# capacitor plates to their trunks in metal4
+foreach record $drawn dx $shifts dy $offsets {
+    foreach pin [dict get $record pins] {
+        lassign $pin net side x1 y1 x2 y2
+        if {$side ni {plate strip}} continue
+        lassign [shift [list $x1 $y1 $x2 $y2] $dx $dy] x1 y1 x2 y2
+        set tx [lindex [dict get $trunks $net] 0]
+        if {$side eq "plate"} {
+            set ry [expr {$y2 + [u 1.5]}]
+            set mx [expr {($x1 + $x2) / 2}]
+            rect metal4 [expr {$mx - [u 0.5]}] [expr {$y2 - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$ry + [u 0.5]}]
+            rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+        } else {
+            set ry [expr {($y1 + $y2) / 2}]
+            rect metal4 [expr {$x2 - [u 0.2]}] [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+        }
+        via3 $tx $ry
+        reach_trunk $net $ry
+    }
+}
+
+# Guard rings: substrate taps around the NMOS and resistor rows, n-well taps
+# around the PMOS rows, each tied to its rail's trunk through metal2.
+set well {}
+foreach record $drawn outer $outers dx $shifts dy $offsets {
+    if {$outer eq ""} continue
+    lassign [shift $outer $dx $dy] x1 y1 x2 y2
+    if {[dict get $record kind] eq "pmos"} {
+        set tap nsd
+        set contact nsc
+        set rail vdd
+        set well [union $well [grow [list $x1 $y1 $x2 $y2] [u 0.5]]]
+    } else {
+        set tap psd
+        set contact psc
+        set rail vss
+    }
+    set inner [grow [list $x1 $y1 $x2 $y2] [expr {-$tap_width}]]
+    set middle [grow [list $x1 $y1 $x2 $y2] [expr {-$tap_width / 2}]]
+    lassign $inner ix1 iy1 ix2 iy2
+    lassign $middle mx1 my1 mx2 my2
+    foreach {layer half} [list $tap [expr {$tap_width / 2}] li 33 $contact 17] {
+        rect $layer [expr {$mx1 - $half}] [expr {$my1 - $half}] [expr {$mx2 + $half}] [expr {$my1 + $half}]
+        rect $layer [expr {$mx1 - $half}] [expr {$my2 - $half}] [expr {$mx2 + $half}] [expr {$my2 + $half}]
+        rect $layer [expr {$mx1 - $half}] [expr {$my1 - $half}] [expr {$mx1 + $half}] [expr {$my2 + $half}]
+        rect $layer [expr {$mx2 - $half}] [expr {$my1 - $half}] [expr {$mx2 + $half}] [expr {$my2 + $half}]
+    }
+    rect mcon [expr {$mx2 - 17}] [expr {$my1 + [u 0.3]}] [expr {$mx2 + 17}] [expr {$my2 - [u 0.3]}]
+    rect metal1 [expr {$mx2 - 29}] [expr {$my1 + [u 0.3] - 12}] [expr {$mx2 + 29}] [expr {$my2 - [u 0.3] + 12}]
+    set ry [expr {($my1 + $my2) / 2}]
+    via1 $mx2 $ry
+    set tx [lindex [dict get $trunks $rail] 0]
+    rect metal2 $mx2 [expr {$ry - $track_width / 2}] $tx [expr {$ry + $track_width / 2}]
+    via2 $tx $ry
+    reach_trunk $rail $ry
+}
+if {$well ne ""} {rect nwell {*}$well}
+
+# trunks, with the ports labelled at their top ends
+dict for {net ys} $trunk_ends {
+    lassign [dict get $trunks $net] x width
+    set low [expr {[tcl::mathfunc::min {*}$ys] - [u 0.4]}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + [u 0.4]}]
+    rect metal3 [expr {$x - $width / 2}] $low [expr {$x + $width / 2}] $high
+    set port [lsearch -inline -exact $ports [string toupper $net]]
+    if {$port ne ""} {
+        box values [expr {$x - $width / 2}] [expr {$high - [u 0.5]}] [expr {$x + $width / 2}] $high
+        label $port n metal3
+        port make
+    }
+}
+foreach port $ports {
+    if {![dict exists $trunk_ends [string tolower $port]]} {error "port $port reaches no device"}
+}
+
+select top cell
+puts "ota: [expr {[box width] / 200.0}] um by [expr {[box height] / 200.0}] um"
+gds write $output
+quit -noprompt
