@@ -1,6 +1,4 @@
-set root [pwd]
 set output build/layout/ota.gds
-set cells {core ota_core adaptive adaptive_bias cmfb cmfb}
 set ports {INP INN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD VSS}
 
 drc off
@@ -306,11 +304,11 @@ proc shift {area dx dy} {
 # a MOS unit's channel bottom on y, a resistor's middle on y. The unit is
 # moved there once its row has its final place. Pins are {net side x y}.
 set instance_count 0
-proc draw_unit {model size nets x y} {
+proc draw_unit {model size nets name x y} {
     global instance_count
     lassign [generator $model $size] gencell parameters
-    set name unit[incr instance_count]
     # Magic refuses a cell on an exact copy of itself, so each starts apart
+    incr instance_count
     box values [expr {$instance_count * 2}] 0 [expr {$instance_count * 2}] 0
     magic::gencell $gencell $name {*}$parameters
     set shape [measure [instance list celldef $name] $model]
@@ -389,11 +387,12 @@ proc unit_of {key} {
         set ends [lrange $joint $index $index+1]
         set nets [expr {$index % 2 ? [lreverse $ends] : $ends}]
     }
-    list $model [lindex [dict get $units $key] $index] $nets
+    list $model [lindex [dict get $units $key] $index] $nets [string map {. _} $key]_$index
 }
 
 # devices, row by row, each row on its own axis for now
 set drawn {}
+set dummy_count 0
 foreach row $rows {
     lassign $row kind groups
     set record [dict create kind $kind instances {} pins {} straps {} bounds {}]
@@ -409,7 +408,7 @@ foreach row $rows {
             set rail [list $rail $rail $rail]
             foreach end {0 end} {
                 lassign [lindex $list $end] model size
-                set dummy [list $model [dict replace $size nf 1] $rail]
+                set dummy [list $model [dict replace $size nf 1] $rail dummy[incr dummy_count]]
                 set list [expr {$end eq "0" ? [linsert $list 0 $dummy] : [linsert $list end $dummy]}]
             }
         }

@@ -40,7 +40,7 @@ The operating point of the noise run at ff_hot converged only through ngspice's 
 
 Both plots are drawn by `make plots` from the tt runs of the last sign-off run.
 
-THD at ss_cold, the power-up figure at ff_hot and the test frequency with the ADC idle (1.10 to 1.11) miss their limits and stand in signoff/pending with their causes, which the design notes in doc/failures explain. The Verilog-A model, the test logic's own bench and flow, the OTA layout and the planted faults are not built yet, and stand in signoff/pending too. The datasheet gives the ports and the figures of the cells, and the design review the findings on the plan and the run that covers each.
+THD at ss_cold, the power-up figure at ff_hot and the test frequency with the ADC idle (1.10 to 1.11) miss their limits and stand in signoff/pending with their causes, which the design notes in doc/failures explain. The Verilog-A model, the test logic's own bench and flow and the planted circuit and logic faults are not built yet, and stand in signoff/pending too. The OTA layout (doc/layout.rst) passes DRC and LVS in `signoff run signoff/ota.toml`, whose Gm flatness row cannot run on the extracted netlist yet. The datasheet gives the ports and the figures of the cells, and the design review the findings on the plan and the run that covers each.
 
 ## Use
 
