@@ -141,7 +141,11 @@ once the benches run on it.
 The ota bench reads device currents by instance name (xm11, xm15 and the
 tails), which the flat extracted netlist does not have, so the
 ota_gm_flatness row fails at every corner with ngspice's "no such vector
-branch_p" until the bench reads terminal currents only.
+branch_p" until the bench reads terminal currents only. A copy of the bench
+that reads the output currents alone gave 4.07% at tt on the extracted OTA
+against 2.37% on the schematic, mostly because the drawn poly resistors
+extract as the kit's fixed-width devices and carry more contact heads; the
+note on extracted poly resistors gives the figures.
 
 The planted fault, tests/faults/layout_ring_via.patch, drops the via that
 ties each guard ring to its rail's metal2 feed. LVS then finds the NMOS

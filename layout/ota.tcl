@@ -401,7 +401,14 @@ foreach row $rows {
     foreach group $groups {
         lassign [group_order $group] order dummies
         set list {}
-        foreach key $order {lappend list [unit_of $key]}
+        foreach key $order {
+            set unit [unit_of $key]
+            set model [lindex $unit 0]
+            if {[string match *fet* $model] && ![string match [string index $kind 0]fet* $model]} {
+                error "$key, a $model, stands in a row of kind $kind"
+            }
+            lappend list $unit
+        }
         # a dummy is one finger of its neighbour, tied to the rail
         if {$dummies} {
             set rail [expr {$kind eq "pmos" ? "vdd" : "vss"}]
