@@ -34,12 +34,15 @@ VDD, VSS   supply; VSS is the only net that taps the substrate
 Floorplan
 ---------
 
-The devices sit in rows, each centred on one vertical axis, so that the
-units of the two halves of every pair lie mirrored about it. NMOS rows and
-the resistors are below, the PMOS rows above in one n-well, and the two MIM
-capacitors are stacked in the lower right corner. Each row has its own guard
-ring, a substrate tap ring around the NMOS and resistor rows and an n-well tap
-ring around the PMOS rows, tied in metal2 to the VSS or VDD trunk.
+The devices sit in rows on one vertical axis. The first group of each row is
+centred on the axis, and each later group is split in two halves, one on
+either side of the groups before it, so that every matched group has its
+centre on the axis and the units of the two halves of the circuit lie
+mirrored about it. NMOS rows and the resistors are below, the PMOS rows above
+in one n-well, and the two MIM capacitors are stacked in the lower right
+corner. Each row has its own guard ring, a substrate tap ring around the NMOS
+and resistor rows and an n-well tap ring around the PMOS rows, tied in metal2
+to the VSS or VDD trunk.
 
 Between two rows runs a channel of horizontal metal2 tracks. The sources and
 drains of a row rise in metal1 to the tracks above it, the gates (joined by a
@@ -49,15 +52,16 @@ channel, a capacitor, a guard ring or a port has a vertical metal3 trunk right
 of the rows, and its tracks run to it; the capacitor plates reach their
 trunks in metal4. All contacts and vias are the kit's.
 
-The rows, from the bottom, with the present sizes:
+The rows, from the bottom, with the present sizes; the centre group of each
+row comes first:
 
 === ============================================ ========================================
 Row Devices                                      Arrangement
 === ============================================ ========================================
 1   cmfb.C1, cmfb.C2 (14 by 14 um MIM)           stacked at the right
-2   core.R1 (degeneration), adaptive.R1 and R2   4 segments of R1; 8 segments each of
-    (sense), cmfb.R1 and R2                      adaptive.R1 and R2 and 10 each of
-                                                 cmfb.R1 and R2, alternating
+2   adaptive.R1 and R2 (sense), cmfb.R1 and R2,  8 segments each of adaptive.R1 and R2,
+    core.R1 (degeneration)                       10 each of cmfb.R1 and R2, alternating;
+                                                 4 segments of core.R1
 3   core.M5, M6 (boost tails)                    2 units of 13 fingers each, ABAB
 4   adaptive.M3, M7, M13 and cmfb.M12            5-finger units in the order M3 M7 M13
     (boost mirror)                               M12 M13 M7 M3
@@ -65,19 +69,19 @@ Row Devices                                      Arrangement
                                                  evenly
 6-8 core.M15, M16 (sinks)                        29 one-finger units each, ABAB over
                                                  three rows
-9   core.M23, cmfb.M3 M7 M8 M4 with core.M20,    one-finger units; M2, M6 and M13, M14
-    adaptive.M2 and M6, adaptive.M14, core.M13   alternating
-    and M14
-10  core.M1, M2 (input pair), adaptive.M5, M1    ABBA ABBA; ABBA; ABBA; M1 M2 M6 M5
-    (followers), adaptive.M4, M8 (sense),
+9   core.M13, M14 (cascodes), adaptive.M2, M6,   2 units each ABAB; 2 units each ABAB;
+    cmfb.M3 M4 M8 M7, core.M23 and M20,          M3 M4 | M8 M7; M23 | M20; M14
+    adaptive.M14
+10  core.M1, M2 (input pair), adaptive.M4, M8    ABBA ABBA; AB | BA; AB | BA;
+    (sense), adaptive.M5, M1 (followers),        M1 M2 | M6 M5
     cmfb.M1 M2 M6 M5 (CMFB sense)
-11  core.M9, M10 (CMFB control), M11, M12        5 units each ABAB; 2 units each ABAB
-    (cascodes), M18, M19 (IBP diode)
+11  core.M11, M12 (cascodes), M9, M10 (CMFB      2 units each ABAB; 5 units each ABAB;
+    control), M18, M19 (IBP diode)               M18 | M19
 12, core.M7, M8 (fold sources)                   9 three-finger units each, ABAB over
 13                                               two rows, so that the rows form a
                                                  checkerboard
-14  adaptive.M9, M11, M10, M12, cmfb.M9 M10 M11, M10 and M12 ABBA
-    core.M21, M22
+14  adaptive.M10, M12 (sum mirror), adaptive.M9, AB | BA; M9 | M11; M9 M10 | M11;
+    M11, cmfb.M9 M10 M11, core.M21, M22          M21 | M22
 === ============================================ ========================================
 
 Matching
@@ -103,7 +107,7 @@ then be changed.
 Size and checks
 ---------------
 
-The cell is 184.1 um by 231.4 um, 42,600 um2 (ota.area_um2).
+The cell is 193.0 um by 233.0 um, 44,997 um2 (ota.area_um2).
 ``signoff run signoff/ota.toml`` gave:
 
 =========== ======================================================
@@ -113,8 +117,8 @@ drc         no violation, in the kit's KLayout deck and in Magic's
             full rules
 lvs         56 devices and 10 ports match, in the configuration's
             port order
-pex         2784 fF of wiring capacitance, the most of it on VSS
-            (1660 fF) and VDD (1080 fF)
+pex         2896 fF of wiring capacitance, the most of it on VSS
+            (1690 fF) and VDD (1095 fF)
 faults      the planted ring fault is caught by lvs
 spec        ota_gm_flatness gives no value (see below)
 =========== ======================================================
@@ -125,18 +129,19 @@ and to other nets together:
 =========================== ============
 Net                         Wiring
 =========================== ============
-OUTP, OUTN                  41, 37 fF
-fold_p, fold_n              142, 139 fF
-source_p, source_n          137, 128 fF
-cmfb_control                99 fF
-boost                       189 fF
-adaptive sum                87 fF
-cmfb sense_a, reference_a   98, 101 fF
+OUTP, OUTN                  65, 48 fF
+fold_p, fold_n              139, 138 fF
+source_p, source_n          134, 127 fF
+cmfb_control                121 fF
+boost                       203 fF
+adaptive sum                85 fF
+cmfb sense_a, reference_a   110, 117 fF
 =========================== ============
 
 The schematic's wire loads (netlist/ota.spice) estimate 10 fF on each output
 and 5 fF on cmfb_control and boost, so the extracted OTA is the one to trust
-once the benches run on it.
+once the benches run on it. OUTP carries more than OUTN because its trunk is
+longer.
 
 The ota bench reads device currents by instance name (xm11, xm15 and the
 tails), which the flat extracted netlist does not have, so the

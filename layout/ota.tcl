@@ -10,13 +10,14 @@ snap internal
 # A group is {pattern count members ?dummies? ?part/parts?}. alternate repeats the
 # members in turn, centroid lays two members out as ABBA, sequence takes the
 # members as written, and spread interleaves {member units ...} evenly. count
-# is the units (or resistor segments) of each member.
+# is the units (or resistor segments) of each member. The first group of a row
+# sits on the axis, and each later group is split in two halves about it.
 set rows {
     {capacitors {{sequence - {cmfb.C1 cmfb.C2}}}}
     {resistors {
-        {alternate 4 {core.R1}}
         {alternate 8 {adaptive.R1 adaptive.R2}}
-        {alternate 10 {cmfb.R1 cmfb.R2}}}}
+        {alternate 10 {cmfb.R1 cmfb.R2}}
+        {alternate 4 {core.R1}}}}
     {nmos {{alternate 2 {core.M5 core.M6} dummies}}}
     {nmos {{sequence - {adaptive.M3 adaptive.M7 adaptive.M13 cmfb.M12
         adaptive.M13 adaptive.M7 adaptive.M3} dummies}}}
@@ -25,25 +26,25 @@ set rows {
     {nmos {{alternate 29 {core.M15 core.M16} dummies 2/3}}}
     {nmos {{alternate 29 {core.M15 core.M16} dummies 3/3}}}
     {nmos {
-        {sequence - {core.M23}}
-        {sequence - {cmfb.M3 cmfb.M7 core.M20 cmfb.M8 cmfb.M4} dummies}
+        {alternate 2 {core.M13 core.M14} dummies}
         {alternate 2 {adaptive.M2 adaptive.M6} dummies}
-        {sequence - {adaptive.M14}}
-        {alternate 2 {core.M13 core.M14} dummies}}}
+        {sequence - {cmfb.M3 cmfb.M4 cmfb.M8 cmfb.M7} dummies}
+        {sequence - {core.M23 core.M20}}
+        {sequence - {adaptive.M14}}}}
     {nmos {
         {centroid 4 {core.M1 core.M2} dummies}
-        {centroid 2 {adaptive.M5 adaptive.M1} dummies}
         {centroid 2 {adaptive.M4 adaptive.M8} dummies}
+        {centroid 2 {adaptive.M5 adaptive.M1} dummies}
         {sequence - {cmfb.M1 cmfb.M2 cmfb.M6 cmfb.M5} dummies}}}
     {pmos {
-        {alternate 5 {core.M9 core.M10} dummies}
         {alternate 2 {core.M11 core.M12} dummies}
+        {alternate 5 {core.M9 core.M10} dummies}
         {sequence - {core.M18 core.M19}}}}
     {pmos {{alternate 9 {core.M7 core.M8} dummies 1/2}}}
     {pmos {{alternate 9 {core.M7 core.M8} dummies 2/2}}}
     {pmos {
-        {sequence - {adaptive.M9 adaptive.M11}}
         {centroid 2 {adaptive.M10 adaptive.M12} dummies}
+        {sequence - {adaptive.M9 adaptive.M11}}
         {sequence - {cmfb.M9 cmfb.M10 cmfb.M11}}
         {sequence - {core.M21 core.M22}}}}
 }
@@ -419,42 +420,56 @@ foreach row $rows {
                 set list [expr {$end eq "0" ? [linsert $list 0 $dummy] : [linsert $list end $dummy]}]
             }
         }
-        foreach item $list {
+        # the first group is the centre, each later one is split about it
+        if {![info exists layout]} {
+            set layout [list $list]
+            set centre 0
+        } else {
+            set half [expr {([llength $list] + 1) / 2}]
+            set layout [list [lrange $list 0 $half-1] {*}$layout [lrange $list $half end]]
+            incr centre
+        }
+    }
+    foreach segment $layout index [lsearch -all $layout *] {
+        if {$segment eq ""} continue
+        set bounds {}
+        foreach item $segment {
             set unit [draw_unit {*}$item $x $y]
             set record [merge $record $unit]
+            set bounds [union $bounds [dict get $unit bounds]]
             if {$kind eq "capacitors"} {
                 set y [expr {[lindex [dict get $unit bounds] 3] + [u 4.0]}]
             } else {
                 set x [expr {[lindex [dict get $unit bounds] 2] + $gap}]
             }
         }
+        if {$index == $centre} {dict set record axis [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2}]}
         set x [expr {$x + [u 1.5]}]
     }
+    unset layout
     lappend drawn $record
 }
 
-# rows on one vertical axis, the capacitors at the right end of the widest
+# rows on the axis of their centre groups, the capacitors at the right
 set outers {}
+set shifts {}
 set right 0
 foreach record $drawn {
     if {[dict get $record kind] eq "capacitors"} {
         lappend outers {}
+        lappend shifts 0
         continue
     }
     set clearance [expr {[dict get $record kind] eq "resistors" ? $resistor_clearance : $ring_clearance}]
     set outer [grow [dict get $record bounds] [expr {$clearance + $tap_width}]]
+    set shift [expr {-[dict get $record axis]}]
     lappend outers $outer
-    lassign $outer x1 y1 x2 y2
-    set right [expr {max($right, ($x2 - $x1) / 2)}]
+    lappend shifts $shift
+    set right [expr {max($right, [lindex $outer 2] + $shift)}]
 }
-set shifts {}
-foreach record $drawn outer $outers {
-    lassign [dict get $record bounds] x1 y1 x2 y2
-    if {$outer eq ""} {
-        lappend shifts [expr {$right - $x2}]
-    } else {
-        lassign $outer x1 y1 x2 y2
-        lappend shifts [expr {-($x1 + $x2) / 2}]
+foreach record $drawn index [lsearch -all $drawn *] {
+    if {[dict get $record kind] eq "capacitors"} {
+        lset shifts $index [expr {$right - [lindex [dict get $record bounds] 2]}]
     }
 }
 
