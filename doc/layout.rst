@@ -107,7 +107,7 @@ then be changed.
 Size and checks
 ---------------
 
-The cell is 193.0 um by 233.0 um, 44,997 um2 (ota.area_um2).
+The cell is 193.0 um by 233.0 um, 45,009 um2 (ota.area_um2).
 ``signoff run signoff/ota.toml`` gave:
 
 =========== ======================================================
@@ -117,7 +117,7 @@ drc         no violation, in the kit's KLayout deck and in Magic's
             full rules
 lvs         56 devices and 10 ports match, in the configuration's
             port order
-pex         2896 fF of wiring capacitance, the most of it on VSS
+pex         2897 fF of wiring capacitance, the most of it on VSS
             (1690 fF) and VDD (1095 fF)
 faults      the planted ring fault is caught by lvs
 spec        ota_gm_flatness gives no value (see below)

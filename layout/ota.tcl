@@ -539,7 +539,8 @@ proc tracks {group} {
     foreach item [lsort -integer -index 1 [lmap {net span} $spans {list $net {*}$span}]] {
         lassign $item net low high
         set low [expr {$low - [u 0.3]}]
-        set high [expr {[dict exists $trunks $net] ? [lindex [dict get $trunks $net] 0] : $high} + [u 0.3]]
+        if {[dict exists $trunks $net]} {set high [lindex [dict get $trunks $net] 0]}
+        set high [expr {$high + [u 0.3]}]
         set track 0
         while {$track < [llength $ends] && [lindex $ends $track] + [u 0.6] > $low} {incr track}
         if {$track == [llength $ends]} {lappend ends $high} else {lset ends $track $high}
