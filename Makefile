@@ -7,7 +7,7 @@ CELLS := ota_core adaptive_bias cmfb bias_tree vcm_ref tgate comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/test_ctrl/test_ctrl.spice
 PROBE := build/bench/ota_probe.spice
-LAYOUT := build/layout/ota.gds build/ota/ota.spice
+LAYOUT := build/layout/ota.gds build/ota/ota.spice build/layout/ota_extracted.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm test_input test_idle cmfb_idle
@@ -47,6 +47,13 @@ build/layout/ota.gds: layout/ota.tcl netlist/ota.spice $(NETLISTS)
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1
 	@test -s $@ || { grep -i error build/layout/ota.log; echo "magic wrote no $@ (build/layout/ota.log)"; exit 1; }
+
+# Parallel units are merged for simulation, since the unmerged extraction
+# runs the filter benches about three times slower.
+build/layout/ota_extracted.spice: layout/extract.tcl build/layout/ota.gds build/ota/ota.spice
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@test -s $@ || { grep -i error build/layout/extract.log; echo "magic wrote no $@ (build/layout/extract.log)"; exit 1; }
 
 # The Cw lines are ideal capacitors that stand in for this layout's wiring in
 # the schematic simulation. LVS would count them as devices, so they stay out
