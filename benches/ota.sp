@@ -1,4 +1,4 @@
-* ota: dc transfer, branch currents and open-loop gain
+* ota: dc transfer and open-loop gain
 .include netlist/ota.spice
 
 .param vcm_level={0.6*vdd}
@@ -34,25 +34,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Device currents are read by instance name, which holds for the schematic netlist only.
 save v(INP) v(INN) i(vop) i(von) i(vdd)
-save @m.xdut.xcore.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xdut.xcore.xm15.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm16.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[id]
-save @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]
 dc vdm -0.35 0.35 0.0025
 let vdiff = v(INP)-v(INN)
 let iout_p = i(vop)
 let iout_n = i(von)
-let branch_p = @m.xdut.xcore.xm11.msky130_fd_pr__pfet_01v8_lvt[id]
-let branch_n = @m.xdut.xcore.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
-let sink_p = @m.xdut.xcore.xm15.msky130_fd_pr__nfet_01v8[id]
-let sink_n = @m.xdut.xcore.xm16.msky130_fd_pr__nfet_01v8[id]
-let tail_p = @m.xdut.xcore.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm5.msky130_fd_pr__nfet_01v8[id]
-let tail_n = @m.xdut.xcore.xm4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xm6.msky130_fd_pr__nfet_01v8[id]
 * IBP is sunk from VDD through the OTA, so it is taken out of the supply current.
 let supply = -i(vdd)-1u
-wrdata ota_dc.txt vdiff iout_p iout_n branch_p branch_n sink_p sink_n tail_p tail_n supply
+wrdata ota_dc.txt vdiff iout_p iout_n supply
 
 * transconductance phase with the outputs held
 save i(vop) i(von) v(OUTP) v(OUTN)

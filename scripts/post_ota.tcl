@@ -22,8 +22,7 @@ if {$argc > 0} {
 }
 
 set full_scale 0.3
-set dc [load [file join $folder ota_dc.txt] \
-    {vdiff iout_p iout_n branch_p branch_n sink_p sink_n tail_p tail_n supply} 9]
+set dc [load [file join $folder ota_dc.txt] {vdiff iout_p iout_n supply} 9]
 set voltages [measure::column $dc vdiff]
 set count [llength $voltages]
 
@@ -61,18 +60,6 @@ foreach v $inner g $slopes {
     }
 }
 
-# least branch and tail currents within full scale
-set branch_min Inf
-set tail_min Inf
-for {set i 0} {$i < $count} {incr i} {
-    if {abs([lindex $voltages $i]) > $full_scale + $tolerance} continue
-    foreach name {branch_p branch_n sink_p sink_n} {
-        set branch_min [expr {min($branch_min, [lindex [measure::column $dc $name] $i])}]
-    }
-    foreach name {tail_p tail_n} {
-        set tail_min [expr {min($tail_min, [lindex [measure::column $dc $name] $i])}]
-    }
-}
 set idle [measure::interpolate $voltages [measure::column $dc supply] 0.0]
 
 # open-loop gain at the lowest frequency
@@ -96,8 +83,6 @@ if {$phase >= 0.0} {
 
 measure::figure gm_us [expr {$gm0 * 1e6}] %.4f
 measure::figure gm_flat_pct [expr {$deviation * 100.0}] %.3f
-measure::figure branch_min_ua [expr {$branch_min * 1e6}] %.4f
-measure::figure tail_min_ua [expr {$tail_min * 1e6}] %.4f
 measure::figure idle_ua [expr {$idle * 1e6}] %.3f
 measure::figure gain_db [expr {20.0 * log10($gain_low)}] %.2f
 measure::figure pole_mhz [expr {1.0 / tan(-$phase)}] %.2f
