@@ -1,0 +1,39 @@
+Choice of the sense stage
+=========================
+
+The OTA now uses a weak-inversion LVT pair at 3 uA a side with separate tails and a 33 kOhm res_high_po between the sources, and a sense stage that compares each input with a follower of the other input through a res_high_po of the same width, 3.2 times as long. Each sense device has its own PMOS diode. One copy of it feeds the boost diode, and a second copy is turned round by an NMOS mirror and taken out of the follower node that the sense current enters, so that each follower carries a fixed 0.4 uA whatever the sense current. Nothing that the boost does reaches the followers, so the sense stage is a feedforward function of the differential input and forms no loop.
+
+Two directions were tried on the schematic with scratch decks of the OTA bench (outputs held at VCM, DC sweep of +/-350 mV). The figures below are the largest deviation of the incremental Gm from its value at zero within +/-300 mV.
+
+Square law throughout
+---------------------
+
+A pair of nfet_01v8_lvt, W = 6 um (five fingers) and L = 9 um, at 3 uA a device (overdrive near 0.2 V), shared one tail of a fixed part and a boost. The squarer had two devices on INP and INN and a reference device of four times their width on a common source with its own tail, and the boost was a mirror of the squarer's excess over its idle current. The reference device needs the input common mode. With its gate at VCM the idle boost moves with the input common mode by about as much as the whole boost at full scale for 50 mV of offset, which the gain row with the input 50 mV off VCM cannot take. The common mode was therefore rebuilt from the pair's own source by a diode-connected replica of a pair device, which closes a positive loop through the pair: its gain was measured at 0.45 at tt by breaking it at the reference gate.
+
+==================================================== ======== ======== ======== =====================
+Square-law variant                                   tt       ss_cold  ff_hot   notes
+==================================================== ======== ======== ======== =====================
+reference rebuilt from the pair, reference 2 x       81%                        settled with the boost clipped at zero, the replica 48 mV above the input common mode
+same, replica drawn in the pair's finger width       58%                        the squarer's reference gives up current, so the boost falls short
+same, reference 8 x, best copy ratio                 36%      67%      19%      loop gain near 0.5 doubles the boost error
+reference at VCM (common mode not followed)          9 to 16% 19%      4%       the best that the device law allows
+==================================================== ======== ======== ======== =====================
+
+With the common mode taken from VCM the curve still rose by 2% near 150 mV and fell by 9% at 300 mV at the best copy ratio. The high-side device runs at 0.35 V of overdrive, where mobility falls, while the low-side device is in moderate inversion, so a constant common overdrive does not give a linear difference current with these devices. At ss_cold the pair's source sat near 0.12 V at the lowest input common mode, and the pair needed about 2 uA more than the present OTA. This direction was dropped.
+
+Degeneration by the poly resistor
+---------------------------------
+
+The first step kept the earlier pair (1.8 uA a side, 22 kOhm) and only returned each sense device's own current. It gave 1.4% at tt but 10.6% at ss_cold, 7.9% at ff_hot and a collapse at ss_cold_low_passives, where the boost fed the pair more current than the fold could supply and the output branch emptied. With the low-side device near 0.06 uA at full scale, a 20% change of the boost copy ratio moved the flatness figure by 15 points.
+
+The pair was then moved to 3 uA a side with the resistor raised so that Gm stays at 15 uS. The resistor then carries half of 1/Gm, the low-side device keeps about 0.5 uA at full scale, and a sense resistor of the same width follows the pair's resistor over the corners. The same sense stage then gave nearly the same curve at tt, ss_cold and ff_hot, and the rest was a fit of the sense width, the follower width, the copy ratio and the sense resistor at tt.
+
+====================================================== ======== ======== ======== ======================
+Degenerated pair                                       tt       ss_cold  ff_hot   ss_cold_low_passives
+====================================================== ======== ======== ======== ======================
+1.8 uA, 22 kOhm, own-current return                    1.4%     10.6%    7.9%     142%
+3 uA, 38 kOhm, first fit                               3.3%     3.7%     2.3%
+3 uA, 33 kOhm, kept (sink 7 uA, longer cascodes)       2.1%     3.5%     2.7%     9.5%
+====================================================== ======== ======== ======== ======================
+
+The kept figures come from `signoff sim signoff/gigquad.toml ota --corner C` and `signoff sim crossings/gigquad.toml ota --corner C` on the schematic. The remaining curve is a fourth-order ripple of about +2% near 200 mV and -2% at 300 mV, which the exponential onset of the sense device leaves against the quadratic start that the pair needs. At ss_cold_low_passives the low poly and the cold pair raise Gm to 17.5 uS, so the 5.2 uA peak brings the output branch near its 7 uA sink, and the last 50 mV droop. The 1% flatness aim is not met.
