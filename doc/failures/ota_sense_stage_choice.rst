@@ -16,10 +16,10 @@ Square-law variant                                   tt       ss_cold  ff_hot   
 reference rebuilt from the pair, reference 2 x       81%                        settled with the boost clipped at zero, the replica 48 mV above the input common mode
 same, replica drawn in the pair's finger width       58%                        the squarer's reference gives up current, so the boost falls short
 same, reference 8 x, best copy ratio                 36%      67%      19%      loop gain near 0.5 doubles the boost error
-reference at VCM (common mode not followed)          9 to 16% 19%      4%       the best that the device law allows
+reference at VCM (common mode not followed)          5 to 16% 19%      4%       copy ratio swept at tt, the corners at one ratio
 ==================================================== ======== ======== ======== =====================
 
-With the common mode taken from VCM the curve still rose by 2% near 150 mV and fell by 9% at 300 mV at the best copy ratio. The high-side device runs at 0.35 V of overdrive, where mobility falls, while the low-side device is in moderate inversion, so a constant common overdrive does not give a linear difference current with these devices. At ss_cold the pair's source sat near 0.12 V at the lowest input common mode, and the pair needed about 2 uA more than the present OTA. This direction was dropped.
+With the common mode taken from VCM the best copy ratio still left Gm 5.4% high near 200 mV, and a lower ratio traded that for a fall of 9% at 300 mV. The high-side device runs at 0.35 V of overdrive, where mobility falls, while the low-side device is in moderate inversion, so a constant common overdrive does not give a linear difference current with these devices. At ss_cold the pair's source sat near 0.12 V at the lowest input common mode, and the pair needed about 2 uA more than the present OTA. This direction was dropped.
 
 Degeneration by the poly resistor
 ---------------------------------
@@ -37,3 +37,20 @@ Degenerated pair                                       tt       ss_cold  ff_hot 
 ====================================================== ======== ======== ======== ======================
 
 The kept figures come from `signoff sim signoff/gigquad.toml ota --corner C` and `signoff sim crossings/gigquad.toml ota --corner C` on the schematic. The remaining curve is a fourth-order ripple of about +2% near 200 mV and -2% at 300 mV, which the exponential onset of the sense device leaves against the quadratic start that the pair needs. At ss_cold_low_passives the low poly and the cold pair raise Gm to 17.5 uS, so the 5.2 uA peak brings the output branch near its 7 uA sink, and the last 50 mV droop. The 1% flatness aim is not met.
+
+Results of the kept design
+--------------------------
+
+All figures are from the schematic with `--samples 0`, at the three sign-off corners and the crossings of crossings/corners.toml.
+
+======================================= ======== ======== ======== =====================
+Figure                                  tt       ss_cold  ff_hot   worst crossing
+======================================= ======== ======== ======== =====================
+THD at 600 mVpp, 5 kHz (thd)            -70.6 dB -54.0 dB -62.8 dB -39.1 dB at ss_cold_low_passives, -44.5 dB at sf_cold
+THD, input common mode 50 mV off        -64.0 dB -52.3 dB -59.9 dB
+Gm (ota)                                14.9 uS  14.6 uS  15.1 uS  17.6 uS at ff_cold
+OTA DC gain (ota)                       53.9 dB  51.0 dB  55.7 dB  51.4 dB at ff_hot_low_supply
+Input noise at 85 C (noise)             186 uV   221 uV   157 uV
+======================================= ======== ======== ======== =====================
+
+The power bench at tt gives 244.4 uW at full swing and 216.9 uW idle. The OTA draws 21.4 uA idle at tt against 17.2 uA for the first cut, from the larger pair current and the 7 uA sinks.
