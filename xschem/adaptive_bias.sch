@@ -46,25 +46,25 @@ C {devices/lab_pin.sym} -500 70 0 0 {name=l21 sig_type=std_logic lab=resistor_p}
 C {devices/lab_pin.sym} -500 130 0 0 {name=l22 sig_type=std_logic lab=shift_p}
 C {devices/lab_pin.sym} -520 100 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {3.2 x the pair resistor in the same width, so the boost slope follows it} -460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -100 0 0 {name=M6 L=1 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -100 0 0 {name=M6 L=1 W=6 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} -880 -130 0 0 {name=l24 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -920 -100 0 1 {name=l25 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} -880 -70 0 0 {name=l26 sig_type=std_logic lab=shift_p}
 C {devices/lab_pin.sym} -880 -100 0 0 {name=l27 sig_type=std_logic lab=VSS}
 T {follower of the other input, weak inversion} -860 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 300 0 0 {name=M7 L=8 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -900 300 0 0 {name=M7 L=8 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -880 270 0 0 {name=l28 sig_type=std_logic lab=shift_p}
 C {devices/lab_pin.sym} -920 300 0 1 {name=l29 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} -880 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -880 300 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {follower bias 0.4 uA, long for matching} -860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -700 300 0 0 {name=M8 L=2 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -700 300 0 0 {name=M8 L=2 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -680 270 0 0 {name=l32 sig_type=std_logic lab=shift_p}
 C {devices/lab_pin.sym} -720 300 0 1 {name=l33 sig_type=std_logic lab=return_p}
 C {devices/lab_pin.sym} -680 330 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -680 300 0 0 {name=l35 sig_type=std_logic lab=VSS}
 T {returns the own sense current, follower current stays fixed} -660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=M9 L=2 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=M9 L=2 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -280 270 0 0 {name=l36 sig_type=std_logic lab=return_p}
 C {devices/lab_pin.sym} -320 300 0 1 {name=l37 sig_type=std_logic lab=return_p}
 C {devices/lab_pin.sym} -280 330 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -105,31 +105,31 @@ C {devices/lab_pin.sym} 500 70 0 0 {name=l60 sig_type=std_logic lab=resistor_n}
 C {devices/lab_pin.sym} 500 130 0 0 {name=l61 sig_type=std_logic lab=shift_n}
 C {devices/lab_pin.sym} 480 100 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {3.2 x the pair resistor in the same width, so the boost slope follows it} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=M15 L=1 W=12 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=M15 L=1 W=6 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 920 -130 0 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 -100 0 1 {name=l64 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 920 -70 0 0 {name=l65 sig_type=std_logic lab=shift_n}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l66 sig_type=std_logic lab=VSS}
 T {follower of the other input, weak inversion} 940 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M16 L=8 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M16 L=8 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l67 sig_type=std_logic lab=shift_n}
 C {devices/lab_pin.sym} 880 300 0 1 {name=l68 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {follower bias 0.4 uA, long for matching} 940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M17 L=2 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M17 L=2 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 270 0 0 {name=l71 sig_type=std_logic lab=shift_n}
 C {devices/lab_pin.sym} 680 300 0 1 {name=l72 sig_type=std_logic lab=return_n}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {returns the own sense current, follower current stays fixed} 740 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M18 L=2 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M18 L=2 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 270 0 0 {name=l75 sig_type=std_logic lab=return_n}
 C {devices/lab_pin.sym} 280 300 0 1 {name=l76 sig_type=std_logic lab=return_n}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l78 sig_type=std_logic lab=VSS}
 T {return diode} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 500 0 0 {name=M19 L=2 W=10 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -100 500 0 0 {name=M19 L=2 W=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -80 470 0 0 {name=l79 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} -120 500 0 1 {name=l80 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} -80 530 0 0 {name=l81 sig_type=std_logic lab=VSS}

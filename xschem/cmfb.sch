@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 820 600 0 1 {name=l52 sig_type=std_logic lab=ADAPT_OFF}
 C {devices/lab_pin.sym} 860 630 0 0 {name=l53 sig_type=std_logic lab=leg}
 C {devices/lab_pin.sym} 860 600 0 0 {name=l54 sig_type=std_logic lab=VDD}
 T {opens in test mode} 880 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=M12 L=2 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=M12 L=2 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 570 0 0 {name=l55 sig_type=std_logic lab=leg}
 C {devices/lab_pin.sym} 1240 600 0 1 {name=l56 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} 1280 630 0 0 {name=l57 sig_type=std_logic lab=VSS}
