@@ -42,7 +42,7 @@ $(PROBE): netlist/ota.spice scripts/cmfb_probe.tcl
 	tclsh scripts/cmfb_probe.tcl netlist/ota.spice $@
 
 # magic exits 0 after an error in its script, so check that the GDS was written
-build/layout/ota.gds: layout/ota.tcl netlist/ota.spice $(NETLISTS)
+build/layout/ota.gds: layout/ota.tcl build/ota/ota.spice
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl < /dev/null > build/layout/ota.log 2>&1

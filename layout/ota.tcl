@@ -1,5 +1,6 @@
 set output build/layout/ota.gds
-set ports {INP INN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD VSS}
+set schematic build/ota/ota.spice
+set probe build/layout/resistor_probe
 
 drc off
 load ota
@@ -10,50 +11,59 @@ snap internal
 # A group is {pattern count members ?dummies? ?part/parts?}. alternate repeats the
 # members in turn, centroid lays two members out as ABBA, sequence takes the
 # members as written, and spread interleaves {member units ...} evenly. count
-# is the units (or resistor segments) of each member. The first group of a row
-# sits on the axis, and each later group is split in two halves about it.
+# is the units of each member. The first group of a row sits on the axis, and
+# each later group is split in two halves about it. A device's fingers (nf
+# times mult) are shared evenly among its units.
 set rows {
-    {capacitors {{sequence - {cmfb.C1 cmfb.C2}}}}
     {resistors {
-        {alternate 8 {adaptive.R1 adaptive.R2}}
-        {alternate 10 {cmfb.R1 cmfb.R2}}
-        {alternate 4 {core.R1}}}}
-    {nmos {{alternate 2 {core.M5 core.M6} dummies}}}
-    {nmos {{sequence - {adaptive.M3 adaptive.M7 adaptive.M13 cmfb.M12
-        adaptive.M13 adaptive.M7 adaptive.M3} dummies}}}
-    {nmos {{spread - {core.M3 9 core.M4 9 core.M17 5} dummies}}}
-    {nmos {{alternate 29 {core.M15 core.M16} dummies 1/3}}}
-    {nmos {{alternate 29 {core.M15 core.M16} dummies 2/3}}}
-    {nmos {{alternate 29 {core.M15 core.M16} dummies 3/3}}}
+        {sequence - {core.R1}}
+        {sequence - {adaptive.R1 adaptive.R2}}
+        {sequence - {cmfb.R1 cmfb.R2}}}}
+    {nmos {{sequence - {core.M5 core.M6 adaptive.M19 cmfb.M12 adaptive.M19 core.M6 core.M5} dummies}}}
+    {nmos {{sequence - {core.M3 core.M4 core.M3 core.M17 core.M4 core.M3 core.M4} dummies}}}
+    {nmos {{alternate 7 {core.M15 core.M16} dummies 1/2}}}
+    {nmos {{alternate 7 {core.M15 core.M16} dummies 2/2}}}
     {nmos {
         {alternate 2 {core.M13 core.M14} dummies}
-        {alternate 2 {adaptive.M2 adaptive.M6} dummies}
+        {sequence - {adaptive.M8 adaptive.M9 adaptive.M9 adaptive.M8
+            adaptive.M17 adaptive.M18 adaptive.M18 adaptive.M17}}
+        {alternate 2 {adaptive.M7 adaptive.M16} dummies}
         {sequence - {cmfb.M3 cmfb.M4 cmfb.M8 cmfb.M7} dummies}
         {sequence - {core.M23 core.M20}}
-        {sequence - {adaptive.M14}}}}
+        {sequence - {adaptive.M20}}}}
     {nmos {
         {centroid 4 {core.M1 core.M2} dummies}
-        {centroid 2 {adaptive.M4 adaptive.M8} dummies}
-        {centroid 2 {adaptive.M5 adaptive.M1} dummies}
+        {centroid 2 {adaptive.M15 adaptive.M6} dummies}
+        {sequence - {adaptive.M5 adaptive.M14} dummies}
         {sequence - {cmfb.M1 cmfb.M2 cmfb.M6 cmfb.M5} dummies}}}
     {pmos {
+        {sequence - {core.M9 core.M10 core.M9 core.M10 core.M9 cmfb.M9
+            core.M10 core.M9 core.M10 core.M9 core.M10} dummies}
         {alternate 2 {core.M11 core.M12} dummies}
-        {alternate 5 {core.M9 core.M10} dummies}
-        {sequence - {core.M18 core.M19}}}}
-    {pmos {{alternate 9 {core.M7 core.M8} dummies 1/2}}}
-    {pmos {{alternate 9 {core.M7 core.M8} dummies 2/2}}}
+        {sequence - {core.M19 cmfb.M10}}
+        {sequence - {core.M21 cmfb.M11}}}}
+    {pmos {{alternate 13 {core.M7 core.M8} dummies 1/2}}}
+    {pmos {{alternate 13 {core.M7 core.M8} dummies 2/2}}}
     {pmos {
-        {centroid 2 {adaptive.M10 adaptive.M12} dummies}
-        {sequence - {adaptive.M9 adaptive.M11}}
-        {sequence - {cmfb.M9 cmfb.M10 cmfb.M11}}
-        {sequence - {core.M21 core.M22}}}}
+        {sequence - {adaptive.M3 adaptive.M2 adaptive.M4
+            adaptive.M13 adaptive.M11 adaptive.M12} dummies}
+        {sequence - {adaptive.M1 adaptive.M10}}
+        {sequence - {core.M18 core.M22}}}}
 }
+
+# side by side right of the first row
+set capacitors {cmfb.C1 cmfb.C2}
+
+# length in um that a resistor's snake legs come near
+set resistor_leg 17.0
 
 # drawing rules in internal units of 5 nm
 proc u {microns} {expr {int(round($microns * 200.0))}}
 set gap [u 0.6]
 set ring_clearance [u 0.5]
 set resistor_clearance [u 0.8]
+set capacitor_gap [u 2.0]
+set capacitor_route [u 1.5]
 set tap_width [u 0.41]
 set track_width [u 0.4]
 set track_pitch [u 0.8]
@@ -98,22 +108,24 @@ proc subcircuit {path name} {
     error "$path holds no subcircuit $name"
 }
 
-proc parameter {line name} {
+proc parameter {line name {default ""}} {
     if {![regexp -nocase "\\s${name}=(\[0-9.eE+-\]+)" $line -> value]} {
+        if {$default ne ""} {return $default}
         error "no $name in: $line"
     }
     return $value
 }
 
-# flat devices keyed by block and instance, core.M1, nets in lower case
+# Flat devices keyed by block and instance, core.M1, nets in lower case. A
+# transistor's w and nf are those of all its fingers, W and nf times mult.
 set devices [dict create]
-lassign [subcircuit netlist/ota.spice ota] top_pins top_body
+lassign [subcircuit $schematic ota] ports top_body
 foreach line $top_body {
     set words [regexp -all -inline {\S+} $line]
     if {![string match -nocase x* [lindex $words 0]]} continue
     set block [string range [lindex $words 0] 1 end]
     set cell [lindex $words end]
-    lassign [subcircuit build/xschem/$cell.spice $cell] pins body
+    lassign [subcircuit $schematic $cell] pins body
     set map [dict create]
     foreach pin $pins net [lrange $words 1 end-1] {
         dict set map [string tolower $pin] [string tolower $net]
@@ -130,12 +142,19 @@ foreach line $top_body {
                 lappend nets $block.$net
             }
         }
+        set key $block.[string range [lindex $words 0] 1 end]
+        set mult [parameter $device mult [parameter $device m 1]]
+        set w [parameter $device W]
         set record [dict create model [string range $model 14 end] nets $nets \
-            w [parameter $device W] l [parameter $device L]]
+            w $w l [parameter $device L]]
         if {[string match *fet* $model]} {
-            dict set record nf [parameter $device nf]
+            set nf [parameter $device nf]
+            dict set record nf [expr {$nf * $mult}]
+            dict set record w [expr {$w * $mult}]
+        } elseif {$mult != 1} {
+            error "$key has mult = $mult, but each resistor and capacitor is drawn as one device"
         }
-        dict set devices $block.[string range [lindex $words 0] 1 end] $record
+        dict set devices $key $record
     }
 }
 
@@ -188,9 +207,9 @@ proc group_order {group} {
     list $order $dummies
 }
 
-# Split each device into its units. A finger count that does not divide
-# among the units is spread as evenly as it goes, and a one-finger device
-# is split in width.
+# Split each transistor into its units of whole fingers, spread as evenly as
+# they go. A unit is never cut in width, since the kit bins its models by the
+# finger's width and the layout must simulate as the schematic does.
 set placed [dict create]
 foreach row $rows {
     foreach group [lindex $row 1] {
@@ -199,6 +218,7 @@ foreach row $rows {
         }
     }
 }
+foreach key $capacitors {dict incr placed $key}
 foreach key [dict keys $devices] {
     if {![dict exists $placed $key]} {
         error "$key has no place in the rows"
@@ -213,23 +233,18 @@ dict for {key count} $placed {
     dict with device {
         set list {}
         if {[string match *fet* $model]} {
-            if {$nf >= $count} {
-                for {set i 0} {$i < $count} {incr i} {
-                    set fingers [expr {($nf * ($i + 1)) / $count - ($nf * $i) / $count}]
-                    lappend list [list w [expr {double($w) / $nf}] l $l nf $fingers]
-                }
-                if {$nf % $count} {
-                    puts "warning: $key has $nf fingers in $count unequal units"
-                }
-            } else {
-                for {set i 0} {$i < $count} {incr i} {
-                    lappend list [list w [expr {double($w) / $count}] l $l nf 1]
-                }
+            if {$nf < $count} {
+                error "$key has $nf fingers for $count units"
             }
-        } elseif {[string match res* $model]} {
             for {set i 0} {$i < $count} {incr i} {
-                lappend list [list w $w l [expr {double($l) / $count}]]
+                set fingers [expr {($nf * ($i + 1)) / $count - ($nf * $i) / $count}]
+                lappend list [list w [expr {double($w) / $nf}] l $l nf $fingers]
             }
+            if {$nf % $count} {
+                puts "warning: $key has $nf fingers in $count unequal units"
+            }
+        } elseif {$count > 1} {
+            error "$key is placed $count times, but each resistor and capacitor is one device"
         } else {
             lappend list [list w $w l $l]
         }
@@ -237,15 +252,38 @@ dict for {key count} $placed {
     dict set units $key $list
 }
 
-# generator parameters of a unit
+# Magic extracts a high poly resistor of 0.35, 0.69, 1.41, 2.85 or 5.73 um as
+# that fixed-width device, and any other width as res_high_po. A res_high_po
+# of the schematic at a fixed width is therefore drawn 0.01 um wider, so that
+# it extracts under the schematic's model name, and a warning asks for the
+# schematic to follow.
+set fixed_widths {0p35 0.35 0p69 0.69 1p41 1.41 2p85 2.85 5p73 5.73}
+proc resistor_width {key model w} {
+    global fixed_widths
+    if {$model eq "res_high_po"} {
+        foreach {suffix width} $fixed_widths {
+            if {abs($w - $width) < 0.01} {
+                set drawn [expr {$width + 0.01}]
+                puts "warning: $key, a res_high_po of W = $w, is drawn at W = $drawn, which the schematic should give"
+                return $drawn
+            }
+        }
+        return $w
+    }
+    if {![regexp {^res_high_po_(\d)p(\d\d)$} $model -> whole fraction]} {
+        error "$key is a $model, which the script does not draw"
+    }
+    return $whole.$fraction
+}
+
+# generator parameters of a unit; a resistor is a snake of legs
 proc generator {model size} {
     dict with size {}
     if {[string match *fet* $model]} {
         set extra [list w $w l $l nf $nf guard 0 topc 0 botc 1]
-    } elseif {$model eq "res_high_po"} {
-        # the generators come in fixed widths; any width extracts as res_high_po
-        set model res_high_po_[expr {$w < 0.5 ? "0p35" : "0p69"}]
-        set extra [list w $w wmax $w l $l guard 0]
+    } elseif {[string match res_high_po* $model]} {
+        set model res_high_po_[expr {$w < 0.69 ? "0p35" : "0p69"}]
+        set extra [list w $w wmax $w l $leg nx $legs snake [expr {$legs > 1}] guard 0]
     } else {
         set extra [list w $w l $l]
     }
@@ -283,8 +321,8 @@ proc measure {cell model} {
         dict set shape contacts [layer_box metal1 [list $gx1 $y1 $gx2 $gy1]]
     } elseif {[string match res* $model]} {
         set middle [expr {($y1 + $y2) / 2}]
-        dict set shape top [layer_box metal1 [list $x1 $middle $x2 $y2]]
-        dict set shape bottom [layer_box metal1 [list $x1 $y1 $x2 $middle]]
+        dict set shape top [layer_box xpc [list $x1 $middle $x2 $y2]]
+        dict set shape bottom [layer_box xpc [list $x1 $y1 $x2 $middle]]
     } else {
         set strip [layer_box metal4 [list [expr {$x2 - [u 1.0]}] $y1 $x2 $y2]]
         dict set shape strip $strip
@@ -300,18 +338,68 @@ proc shift {area dx dy} {
     list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
 }
 
+# model and length in microns of the one device that Magic extracts from a
+# generated cell
+proc extracted {name} {
+    global probe
+    select cell $name
+    extract cell $probe
+    select clear
+    set file [open $probe.ext]
+    set text [read $file]
+    close $file
+    file delete $probe.ext
+    if {![regexp -line {^device rsubckt sky130_fd_pr__(\S+) .* l=(\d+) } $text -> model length]} {
+        error "no resistor extracted from $name"
+    }
+    regexp -line "^parameters sky130_fd_pr__$model l=l\\+(\\d+)" $text -> extra
+    list $model [expr {($length + $extra) / 200.0}]
+}
 
 # Generate one unit and work out where it goes: its lower left corner at x,
 # a MOS unit's channel bottom on y, a resistor's middle on y. The unit is
 # moved there once its row has its final place. Pins are {net side x y}.
 set instance_count 0
-proc draw_unit {model size nets name x y} {
+proc generate {model size name} {
     global instance_count
     lassign [generator $model $size] gencell parameters
     # Magic refuses a cell on an exact copy of itself, so each starts apart
     incr instance_count
     box values [expr {$instance_count * 2}] 0 [expr {$instance_count * 2}] 0
     magic::gencell $gencell $name {*}$parameters
+}
+
+# Magic counts the bends of a snake by its own rule, so the legs are drawn,
+# extracted and corrected until the extracted length is the schematic's.
+proc draw_resistor {key model size name} {
+    global resistor_leg
+    set length [dict get $size l]
+    set legs [expr {max(1, 2 * int(round(($length / $resistor_leg - 1) / 2.0)) + 1)}]
+    set leg [expr {round($length / $legs * 200.0) / 200.0}]
+    set size [dict merge $size [list w [resistor_width $key $model [dict get $size w]] legs $legs]]
+    for {set try 0} {$try < 6} {incr try} {
+        generate $model [dict merge $size [list leg $leg]] $name
+        lassign [extracted $name] found drawn
+        if {$found ne $model} {
+            error "$key extracts as $found, not as the schematic's $model"
+        }
+        if {abs($drawn - $length) < 0.0075 * $legs} {
+            return $drawn
+        }
+        select cell $name
+        delete
+        set leg [expr {round(($leg + ($length - $drawn) / $legs) * 200.0) / 200.0}]
+    }
+    error "$key extracts at $drawn um, not at the schematic's $length um"
+}
+
+proc draw_unit {key model size nets name x y} {
+    if {[string match res* $model]} {
+        set drawn [draw_resistor $key $model $size $name]
+        puts "$key: [dict get $size l] um drawn as $drawn um"
+    } else {
+        generate $model $size $name
+    }
     set shape [measure [instance list celldef $name] $model]
     lassign [dict get $shape bounds] x1 y1 x2 y2
     set dx [expr {$x - $x1}]
@@ -329,15 +417,22 @@ proc draw_unit {model size nets name x y} {
             lappend pins [list [expr {$i % 2 ? $source : $drain}] top $sx [expr {$gy2 + $dy}]]
         }
         set strap [shift [dict get $shape contacts] $dx $dy]
-        lappend straps $strap
+        lappend straps [list metal1 $strap]
         set middle [expr {$gx1 + $dx + ($fingers / 2) * $pitch + $pitch / 2 - [u 0.145]}]
         lappend pins [list $gate bottom $middle [lindex $strap 1]]
     } elseif {[string match res* $model]} {
+        # a snake's end contacts reach only local interconnect, so each gets
+        # its own contacts to metal1
         set dy [expr {$y - ($y1 + $y2) / 2}]
-        lassign [shift [dict get $shape top] $dx $dy] tx1 ty1 tx2 ty2
-        lassign [shift [dict get $shape bottom] $dx $dy] bx1 by1 bx2 by2
-        lappend pins [list [lindex $nets 1] top [expr {($tx1 + $tx2) / 2}] $ty2]
-        lappend pins [list [lindex $nets 0] bottom [expr {($bx1 + $bx2) / 2}] $by1]
+        foreach end {top bottom} net [lreverse $nets] {
+            lassign [shift [dict get $shape $end] $dx $dy] cx1 cy1 cx2 cy2
+            set middle [expr {($cx1 + $cx2) / 2}]
+            set half [expr {max(17, ($cx2 - $cx1 - 40) / 2)}]
+            set cut [list [expr {$middle - $half}] [expr {$cy1 + 20}] [expr {$middle + $half}] [expr {$cy2 - 20}]]
+            set pad [grow $cut 12]
+            lappend straps [list mcon $cut] [list metal1 $pad]
+            lappend pins [list $net $end $middle [lindex $pad [expr {$end eq "top" ? 3 : 1}]]]
+        }
     } else {
         set dy [expr {$y - $y1}]
         lappend pins [list [lindex $nets 0] plate {*}[shift [dict get $shape plate] $dx $dy]]
@@ -368,8 +463,7 @@ proc merge {row unit} {
     return $row
 }
 
-# nets of the next unit of a device; resistor segments form a chain whose
-# joints alternate between the top and bottom ends
+# key, model, size, nets and instance name of the next unit of a device
 set next [dict create]
 proc unit_of {key} {
     global devices units next
@@ -378,17 +472,12 @@ proc unit_of {key} {
     set device [dict get $devices $key]
     set model [dict get $device model]
     set nets [dict get $device nets]
-    set count [llength [dict get $units $key]]
     if {[string match *fet* $model]} {
         set nets [lrange $nets 0 2]
     } elseif {[string match res* $model]} {
-        set joint [list [lindex $nets 0]]
-        for {set i 1} {$i < $count} {incr i} {lappend joint $key.$i}
-        lappend joint [lindex $nets 1]
-        set ends [lrange $joint $index $index+1]
-        set nets [expr {$index % 2 ? [lreverse $ends] : $ends}]
+        set nets [lrange $nets 0 1]
     }
-    list $model [lindex [dict get $units $key] $index] $nets [string map {. _} $key]_$index
+    list $key $model [lindex [dict get $units $key] $index] $nets [string map {. _} $key]_$index
 }
 
 # devices, row by row, each row on its own axis for now
@@ -404,7 +493,7 @@ foreach row $rows {
         set list {}
         foreach key $order {
             set unit [unit_of $key]
-            set model [lindex $unit 0]
+            set model [lindex $unit 1]
             if {[string match *fet* $model] && ![string match [string index $kind 0]fet* $model]} {
                 error "$key, a $model, stands in a row of kind $kind"
             }
@@ -415,8 +504,9 @@ foreach row $rows {
             set rail [expr {$kind eq "pmos" ? "vdd" : "vss"}]
             set rail [list $rail $rail $rail]
             foreach end {0 end} {
-                lassign [lindex $list $end] model size
-                set dummy [list $model [dict replace $size nf 1] $rail dummy[incr dummy_count]]
+                lassign [lindex $list $end] key model size
+                incr dummy_count
+                set dummy [list dummy$dummy_count $model [dict replace $size nf 1] $rail dummy$dummy_count]
                 set list [expr {$end eq "0" ? [linsert $list 0 $dummy] : [linsert $list end $dummy]}]
             }
         }
@@ -437,11 +527,7 @@ foreach row $rows {
             set unit [draw_unit {*}$item $x $y]
             set record [merge $record $unit]
             set bounds [union $bounds [dict get $unit bounds]]
-            if {$kind eq "capacitors"} {
-                set y [expr {[lindex [dict get $unit bounds] 3] + [u 4.0]}]
-            } else {
-                set x [expr {[lindex [dict get $unit bounds] 2] + $gap}]
-            }
+            set x [expr {[lindex [dict get $unit bounds] 2] + $gap}]
         }
         if {$index == $centre} {dict set record axis [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2}]}
         set x [expr {$x + [u 1.5]}]
@@ -450,16 +536,24 @@ foreach row $rows {
     lappend drawn $record
 }
 
+# the capacitors side by side, their routes reserved above and below
+set bank [dict create kind capacitors instances {} pins {} straps {} bounds {}]
+set x 0
+foreach key $capacitors {
+    set unit [draw_unit {*}[unit_of $key] $x 0]
+    set bank [merge $bank $unit]
+    set x [expr {[lindex [dict get $unit bounds] 2] + $capacitor_gap}]
+}
+set count [llength $capacitors]
+lassign [dict get $bank bounds] x1 y1 x2 y2
+set bank_band [list $x1 [expr {$y1 - ($count - 1) * $capacitor_route - [u 0.5]}] \
+    $x2 [expr {$y2 + $count * $capacitor_route + [u 0.5]}]]
+
 # rows on the axis of their centre groups, the capacitors at the right
 set outers {}
 set shifts {}
 set right 0
 foreach record $drawn {
-    if {[dict get $record kind] eq "capacitors"} {
-        lappend outers {}
-        lappend shifts 0
-        continue
-    }
     set clearance [expr {[dict get $record kind] eq "resistors" ? $resistor_clearance : $ring_clearance}]
     set outer [grow [dict get $record bounds] [expr {$clearance + $tap_width}]]
     set shift [expr {-[dict get $record axis]}]
@@ -467,10 +561,9 @@ foreach record $drawn {
     lappend shifts $shift
     set right [expr {max($right, [lindex $outer 2] + $shift)}]
 }
-foreach record $drawn index [lsearch -all $drawn *] {
-    if {[dict get $record kind] eq "capacitors"} {
-        lset shifts $index [expr {$right - [lindex [dict get $record bounds] 2]}]
-    }
+set bank_shift [expr {$right - [lindex $bank_band 2]}]
+if {[lindex $bank_band 0] + $bank_shift < [lindex $outers 0 2] + [lindex $shifts 0] + [u 1.0]} {
+    error "the capacitors do not fit right of the first row"
 }
 
 # pins of each channel: the top pins of the row below, then the bottom pins
@@ -506,10 +599,8 @@ foreach channel $channels {
         foreach pin $group {dict set reach [lindex $pin 0] $side 1}
     }
 }
-foreach record $drawn {
-    foreach pin [dict get $record pins] {
-        if {[lindex $pin 1] in {plate strip}} {dict set reach [lindex $pin 0] [incr side] 1}
-    }
+foreach pin [dict get $bank pins] {
+    dict set reach [lindex $pin 0] [incr side] 1
 }
 set trunks [dict create]
 set trunk_x [expr {$right + [u 3.0]}]
@@ -549,7 +640,8 @@ proc tracks {group} {
     list [llength $ends] $assigned
 }
 
-# stack the rows and channels
+# Stack the rows and channels. The capacitors share the band of the first
+# row, so the channel above it clears them too.
 set y 0
 set offsets {}
 set channel_tracks {}
@@ -557,17 +649,16 @@ foreach channel $channels index [lsearch -all $channels *] {
     lassign [tracks [lindex $channel 0]] lower_count lower
     lassign [tracks [lindex $channel 1]] upper_count upper
     if {$index > 0} {
-        set outer [lindex $outers $index-1]
-        if {$outer eq ""} {set outer [dict get [lindex $drawn $index-1] bounds]}
-        set y [expr {[lindex $outer 3] + [lindex $offsets end] + $channel_margin}]
+        set y [expr {[lindex $outers $index-1 3] + [lindex $offsets end]}]
+        if {$index == 1} {set y [expr {max($y, [lindex $bank_band 3] + $bank_offset)}]}
+        set y [expr {$y + $channel_margin}]
     }
     set first [expr {$y + $track_width / 2}]
     lappend channel_tracks [list $lower $first $upper [expr {$first + $lower_count * $track_pitch}]]
     set y [expr {$first + ($lower_count + $upper_count) * $track_pitch - $track_pitch + $track_width / 2 + $channel_margin}]
     if {$index < [llength $drawn]} {
-        set outer [lindex $outers $index]
-        if {$outer eq ""} {set outer [dict get [lindex $drawn $index] bounds]}
-        lappend offsets [expr {$y - [lindex $outer 1]}]
+        lappend offsets [expr {$y - [lindex $outers $index 1]}]
+        if {$index == 0} {set bank_offset [expr {$y - [lindex $bank_band 1]}]}
     }
 }
 
@@ -595,7 +686,7 @@ proc reach_trunk {net y} {
 }
 
 # devices to their places and their gate straps
-foreach record $drawn dx $shifts dy $offsets {
+foreach record [list {*}$drawn $bank] dx [list {*}$shifts $bank_shift] dy [list {*}$offsets $bank_offset] {
     foreach instance [dict get $record instances] {
         lassign $instance name x y
         select cell $name
@@ -603,7 +694,8 @@ foreach record $drawn dx $shifts dy $offsets {
     }
     select clear
     foreach strap [dict get $record straps] {
-        rect metal1 {*}[shift $strap $dx $dy]
+        lassign $strap layer area
+        rect $layer {*}[shift $area $dx $dy]
     }
 }
 
@@ -635,32 +727,37 @@ foreach channel $channels placed $channel_tracks index [lsearch -all $channels *
     }
 }
 
-# capacitor plates to their trunks in metal4
-foreach record $drawn dx $shifts dy $offsets {
-    foreach pin [dict get $record pins] {
-        lassign $pin net side x1 y1 x2 y2
-        if {$side ni {plate strip}} continue
-        lassign [shift [list $x1 $y1 $x2 $y2] $dx $dy] x1 y1 x2 y2
-        set tx [lindex [dict get $trunks $net] 0]
-        if {$side eq "plate"} {
-            set ry [expr {$y2 + [u 1.5]}]
-            set mx [expr {($x1 + $x2) / 2}]
-            rect metal4 [expr {$mx - [u 0.5]}] [expr {$y2 - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$ry + [u 0.5]}]
-            rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
-        } else {
-            set ry [expr {($y1 + $y2) / 2}]
-            rect metal4 [expr {$x2 - [u 0.2]}] [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
-        }
-        via3 $tx $ry
-        reach_trunk $net $ry
+# Capacitor plates to their trunks in metal4. Counted from the right, each
+# plate route runs one step higher above the bank, and each strip route but
+# the first one step lower below it, so no route crosses another capacitor.
+set pins [dict get $bank pins]
+set count [expr {[llength $pins] / 2}]
+foreach pin $pins index [lsearch -all $pins *] {
+    lassign $pin net side x1 y1 x2 y2
+    lassign [shift [list $x1 $y1 $x2 $y2] $bank_shift $bank_offset] x1 y1 x2 y2
+    set tx [lindex [dict get $trunks $net] 0]
+    set step [expr {$count - 1 - $index / 2}]
+    set mx [expr {($x1 + $x2) / 2}]
+    if {$side eq "plate"} {
+        set ry [expr {$y2 + ($step + 1) * $capacitor_route}]
+        rect metal4 [expr {$mx - [u 0.5]}] [expr {$y2 - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$ry + [u 0.5]}]
+        rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+    } elseif {$step == 0} {
+        set ry [expr {($y1 + $y2) / 2}]
+        rect metal4 [expr {$x2 - [u 0.2]}] [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+    } else {
+        set ry [expr {$y1 - $step * $capacitor_route}]
+        rect metal4 [expr {$mx - [u 0.5]}] [expr {$ry - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$y1 + [u 0.5]}]
+        rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
     }
+    via3 $tx $ry
+    reach_trunk $net $ry
 }
 
 # Guard rings: substrate taps around the NMOS and resistor rows, n-well taps
 # around the PMOS rows, each tied to its rail's trunk through metal2.
 set well {}
 foreach record $drawn outer $outers dx $shifts dy $offsets {
-    if {$outer eq ""} continue
     lassign [shift $outer $dx $dy] x1 y1 x2 y2
     if {[dict get $record kind] eq "pmos"} {
         set tap nsd

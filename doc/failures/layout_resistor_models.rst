@@ -25,3 +25,10 @@ LVS still matches, since signoff compares no resistor bodies. The fix lies in th
 schematics: use the fixed-width devices at the widths that have them, and
 draw a segmented resistor as its segments in series, so that the schematic
 simulates what the layout holds.
+
+The redrawn OTA draws each resistor as one snake that extracts with the
+schematic's model, W and L (see the notes on snake length and on the
+fixed-width resistor), and the schematics now use the generic device at
+W = 1 um for the degeneration and sense resistors. The extracted Gm
+flatness then follows the schematic's within 0.04 points at tt, ss_cold and
+ff_hot.

@@ -11,3 +11,8 @@ The row now uses the spread pattern, which takes each member's unit count
 ({core.M3 9 core.M4 9 core.M17 5}) and interleaves the units evenly, so the
 count cannot slip. The warning stays, because a resized device whose finger
 count does not divide among its units is drawn the same way.
+
+In the redrawn OTA the tails row is again a written sequence, three
+5-finger units each of core.M3 and M4 round one of core.M17, so that the two
+halves mirror about the axis. The finger count of each unit comes from the
+netlist, and the warning still catches a count that does not divide.
