@@ -146,3 +146,74 @@ Cases of the second reading
        the datasheet asks for the ADC in track mode during test.
      - ``test_idle`` and ``cmfb_idle`` benches at every corner; the ratio
        is listed as pending
+
+Review of the redesigned OTA
+----------------------------
+
+The OTA with the degenerated 3 uA pair, the sense stage that returns its own
+current and the CMFB with an adaptive leg was read at its netlists and run on
+the schematic at the three corners and at the crossings of
+crossings/corners.toml, with copies of the benches where a case needed a
+probe or a changed device. The table keeps the measured failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The CMFB adaptive leg switch (a PMOS with its source on CMFB_CONTROL)
+       is below threshold at 1.62 V and -40 C, so the leg gives 0.08 of the
+       boost instead of 0.5 and the common-mode loop loses its gain at full
+       swing. thd is -31.5 dB at sf_cold and thd_cm -30.9 dB there.
+     - misses thd at a crossing
+     - Remove the switch, since BOOST is already held at VSS in test mode
+       (-71.3 dB in a copy). See the note on the adaptive leg switch.
+     - ``thd`` and ``thd_cm`` at sf_cold and ss_cold_low_passives
+   * - O2
+     - The ten sign-off mismatch samples give -38.95 dB (sample 4) and
+       -38.98 dB (sample 5) at tt, set by HD2. Thirty samples of the ota
+       bench give an even-order error of 4.5e-3 of full scale per OTA, so
+       the filter's HD2 spreads with a sigma near -44 dB. Shifting each
+       device by its own kit sigma puts 85% of that spread in the sense
+       stage: 60% in its PMOS diodes and boost copies (pfet_01v8_lvt, 2 um
+       by 4 um), 12% in the NMOS return mirrors and 8% in the sense devices.
+       The pair holds 5%.
+     - misses thd_mismatch
+     - The sense stage needs about six times its area to bring the
+       three-sigma HD2 from -34.5 dB to -40 dB. Standard-threshold PMOS
+       mirrors halve the mismatch of the largest share for the same area,
+       if the supply switch and diode still fit at ss_cold.
+     - ``thd_mismatch`` at tt, and 30 samples of the ``ota`` bench
+   * - O3
+     - The ota bench no longer writes the branch currents, so the
+       ota_branch_current row has no value. With probes the least branch is
+       1.79 uA at ss_cold and 0.74 uA at sf_cold (1.87 uA with O1 fixed).
+     - hides a project row
+     - Write the cascode currents again from the schematic run.
+     - ``ota`` bench
+   * - O4
+     - ``make views`` stops in layout/ota.tcl with "adaptive.M15 has no place
+       in the rows", because the row plan predates the rebuilt sense stage,
+       so the drawn OTA and its DRC, LVS and extracted THD cannot run.
+     - blocks the drawn OTA's rows
+     - Place the new sense stage in the row plan.
+     - ``make views``
+   * - O5
+     - At ff_hot_low_supply the powerup bench shows test_ctrl leaving NORMAL
+       every third clock (NORM low, then TEST_BIAS high), and the output
+       common mode reaches 60 mV above VCM. With Gear integration, as the test_ctrl bench
+       uses, the logic holds and the outputs settle in 1.9 us.
+     - false powerup figure at a crossing
+     - Gear integration in every bench that holds test_ctrl in kit cells.
+     - ``powerup`` at ff_hot_low_supply
+   * - O6
+     - The power bench gives 244.4 uW at full swing and 216.9 uW idle at tt,
+       against the plan's 200 and 170 uW, which leaves 5.6 uW to the limit.
+     - costs power margin
+     - None asked. The OTA draws 21.4 uA idle against the 20 uA planned.
+     - ``power`` at tt
