@@ -4,6 +4,10 @@
 
 .param input_offset=0 adc_load=2p
 
+* Integrate with gear, because trapezoidal ringing at the 20 ns steps of the
+* long runs flipped the latches of test_ctrl at ff, 1.62 V and 85 C.
+.option method=gear
+
 xdut inp inn outp outn vcm ibias clk rst_n test osc_out vdd 0 gigquad
 
 * bench supply for the digital drivers, so that their power is not counted

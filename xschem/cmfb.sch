@@ -4,103 +4,206 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -400 0 0 0 {name=p1 lab=OUTP}
-C {devices/ipin.sym} -400 40 0 0 {name=p2 lab=OUTN}
-C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=VCM}
-C {devices/opin.sym} -400 120 0 0 {name=p4 lab=CMFB_CONTROL}
-C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=BOOST}
-C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=CASCODE_P}
-C {devices/iopin.sym} -400 240 0 0 {name=p7 lab=IBN}
-C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=ADAPT_OFF}
-C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=VDD}
-C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sense_a}
-C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {sense pair a} 40 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 0 0 0 {name=M2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 -30 0 0 {name=l5 sig_type=std_logic lab=CMFB_CONTROL}
-C {devices/lab_pin.sym} 400 0 0 1 {name=l6 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 440 30 0 0 {name=l7 sig_type=std_logic lab=reference_a}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {sense pair a} 460 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 840 0 0 0 {name=R1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 840 -30 0 0 {name=l9 sig_type=std_logic lab=sense_a}
-C {devices/lab_pin.sym} 840 30 0 0 {name=l10 sig_type=std_logic lab=reference_a}
-C {devices/lab_pin.sym} 820 0 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {250 kOhm keeps the loop gain over the output swing} 880 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 0 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -30 0 0 {name=l12 sig_type=std_logic lab=sense_a}
-C {devices/lab_pin.sym} 1260 30 0 0 {name=l13 sig_type=std_logic lab=reference_a}
-T {0.4 pF, lead zero near the 1.2 MHz crossover} 1300 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 170 0 0 {name=l14 sig_type=std_logic lab=sense_a}
-C {devices/lab_pin.sym} -20 200 0 1 {name=l15 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} 20 230 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 20 200 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {tail 0.2 uA} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 200 0 0 {name=M4 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 170 0 0 {name=l18 sig_type=std_logic lab=reference_a}
-C {devices/lab_pin.sym} 400 200 0 1 {name=l19 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} 440 230 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 440 200 0 0 {name=l21 sig_type=std_logic lab=VSS}
-T {tail 0.2 uA} 460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 200 0 0 {name=M5 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 170 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 200 0 1 {name=l23 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 860 230 0 0 {name=l24 sig_type=std_logic lab=sense_b}
-C {devices/lab_pin.sym} 860 200 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {sense pair b} 880 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 200 0 0 {name=M6 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1280 170 0 0 {name=l26 sig_type=std_logic lab=CMFB_CONTROL}
-C {devices/lab_pin.sym} 1240 200 0 1 {name=l27 sig_type=std_logic lab=VCM}
-C {devices/lab_pin.sym} 1280 230 0 0 {name=l28 sig_type=std_logic lab=reference_b}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {sense pair b} 1300 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 400 0 0 {name=R2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 370 0 0 {name=l30 sig_type=std_logic lab=sense_b}
-C {devices/lab_pin.sym} 0 430 0 0 {name=l31 sig_type=std_logic lab=reference_b}
-C {devices/lab_pin.sym} -20 400 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {250 kOhm keeps the loop gain over the output swing} 40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 400 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 0 {name=l33 sig_type=std_logic lab=sense_b}
-C {devices/lab_pin.sym} 420 430 0 0 {name=l34 sig_type=std_logic lab=reference_b}
-T {0.4 pF, lead zero near the 1.2 MHz crossover} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 400 0 0 {name=M7 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 860 370 0 0 {name=l35 sig_type=std_logic lab=sense_b}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l36 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} 860 430 0 0 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 860 400 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {tail 0.2 uA} 880 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 400 0 0 {name=M8 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 370 0 0 {name=l39 sig_type=std_logic lab=reference_b}
-C {devices/lab_pin.sym} 1240 400 0 1 {name=l40 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} 1280 430 0 0 {name=l41 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1280 400 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {tail 0.2 uA} 1300 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M9 L=3 W=1.26 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 570 0 0 {name=l43 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -20 600 0 1 {name=l44 sig_type=std_logic lab=CMFB_CONTROL}
-C {devices/lab_pin.sym} 20 630 0 0 {name=l45 sig_type=std_logic lab=control_drain}
-C {devices/lab_pin.sym} 20 600 0 0 {name=l46 sig_type=std_logic lab=VDD}
-T {one finger of the CMFB fold, ratio 5} 40 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 600 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 570 0 0 {name=l47 sig_type=std_logic lab=control_drain}
-C {devices/lab_pin.sym} 400 600 0 1 {name=l48 sig_type=std_logic lab=CASCODE_P}
-C {devices/lab_pin.sym} 440 630 0 0 {name=l49 sig_type=std_logic lab=CMFB_CONTROL}
-C {devices/lab_pin.sym} 440 600 0 0 {name=l50 sig_type=std_logic lab=VDD}
-T {holds the diode at the fold drain voltage} 460 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 600 0 0 {name=M11 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 570 0 0 {name=l51 sig_type=std_logic lab=CMFB_CONTROL}
-C {devices/lab_pin.sym} 820 600 0 1 {name=l52 sig_type=std_logic lab=ADAPT_OFF}
-C {devices/lab_pin.sym} 860 630 0 0 {name=l53 sig_type=std_logic lab=leg}
-C {devices/lab_pin.sym} 860 600 0 0 {name=l54 sig_type=std_logic lab=VDD}
-T {opens in test mode} 880 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 600 0 0 {name=M12 L=2 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 570 0 0 {name=l55 sig_type=std_logic lab=leg}
-C {devices/lab_pin.sym} 1240 600 0 1 {name=l56 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} 1280 630 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1280 600 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {adaptive leg, 5 of 10 fingers times the fold ratio of 5} 1300 540 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -1300 -400 0 0 {name=p1 lab=OUTP}
+C {devices/ipin.sym} -1300 -360 0 0 {name=p2 lab=OUTN}
+C {devices/ipin.sym} -1300 -320 0 0 {name=p3 lab=VCM}
+C {devices/opin.sym} -1300 -280 0 0 {name=p4 lab=CMFB_CONTROL}
+C {devices/ipin.sym} -1300 -240 0 0 {name=p5 lab=BOOST}
+C {devices/ipin.sym} -1300 -200 0 0 {name=p6 lab=CASCODE_P}
+C {devices/iopin.sym} -1300 -160 0 0 {name=p7 lab=IBN}
+C {devices/ipin.sym} -1300 -120 0 0 {name=p8 lab=ADAPT_OFF}
+C {devices/iopin.sym} -1300 -80 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -1300 -40 0 0 {name=p10 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -760 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -640 0 0 0 {name=M1B L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -260 0 0 1 {name=M2 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 0 0 1 {name=M2B L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -780 0 0 1 {name=l1 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} -660 0 0 1 {name=l2 sig_type=std_logic lab=OUTP}
+C {devices/lab_pin.sym} -240 0 0 0 {name=l3 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -120 0 0 0 {name=l4 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} -740 0 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -620 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -280 0 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+N -740 -30 -740 -80 {}
+N -620 -30 -620 -80 {}
+N -740 -80 -620 -80 {}
+N -740 -80 -740 -300 {}
+N -280 -30 -280 -80 {}
+C {devices/lab_pin.sym} -280 -80 0 1 {name=l9 sig_type=std_logic lab=CMFB_CONTROL}
+N -160 -30 -160 -80 {}
+C {devices/lab_pin.sym} -160 -80 0 0 {name=l10 sig_type=std_logic lab=integrator}
+C {sky130_fd_pr/res_high_po.sym} -460 90 0 0 {name=R1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -380 90 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -480 90 0 1 {name=l11 sig_type=std_logic lab=VSS}
+N -740 30 -740 60 {}
+N -620 30 -620 60 {}
+N -740 60 -380 60 {}
+C {devices/lab_pin.sym} -740 60 0 0 {name=l12 sig_type=std_logic lab=sense_a}
+N -280 30 -280 120 {}
+N -160 30 -160 120 {}
+N -460 120 -160 120 {}
+C {devices/lab_pin.sym} -460 120 0 0 {name=l13 sig_type=std_logic lab=reference_a}
+C {sky130_fd_pr/nfet_01v8.sym} -760 240 0 0 {name=M3 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -140 240 0 1 {name=M4 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -740 210 -740 60 {}
+N -160 210 -160 120 {}
+C {devices/lab_pin.sym} -780 240 0 1 {name=l14 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} -120 240 0 0 {name=l15 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} -740 270 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -740 240 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 270 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -160 240 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -760 -330 0 0 {name=MD1 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -740 -300 -740 -300 {}
+N -780 -330 -780 -260 {}
+N -780 -260 -740 -260 {}
+C {devices/lab_pin.sym} -740 -360 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -740 -330 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -780 -260 0 1 {name=l22 sig_type=std_logic lab=mirror}
+T {sense units, 0.1 uA each} -880 -40 0 0 0.2 0.2 {}
+T {proportional and integral units} -360 -60 0 0 0.2 0.2 {}
+T {250 kOhm keeps the loop gain over the output swing} -560 150 0 0 0.2 0.2 {}
+T {0.4 pF, lead zero near the crossover} -560 180 0 0 0.2 0.2 {}
+T {tails 0.2 uA} -880 290 0 0 0.2 0.2 {}
+T {mirror input, two units} -880 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 760 0 0 1 {name=M5 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 0 0 1 {name=M5B L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=M6 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 140 0 0 0 {name=M6B L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l23 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l24 sig_type=std_logic lab=OUTN}
+C {devices/lab_pin.sym} 240 0 0 1 {name=l25 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l26 sig_type=std_logic lab=VCM}
+C {devices/lab_pin.sym} 740 0 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 160 0 0 0 {name=l30 sig_type=std_logic lab=VSS}
+N 740 -30 740 -80 {}
+N 620 -30 620 -80 {}
+N 740 -80 620 -80 {}
+N 740 -80 740 -300 {}
+N 280 -30 280 -80 {}
+C {devices/lab_pin.sym} 280 -80 0 0 {name=l31 sig_type=std_logic lab=CMFB_CONTROL}
+N 160 -30 160 -80 {}
+C {devices/lab_pin.sym} 160 -80 0 1 {name=l32 sig_type=std_logic lab=integrator}
+C {sky130_fd_pr/res_high_po.sym} 460 90 0 0 {name=R2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 90 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 440 90 0 1 {name=l33 sig_type=std_logic lab=VSS}
+N 740 30 740 60 {}
+N 620 30 620 60 {}
+N 740 60 380 60 {}
+C {devices/lab_pin.sym} 740 60 0 0 {name=l34 sig_type=std_logic lab=sense_b}
+N 280 30 280 120 {}
+N 160 30 160 120 {}
+N 460 120 160 120 {}
+C {devices/lab_pin.sym} 460 120 0 0 {name=l35 sig_type=std_logic lab=reference_b}
+C {sky130_fd_pr/nfet_01v8.sym} 760 240 0 1 {name=M7 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 240 0 0 {name=M8 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 740 210 740 60 {}
+N 160 210 160 120 {}
+C {devices/lab_pin.sym} 780 240 0 0 {name=l36 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 120 240 0 1 {name=l37 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 740 270 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 740 240 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 160 270 0 0 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 160 240 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -330 0 1 {name=MD2 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 740 -300 740 -300 {}
+N 780 -330 780 -260 {}
+N 780 -260 740 -260 {}
+C {devices/lab_pin.sym} 740 -360 0 0 {name=l42 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 740 -330 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 780 -260 0 0 {name=l44 sig_type=std_logic lab=mirror}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -420 0 0 {name=M9 L=3 W=1.26 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -330 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N -280 -390 -280 -360 {}
+C {devices/lab_pin.sym} -280 -390 0 0 {name=l45 sig_type=std_logic lab=control_drain}
+C {devices/lab_pin.sym} -280 -450 0 0 {name=l46 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -280 -420 0 0 {name=l47 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -280 -330 0 0 {name=l48 sig_type=std_logic lab=VDD}
+N -280 -300 -280 -260 {}
+N -320 -420 -360 -420 {}
+N -360 -420 -360 -260 {}
+N -360 -260 -280 -260 {}
+C {devices/lab_pin.sym} -280 -260 0 0 {name=l49 sig_type=std_logic lab=CMFB_CONTROL}
+C {devices/lab_pin.sym} -320 -330 0 0 {name=l50 sig_type=std_logic lab=CASCODE_P}
+T {one finger of the CMFB fold, ratio 5} -520 -500 0 0 0.2 0.2 {}
+T {holds the diode at the fold drain voltage} -520 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -140 -330 0 0 {name=MX L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -120 -360 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -120 -330 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -160 -330 0 1 {name=l53 sig_type=std_logic lab=mirror}
+N -120 -300 -120 -260 {}
+C {devices/lab_pin.sym} -120 -260 0 0 {name=l54 sig_type=std_logic lab=integrator}
+T {one unit} -150 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -420 0 1 {name=M11 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 1 {name=M12 L=2 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 280 -450 0 1 {name=l55 sig_type=std_logic lab=CMFB_CONTROL}
+C {devices/lab_pin.sym} 280 -420 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -420 0 0 {name=l57 sig_type=std_logic lab=ADAPT_OFF}
+N 280 -390 280 -330 {}
+C {devices/lab_pin.sym} 280 -390 0 0 {name=l58 sig_type=std_logic lab=leg}
+C {devices/lab_pin.sym} 280 -270 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 -300 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l61 sig_type=std_logic lab=BOOST}
+T {opens in test mode} 340 -500 0 0 0.2 0.2 {}
+T {adaptive leg, 5 of 10 fingers times the fold ratio of 5} 340 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -330 0 0 {name=C3 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -170 0 0 {name=C4 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -360 0 0 {name=l62 sig_type=std_logic lab=VDD}
+N 1100 -300 1100 -200 {}
+C {devices/lab_pin.sym} 1100 -200 0 1 {name=l63 sig_type=std_logic lab=integrator}
+C {devices/lab_pin.sym} 1100 -140 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {1.1 pF to each rail, so that the integrator} 1140 -300 0 0 0.2 0.2 {}
+T {starts near its operating point} 1140 -275 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 -420 0 0 {name=R3 W=0.35 L=750 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -300 0 0 {name=M13 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 1500 -390 1500 -330 {}
+C {devices/lab_pin.sym} 1500 -390 0 0 {name=l65 sig_type=std_logic lab=trim_source}
+C {devices/lab_pin.sym} 1500 -450 0 0 {name=l66 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1480 -420 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1500 -300 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1460 -300 0 1 {name=l69 sig_type=std_logic lab=integrator}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -120 0 1 {name=M14 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1500 -270 1500 -170 {}
+C {devices/lab_pin.sym} 1500 -270 0 0 {name=l70 sig_type=std_logic lab=trim}
+N 1500 -170 1500 -150 {}
+N 1540 -120 1540 -170 {}
+N 1540 -170 1500 -170 {}
+C {devices/lab_pin.sym} 1500 -90 0 0 {name=l71 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1500 -120 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 -120 0 0 {name=M15 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1540 -120 1600 -120 {}
+C {devices/lab_pin.sym} 1640 -150 0 0 {name=l73 sig_type=std_logic lab=CMFB_CONTROL}
+C {devices/lab_pin.sym} 1640 -90 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1640 -120 0 0 {name=l75 sig_type=std_logic lab=VSS}
+T {690 kOhm sets about 1.2 uS, integral crossover near 150 kHz} 1540 -500 0 0 0.2 0.2 {}
+T {wide, so the integrator sits high enough for M2B and M6B} 1540 -330 0 0 0.2 0.2 {}
+T {trim current into the fold diode, 1:1} 1660 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -330 0 0 {name=M16 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -330 0 0 {name=M17 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -330 0 0 {name=M18 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -360 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -330 0 0 {name=l77 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 -360 0 0 {name=l78 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 -330 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 -360 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 -330 0 0 {name=l81 sig_type=std_logic lab=VDD}
+N 2120 -300 2120 -260 {}
+N 2260 -300 2260 -260 {}
+N 2120 -260 2260 -260 {}
+C {devices/lab_pin.sym} 2260 -260 0 0 {name=l82 sig_type=std_logic lab=offset}
+N 2080 -330 2080 -260 {}
+N 2080 -260 2120 -260 {}
+C {devices/lab_pin.sym} 2220 -330 0 1 {name=l83 sig_type=std_logic lab=offset}
+C {devices/lab_pin.sym} 2360 -330 0 1 {name=l84 sig_type=std_logic lab=offset}
+C {devices/lab_pin.sym} 2400 -300 0 0 {name=l85 sig_type=std_logic lab=CMFB_CONTROL}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -150 0 1 {name=M19 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2080 -180 2120 -260 {}
+C {devices/lab_pin.sym} 2120 -150 0 0 {name=l86 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 2080 -120 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2080 -150 0 1 {name=l88 sig_type=std_logic lab=VSS}
+T {takes 0.1 uA off the proportional current,} 2140 -460 0 0 0.2 0.2 {}
+T {so that the trim current sits mid-range} 2140 -435 0 0 0.2 0.2 {}
