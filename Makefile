@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/gigquad.toml
+, := ,
 
 CELLS := ota_core adaptive_bias cmfb bias_tree vcm_ref tgate comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -12,7 +13,7 @@ FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm tes
 CELL_BENCHES := ota ota_test tgate comparator bias_tree test_ctrl
 BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 
-.PHONY: all views netlists logic probe typical test check plots clean
+.PHONY: all views netlists logic probe typical test check plots clean crossings
 all: views typical
 
 views: netlists logic probe
@@ -62,6 +63,38 @@ plots:
 	  "Frequency response at tt, schematic (make plots)" "frequency (Hz)" "gain (dB)" doc/plots/frequency_response.png
 	tclsh scripts/plot.tcl $(RUNS)/test/tt/test.txt time output 0 \
 	  "Test mode at tt, schematic (make plots)" "time (us)" "OUTP - OUTN (V)" doc/plots/test_mode.png 1e6 1
+
+# Runs outside CI, at the crossings of the specification's ranges. Give the
+# affinity on the command line, for example taskset -c 3-5 make -j3 crossings.
+CROSSING_CONFIG := crossings/gigquad.toml
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
+CROSSING_BENCHES := ac cmfb cmfb_idle powerup noise test ota ota_test tgate comparator bias_tree
+# the worst crossing of the test bench, for the clock range
+CLOCK_CORNERS := tt ff_hot_low_supply
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log)) \
+  $(CLOCK_CORNERS:%=build/crossings/test_clock.%.log) build/crossings/thd_mismatch.tt.log
+
+# An operating point from ngspice's transient fallback counts as a failure.
+crossings: $(CROSSING_RUNS)
+	@cat $(CROSSING_RUNS) | grep -v '^Not a sign-off' > build/crossings/summary.txt
+	@grep -l 'Transient op started' build/crossings/runs/*/spec/*/*/run.log \
+	  | sed 's/^/operating point from the transient fallback: /' >> build/crossings/summary.txt || true
+	@cat build/crossings/summary.txt
+	@! grep -q '^exit [1-9]\|^operating point from' build/crossings/summary.txt
+
+# A run that fails still leaves its log, with the exit status as its last line.
+run_crossing = mkdir -p build/crossings/runs; \
+  signoff sim $(1) --out build/crossings/runs/$(notdir $(basename $@)) > $@.part 2>&1; \
+  echo "exit $$?" >> $@.part; mv $@.part $@
+
+build/crossings/test_clock.%.log: views
+	$(call run_crossing,$(CROSSING_CONFIG) test --corner $* --samples 0 --at clock_period=2u$(,)0.25u)
+
+build/crossings/thd_mismatch.tt.log: views
+	$(call run_crossing,$(CONFIG) thd --corner tt --samples 30 --seed 20261)
+
+build/crossings/%.log: views
+	$(call run_crossing,$(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) --samples 0)
 
 clean:
 	rm -rf build

@@ -4,11 +4,13 @@
 
 .param input_offset=0 adc_load=2p
 
-* Integrate with gear, because trapezoidal ringing at the 20 ns steps of the
-* long runs flipped the latches of test_ctrl at ff, 1.62 V and 85 C.
-.option method=gear
+* The kit's logic cells carry no junction or wire capacitance, so their
+* internal charges fall under the default charge tolerance and the step
+* control ignores them. Their latches then flipped at clock edges in the long
+* runs, so tighten the tolerance to a tenth of a femtocoulomb.
+.option chgtol=1e-16
 
-xdut inp inn outp outn vcm ibias clk rst_n test osc_out vdd 0 gigquad
+xdut inp inn outp outn vcm ibias clk rst_n test osc_out adc_track vdd 0 gigquad
 
 * bench supply for the digital drivers, so that their power is not counted
 vdigital digital 0 {vdd}
@@ -38,3 +40,4 @@ xtest test_source 0 0 digital digital test sky130_fd_sc_hd__buf_2
 cadc_p outp 0 {adc_load}
 cadc_n outn 0 {adc_load}
 ctester osc_out 0 10p
+cadc_track adc_track 0 20f

@@ -21,9 +21,13 @@ von OUTN VCM 0
 
 xdut INP INN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD 0 ota
 
+* the test resistor of the biquad, 0.1 V across it
+vrt rt_top 0 0.1
+xrt rt_top 0 0 sky130_fd_pr__res_high_po w=0.35 l=146
+
 .control
 set num_threads=1
-save v(INP) v(INN) i(vop) i(von) i(vdd)
+save v(INP) v(INN) i(vop) i(von) i(vdd) i(vrt)
 dc vdm -0.6 0.6 0.005
 let vdiff = v(INP)-v(INN)
 let iout = (i(vop)-i(von))/2
@@ -35,8 +39,13 @@ meas dc iout_100 find iout at=0.1
 let gm_test_us = gm_test*1e6
 let isat_ua = (iout_high-iout_low)/2*1e6
 let linear_ratio = iout_100/(gm_test*0.1)
+meas dc rt_current find i(vrt) at=0
+let rt_kohm = 0.1/abs(rt_current)/1e3
+let loop_gain = gm_test*rt_kohm*1e3
 echo gm_test_us = $&gm_test_us
 echo isat_ua = $&isat_ua
 echo linear_100mv = $&linear_ratio
+echo rt_kohm = $&rt_kohm
+echo loop_gain = $&loop_gain
 .endc
 .end

@@ -5,8 +5,18 @@ vdd vdd 0 {vdd}
 vd vd 0 dc {input_dc} ac 1
 .param input_dc=0
 
-* test requested at 5 us and released at 70 us
-vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+* An idle ADC still samples while ADC_TRACK is high. Its 2 pF per side is
+* switched in only when the deck sets the ADC idle.
+.param adc_sample=1f
+sadc_p outp adc_sample_p adc_track 0 adc_switch
+sadc_n outn adc_sample_n adc_track 0 adc_switch
+csample_p adc_sample_p 0 {adc_sample}
+csample_n adc_sample_n 0 {adc_sample}
+.model adc_switch sw vt={vdd/2} vh=0.1 ron=1k roff=1e12
+
+* test requested at 5 us and released at 70 us, clock of 0.5 to 4 MHz
+.param clock_period=1u
+vclock clock_source 0 pulse(0 {vdd} {clock_period/2} 1n 1n {clock_period/2} {clock_period})
 vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})
 vtest test_source 0 pwl(0 0 5u 0 5.001u {vdd} 70u {vdd} 70.001u 0)
 
@@ -22,6 +32,7 @@ wrdata ac.txt gain
 alterparam input_dc = $&held_input
 if adc_idle > 0
   alterparam adc_load = 1f
+  alterparam adc_sample = 2p
 end
 reset
 save v(outp) v(outn) v(osc_out) v(test)

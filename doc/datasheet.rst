@@ -50,6 +50,11 @@ Ports
    * - OSC_OUT
      - digital output
      - squared oscillation in test mode, low in normal mode, drives 10 pF
+   * - ADC_TRACK
+     - digital output
+     - high while the test bias is on, from entry into test mode to one
+       clock after exit; the ADC must track while it is high, because its
+       sampling capacitance is part of the output node
 
 Normal operation
 ----------------

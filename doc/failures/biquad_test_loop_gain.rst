@@ -1,0 +1,8 @@
+Test-mode loop gain below 1.8
+=============================
+
+The plan asks for Gm3t Rt of at least 1.8, where Gm3t is the small-signal transconductance of the damping OTA at its test bias and Rt the test resistor, so that the oscillator starts at every corner. The ota_test bench measures both at each corner: Gm3t Rt is 1.34 at tt, 1.57 at ss_cold and 1.13 at ff_hot (`signoff sim signoff/gigquad.toml ota_test --corner NAME`, figure loop_gain). Start-up still stays within the specification's 50 us at every corner and crossing (33 us at ff, 1.62 V, 85 C, low passives), but with less margin than planned.
+
+The damping OTA behaves at its test bias like a weakly inverted pair, whose output current saturates at It with a linear range It/Gm3t of 89 mV at ss_cold to 108 mV at ff_hot. For a limiter of that shape the describing function sets the differential peak near 2.0 It/Gm3t when Gm3t Rt is 1.8, so 1.8 implies about 360 to 430 mVpp, and the spread of the poly Rt against Gm3t over the corners moves Gm3t Rt by a further factor of 1.4 and the amplitude with it. The frequency ratio falls as the amplitude grows (see the note on the test amplitude), and at ff_hot it is already 0.918.
+
+Three attempts were made. Rt of 180 kOhm raised the amplitude to 560 to 590 mVpp and the ratio fell to 0.919 at ss_cold. Rt of 150 kOhm, the present value, gives the figures above. Lowering the test bias from 0.5 uA to 0.35 and 0.25 uA in the ota_test bench narrowed It/Gm3t at ff_hot only from 107 to 100 and 94 mV, because Gm3t falls nearly as fast as It. A damping OTA whose test-mode Gm is set by a resistor of the same kind as Rt, or whose linear range at test bias is much narrower than that of a weakly inverted pair, would restore the margin. The row stands in signoff/pending.
