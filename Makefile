@@ -71,8 +71,11 @@ CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.t
 CROSSING_BENCHES := ac cmfb cmfb_idle powerup noise test ota ota_test tgate comparator bias_tree
 # the worst crossing of the test bench, for the clock range
 CLOCK_CORNERS := tt ff_hot_low_supply
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log)) \
-  $(CLOCK_CORNERS:%=build/crossings/test_clock.%.log) build/crossings/thd_mismatch.tt.log
+CROSSING_SINGLE := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log)) \
+  $(CLOCK_CORNERS:%=build/crossings/test_clock.%.log)
+CROSSING_RUNS := $(CROSSING_SINGLE) build/crossings/thd_mismatch.tt.log
+CROSSING_INPUTS := $(NETLISTS) $(LOGIC) $(PROBE) $(wildcard benches/* netlist/* scripts/*.tcl) \
+  $(CONFIG) crossings/corners.toml
 
 # An operating point from ngspice's transient fallback counts as a failure.
 crossings: $(CROSSING_RUNS)
@@ -83,17 +86,18 @@ crossings: $(CROSSING_RUNS)
 	@! grep -q '^exit [1-9]\|^operating point from' build/crossings/summary.txt
 
 # A run that fails still leaves its log, with the exit status as its last line.
-run_crossing = mkdir -p build/crossings/runs; \
+run_crossing = rm -rf build/crossings/runs/$(notdir $(basename $@)); mkdir -p build/crossings/runs; \
   signoff sim $(1) --out build/crossings/runs/$(notdir $(basename $@)) > $@.part 2>&1; \
   echo "exit $$?" >> $@.part; mv $@.part $@
 
-build/crossings/test_clock.%.log: views
+build/crossings/test_clock.%.log: $(CROSSING_INPUTS)
 	$(call run_crossing,$(CROSSING_CONFIG) test --corner $* --samples 0 --at clock_period=2u$(,)0.25u)
 
-build/crossings/thd_mismatch.tt.log: views
+# The mismatch run starts its own workers, so it waits for the others.
+build/crossings/thd_mismatch.tt.log: $(CROSSING_INPUTS) | $(CROSSING_SINGLE)
 	$(call run_crossing,$(CONFIG) thd --corner tt --samples 30 --seed 20261)
 
-build/crossings/%.log: views
+build/crossings/%.log: $(CROSSING_INPUTS)
 	$(call run_crossing,$(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) --samples 0)
 
 clean:
