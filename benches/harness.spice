@@ -4,12 +4,6 @@
 
 .param input_offset=0 adc_load=2p
 
-* The kit's logic cells carry no junction or wire capacitance, so their
-* internal charges fall under the default charge tolerance and the step
-* control ignores them. Their latches then flipped at clock edges in the long
-* runs, so tighten the tolerance to a tenth of a femtocoulomb.
-.option chgtol=1e-16
-
 xdut inp inn outp outn vcm ibias clk rst_n test osc_out adc_track vdd 0 gigquad
 
 * bench supply for the digital drivers, so that their power is not counted

@@ -2,6 +2,12 @@ gigquad power-up
 .include benches/harness.spice
 .include netlist/ota.spice
 
+* The kit's logic cells carry no junction or wire capacitance, so their
+* internal charges fall under the default charge tolerance and the step
+* control ignores them. Their latches then flipped at clock edges, so tighten
+* the tolerance to a tenth of a femtocoulomb.
+.option chgtol=1e-16
+
 * supply and bench current ramp together over 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
 vd vd 0 dc 0

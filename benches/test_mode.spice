@@ -1,6 +1,12 @@
 .include benches/harness.spice
 .include netlist/ota.spice
 
+* The kit's logic cells carry no junction or wire capacitance, so their
+* internal charges fall under the default charge tolerance and the step
+* control ignores them. Their latches then flipped at clock edges, so tighten
+* the tolerance to a tenth of a femtocoulomb.
+.option chgtol=1e-16
+
 vdd vdd 0 {vdd}
 vd vd 0 dc {input_dc} ac 1
 .param input_dc=0

@@ -179,7 +179,7 @@ N 1540 -120 1600 -120 {}
 C {devices/lab_pin.sym} 1640 -150 0 0 {name=l73 sig_type=std_logic lab=CMFB_CONTROL}
 C {devices/lab_pin.sym} 1640 -90 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 -120 0 0 {name=l75 sig_type=std_logic lab=VSS}
-T {690 kOhm sets about 1.2 uS, integral crossover near 150 kHz} 1540 -500 0 0 0.2 0.2 {}
+T {690 kOhm holds the trim transconductance near 1.2 uS} 1540 -500 0 0 0.2 0.2 {}
 T {wide, so the integrator sits high enough for M2B and M6B} 1540 -330 0 0 0.2 0.2 {}
 T {trim current into the fold diode, 1:1} 1660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -330 0 0 {name=M16 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}

@@ -1,7 +1,7 @@
 Test-mode loop gain below 1.8
 =============================
 
-The plan asks for Gm3t Rt of at least 1.8, where Gm3t is the small-signal transconductance of the damping OTA at its test bias and Rt the test resistor, so that the oscillator starts at every corner. The ota_test bench measures both at each corner: Gm3t Rt is 1.34 at tt, 1.57 at ss_cold and 1.13 at ff_hot (`signoff sim signoff/gigquad.toml ota_test --corner NAME`, figure loop_gain). Start-up still stays within the specification's 50 us at every corner and crossing (33 us at ff, 1.62 V, 85 C, low passives), but with less margin than planned.
+The plan asks for Gm3t Rt of at least 1.8, where Gm3t is the small-signal transconductance of the damping OTA at its test bias and Rt the test resistor, so that the oscillator starts at every corner. The ota_test bench measures both at each corner: Gm3t Rt is 1.34 at tt, 1.57 at ss_cold and 1.13 at ff_hot (`signoff sim signoff/gigquad.toml ota_test --corner NAME`, figure loop_gain). At the three corners and at most crossings start-up stays within the specification's 50 us, 33 us at ff, 1.62 V, 85 C with low passives. At ss, 1.62 V, 85 C with low passives, and at fs, 1.62 V, 85 C, Gm3t Rt falls to about 1.05, the oscillation settles near 205 mVpp with unequal peaks, and the test bench finds no steady amplitude (`make crossings`, see the crossings document).
 
 The damping OTA behaves at its test bias like a weakly inverted pair, whose output current saturates at It with a linear range It/Gm3t of 89 mV at ss_cold to 108 mV at ff_hot. For a limiter of that shape the describing function sets the differential peak near 2.0 It/Gm3t when Gm3t Rt is 1.8, so 1.8 implies about 360 to 430 mVpp, and the spread of the poly Rt against Gm3t over the corners moves Gm3t Rt by a further factor of 1.4 and the amplitude with it. The frequency ratio falls as the amplitude grows (see the note on the test amplitude), and at ff_hot it is already 0.918.
 
