@@ -80,7 +80,8 @@ CROSSING_INPUTS := $(NETLISTS) $(LOGIC) $(PROBE) $(wildcard benches/* netlist/* 
 # signoff sim exits 1 on any missed row, the tt-only cutoff too, so the
 # target fails only on a run that printed no figure or whose operating point
 # came from ngspice's transient fallback. Missed rows stay in the summary.
-crossings: $(CROSSING_RUNS)
+crossings: $(CROSSING_SINGLE)
+	$(MAKE) build/crossings/thd_mismatch.tt.log
 	@cat $(CROSSING_RUNS) | grep -v '^Not a sign-off' > build/crossings/summary.txt
 	@grep -L '^[a-z_]* [a-z_]*[^:]*: [a-z_0-9]*=' $(CROSSING_RUNS) \
 	  | sed 's/^/no figure: /' >> build/crossings/summary.txt || true
@@ -97,8 +98,8 @@ run_crossing = rm -rf build/crossings/runs/$(notdir $(basename $@)); mkdir -p bu
 build/crossings/test_clock.%.log: $(CROSSING_INPUTS)
 	$(call run_crossing,$(CROSSING_CONFIG) test --corner $* --samples 0 --at clock_period=2u$(,)0.25u)
 
-# The mismatch run starts its own workers, so it waits for the others.
-build/crossings/thd_mismatch.tt.log: $(CROSSING_INPUTS) | $(CROSSING_SINGLE)
+# The mismatch run starts its own workers, so crossings makes it last.
+build/crossings/thd_mismatch.tt.log: $(CROSSING_INPUTS)
 	$(call run_crossing,$(CONFIG) thd --corner tt --samples 30 --seed 20261)
 
 build/crossings/%.log: $(CROSSING_INPUTS)
