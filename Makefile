@@ -78,17 +78,19 @@ CROSSING_INPUTS := $(NETLISTS) $(LOGIC) $(PROBE) $(wildcard benches/* netlist/* 
   $(CONFIG) crossings/corners.toml
 
 # signoff sim exits 1 on any missed row, the tt-only cutoff too, so the
-# target fails only on a run that printed no figure or whose operating point
-# came from ngspice's transient fallback. Missed rows stay in the summary.
+# target fails only on a run that printed no figure, whose post script
+# failed, or whose operating point came from ngspice's transient fallback.
+# Missed rows stay in the summary.
 crossings: $(CROSSING_SINGLE)
 	$(MAKE) build/crossings/thd_mismatch.tt.log
 	@cat $(CROSSING_RUNS) | grep -v '^Not a sign-off' > build/crossings/summary.txt
 	@grep -L '^[a-z_]* [a-z_]*[^:]*: [a-z_0-9]*=' $(CROSSING_RUNS) \
 	  | sed 's/^/no figure: /' >> build/crossings/summary.txt || true
+	@grep -h 'exited with' $(CROSSING_RUNS) | sed 's/^/failed run: /' >> build/crossings/summary.txt || true
 	@grep -l 'Transient op started' build/crossings/runs/*/spec/*/*/run.log \
 	  | sed 's/^/operating point from the transient fallback: /' >> build/crossings/summary.txt || true
 	@cat build/crossings/summary.txt
-	@! grep -q '^no figure\|^operating point from' build/crossings/summary.txt
+	@! grep -q '^no figure\|^failed run\|^operating point from' build/crossings/summary.txt
 
 # A run that fails still leaves its log, with the exit status as its last line.
 run_crossing = rm -rf build/crossings/runs/$(notdir $(basename $@)); mkdir -p build/crossings/runs; \
