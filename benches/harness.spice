@@ -4,7 +4,7 @@
 
 .param input_offset=0 adc_load=2p
 
-xdut inp inn outp outn vcm ibias clk rst_n test osc_out vdd 0 gigquad
+xdut inp inn outp outn vcm ibias clk rst_n test osc_out adc_track vdd 0 gigquad
 
 * bench supply for the digital drivers, so that their power is not counted
 vdigital digital 0 {vdd}
@@ -34,3 +34,4 @@ xtest test_source 0 0 digital digital test sky130_fd_sc_hd__buf_2
 cadc_p outp 0 {adc_load}
 cadc_n outn 0 {adc_load}
 ctester osc_out 0 10p
+cadc_track adc_track 0 20f
