@@ -7,7 +7,7 @@ CONFIG := signoff/gigquad.toml
 CELLS := ota_core adaptive_bias cmfb bias_tree vcm_ref tgate comparator
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/test_ctrl/test_ctrl.spice
-PROBE := build/bench/ota_probe.spice
+PROBE := build/bench/biquad_probe.spice
 LAYOUT := build/layout/ota.gds build/ota/ota.spice build/layout/ota_extracted.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -39,8 +39,8 @@ $(LOGIC): rtl/test_ctrl.sv synth/test_ctrl.tcl
 	@mkdir -p build/test_ctrl
 	TMPDIR=/tmp yosys -q -l build/test_ctrl/yosys.log -c synth/test_ctrl.tcl
 
-$(PROBE): netlist/ota.spice scripts/cmfb_probe.tcl
-	tclsh scripts/cmfb_probe.tcl netlist/ota.spice $@
+$(PROBE): netlist/biquad.spice scripts/cmfb_probe.tcl
+	tclsh scripts/cmfb_probe.tcl netlist/biquad.spice $@
 
 # magic exits 0 after an error in its script, so check that the GDS was written
 build/layout/ota.gds: layout/ota.tcl build/ota/ota.spice
@@ -56,13 +56,10 @@ build/layout/ota_extracted.spice: layout/extract.tcl build/layout/ota.gds build/
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	@test -s $@ || { grep -i error build/layout/extract.log; echo "magic wrote no $@ (build/layout/extract.log)"; exit 1; }
 
-# The Cw lines are ideal capacitors that stand in for this layout's wiring in
-# the schematic simulation. LVS would count them as devices, so they stay out
-# until the drawn OTA replaces the schematic in the filter.
+# the drawn OTA's schematic, for LVS and for --schematic runs
 build/ota/ota.spice: netlist/ota.spice build/xschem/ota_core.spice build/xschem/adaptive_bias.spice build/xschem/cmfb.spice
 	@mkdir -p build/ota
-	cat build/xschem/ota_core.spice build/xschem/adaptive_bias.spice build/xschem/cmfb.spice > $@.part
-	grep -v '^Cw' netlist/ota.spice >> $@.part
+	cat build/xschem/ota_core.spice build/xschem/adaptive_bias.spice build/xschem/cmfb.spice netlist/ota.spice > $@.part
 	@mv $@.part $@
 
 # each bench at the typical corner, in its own run folder

@@ -1,5 +1,6 @@
 gigquad frequency response, input common mode 50 mV off VCM
 .include benches/harness.spice
+.include netlist/biquad.spice
 .include netlist/ota.spice
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 .include benches/harness.spice
-.include build/bench/ota_probe.spice
+.include build/bench/biquad_probe.spice
+.include netlist/ota.spice
 .global inject
 
 vdd vdd 0 {vdd}
@@ -21,10 +22,10 @@ if adc_idle > 0
 end
 
 * node A, driven by Gm4 and Gm1
-alter e.xdut.xfilter.xgm4.einject_p gain=1
-alter e.xdut.xfilter.xgm4.einject_n gain=1
-alter e.xdut.xfilter.xgm1.einject_p gain=1
-alter e.xdut.xfilter.xgm1.einject_n gain=1
+alter e.xdut.xfilter.einject_xgm4_p gain=1
+alter e.xdut.xfilter.einject_xgm4_n gain=1
+alter e.xdut.xfilter.einject_xgm1_p gain=1
+alter e.xdut.xfilter.einject_xgm1_n gain=1
 ac dec 20 1k 1g
 let node = (v(xdut.kick_node) + v(xdut.xfilter.an)) / 2
 let ratio = node / (node + v(inject))
@@ -33,14 +34,14 @@ let phase = 180 / pi * cph(ratio)
 wrdata cmfb_a.txt magnitude phase
 
 * node B, driven by Gm2 and Gm3
-alter e.xdut.xfilter.xgm4.einject_p gain=0
-alter e.xdut.xfilter.xgm4.einject_n gain=0
-alter e.xdut.xfilter.xgm1.einject_p gain=0
-alter e.xdut.xfilter.xgm1.einject_n gain=0
-alter e.xdut.xfilter.xgm2.einject_p gain=1
-alter e.xdut.xfilter.xgm2.einject_n gain=1
-alter e.xdut.xfilter.xgm3.einject_p gain=1
-alter e.xdut.xfilter.xgm3.einject_n gain=1
+alter e.xdut.xfilter.einject_xgm4_p gain=0
+alter e.xdut.xfilter.einject_xgm4_n gain=0
+alter e.xdut.xfilter.einject_xgm1_p gain=0
+alter e.xdut.xfilter.einject_xgm1_n gain=0
+alter e.xdut.xfilter.einject_xgm2_p gain=1
+alter e.xdut.xfilter.einject_xgm2_n gain=1
+alter e.xdut.xfilter.einject_xgm3_p gain=1
+alter e.xdut.xfilter.einject_xgm3_n gain=1
 ac dec 20 1k 1g
 let node = (v(outp) + v(outn)) / 2
 let ratio = node / (node + v(inject))

@@ -1,5 +1,4 @@
 .include netlist/gigquad.spice
-.include netlist/biquad.spice
 .include build/test_ctrl/test_ctrl.spice
 
 .param input_offset=0 adc_load=2p

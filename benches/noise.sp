@@ -1,5 +1,6 @@
 gigquad input-referred noise
 .include benches/harness.spice
+.include netlist/biquad.spice
 .include netlist/ota.spice
 
 vdd vdd 0 {vdd}

@@ -27,7 +27,7 @@ cload_p OUTP 0 2p
 cload_n OUTN 0 2p
 cload OUTP OUTN 2.4p
 
-xdut INP INN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD 0 ota
+xdut INP INN OUTP OUTN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD 0 ota
 
 .control
 set num_threads=1

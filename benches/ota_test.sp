@@ -19,7 +19,7 @@ rinn inn_source INN 1k
 vop OUTP VCM 0
 von OUTN VCM 0
 
-xdut INP INN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD 0 ota
+xdut INP INN OUTP OUTN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD 0 ota
 
 * the test resistor of the biquad, 0.1 V across it
 vrt rt_top 0 0.1

@@ -1,5 +1,6 @@
 gigquad power-up
 .include benches/harness.spice
+.include netlist/biquad.spice
 .include netlist/ota.spice
 
 * The kit's logic cells carry no junction or wire capacitance, so their

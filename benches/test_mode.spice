@@ -1,4 +1,5 @@
 .include benches/harness.spice
+.include netlist/biquad.spice
 .include netlist/ota.spice
 
 * The kit's logic cells carry no junction or wire capacitance, so their

@@ -1,5 +1,6 @@
 gigquad distortion at full scale
 .include benches/harness.spice
+.include netlist/biquad.spice
 .include netlist/ota.spice
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 gigquad distortion at full scale, input common mode 50 mV off VCM
 .include benches/harness.spice
+.include netlist/biquad.spice
 .include netlist/ota.spice
 
 vdd vdd 0 {vdd}

@@ -8,16 +8,16 @@ xtie_p in_p VCM TEST_BIAS VDD VSS tgate
 xtie_n in_n VCM TEST_BIAS VDD VSS tgate
 
 * integrators and feedback
-xgm4 in_p in_n AP AN VCM IBN4 IBP4 VSS VDD VSS ota
-xgm1 OUTN OUTP AP AN VCM IBN1 IBP1 VSS VDD VSS ota
-xgm2 AP AN OUTP OUTN VCM IBN2 IBP2 VSS VDD VSS ota
+xgm4 in_p in_n AP AN AP AN VCM IBN4 IBP4 VSS VDD VSS ota
+xgm1 OUTN OUTP AP AN AP AN VCM IBN1 IBP1 VSS VDD VSS ota
+xgm2 AP AN OUTP OUTN OUTP OUTN VCM IBN2 IBP2 VSS VDD VSS ota
 
 * damping, its sign reversed in test mode
 xnormal_p OUTN damp_p NORM VDD VSS tgate
 xnormal_n OUTP damp_n NORM VDD VSS tgate
 xreverse_p OUTP damp_p REV VDD VSS tgate
 xreverse_n OUTN damp_n REV VDD VSS tgate
-xgm3 damp_p damp_n OUTP OUTN VCM IBN3 IBP3 TEST_BIAS VDD VSS ota
+xgm3 damp_p damp_n OUTP OUTN OUTP OUTN VCM IBN3 IBP3 TEST_BIAS VDD VSS ota
 
 * test load across the outputs
 xrt_p OUTP rt_p REV VDD VSS tgate

@@ -1,10 +1,10 @@
-# The bench copy of ota senses its outputs through VCVS elements in series,
-# whose gain of 0 leaves the circuit as it is. The cmfb bench sets the gain of
-# both OTAs of one node to 1 and injects there, which keeps the DC loop closed
-# and the sense gates loaded as in the filter.
+# The bench copy of biquad feeds each OTA's CMFB sense ports through VCVS
+# elements in series, whose gain of 0 leaves the circuit as it is. The cmfb
+# bench sets the gain of both OTAs of one node to 1 and injects there, which
+# keeps the DC loop closed and the sense gates loaded as in the filter.
 
 if {[llength $argv] != 2} {
-    puts stderr "usage: tclsh cmfb_probe.tcl OTA_NETLIST PROBE_NETLIST"
+    puts stderr "usage: tclsh cmfb_probe.tcl BIQUAD_NETLIST PROBE_NETLIST"
     exit 2
 }
 lassign $argv source target
@@ -14,36 +14,34 @@ set lines [split [read $channel] \n]
 close $channel
 
 set output {}
+set probes {}
 set inside 0
-set probed 0
+set found 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
-    if {[string match -nocase .subckt [lindex $words 0]] && [lindex $words 1] eq "ota"} {
+    if {[string match -nocase .subckt [lindex $words 0]] && [lindex $words 1] eq "biquad"} {
         set inside 1
+        incr found
     } elseif {$inside && [string match -nocase .ends* [lindex $words 0]]} {
-        if {$probed != 1} {
-            puts stderr "$source: found $probed cmfb instances in ota, expected one"
-            exit 1
-        }
-        lappend output "einject_p sense_p OUTP inject 0 0"
-        lappend output "einject_n sense_n OUTN inject 0 0"
+        lappend output {*}$probes
         set inside 0
-    } elseif {$inside && [string match -nocase x* [lindex $words 0]] && [lindex $words end] eq "cmfb"} {
-        set p [lsearch -exact $words OUTP]
-        set n [lsearch -exact $words OUTN]
-        if {$p < 0 || $n < 0} {
-            puts stderr "$source: the cmfb instance does not sense OUTP and OUTN"
+    } elseif {$inside && [string match -nocase x* [lindex $words 0]] && [lindex $words end] eq "ota"} {
+        # ports INP INN OUTP OUTN SENSE_P SENSE_N follow the name
+        set name [lindex $words 0]
+        lassign [lrange $words 3 6] outp outn sense_p sense_n
+        if {$sense_p ne $outp || $sense_n ne $outn} {
+            puts stderr "$source: $name senses $sense_p and $sense_n, not its outputs $outp and $outn"
             exit 1
         }
-        set words [lreplace $words $p $p sense_p]
-        set words [lreplace $words $n $n sense_n]
+        set words [lreplace $words 5 6 ${name}_sense_p ${name}_sense_n]
         set line [join $words " "]
-        incr probed
+        lappend probes "einject_${name}_p ${name}_sense_p $outp inject 0 0"
+        lappend probes "einject_${name}_n ${name}_sense_n $outn inject 0 0"
     }
     lappend output $line
 }
-if {$probed == 0} {
-    puts stderr "$source: no ota subcircuit with a cmfb instance"
+if {$found != 1 || [llength $probes] != 8} {
+    puts stderr "$source: expected one biquad with four ota instances, found $found and [expr {[llength $probes] / 2}]"
     exit 1
 }
 

@@ -11,7 +11,6 @@ C {devices/opin.sym} -1300 -280 0 0 {name=p4 lab=CMFB_CONTROL}
 C {devices/ipin.sym} -1300 -240 0 0 {name=p5 lab=BOOST}
 C {devices/ipin.sym} -1300 -200 0 0 {name=p6 lab=CASCODE_P}
 C {devices/iopin.sym} -1300 -160 0 0 {name=p7 lab=IBN}
-C {devices/ipin.sym} -1300 -120 0 0 {name=p8 lab=ADAPT_OFF}
 C {devices/iopin.sym} -1300 -80 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -1300 -40 0 0 {name=p10 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -760 0 0 0 {name=M1 L=4 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -34,7 +33,7 @@ N -280 -30 -280 -80 {}
 C {devices/lab_pin.sym} -280 -80 0 1 {name=l9 sig_type=std_logic lab=CMFB_CONTROL}
 N -160 -30 -160 -80 {}
 C {devices/lab_pin.sym} -160 -80 0 0 {name=l10 sig_type=std_logic lab=integrator}
-C {sky130_fd_pr/res_high_po.sym} -460 90 0 0 {name=R1 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -460 90 0 0 {name=R1 W=0.36 L=258.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -380 90 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -480 90 0 1 {name=l11 sig_type=std_logic lab=VSS}
 N -740 30 -740 60 {}
@@ -88,7 +87,7 @@ N 280 -30 280 -80 {}
 C {devices/lab_pin.sym} 280 -80 0 0 {name=l31 sig_type=std_logic lab=CMFB_CONTROL}
 N 160 -30 160 -80 {}
 C {devices/lab_pin.sym} 160 -80 0 1 {name=l32 sig_type=std_logic lab=integrator}
-C {sky130_fd_pr/res_high_po.sym} 460 90 0 0 {name=R2 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 90 0 0 {name=R2 W=0.36 L=258.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 380 90 0 0 {name=C2 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 440 90 0 1 {name=l33 sig_type=std_logic lab=VSS}
 N 740 30 740 60 {}
@@ -138,18 +137,15 @@ C {devices/lab_pin.sym} -160 -330 0 1 {name=l53 sig_type=std_logic lab=mirror}
 N -120 -300 -120 -260 {}
 C {devices/lab_pin.sym} -120 -260 0 0 {name=l54 sig_type=std_logic lab=integrator}
 T {one unit} -150 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -420 0 1 {name=M11 L=0.35 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 1 {name=M12 L=2 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 280 -450 0 1 {name=l55 sig_type=std_logic lab=CMFB_CONTROL}
-C {devices/lab_pin.sym} 280 -420 0 1 {name=l56 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 320 -420 0 0 {name=l57 sig_type=std_logic lab=ADAPT_OFF}
 N 280 -390 280 -330 {}
-C {devices/lab_pin.sym} 280 -390 0 0 {name=l58 sig_type=std_logic lab=leg}
+N 280 -450 280 -390 {}
 C {devices/lab_pin.sym} 280 -270 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 -300 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l61 sig_type=std_logic lab=BOOST}
-T {opens in test mode} 340 -500 0 0 0.2 0.2 {}
-T {adaptive leg, 5 of 10 fingers times the fold ratio of 5} 340 -470 0 0 0.2 0.2 {}
+T {off in test mode, since BOOST is then held at VSS} 340 -500 0 0 0.2 0.2 {}
+T {adaptive leg, 5 of 10 boost diode units times the fold ratio of 5} 340 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -330 0 0 {name=C3 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -170 0 0 {name=C4 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -360 0 0 {name=l62 sig_type=std_logic lab=VDD}
@@ -158,7 +154,7 @@ C {devices/lab_pin.sym} 1100 -200 0 1 {name=l63 sig_type=std_logic lab=integrato
 C {devices/lab_pin.sym} 1100 -140 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {1.1 pF to each rail, so that the integrator} 1140 -300 0 0 0.2 0.2 {}
 T {starts near its operating point} 1140 -275 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 -420 0 0 {name=R3 W=0.35 L=750 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -420 0 0 {name=R3 W=0.36 L=774.6 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1480 -300 0 0 {name=M13 L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1500 -390 1500 -330 {}
 C {devices/lab_pin.sym} 1500 -390 0 0 {name=l65 sig_type=std_logic lab=trim_source}
