@@ -8,19 +8,23 @@ units internal
 snap internal
 
 # placement, rows from the bottom
-# A group is {pattern count members ?dummies? ?part/parts?}. alternate repeats the
-# members in turn, centroid lays two members out as ABBA, sequence takes the
-# members as written, and spread interleaves {member units ...} evenly. count
-# is the units of each member. The first group of a row sits on the axis, and
-# each later group is split in two halves about it. A device's fingers (nf
+# A group is {pattern count members ?dummies? ?part/parts? ?left|right?}.
+# alternate repeats the members in turn, centroid lays two members out as
+# ABBA, sequence takes the members as written, and spread interleaves
+# {member units ...} evenly. count is the units of each member. The first
+# group of a row sits on the axis, and each later group is split in two
+# halves about it, or kept whole on the side given. A device's fingers (nf
 # times mult) are shared evenly among its units.
 set rows {
     {resistors {
         {sequence - {core.R1}}
         {sequence - {adaptive.R1 adaptive.R2}}
-        {sequence - {cmfb.R1 cmfb.R2}}}}
+        {sequence - {cmfb.R1 cmfb.R2}}
+        {sequence - {cmfb.R3} left}}}
     {nmos {{sequence - {core.M5 core.M6 adaptive.M19 cmfb.M12 adaptive.M19 core.M6 core.M5} dummies}}}
-    {nmos {{sequence - {core.M3 core.M4 core.M3 core.M17 core.M4 core.M3 core.M4} dummies}}}
+    {nmos {
+        {sequence - {core.M3 core.M4 core.M3 core.M17 core.M4 core.M3 core.M4} dummies}
+        {sequence - {cmfb.M19} right}}}
     {nmos {{alternate 7 {core.M15 core.M16} dummies 1/2}}}
     {nmos {{alternate 7 {core.M15 core.M16} dummies 2/2}}}
     {nmos {
@@ -30,32 +34,41 @@ set rows {
         {alternate 2 {adaptive.M7 adaptive.M16} dummies}
         {sequence - {cmfb.M3 cmfb.M4 cmfb.M8 cmfb.M7} dummies}
         {sequence - {core.M23 core.M20}}
-        {sequence - {adaptive.M20}}}}
+        {sequence - {adaptive.M20} left}
+        {sequence - {cmfb.M14 cmfb.M15} dummies right}}}
     {nmos {
         {centroid 4 {core.M1 core.M2} dummies}
         {centroid 2 {adaptive.M15 adaptive.M6} dummies}
         {sequence - {adaptive.M5 adaptive.M14} dummies}
-        {sequence - {cmfb.M1 cmfb.M2 cmfb.M6 cmfb.M5} dummies}}}
+        {sequence - {cmfb.M1 cmfb.M2 cmfb.M6B cmfb.M5 cmfb.M5B cmfb.M2B cmfb.M6 cmfb.M1B} dummies}}}
     {pmos {
         {sequence - {core.M9 core.M10 core.M9 core.M10 core.M9 cmfb.M9
             core.M10 core.M9 core.M10 core.M9 core.M10} dummies}
         {alternate 2 {core.M11 core.M12} dummies}
         {sequence - {core.M19 cmfb.M10}}
-        {sequence - {core.M21 cmfb.M11}}}}
+        {sequence - {core.M21} right}}}
     {pmos {{alternate 13 {core.M7 core.M8} dummies 1/2}}}
     {pmos {{alternate 13 {core.M7 core.M8} dummies 2/2}}}
     {pmos {
         {sequence - {adaptive.M3 adaptive.M2 adaptive.M4
             adaptive.M13 adaptive.M11 adaptive.M12} dummies}
+        {sequence - {cmfb.MD1 cmfb.MX cmfb.MD2} dummies left}
+        {sequence - {cmfb.M16 cmfb.M18 cmfb.M17} dummies right}
         {sequence - {adaptive.M1 adaptive.M10}}
-        {sequence - {core.M18 core.M22}}}}
+        {sequence - {core.M18 core.M22}}
+        {sequence - {cmfb.M13} right}}}
 }
 
-# side by side right of the first row
-set capacitors {cmfb.C1 cmfb.C2}
+# Capacitor banks, each {row side members}: the members side by side, from
+# the bottom of that row up, at the left or right edge of the rows. A bank
+# stands clear of every row beside it; on the left it moves out to do so.
+set capacitors {
+    {0 right {cmfb.C3 cmfb.C4}}
+    {6 left {cmfb.C1 cmfb.C2}}
+}
 
 # length in um that a resistor's snake legs come near
-set resistor_leg 17.0
+set resistor_leg 23.0
 
 # drawing rules in internal units of 5 nm
 proc u {microns} {expr {int(round($microns * 200.0))}}
@@ -188,14 +201,17 @@ proc sequence {pattern count members} {
     return $order
 }
 
-# the units of a group in this row, and whether dummies end it
+# the units of a group in this row, whether dummies end it, and its side
 proc group_order {group} {
     lassign $group pattern count members
     set order [sequence $pattern $count $members]
     set dummies 0
+    set side split
     foreach option [lrange $group 3 end] {
         if {$option eq "dummies"} {
             set dummies 1
+        } elseif {$option in {left right}} {
+            set side $option
         } else {
             lassign [split $option /] index parts
             set size [expr {double([llength $order]) / $parts}]
@@ -204,7 +220,7 @@ proc group_order {group} {
             set order [lrange $order $first $last]
         }
     }
-    list $order $dummies
+    list $order $dummies $side
 }
 
 # Split each transistor into its units of whole fingers, spread as evenly as
@@ -218,7 +234,9 @@ foreach row $rows {
         }
     }
 }
-foreach key $capacitors {dict incr placed $key}
+foreach bank $capacitors {
+    foreach key [lindex $bank 2] {dict incr placed $key}
+}
 foreach key [dict keys $devices] {
     if {![dict exists $placed $key]} {
         error "$key has no place in the rows"
@@ -370,12 +388,14 @@ proc generate {model size name} {
 }
 
 # Magic counts the bends of a snake by its own rule, so the legs are drawn,
-# extracted and corrected until the extracted length is the schematic's.
+# extracted and corrected until the extracted length is the schematic's. The
+# leg is kept on a 10 nm grid, since the generator draws a leg that ends on
+# an odd 5 nm step with about 0.8 um of extra length.
 proc draw_resistor {key model size name} {
     global resistor_leg
     set length [dict get $size l]
     set legs [expr {max(1, 2 * int(round(($length / $resistor_leg - 1) / 2.0)) + 1)}]
-    set leg [expr {round($length / $legs * 200.0) / 200.0}]
+    set leg [expr {round($length / $legs * 100.0) / 100.0}]
     set size [dict merge $size [list w [resistor_width $key $model [dict get $size w]] legs $legs]]
     for {set try 0} {$try < 6} {incr try} {
         generate $model [dict merge $size [list leg $leg]] $name
@@ -388,7 +408,7 @@ proc draw_resistor {key model size name} {
         }
         select cell $name
         delete
-        set leg [expr {round(($leg + ($length - $drawn) / $legs) * 200.0) / 200.0}]
+        set leg [expr {round(($leg + ($length - $drawn) / $legs) * 100.0) / 100.0}]
     }
     error "$key extracts at $drawn um, not at the schematic's $length um"
 }
@@ -489,7 +509,7 @@ foreach row $rows {
     set x 0
     set y 0
     foreach group $groups {
-        lassign [group_order $group] order dummies
+        lassign [group_order $group] order dummies side
         set list {}
         foreach key $order {
             set unit [unit_of $key]
@@ -515,7 +535,16 @@ foreach row $rows {
             set layout [list $list]
             set centre 0
         } else {
-            set half [expr {([llength $list] + 1) / 2}]
+            switch $side {
+                left {set half [llength $list]}
+                right {set half 0}
+                default {
+                    if {[llength $list] % 2} {
+                        error "group {$group} has an odd count of units and cannot mirror about the axis"
+                    }
+                    set half [expr {[llength $list] / 2}]
+                }
+            }
             set layout [list [lrange $list 0 $half-1] {*}$layout [lrange $list $half end]]
             incr centre
         }
@@ -536,22 +565,29 @@ foreach row $rows {
     lappend drawn $record
 }
 
-# the capacitors side by side, their routes reserved above and below
-set bank [dict create kind capacitors instances {} pins {} straps {} bounds {}]
-set x 0
-foreach key $capacitors {
-    set unit [draw_unit {*}[unit_of $key] $x 0]
-    set bank [merge $bank $unit]
-    set x [expr {[lindex [dict get $unit bounds] 2] + $capacitor_gap}]
+# each bank's capacitors side by side, their routes reserved above and below
+set banks {}
+foreach bank $capacitors {
+    lassign $bank row side members
+    set record [dict create kind capacitors row $row side $side members $members \
+        instances {} pins {} straps {} bounds {}]
+    set x 0
+    foreach key $members {
+        set unit [draw_unit {*}[unit_of $key] $x 0]
+        set record [merge $record $unit]
+        set x [expr {[lindex [dict get $unit bounds] 2] + $capacitor_gap}]
+    }
+    set count [llength $members]
+    lassign [dict get $record bounds] x1 y1 x2 y2
+    dict set record band [list $x1 [expr {$y1 - ($count - 1) * $capacitor_route - [u 0.5]}] \
+        $x2 [expr {$y2 + $count * $capacitor_route + [u 0.5]}]]
+    lappend banks $record
 }
-set count [llength $capacitors]
-lassign [dict get $bank bounds] x1 y1 x2 y2
-set bank_band [list $x1 [expr {$y1 - ($count - 1) * $capacitor_route - [u 0.5]}] \
-    $x2 [expr {$y2 + $count * $capacitor_route + [u 0.5]}]]
 
-# rows on the axis of their centre groups, the capacitors at the right
+# rows on the axis of their centre groups
 set outers {}
 set shifts {}
+set left 0
 set right 0
 foreach record $drawn {
     set clearance [expr {[dict get $record kind] eq "resistors" ? $resistor_clearance : $ring_clearance}]
@@ -559,11 +595,8 @@ foreach record $drawn {
     set shift [expr {-[dict get $record axis]}]
     lappend outers $outer
     lappend shifts $shift
+    set left [expr {min($left, [lindex $outer 0] + $shift)}]
     set right [expr {max($right, [lindex $outer 2] + $shift)}]
-}
-set bank_shift [expr {$right - [lindex $bank_band 2]}]
-if {[lindex $bank_band 0] + $bank_shift < [lindex $outers 0 2] + [lindex $shifts 0] + [u 1.0]} {
-    error "the capacitors do not fit right of the first row"
 }
 
 # pins of each channel: the top pins of the row below, then the bottom pins
@@ -599,8 +632,10 @@ foreach channel $channels {
         foreach pin $group {dict set reach [lindex $pin 0] $side 1}
     }
 }
-foreach pin [dict get $bank pins] {
-    dict set reach [lindex $pin 0] [incr side] 1
+foreach bank $banks {
+    foreach pin [dict get $bank pins] {
+        dict set reach [lindex $pin 0] [incr side] 1
+    }
 }
 set trunks [dict create]
 set trunk_x [expr {$right + [u 3.0]}]
@@ -640,8 +675,7 @@ proc tracks {group} {
     list [llength $ends] $assigned
 }
 
-# Stack the rows and channels. The capacitors share the band of the first
-# row, so the channel above it clears them too.
+# stack the rows and channels
 set y 0
 set offsets {}
 set channel_tracks {}
@@ -649,17 +683,65 @@ foreach channel $channels index [lsearch -all $channels *] {
     lassign [tracks [lindex $channel 0]] lower_count lower
     lassign [tracks [lindex $channel 1]] upper_count upper
     if {$index > 0} {
-        set y [expr {[lindex $outers $index-1 3] + [lindex $offsets end]}]
-        if {$index == 1} {set y [expr {max($y, [lindex $bank_band 3] + $bank_offset)}]}
-        set y [expr {$y + $channel_margin}]
+        set y [expr {[lindex $outers $index-1 3] + [lindex $offsets end] + $channel_margin}]
     }
     set first [expr {$y + $track_width / 2}]
     lappend channel_tracks [list $lower $first $upper [expr {$first + $lower_count * $track_pitch}]]
     set y [expr {$first + ($lower_count + $upper_count) * $track_pitch - $track_pitch + $track_width / 2 + $channel_margin}]
     if {$index < [llength $drawn]} {
         lappend offsets [expr {$y - [lindex $outers $index 1]}]
-        if {$index == 0} {set bank_offset [expr {$y - [lindex $bank_band 1]}]}
     }
+}
+
+# Each bank stands from the bottom of its row up. Every row and channel track
+# in its band must end short of it, and bands must not share a height, since
+# the plate routes cross the rows to the trunks.
+set edges {}
+foreach bank $banks index [lsearch -all $banks *] {
+    lassign [dict get $bank band] x1 y1 x2 y2
+    set row [dict get $bank row]
+    set dy [expr {[lindex $outers $row 1] + [lindex $offsets $row] - $y1}]
+    set low [expr {$y1 + $dy}]
+    set high [expr {$y2 + $dy}]
+    set extents {}
+    foreach outer $outers dx $shifts oy $offsets {
+        if {[lindex $outer 3] + $oy > $low && [lindex $outer 1] + $oy < $high} {
+            lappend extents [list [expr {[lindex $outer 0] + $dx}] [expr {[lindex $outer 2] + $dx}]]
+        }
+    }
+    foreach channel $channel_tracks {
+        foreach {assigned base} $channel {
+            foreach item $assigned {
+                lassign $item net track start end
+                set ty [expr {$base + $track * $track_pitch}]
+                if {$ty + $track_width > $low && $ty - $track_width < $high} {
+                    lappend extents [list $start $end]
+                }
+            }
+        }
+    }
+    set clearance [u 1.0]
+    if {[dict get $bank side] eq "left"} {
+        set limit [expr {$left + $x2 - $x1}]
+        foreach extent $extents {set limit [expr {min($limit, [lindex $extent 0] - $clearance)}]}
+        set dx [expr {$limit - $x2}]
+    } else {
+        set dx [expr {$right - $x2}]
+        foreach extent $extents {
+            if {[lindex $extent 1] + $clearance > $x1 + $dx} {
+                error "the bank of [dict get $bank members] does not fit right of row $row"
+            }
+        }
+    }
+    foreach other $edges {
+        if {[lindex $other 0] < $high && [lindex $other 1] > $low} {
+            error "two capacitor banks share a height, so their routes would cross"
+        }
+    }
+    lappend edges [list $low $high]
+    dict set bank dx $dx
+    dict set bank dy $dy
+    lset banks $index $bank
 }
 
 # via stacks centred on a point
@@ -686,7 +768,9 @@ proc reach_trunk {net y} {
 }
 
 # devices to their places and their gate straps
-foreach record [list {*}$drawn $bank] dx [list {*}$shifts $bank_shift] dy [list {*}$offsets $bank_offset] {
+foreach record [list {*}$drawn {*}$banks] \
+    dx [list {*}$shifts {*}[lmap bank $banks {dict get $bank dx}]] \
+    dy [list {*}$offsets {*}[lmap bank $banks {dict get $bank dy}]] {
     foreach instance [dict get $record instances] {
         lassign $instance name x y
         select cell $name
@@ -730,28 +814,30 @@ foreach channel $channels placed $channel_tracks index [lsearch -all $channels *
 # Capacitor plates to their trunks in metal4. Counted from the right, each
 # plate route runs one step higher above the bank, and each strip route but
 # the first one step lower below it, so no route crosses another capacitor.
-set pins [dict get $bank pins]
-set count [expr {[llength $pins] / 2}]
-foreach pin $pins index [lsearch -all $pins *] {
-    lassign $pin net side x1 y1 x2 y2
-    lassign [shift [list $x1 $y1 $x2 $y2] $bank_shift $bank_offset] x1 y1 x2 y2
-    set tx [lindex [dict get $trunks $net] 0]
-    set step [expr {$count - 1 - $index / 2}]
-    set mx [expr {($x1 + $x2) / 2}]
-    if {$side eq "plate"} {
-        set ry [expr {$y2 + ($step + 1) * $capacitor_route}]
-        rect metal4 [expr {$mx - [u 0.5]}] [expr {$y2 - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$ry + [u 0.5]}]
-        rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
-    } elseif {$step == 0} {
-        set ry [expr {($y1 + $y2) / 2}]
-        rect metal4 [expr {$x2 - [u 0.2]}] [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
-    } else {
-        set ry [expr {$y1 - $step * $capacitor_route}]
-        rect metal4 [expr {$mx - [u 0.5]}] [expr {$ry - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$y1 + [u 0.5]}]
-        rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+foreach bank $banks {
+    set pins [dict get $bank pins]
+    set count [expr {[llength $pins] / 2}]
+    foreach pin $pins index [lsearch -all $pins *] {
+        lassign $pin net side x1 y1 x2 y2
+        lassign [shift [list $x1 $y1 $x2 $y2] [dict get $bank dx] [dict get $bank dy]] x1 y1 x2 y2
+        set tx [lindex [dict get $trunks $net] 0]
+        set step [expr {$count - 1 - $index / 2}]
+        set mx [expr {($x1 + $x2) / 2}]
+        if {$side eq "plate"} {
+            set ry [expr {$y2 + ($step + 1) * $capacitor_route}]
+            rect metal4 [expr {$mx - [u 0.5]}] [expr {$y2 - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$ry + [u 0.5]}]
+            rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+        } elseif {$step == 0} {
+            set ry [expr {($y1 + $y2) / 2}]
+            rect metal4 [expr {$x2 - [u 0.2]}] [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+        } else {
+            set ry [expr {$y1 - $step * $capacitor_route}]
+            rect metal4 [expr {$mx - [u 0.5]}] [expr {$ry - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$y1 + [u 0.5]}]
+            rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+        }
+        via3 $tx $ry
+        reach_trunk $net $ry
     }
-    via3 $tx $ry
-    reach_trunk $net $ry
 }
 
 # Guard rings: substrate taps around the NMOS and resistor rows, n-well taps
