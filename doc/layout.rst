@@ -220,9 +220,9 @@ CMFB phase margin     60.2 deg       70.3 deg
 
 Both rows stay within their limits (450 to 550 kHz, at least 45 degrees).
 The same cmfb run at ss_cold and ff_hot gave 67.5 and 53.0 degrees on the
-extracted OTA against 75.7 and 65.0 degrees on the schematic.
-The cutoff falls by 2.6% and the CMFB loop loses 10 degrees with the wiring
-of the drawn OTA; the runs do not separate which nets cause it. The wiring
+extracted OTA against 75.7 and 65.0 degrees on the schematic. The cutoff
+falls by 2.6% and the CMFB loop loses 8 to 12 degrees with the wiring of the
+drawn OTA; the runs do not separate which nets cause it. The wiring
 capacitance of the signal nodes in the extraction, to the rails and to other
 nets together:
 
