@@ -180,30 +180,55 @@ C {devices/lab_pin.sym} 1640 -150 0 0 {name=l73 sig_type=std_logic lab=CMFB_CONT
 C {devices/lab_pin.sym} 1640 -90 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 -120 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {690 kOhm holds the trim transconductance near 1.2 uS} 1540 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 -420 0 0 {name=R4 W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 1 {name=M21 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+N 1280 -390 1280 -330 {}
+C {devices/lab_pin.sym} 1280 -390 0 0 {name=l76 sig_type=std_logic lab=leak_source}
+C {devices/lab_pin.sym} 1280 -450 0 0 {name=l77 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1260 -420 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 -300 0 1 {name=l79 sig_type=std_logic lab=VDD}
+N 1280 -270 1280 -240 {}
+N 1320 -300 1320 -240 {}
+N 1320 -240 1280 -240 {}
+C {devices/lab_pin.sym} 1320 -240 0 0 {name=l80 sig_type=std_logic lab=integrator}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -120 0 0 {name=M20 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1280 -150 1280 -240 {}
+C {devices/lab_pin.sym} 1240 -120 0 1 {name=l81 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 1280 -90 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1280 -120 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {diode load of half the trim device, so that the DC gain of} 1000 -560 0 0 0.2 0.2 {}
+T {the integral path is about 5 times the proportional one and} 1000 -535 0 0 0.2 0.2 {}
+T {two OTAs on one node cannot wind up against each other} 1000 -510 0 0 0.2 0.2 {}
+T {standing 0.2 uA} 1300 -60 0 0 0.2 0.2 {}
 T {wide, so the integrator sits high enough for M2B and M6B} 1540 -330 0 0 0.2 0.2 {}
 T {trim current into the fold diode, 1:1} 1660 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -330 0 0 {name=M16 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 -330 0 0 {name=M17 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2380 -330 0 0 {name=M18 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2120 -360 0 0 {name=l76 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2120 -330 0 0 {name=l77 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2260 -360 0 0 {name=l78 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2260 -330 0 0 {name=l79 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2400 -360 0 0 {name=l80 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2400 -330 0 0 {name=l81 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 -330 0 0 {name=M22 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2500 -330 0 1 {name=l84 sig_type=std_logic lab=offset}
+C {devices/lab_pin.sym} 2540 -300 0 0 {name=l85 sig_type=std_logic lab=CMFB_CONTROL}
+C {devices/lab_pin.sym} 2120 -360 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -330 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 -360 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2260 -330 0 0 {name=l89 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 -360 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2400 -330 0 0 {name=l91 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2540 -360 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2540 -330 0 0 {name=l93 sig_type=std_logic lab=VDD}
 N 2120 -300 2120 -260 {}
 N 2260 -300 2260 -260 {}
 N 2120 -260 2260 -260 {}
-C {devices/lab_pin.sym} 2260 -260 0 0 {name=l82 sig_type=std_logic lab=offset}
+C {devices/lab_pin.sym} 2260 -260 0 0 {name=l94 sig_type=std_logic lab=offset}
 N 2080 -330 2080 -260 {}
 N 2080 -260 2120 -260 {}
-C {devices/lab_pin.sym} 2220 -330 0 1 {name=l83 sig_type=std_logic lab=offset}
-C {devices/lab_pin.sym} 2360 -330 0 1 {name=l84 sig_type=std_logic lab=offset}
-C {devices/lab_pin.sym} 2400 -300 0 0 {name=l85 sig_type=std_logic lab=CMFB_CONTROL}
+C {devices/lab_pin.sym} 2220 -330 0 1 {name=l95 sig_type=std_logic lab=offset}
+C {devices/lab_pin.sym} 2360 -330 0 1 {name=l96 sig_type=std_logic lab=offset}
+C {devices/lab_pin.sym} 2400 -300 0 0 {name=l97 sig_type=std_logic lab=CMFB_CONTROL}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -150 0 1 {name=M19 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2080 -180 2120 -260 {}
-C {devices/lab_pin.sym} 2120 -150 0 0 {name=l86 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} 2080 -120 0 0 {name=l87 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2080 -150 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {takes 0.1 uA off the proportional current,} 2140 -460 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 -150 0 0 {name=l98 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 2080 -120 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2080 -150 0 1 {name=l100 sig_type=std_logic lab=VSS}
+T {takes 0.2 uA off the proportional current,} 2140 -460 0 0 0.2 0.2 {}
 T {so that the trim current sits mid-range} 2140 -435 0 0 0.2 0.2 {}
