@@ -176,7 +176,7 @@ C {devices/lab_pin.sym} 1640 -150 0 0 {name=l73 sig_type=std_logic lab=CMFB_CONT
 C {devices/lab_pin.sym} 1640 -90 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1640 -120 0 0 {name=l75 sig_type=std_logic lab=VSS}
 T {690 kOhm holds the trim transconductance near 1.2 uS} 1540 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 -420 0 0 {name=R4 W=0.35 L=1500 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 -420 0 0 {name=R4 W=0.36 L=1549.2 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -300 0 1 {name=M21 L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 1280 -390 1280 -330 {}
 C {devices/lab_pin.sym} 1280 -390 0 0 {name=l76 sig_type=std_logic lab=leak_source}
