@@ -137,15 +137,6 @@ C {devices/lab_pin.sym} -160 -330 0 1 {name=l53 sig_type=std_logic lab=mirror}
 N -120 -300 -120 -260 {}
 C {devices/lab_pin.sym} -120 -260 0 0 {name=l54 sig_type=std_logic lab=integrator}
 T {one unit} -150 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 1 {name=M12 L=2 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 280 -450 0 1 {name=l55 sig_type=std_logic lab=CMFB_CONTROL}
-N 280 -390 280 -330 {}
-N 280 -450 280 -390 {}
-C {devices/lab_pin.sym} 280 -270 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 280 -300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 -300 0 0 {name=l61 sig_type=std_logic lab=BOOST}
-T {off in test mode, since BOOST is then held at VSS} 340 -500 0 0 0.2 0.2 {}
-T {adaptive leg, 5 of 10 boost diode units times the fold ratio of 5} 340 -470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -330 0 0 {name=C3 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -170 0 0 {name=C4 model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -360 0 0 {name=l62 sig_type=std_logic lab=VDD}

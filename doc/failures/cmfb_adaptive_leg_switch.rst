@@ -43,3 +43,10 @@ off without it, and the ota_test
 figures (Gm 10.2 to 11.0 uS, saturation 1.43 to 1.48 uA) do not move when
 M11 is removed. If a switch is kept, it belongs at the source of M12 as an
 NMOS driven by the inverse of ADAPT_OFF.
+
+The leg M12 itself was later removed. The boost now reaches the fold
+through a mirror of ota_core with standard-threshold copies, since the
+CMFB fold that carried it was the third largest share of the second
+harmonic across mismatch (see the note on that harmonic). CMFB_CONTROL then
+no longer moves with the boost, and the CMFB's BOOST port is left
+unconnected inside the cell.

@@ -1,6 +1,55 @@
 Second harmonic across mismatch
 ===============================
 
-Thirty mismatch samples of the thd bench at tt with the seed 2027 gave -60.6 to -41.4 dB (`signoff sim signoff/gigquad.toml thd --corner tt --samples 30 --seed 2027`, schematic), against an aim of -43 dB for the worst sample. Four samples lie above -43 dB (-42.9, -41.8, -41.6 and -41.4 dB), and in each of them HD2 sets the figure while HD3 stays below -51 dB. The nominal run gives -70.6 dB.
+Thirty mismatch samples of the thd bench at tt with the seed 2027 gave -60.6 to -41.4 dB (`signoff sim signoff/gigquad.toml thd --corner tt --samples 30 --seed 2027`, schematic), and the ten sign-off samples gave -38.95 dB at sample 4 and -38.98 dB at sample 5 (`signoff sim signoff/gigquad.toml thd --corner tt --samples 10 --schematic`), against the -40 dB limit and an aim of -43 dB. HD2 set the figure in each of them, while the nominal run gave -70.6 dB.
 
-HD2 comes from a difference between the two sides of an OTA. The sense devices (1.4 um by 4 um), their PMOS diodes and copies (2 um by 4 um, one finger each) and the NMOS return mirrors (2 um by 2 um) are the smallest matched devices of the OTA, and each side's boost and return pass through its own set. No run has yet separated their shares from that of the pair's offset on the curved Gm. The next step is to draw the sense devices and their mirrors four times larger in area at the same W/L, and to repeat the corner and crossing runs, since the onset of the boost moves with the sense device's length.
+HD2 comes from a difference between the two sides of an OTA. Any current that grows with the boost and is copied once into each side adds its copy error, an even function of the input, to the differential output current. The boost copies into the tails, the CMFB fold (which carried the boost to the fold through the adaptive leg of the CMFB) and the sense mirrors that make the boost all do this.
+
+Shares of the spread
+--------------------
+
+Each device was shifted by its own kit threshold sigma (the kit's mismatch term divided by the square root of L W mult) in a scratch deck of the ota bench at tt, one device at a time, and the OTA's second harmonic was read from its DC transfer driven with a 300 mV peak sine. The root sum of squares is the sigma of the OTA's HD2, and the share is each device's part of the variance. The pairs of devices are the two sides.
+
+================================================ ================= =================
+Devices                                          Before            Kept design
+================================================ ================= =================
+sense diodes (adaptive M2, M11)                  41%               15%
+boost copies (adaptive M3, M12)                  20%               8%
+CMFB fold (core M9, M10), carrying the boost     15%               0%
+boost fold copies (core M24, M25)                                  19%
+boost sinks (core M26, M27)                                        10%
+NMOS return mirrors (adaptive M8, M9, M17, M18)  8%                10%
+sense devices (adaptive M5, M14)                 5%                8%
+pair (core M1, M2)                               3%                17%
+fixed tails (core M3, M4)                        1%                6%
+followers (adaptive M6, M15)                     2%                3%
+OTA HD2 sigma                                    4.97e-3, -46.1 dB 2.35e-3, -52.6 dB
+================================================ ================= =================
+
+The review's estimate from thirty samples of the ota bench, an even-order error of 4.5e-3 of full scale a side, and the filter's HD2 sigma near -44 dB agree with the first column.
+
+Tried alternatives
+------------------
+
+All figures are from the schematic in scratch decks of the ota bench at tt, ss_cold and ff_hot with the outputs held at VCM, unless a command is given.
+
+=================================================================== ============ ============================================
+Change                                                              HD2 sigma    Result
+=================================================================== ============ ============================================
+standard-threshold PMOS sense mirrors, 2 um by 8 um, two units      2.6e-3       dropped: Gm flatness 29% at tt, 57% at ss_cold
+LVT sense mirrors, 2 um by 8 um, two units                          3.45e-3      CMFB fold then the largest share (32%)
+LVT sense mirrors, 2 um by 16 um, four units                        2.94e-3      CMFB fold 44%
+boost fed to the fold by its own LVT mirror, 1 um by 4 um, 10 units 3.13e-3      that mirror 48%
+same, LVT, 1 um by 16 um, 20 units                                  not run      Gm flatness 18% at ff_hot, copies near triode
+same, standard threshold, 4 um by 16 um, 20 units                   2.2e-3       Gm pole 47.4 MHz at tt, 42.1 MHz at ff_hot
+same, standard threshold, 1 um by 8 um, 20 units (kept)             2.35e-3      Gm pole 59.7 MHz at tt, 51.6 MHz at ff_hot
+=================================================================== ============ ============================================
+
+Standard-threshold PMOS sense mirrors do not fit: at 0.6 uA the diode of 2 um by 8 um needs 1.19 V, so the sense device's drain sits at 0.61 V against its source at 0.54 V at full scale at tt and the boost falls short. The LVT mirrors were kept and made long (2 um by 16 um, four units), which lowers both the threshold sigma and the current sigma for a given threshold error, since the devices run nearer strong inversion.
+
+The CMFB fold could not be made larger without changing the CMFB's own diode, so the boost now reaches the fold through a mirror of its own in ota_core (M29, M28, M24 and M25), and the adaptive leg of the CMFB (cmfb M12) is removed. The copies into the fold are standard-threshold PMOS, whose mismatch is about half that of LVT, but their drain capacitance sits on the fold node, so their width is held at 20 um against the Gm pole, the last row. The boost NMOS devices (boost diode, tails, sinks and the new mirror) moved from 1 um by 2 um to 2 um by 4 um units at the same W/L, four times the area. The sense devices are two units of 1.2 um by 8 um each, so that the layout can draw them common-centroid, with the width fitted for the Gm flatness. The followers are four units of 6 um by 2 um.
+
+Result
+------
+
+The ten sign-off samples and the thirty samples of seed 2027 of the kept design are given in the results of the sense stage (see the note on the choice of the sense stage). The pair's offset on the curved Gm and the boost fold copies are the largest shares left. A larger pair raises the input capacitance of every OTA and moves the cutoff, and wider fold copies lower the Gm pole below 50 MHz at ff_hot.
