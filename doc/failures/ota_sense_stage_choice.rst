@@ -38,10 +38,10 @@ Degenerated pair                                       tt       ss_cold  ff_hot 
 
 The kept figures come from `signoff sim signoff/gigquad.toml ota --corner C` and `signoff sim crossings/gigquad.toml ota --corner C` on the schematic. The remaining curve is a fourth-order ripple of about +2% near 200 mV and -2% at 300 mV, which the exponential onset of the sense device leaves against the quadratic start that the pair needs. At ss_cold_low_passives the low poly and the cold pair raise Gm to 17.5 uS, so the 5.2 uA peak brings the output branch near its 7 uA sink, and the last 50 mV droop. The 1% flatness aim is not met.
 
-Results of the kept design
---------------------------
+Results of the first cut
+------------------------
 
-All figures are from the schematic with `--samples 0`, at the three sign-off corners and the crossings of crossings/corners.toml.
+All figures are from the schematic with `--samples 0`, at the three sign-off corners and the crossings of crossings/corners.toml, before the CMFB's adaptive leg switch was removed.
 
 ======================================= ======== ======== ======== =====================
 Figure                                  tt       ss_cold  ff_hot   worst crossing
@@ -54,3 +54,26 @@ Input noise at 85 C (noise)             186 uV   221 uV   157 uV
 ======================================= ======== ======== ======== =====================
 
 The power bench at tt gives 244.4 uW at full swing and 216.9 uW idle. The OTA draws 21.4 uA idle at tt against 17.2 uA for the first cut, from the larger pair current and the 7 uA sinks.
+
+Results of the second pass
+--------------------------
+
+The second pass enlarged the sense mirrors, fed the boost to the fold through a mirror of the OTA core and gave the sinks a boost part (see the notes on the second harmonic across mismatch and on the supply power of the fixed sinks). All figures are from the schematic, with `signoff sim signoff/gigquad.toml BENCH --corner C --schematic --samples 0` at the sign-off corners and `signoff sim crossings/gigquad.toml thd --corner C --schematic --samples 0` at the crossings.
+
+======================================= ========= ========= ========= ============================
+Figure                                  tt        ss_cold   ff_hot    crossings run
+======================================= ========= ========= ========= ============================
+THD at 600 mVpp, 5 kHz (thd)            -71.0 dB  -66.0 dB  -73.1 dB  -61.6 dB at ff_hot_low_supply
+THD, worst of the 10 mismatch samples   -45.1 dB
+THD, input common mode 50 mV off        -66.0 dB
+Gm (ota)                                14.93 uS  14.69 uS  15.22 uS
+Gm flatness (ota)                       2.61%     3.37%     4.88%
+OTA DC gain (ota)                       58.4 dB   56.9 dB   59.2 dB
+Gm pole (ota)                           59.7 MHz  75.0 MHz  51.6 MHz
+OTA idle current (ota)                  15.05 uA  14.85 uA  15.29 uA
+Cutoff (ac)                             492.5 kHz
+Input noise at 85 C (noise)             160 uV
+CMFB phase margin (cmfb)                70.1 deg
+======================================= ========= ========= ========= ============================
+
+The crossings run were ss_cold_low_passives (-64.1 dB), sf_cold (-65.2 dB), ss_hot_low_passives (-63.7 dB) and ff_hot_low_supply (-61.6 dB). The mismatch figure comes from `signoff sim signoff/gigquad.toml thd --corner tt --samples 10 --schematic`, whose ten samples gave -54.7 to -45.1 dB with HD2 setting the worst. The power bench at tt gives 222.3 uW at full swing and 184.3 uW idle.
