@@ -52,4 +52,4 @@ The CMFB fold could not be made larger without changing the CMFB's own diode, so
 Result
 ------
 
-The ten sign-off samples and the thirty samples of seed 2027 of the kept design are given in the results of the sense stage (see the note on the choice of the sense stage). The pair's offset on the curved Gm and the boost fold copies are the largest shares left. A larger pair raises the input capacitance of every OTA and moves the cutoff, and wider fold copies lower the Gm pole below 50 MHz at ff_hot.
+The ten sign-off samples of the kept design gave -54.7 to -45.1 dB, the worst at sample 4 and set by HD2, with -71.0 dB for the nominal run (`signoff sim signoff/gigquad.toml thd --corner tt --samples 10 --schematic`). The thirty samples of seed 2027 have not been run on the kept design. The pair's offset on the curved Gm and the boost fold copies are the largest shares left. A larger pair raises the input capacitance of every OTA and moves the cutoff, and wider fold copies lower the Gm pole below 50 MHz at ff_hot.
