@@ -8,7 +8,6 @@ C {devices/ipin.sym} -1300 -400 0 0 {name=p1 lab=OUTP}
 C {devices/ipin.sym} -1300 -360 0 0 {name=p2 lab=OUTN}
 C {devices/ipin.sym} -1300 -320 0 0 {name=p3 lab=VCM}
 C {devices/opin.sym} -1300 -280 0 0 {name=p4 lab=CMFB_CONTROL}
-C {devices/ipin.sym} -1300 -240 0 0 {name=p5 lab=BOOST}
 C {devices/ipin.sym} -1300 -200 0 0 {name=p6 lab=CASCODE_P}
 C {devices/iopin.sym} -1300 -160 0 0 {name=p7 lab=IBN}
 C {devices/iopin.sym} -1300 -80 0 0 {name=p9 lab=VDD}
