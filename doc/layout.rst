@@ -73,57 +73,82 @@ of the rows cross the rows in metal4, above all other wiring.
 
 A transistor's fingers, nf times mult, are shared evenly among its units in
 the rows; a unit is a generated device of several fingers of the schematic's
-W over nf. The rows, from the bottom, with the present sizes; the centre
-group of each row comes first:
+W over nf. The rows, from the bottom, with the present sizes; the centre group of each
+row comes first:
 
 === ============================================== =========================================
 Row Devices                                        Arrangement
 === ============================================== =========================================
-1   core.R1 (degeneration), adaptive.R1 and R2     one snake each, legs near 23 um: core.R1
-    (sense), cmfb.R1 and R2, cmfb.R3 (trim);       in 5 legs on the axis, adaptive.R1 R2 in
-    cmfb.C3 and C4 (integrator, 23 by 23 um)       15, cmfb.R1 R2 in 11, cmfb.R3 in 33 at
-                                                   the left; C3 C4 at the right
-2   core.M5, M6 (boost tails), adaptive.M19        M5 M6 M19 M12 M19 M6 M5, 13-finger units
-    (boost diode), cmfb.M12                        of M5 and M6, 5-finger units of the rest
-3   core.M3, M4 (tails), M17 (IBN diode),          M3 M4 M3 M17 M4 M3 M4, 5-finger units;
-    cmfb.M19 (offset sink)                         cmfb.M19 at the right
-4,  core.M15, M16 (sinks)                          7 five-finger units each, ABAB over two
-5                                                  rows, so that the rows form a checkerboard
-6   core.M13, M14 (cascodes), adaptive.M8, M9,     ABAB; M8 M9 M9 M8 | M17 M18 M18 M17;
-    M17, M18 (return mirrors), adaptive.M7, M16    AB | AB; M3 M4 | M8 M7; M23 | M20;
-    (follower sinks), cmfb.M3 M4 M8 M7, core.M23   adaptive.M20 at the left, cmfb.M14 M15
-    and M20, adaptive.M20, cmfb.M14 M15 (trim      at the right
-    mirror)
-7   core.M1, M2 (input pair), adaptive.M15, M6     ABBA ABBA; AB | BA; M5 | M14;
+1   core.R1 (degeneration), adaptive.R1 and R2     one snake each, legs near 27 um: core.R1
+    (sense), cmfb.R1 and R2, cmfb.R3 (trim),       in 3 legs on the axis, adaptive.R1 R2 in
+    cmfb.R4 (leak); cmfb.C3 and C4 (integrator,    13, cmfb.R1 R2 in 9, cmfb.R3 in 29 and
+    23 by 23 um)                                   cmfb.R4 in 57 at the left; C3 C4 at the
+                                                   right
+2,  core.M5, M6 (boost tails), adaptive.M19        M5 M6 in 13 two-finger units each, ABAB
+3   (boost diode), core.M29 (boost_fold sink)      over two rows, a checkerboard; M19 | M29
+                                                   in row 2 and M29 | M19 in row 3, one
+                                                   5-finger unit each
+4   core.M3, M4 (tails), M17 (IBN diode),          M3 M4 M3 M17 M4 M3 M4, 5-finger units;
+    cmfb.M19, M20 (offset and integrator sinks),   cmfb.M19 M20 at the left, core.M20 at
+    core.M20                                       the right
+5,  core.M26, M27 (boost sinks), adaptive.M8,      ABABAB in row 5 and BABABA in row 6,
+6   M9, M17, M18 (return mirrors), core.M23,       4-finger units; M8 M9 M9 M8 | M17 M18
+    adaptive.M20                                   M18 M17 in both rows; core.M23 at the
+                                                   left of row 5, adaptive.M20 at the right
+                                                   of row 6
+7,  core.M15, M16 (sinks), adaptive.M7, M16        M15 M16 in 11 two-finger units each,
+8   (follower sinks), cmfb.M3 M4 M8 M7 (sense      ABAB over two rows, a checkerboard;
+    tails), core.M13, M14 (cascodes), cmfb.M14,    M7 | M16 in row 7 and M16 | M7 in row 8;
+    M15 (trim mirror)                              M3 M4 | M8 M7 in row 7; M13 M14 AB | AB
+                                                   and cmfb.M14 M15 at the left in row 8
+9   core.M1, M2 (input pair), adaptive.M15, M6     ABBA ABBA; AB | BA; AB | BA;
     (followers), adaptive.M5, M14 (sense),         M1 M2 M6B M5 | M5B M2B M6 M1B;
     cmfb.M1, M1B, M5, M5B (CMFB sense) and M2,     C1 C2 at the left
     M2B, M6, M6B (CMFB reference); cmfb.C1 and
     C2 (14 by 14 um)
-8   core.M9, M10 (CMFB control) and cmfb.M9,       one-finger units, M9 M10 M9 M10 M9, cmfb.M9,
+10  core.M9, M10 (CMFB control) and cmfb.M9,       one-finger units, M9 M10 M9 M10 M9, cmfb.M9,
     core.M11, M12 (cascodes), core.M19 and         M10 M9 M10 M9 M10; ABAB; M19 | cmfb.M10;
-    cmfb.M10, core.M21                             core.M21 at the right
-9,  core.M7, M8 (fold sources)                     13 three-finger units each, ABAB over two
-10                                                 rows, a checkerboard
-11  adaptive.M2, M3, M4 and M11, M12, M13 (sense   M3 M2 M4 | M13 M11 M12; MD1 MX MD2 at the
-    mirrors), cmfb.MD1, MD2, MX (integrator        left, M16 M18 M17 at the right; M1 | M10;
-    mirror), cmfb.M16, M17, M18 (offset mirror),   M18 | M22; cmfb.M13 at the right
-    adaptive.M1, M10 (switches), core.M18, M22
-    (IBP mirror), cmfb.M13 (trim)
+    cmfb.M10, core.M21, cmfb.MD1, MD2, MX          core.M21 at the right; MD1 MX MD2 at the
+    (integrator mirror), cmfb.M16, M17, M18, M22   left, M16 M18 M22 M17 at the right
+    (offset mirror)
+11, core.M7, M8 (fold sources), core.M18, M22      M7 M8 in 13 two-finger units each, ABAB
+12  (IBP mirror), cmfb.M21 (integrator diode),     over two rows, a checkerboard; M18 | M22,
+    cmfb.M13 (trim), adaptive.M1, M10 (switches)   cmfb.M21 at the left and cmfb.M13 at the
+                                                   right in row 11; M1 | M10 in row 12
+13, core.M24, M25 (boost fold mirror), M28 (its    two-finger units, M24 M25 M24 M25 M24 M28
+14  diode)                                         M25 M24 M25 M24 M25 and its mirror image
+15, adaptive.M2, M3, M4 and M11, M12, M13 (sense   one-finger units, a Latin square over the
+16, mirrors)                                       three rows: M2 M3 M4 M2 | M11 M13 M12 M11,
+17                                                 M3 M4 M2 M3 | M12 M11 M13 M12,
+                                                   M4 M2 M3 M4 | M13 M12 M11 M13
 === ============================================== =========================================
 
 Matching
 --------
 
-The input pair and the followers of adaptive_bias are common-centroid, each
-group ending in dummies. The sense devices adaptive.M5 and M14 are one unit
-each in the schematic (W = 1.4 um, mult = 1), so they can only stand
-mirrored about the axis between dummies, not common-centroid; that needs
-each of them as two units in the schematic. The tails, fold sources, sinks,
-cascodes and mirrors are interdigitated in units of equal W and L, and
-netgen merges the parallel units back into the schematic's devices. In every
-group split about the axis, each device of one half of the circuit has its
-twin at the same distance on the other side, and the checkerboards of the
-sinks and fold sources are each symmetric about the axis.
+The input pair, the followers of adaptive_bias and the sense devices
+adaptive.M5 and M14 are common-centroid, each group ending in dummies. The
+sense devices are two units each in the schematic, so they now stand ABBA
+about the axis; a group of two members of two units each is written
+``{centroid 2 ...}``, since the count of the centroid pattern is the number
+of AB or BA pairs. The tails, fold sources, sinks, cascodes and mirrors are
+interdigitated in units of equal W and L, and netgen merges the parallel
+units back into the schematic's devices. In every group split about the
+axis, each device of one half of the circuit has its twin at the same
+distance on the other side. The checkerboards of the sinks, the fold
+sources and the boost tails are each symmetric about the axis, and the
+boost sinks, the boost fold mirror and the small pairs that span two rows
+(M19 and M29, adaptive.M7 and M16) swap sides from one row to the next, so
+that each pair also shares its centroid across the rows.
+
+The devices that copy the boost current all have L = 4 um and W = 2 um a
+finger (adaptive.M19, core.M5, M6, M26, M27, M29), and the standard-threshold
+PMOS mirror that carries it into the fold, M24 and M25 with the diode M28,
+has L = 8 um; each family lies in rows of its own, the diode of the fold
+mirror on the axis. The sense mirrors of adaptive_bias, three devices of
+four units a side, fill a three by four Latin square on each side of the
+axis, mirrored to the other side, so that M2, M3 and M4 have one centroid
+along the rows and each unit faces its twin of the other side.
 
 The CMFB's sense row holds its eight units in one group between dummies,
 split about the axis so that each unit faces its twin: M1 and M1B, M5 and
@@ -137,21 +162,23 @@ directions, so a linear gradient gives the two sides equal and opposite
 errors, which cancel in the common-mode sum. The tail sinks
 cmfb.M3, M4, M8 and M7 mirror about the axis as before.
 
-The integrator mirror is MD1 MX MD2 and the offset mirror M16 M18 M17, each
-between dummies, so that the output device sits at the centroid of the
-diodes. The trim mirror cmfb.M14 and M15 is two single units side by side
-between dummies; interdigitating it needs the schematic to give each of
-them as two units.
+The integrator mirror is MD1 MX MD2 and the offset mirror M16 M18 M22 M17,
+each between dummies, so that the output devices sit at the centroid of the
+diodes. The integrator's diode load M21 stands alone. The trim mirror
+cmfb.M14 and M15 is two single units side by side between dummies;
+interdigitating it needs the schematic to give each of them as two units.
 
 A dummy is one finger of its neighbour with gate, source and drain on the
 rail, so LVS drops it. Magic's flat extraction warns "device missing 1
 terminal" once for each dummy, since its source and drain are one net. Where
 a device's fingers do not divide among its units, the script spreads them as
 evenly as they go and prints a warning, and LVS still matches; the unit
-count in the rows should then be changed. A device with fewer fingers than
+count in the rows should then be changed. No device of the present
+schematics draws that warning. A device with fewer fingers than
 units stops the script, since a unit is never cut in width: the kit bins its
 models by the finger's width, and the drawn units must simulate as the
-schematic's.
+schematic's. The script prints the extent of each row about the axis in
+build/layout/ota.log.
 
 Resistors
 ---------
@@ -162,9 +189,10 @@ schematic simulates what the layout holds. Magic counts the length of a
 snake's bends by a rule of its own, so the script draws each snake, extracts
 it alone and corrects its leg length until the extracted length is within a
 few nanometres a leg of the schematic's (330.07 um for 330 um, for example).
-The legs come near 23 um, so that the row is as tall as the integrator
-capacitors beside it, in an odd number so that the two ends lie at the
-top and the bottom of the row. The generator's snake ends reach only local
+The legs come near 27 um, a little taller than the integrator capacitors
+beside them, so that the row with the 1549.2 um leak resistor reaches no
+further left than the transistor rows, in an odd number so that the two
+ends lie at the top and the bottom of the row. The generator's snake ends reach only local
 interconnect, so the script adds the contacts to metal1. The legs are kept
 on a 10 nm grid, since the generator draws a leg that ends on an odd 5 nm
 step longer (see the note on snake length).
@@ -173,79 +201,72 @@ Magic extracts a high poly resistor of 0.35, 0.69, 1.41, 2.85 or 5.73 um
 width as the fixed-width device of that width, whose model differs from the
 generic res_high_po. A res_high_po of the schematic at one of those widths is
 therefore drawn 0.01 um wider and the script prints a warning. No resistor of
-the present schematics is at such a width: cmfb.R1, R2 and R3 are 0.36 um
+the present schematics is at such a width: cmfb.R1 to R4 are 0.36 um
 wide, as the note on the fixed-width resistor asked.
 
 Size and checks
 ---------------
 
-The cell is 255.0 um by 202.8 um, 51,707 um2 (ota.area_um2), against 245.8
-by 186.1 um (45,755 um2) before the CMFB's integral path, whose two 23 by
-23 um capacitors and 774.6 um trim resistor take most of the growth.
-``signoff run signoff/ota.toml`` gave:
+The cell is 289.0 um by 305.5 um, 88,261 um2 (ota.area_um2), against 255.0
+by 202.8 um (51,707 um2) before the standard-threshold boost mirror, the boost
+sinks, the longer sense mirrors and the CMFB's leak resistor. Six of the
+seventeen rows are new: two of the boost sinks, two of the boost fold
+mirror and a third row of sense mirrors, whose 16 um long units make each
+row 177 um wide, and a second row of boost tails, whose fingers are now
+4 um long. The transistor rows reach from 111.0 um left of the axis to
+108.2 um right of it; the trunks right of the rows take most of the
+remaining width. ``taskset -c 6-7 signoff run signoff/ota.toml`` gave:
 
 =========== ======================================================
 Check       Result
 =========== ======================================================
 drc         no violation in the kit's KLayout deck; Magic's full
-            rules (style drc(full), run on the GDS outside the
-            flow) find none either
-lvs         78 devices and 12 ports match, in the configuration's
-            port order
-pex         4283 fF of wiring capacitance, the most of it on VSS
-            (2394 fF) and VDD (1820 fF)
+            rules were not run on this layout
+lvs         94 devices, 45 nets and 12 ports match uniquely, in the
+            configuration's port order
+pex         7810 fF of wiring capacitance, the most of it on VSS
+            (4261 fF) and VDD (3946 fF)
 faults      the planted ring fault is caught by lvs
-spec        ota_gm_flatness 2.77% at tt, 4.85% at ss_cold, 2.84% at
-            ff_hot on the extracted OTA, against 1%
+spec        ota_gm_flatness 2.717% at tt, 224.83% at ss_cold,
+            5.126% at ff_hot on the extracted OTA, against 1%
 =========== ======================================================
 
-The Gm flatness of the extracted OTA follows the schematic's within 0.05
-points (``signoff sim signoff/ota.toml ota --corner C --schematic`` gave
-2.75%, 4.84% and 2.88%), and Gm at zero input is 14.92 uS in both at tt. The
-1% aim is missed for the cause given in the note on the choice of the sense
-stage.
+The ss_cold figure comes from one point of the DC sweep. The extracted OTA's
+operating point at ss_cold converged only by ngspice's transient fallback,
+and at -15 mV and -12.5 mV of differential input the output current steps
+away from the curve and back, which gives slopes of 80.6 and -51.3 uS
+against 14.67 uS on either side. Without those two points the extracted
+sweep is within 3.4% of Gm at zero input, as the schematic's is
+(3.398%, ``taskset -c 6-7 signoff sim signoff/ota.toml ota --corner ss_cold
+--schematic``, which converged by gmin stepping). At tt and ff_hot the
+schematic gave 2.73% and 5.138%. The 1% aim is missed for the cause given in
+the note on the choice of the sense stage.
 
 With the drawn OTA in all four places, the filter gave at tt
-(``signoff sim signoff/gigquad.toml ac --corner tt`` and ``cmfb``, each
+(``taskset -c 6-7 signoff sim signoff/gigquad.toml BENCH --corner tt``, each
 again with ``--schematic``):
 
 ===================== ============== ==============
 Figure                Extracted OTA  Schematic OTA
 ===================== ============== ==============
-cutoff (ac.f3db_khz)  482.3 kHz      495.3 kHz
-gain at 5 kHz         -0.034 dB      -0.034 dB
-CMFB phase margin     60.2 deg       70.3 deg
-  node A, node B      60.2, 64.3 deg 73.0, 70.3 deg
+cutoff (ac.f3db_khz)  478.4 kHz      492.4 kHz
+gain at 5 kHz         -0.0171 dB     -0.0171 dB
+CMFB phase margin     59.35 deg      70.46 deg
+  node A, node B      59.35, 64.73   72.61, 70.46
+OTA Gm at zero input  14.893 uS      14.891 uS
+OTA Gm flatness       2.718%         2.73%
+OTA DC gain           58.44 dB       58.44 dB
+OTA idle current      17.552 uA      17.553 uA
 ===================== ============== ==============
 
-Both rows stay within their limits (450 to 550 kHz, at least 45 degrees).
-The same cmfb run at ss_cold and ff_hot gave 67.5 and 53.0 degrees on the
-extracted OTA against 75.7 and 65.0 degrees on the schematic. The cutoff
-falls by 2.6% and the CMFB loop loses 8 to 12 degrees with the wiring of the
-drawn OTA; the runs do not separate which nets cause it. The wiring
-capacitance of the signal nodes in the extraction, to the rails and to other
-nets together:
-
-============================= ============
-Net                           Wiring
-============================= ============
-OUTP, OUTN                    63, 63 fF
-SENSE_P, SENSE_N              31, 29 fF
-fold_p, fold_n                188, 188 fF
-source_p, source_n            160, 156 fF
-cmfb_control                  167 fF
-boost                         198 fF
-adaptive mirror_p, mirror_n   103, 86 fF
-adaptive shift_p, shift_n     111, 105 fF
-cmfb sense_a, sense_b         164, 135 fF
-cmfb reference_a, reference_b 157, 126 fF
-cmfb mirror                   120 fF
-cmfb integrator               229 fF
-============================= ============
-
-cmfb_control carries more than before (98 fF), since its devices now lie in
-five rows. The nets of the CMFB's side a carry more than those of side b,
-because their tracks run further to their trunks.
+Both filter rows stay within their limits (450 to 550 kHz, at least 45
+degrees). The cutoff falls by 2.8% and the CMFB loop loses 6 to 13 degrees
+with the wiring of the drawn OTA, about as with the layout before. The
+wiring capacitance of the ports in the extraction, to the rails and to
+other nets together, is 76 fF on OUTP and OUTN, 35 and 32 fF on SENSE_P and
+SENSE_N, and 48 and 40 fF on INP and INN; the largest internal net carries
+515 fF. The internal nets of this extraction were not mapped to the
+schematic's names, so their table is not given.
 
 The planted fault, tests/faults/layout_ring_via.patch, drops the via that
 ties each guard ring to its rail's metal2 feed. LVS then finds the NMOS

@@ -20,43 +20,73 @@ set rows {
         {sequence - {core.R1}}
         {sequence - {adaptive.R1 adaptive.R2}}
         {sequence - {cmfb.R1 cmfb.R2}}
-        {sequence - {cmfb.R3} left}}}
-    {nmos {{sequence - {core.M5 core.M6 adaptive.M19 cmfb.M12 adaptive.M19 core.M6 core.M5} dummies}}}
+        {sequence - {cmfb.R3} left}
+        {sequence - {cmfb.R4} left}}}
+    {nmos {
+        {alternate 13 {core.M5 core.M6} dummies 1/2}
+        {sequence - {adaptive.M19 core.M29} dummies}}}
+    {nmos {
+        {alternate 13 {core.M5 core.M6} dummies 2/2}
+        {sequence - {core.M29 adaptive.M19} dummies}}}
     {nmos {
         {sequence - {core.M3 core.M4 core.M3 core.M17 core.M4 core.M3 core.M4} dummies}
-        {sequence - {cmfb.M19} right}}}
-    {nmos {{alternate 7 {core.M15 core.M16} dummies 1/2}}}
-    {nmos {{alternate 7 {core.M15 core.M16} dummies 2/2}}}
+        {sequence - {cmfb.M19 cmfb.M20} dummies left}
+        {sequence - {core.M20} right}}}
     {nmos {
-        {alternate 2 {core.M13 core.M14} dummies}
+        {alternate 3 {core.M26 core.M27} dummies}
         {sequence - {adaptive.M8 adaptive.M9 adaptive.M9 adaptive.M8
-            adaptive.M17 adaptive.M18 adaptive.M18 adaptive.M17}}
-        {alternate 2 {adaptive.M7 adaptive.M16} dummies}
-        {sequence - {cmfb.M3 cmfb.M4 cmfb.M8 cmfb.M7} dummies}
-        {sequence - {core.M23 core.M20}}
-        {sequence - {adaptive.M20} left}
-        {sequence - {cmfb.M14 cmfb.M15} dummies right}}}
+            adaptive.M17 adaptive.M18 adaptive.M18 adaptive.M17} dummies}
+        {sequence - {core.M23} left}}}
+    {nmos {
+        {alternate 3 {core.M27 core.M26} dummies}
+        {sequence - {adaptive.M8 adaptive.M9 adaptive.M9 adaptive.M8
+            adaptive.M17 adaptive.M18 adaptive.M18 adaptive.M17} dummies}
+        {sequence - {adaptive.M20} right}}}
+    {nmos {
+        {alternate 11 {core.M15 core.M16} dummies 1/2}
+        {alternate 1 {adaptive.M7 adaptive.M16} dummies}
+        {sequence - {cmfb.M3 cmfb.M4 cmfb.M8 cmfb.M7} dummies}}}
+    {nmos {
+        {alternate 11 {core.M15 core.M16} dummies 2/2}
+        {alternate 1 {adaptive.M16 adaptive.M7} dummies}
+        {alternate 2 {core.M13 core.M14} dummies}
+        {sequence - {cmfb.M14 cmfb.M15} dummies left}}}
     {nmos {
         {centroid 4 {core.M1 core.M2} dummies}
         {centroid 2 {adaptive.M15 adaptive.M6} dummies}
-        {sequence - {adaptive.M5 adaptive.M14} dummies}
+        {centroid 2 {adaptive.M5 adaptive.M14} dummies}
         {sequence - {cmfb.M1 cmfb.M2 cmfb.M6B cmfb.M5 cmfb.M5B cmfb.M2B cmfb.M6 cmfb.M1B} dummies}}}
     {pmos {
         {sequence - {core.M9 core.M10 core.M9 core.M10 core.M9 cmfb.M9
             core.M10 core.M9 core.M10 core.M9 core.M10} dummies}
         {alternate 2 {core.M11 core.M12} dummies}
         {sequence - {core.M19 cmfb.M10}}
-        {sequence - {core.M21} right}}}
-    {pmos {{alternate 13 {core.M7 core.M8} dummies 1/2}}}
-    {pmos {{alternate 13 {core.M7 core.M8} dummies 2/2}}}
-    {pmos {
-        {sequence - {adaptive.M3 adaptive.M2 adaptive.M4
-            adaptive.M13 adaptive.M11 adaptive.M12} dummies}
+        {sequence - {core.M21} right}
         {sequence - {cmfb.MD1 cmfb.MX cmfb.MD2} dummies left}
-        {sequence - {cmfb.M16 cmfb.M18 cmfb.M17} dummies right}
-        {sequence - {adaptive.M1 adaptive.M10}}
+        {sequence - {cmfb.M16 cmfb.M18 cmfb.M22 cmfb.M17} dummies right}}}
+    {pmos {
+        {alternate 13 {core.M7 core.M8} dummies 1/2}
         {sequence - {core.M18 core.M22}}
+        {sequence - {cmfb.M21} left}
         {sequence - {cmfb.M13} right}}}
+    {pmos {
+        {alternate 13 {core.M7 core.M8} dummies 2/2}
+        {sequence - {adaptive.M1 adaptive.M10}}}}
+    {pmos {
+        {sequence - {core.M24 core.M25 core.M24 core.M25 core.M24 core.M28
+            core.M25 core.M24 core.M25 core.M24 core.M25} dummies}}}
+    {pmos {
+        {sequence - {core.M25 core.M24 core.M25 core.M24 core.M25 core.M28
+            core.M24 core.M25 core.M24 core.M25 core.M24} dummies}}}
+    {pmos {
+        {sequence - {adaptive.M2 adaptive.M3 adaptive.M4 adaptive.M2
+            adaptive.M11 adaptive.M13 adaptive.M12 adaptive.M11} dummies}}}
+    {pmos {
+        {sequence - {adaptive.M3 adaptive.M4 adaptive.M2 adaptive.M3
+            adaptive.M12 adaptive.M11 adaptive.M13 adaptive.M12} dummies}}}
+    {pmos {
+        {sequence - {adaptive.M4 adaptive.M2 adaptive.M3 adaptive.M4
+            adaptive.M13 adaptive.M12 adaptive.M11 adaptive.M13} dummies}}}
 }
 
 # Capacitor banks, each {row side members}: the members side by side, from
@@ -64,11 +94,11 @@ set rows {
 # stands clear of every row beside it; on the left it moves out to do so.
 set capacitors {
     {0 right {cmfb.C3 cmfb.C4}}
-    {6 left {cmfb.C1 cmfb.C2}}
+    {8 left {cmfb.C1 cmfb.C2}}
 }
 
 # length in um that a resistor's snake legs come near
-set resistor_leg 23.0
+set resistor_leg 27.0
 
 # drawing rules in internal units of 5 nm
 proc u {microns} {expr {int(round($microns * 200.0))}}
@@ -597,6 +627,7 @@ foreach record $drawn {
     lappend shifts $shift
     set left [expr {min($left, [lindex $outer 0] + $shift)}]
     set right [expr {max($right, [lindex $outer 2] + $shift)}]
+    puts "row [expr {[llength $outers] - 1}]: [expr {([lindex $outer 0] + $shift) / 200.0}] to [expr {([lindex $outer 2] + $shift) / 200.0}] um"
 }
 
 # pins of each channel: the top pins of the row below, then the bottom pins
