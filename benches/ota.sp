@@ -3,7 +3,7 @@
 
 .param vcm_level={0.6*vdd}
 * Tighten the tolerances, since solver error at the default ones swamps the slope of the output current.
-.option reltol=1e-6 abstol=1e-15 vntol=1e-9
+.option reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 vdd VDD 0 {vdd}
 vcm VCM 0 {vcm_level}
@@ -21,8 +21,10 @@ rinn inn_source INN 1k
 * outputs held at VCM, the sources read the output currents
 vop hold_p VCM 0
 von hold_n VCM 0
-rop OUTP hold_p 1m
-ron OUTN hold_n 1m
+* Hold through 1 Ohm, not less, since a larger conductance leaves a current residual above abstol
+* and the extracted OTA at -40 C then needed gmin stepping at every point of the sweep.
+rop OUTP hold_p 1
+ron OUTN hold_n 1
 cload_p OUTP 0 2p
 cload_n OUTN 0 2p
 cload OUTP OUTN 2.4p

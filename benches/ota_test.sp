@@ -23,7 +23,7 @@ xdut INP INN OUTP OUTN OUTP OUTN VCM IBN IBP ADAPT_OFF VDD 0 ota
 
 * the test resistor of the biquad, 0.1 V across it
 vrt rt_top 0 0.1
-xrt rt_top 0 0 sky130_fd_pr__res_high_po w=0.35 l=146
+xrt rt_top 0 0 sky130_fd_pr__res_high_po w=0.35 l=120
 
 .control
 set num_threads=1

@@ -22,8 +22,8 @@ xgm3 damp_p damp_n OUTP OUTN OUTP OUTN VCM IBN3 IBP3 TEST_BIAS VDD VSS ota
 * test load across the outputs
 xrt_p OUTP rt_p REV VDD VSS tgate
 xrt_n OUTN rt_n REV VDD VSS tgate
-* 150 kOhm sets about 0.4 Vpp of oscillation and still starts at ff_hot
-xrt rt_p rt_n VSS sky130_fd_pr__res_high_po w=0.35 l=146
+* about 123 kOhm keeps the oscillation near 0.4 Vpp, where its frequency stays above 0.9 of the cutoff at ff_hot
+xrt rt_p rt_n VSS sky130_fd_pr__res_high_po w=0.35 l=120
 
 * node A, floating pair with swapped plates and 2 pF to VSS on each side
 * 2 x 2.96 pF, with the loads and OTAs CA is about 7.1 pF for 500 kHz
@@ -35,9 +35,10 @@ xla_n AN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * Node B carries 2 pF to VSS on each side of its own beside the ADC's, so
 * that its common-mode loop stays stable while the ADC is idle.
-* 2 x 0.65 pF, with both grounded loads, the gates and OTAs CB is CA/2
-xcb_p OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=18 l=18
-xcb_n OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+* 2 x 0.53 pF, with both grounded loads, the gates and OTAs CB is a little under CA/2,
+* so that Q stays at 0.707 at ff_hot, where the OTAs' phase lag raises it
+xcb_p OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xcb_n OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 xlb_p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xlb_n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
