@@ -15,7 +15,7 @@ FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm tes
 CELL_BENCHES := ota ota_test tgate comparator bias_tree test_ctrl
 BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 
-.PHONY: all views netlists logic probe layout typical test check plots clean crossings
+.PHONY: all views netlists logic probe layout typical test check plots clean crossings schematic
 all: views typical
 
 views: netlists logic probe layout
@@ -78,6 +78,16 @@ check: views test
 	@echo 'open items, signoff/pending:'
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run signoff/ota.toml
+
+# The whole sign-off run with the OTA's schematic in all four places, outside
+# CI, for the schematic column of the results. It leaves its runs in
+# build/signoff/gigquad-schematic.
+SCHEMATIC_CONFIG := build/schematic/gigquad.toml
+schematic: views
+	@mkdir -p build/schematic
+	{ echo 'name = "gigquad-schematic"'; sed '/^# The OTA is drawn/d; /^layout = \|^extracted = /d; /^# planted faults/,$$d' $(CONFIG); } > $(SCHEMATIC_CONFIG)
+	signoff run $(SCHEMATIC_CONFIG)
 
 # the layout from its GDS, the rest from the tt runs of the last signoff run
 RUNS := build/signoff/gigquad/spec
@@ -85,17 +95,17 @@ plots: build/layout/ota.gds
 	@mkdir -p doc/plots
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/ota.gds -rd image=doc/plots/ota_layout.png
 	tclsh scripts/plot.tcl $(RUNS)/ac/tt/ac.txt frequency gain 1 \
-	  "Frequency response at tt, schematic (make plots)" "frequency (Hz)" "gain (dB)" doc/plots/frequency_response.png
+	  "Frequency response at tt, extracted OTA (make plots)" "frequency (Hz)" "gain (dB)" doc/plots/frequency_response.png
 	tclsh scripts/plot.tcl $(RUNS)/test/tt/test.txt time output 0 \
-	  "Test mode at tt, schematic (make plots)" "time (us)" "OUTP - OUTN (V)" doc/plots/test_mode.png 1e6 1
+	  "Test mode at tt, extracted OTA (make plots)" "time (us)" "OUTP - OUTN (V)" doc/plots/test_mode.png 1e6 1
 
 # Runs outside CI, at the crossings of the specification's ranges. Give the
 # affinity on the command line, for example taskset -c 3-5 make -j3 crossings.
 CROSSING_CONFIG := crossings/gigquad.toml
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/corners.toml)
-CROSSING_BENCHES := ac cmfb cmfb_idle powerup noise test ota ota_test tgate comparator bias_tree
+CROSSING_BENCHES := ac thd cmfb cmfb_idle powerup noise test ota ota_test tgate comparator bias_tree
 # the worst crossing of the test bench, for the clock range
-CLOCK_CORNERS := tt ff_hot_low_supply
+CLOCK_CORNERS := tt ss_hot_low_passives
 CROSSING_SINGLE := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log)) \
   $(CLOCK_CORNERS:%=build/crossings/test_clock.%.log)
 CROSSING_RUNS := $(CROSSING_SINGLE) build/crossings/thd_mismatch.tt.log

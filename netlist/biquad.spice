@@ -39,8 +39,16 @@ xla_n AN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * so that Q stays at 0.707 at ff_hot, where the OTAs' phase lag raises it
 xcb_p OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
 xcb_n OUTN OUTP sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
-xlb_p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xlb_n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+xlb_p OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xlb_n OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+
+* The last 0.53 pF of each side is switched off in test mode, because the
+* damping OTA's limiting pulls the oscillation 5 to 7% under the natural
+* frequency and the smaller CB brings it back towards the cutoff.
+xtrim_cap_p OUTP trim_p sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xtrim_cap_n OUTN trim_n sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
+xtrim_switch_p trim_p NORM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+xtrim_switch_n trim_n NORM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 
 * estimated wire loads
 cw_ap AP VSS 20f
