@@ -9,9 +9,10 @@ vd vd 0 dc 0 ac 1
 * The noise analysis gives the transistors internal source and drain nodes,
 * some behind 1 kS, and with the default solver settings the operating point
 * failed every stepping and came from ngspice's transient fallback. A larger
-* relative pivot threshold keeps the factorisation stable there, and the last
-* gmin step at ff_hot needs more than the default 100 iterations.
-.option pivrel=1e-2 itl1=500
+* relative pivot threshold keeps the factorisation stable there (1e-2 was
+* still too small at tt with the drawn OTA), and the last gmin step at ff_hot
+* needs more than the default 100 iterations.
+.option pivrel=1e-1 itl1=500
 
 * reset held, so the operating point finds the logic in normal mode
 vclock clock_source 0 0

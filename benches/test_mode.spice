@@ -43,7 +43,9 @@ if adc_idle > 0
 end
 reset
 save v(outp) v(outn) v(osc_out) v(test)
-tran 10n 90u 0 20n
+* Run 40 us past the release, since with 300 mV held at the input the
+* outputs need about 13 us to settle at ff_hot.
+tran 10n 110u 0 20n
 let output = v(outp) - v(outn)
 let oscillator = v(osc_out)
 let request = v(test)
