@@ -8,10 +8,13 @@ nodes form a two-integrator loop. Gm4 converts the input into node A, Gm2
 integrates node A into node B, which is the output, Gm1 feeds node B back to
 node A, and Gm3 damps node B. Each OTA has a transconductance of 15 uS, and
 node A holds about 7.1 pF and node B about 3.6 pF of differential
-capacitance, loads and parasitics included, for a Q near 0.707.
+capacitance, loads and parasitics included, for a Q near 0.707. Node B's
+floating pair is a little smaller than half of node A's, so that Q stays
+near 0.707 at ff_hot, where the OTAs' phase lag raises it.
 
-Every figure in this document comes from the schematic, in the run
-``signoff run signoff/gigquad.toml`` unless another run is named.
+Every figure in this document comes from the run ``signoff run
+signoff/gigquad.toml``, with the drawn OTA's extraction in all four places,
+unless another run is named.
 
 Ports
 -----
@@ -72,59 +75,58 @@ inputs draw no DC current.
      - ff_hot
      - Bench
    * - Cutoff (-3 dB from 5 kHz)
-     - 511 kHz
-     - 463 kHz
-     - 568 kHz
+     - 488.0 kHz
+     - 420.9 kHz
+     - 573.3 kHz
      - ac
    * - Gain at 5 kHz
-     - -0.05 dB
-     - -0.05 dB
-     - -0.06 dB
+     - -0.017 dB
+     - -0.020 dB
+     - -0.016 dB
      - ac
    * - THD, 600 mVpp at 5 kHz
-     - -57.2 dB
-     - -39.3 dB
-     - -55.1 dB
+     - -67.9 dB
+     - -66.9 dB
+     - -66.7 dB
      - thd
    * - THD, input common mode 50 mV off VCM, the worse
-     - -53.5 dB
-     - -37.2 dB
-     - -53.1 dB
+     - -65.2 dB
+     - -63.9 dB
+     - -65.2 dB
      - thd_cm
    * - Input noise, 100 Hz to 500 kHz, at 85 C
-     - 163 uVrms
-     - 187 uVrms
-     - 142 uVrms
+     - 161.9 uVrms
+     - 190.9 uVrms
+     - 135.8 uVrms
      - noise
    * - 5 MHz tone over 50 kHz tone at the output
-     - -40.2 dB
-     - -41.6 dB
-     - -38.8 dB
+     - -40.8 dB
+     - -42.7 dB
+     - -38.6 dB
      - function
    * - Common-mode loop phase margin, worse node
-     - 71 deg
-     - 77 deg
-     - 65 deg
+     - 58.7 deg
+     - 65.7 deg
+     - 51.4 deg
      - cmfb
    * - Supply power at full swing (idle)
-     - 216 uW (181 uW)
+     - 225.5 uW (187.4 uW)
      -
      -
      - power
 
-The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten
-mismatch samples at tt the worst THD is -40.5 dB. The THD at ss_cold misses
-the -40 dB of the specification, as the design note "Filter THD across
-mismatch from the sense stage" explains.
+The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten mismatch samples at tt the THD
+lies between -60.2 and -49.1 dB. The noise figure at tt came from the
+transient fallback of ngspice's operating point in that run, and a copy with
+the present solver settings gave 161.2 uVrms from a true operating point.
 
 Power-up
 --------
 
 The filter needs no start-up circuit beyond the bench's bias current. After
-a 10 us supply ramp the outputs are within 20 mV of VCM 1.1 us after VDD
-reaches 90% at tt, and 4.4 us after at ss_cold. At ff_hot the outputs settle
-25 mV above VCM and stay there, as the design note "Output common mode off
-VCM at ff_hot" explains.
+a 10 us supply ramp the outputs are within 20 mV of VCM 2.3 us after VDD
+reaches 90% at tt, 6.1 us after at ss_cold, at once at ff_hot and 2.1 us
+after at ff_hot with 1.62 V.
 
 Test mode
 ---------
@@ -132,8 +134,8 @@ Test mode
 Raising TEST starts the oscillator. test_ctrl synchronises TEST in two
 flip-flops on CLK, then in successive cycles opens the normal gates, enables
 the comparator and halves the damping OTA's bias with its adaptive stage off,
-closes the reversing gates and the 150 kOhm test resistor across the
-outputs, and steps a 0.33 uA kick current into node A. In test mode the
+closes the reversing gates and the 123 kOhm test resistor across the
+outputs, switches 0.53 pF of each side's grounded capacitance off node B, and steps a 0.33 uA kick current into node A. In test mode the
 input gates are open and Gm4's inputs are tied to VCM, so a signal held at
 the input does not stop the oscillation. Lowering TEST reverses the sequence,
 and no normal and reversing gates are ever closed together.
@@ -147,32 +149,40 @@ and no normal and reversing gates are ever closed together.
      - ff_hot
      - Bench
    * - OSC_OUT frequency over the cutoff
-     - 0.935
-     - 0.961
-     - 0.918
+     - 0.966
+     - 1.001
+     - 0.931
      - test
    * - Start-up, TEST to full amplitude with OSC_OUT rail to rail
-     - 17.8 us
-     - 14.4 us
-     - 22.3 us
+     - 13.8 us
+     - 12.6 us
+     - 14.5 us
      - test
    * - Oscillation amplitude at OUTP, OUTN
-     - 383 mVpp
-     - 433 mVpp
-     - 289 mVpp
+     - 455 mVpp
+     - 491 mVpp
+     - 402 mVpp
      - test
    * - Recovery after TEST falls, to within 20 mV
-     - 5.6 us
-     - 4.8 us
+     - 4.6 us
+     - 4.5 us
      - 4.8 us
      - test
+   * - Recovery with 300 mV held at the input
+     - 9.6 us
+     - 9.0 us
+     - 12.7 us
+     - test_input
+
+The damping OTA's limiting pulls the oscillation under the natural
+frequency, and the capacitance that test mode switches off node B brings it
+back towards the cutoff. The recovery with a held input at ff_hot comes from
+a copy of the test_input run with the present run length of 110 us.
 
 The tester should count OSC_OUT over the last part of a test of at least
 50 us and divide by the ratio above. The frequency is measured with the ADC
-in track mode. With the ADC idle, node B loses 1 pF of its differential
-capacitance and the ratio rises to 1.10 to 1.11 (bench test_idle), just
-outside the specification's 1.1, so the ADC should be held in track mode
-during test.
+in track mode, which ADC_TRACK asks for. With the ADC idle but tracking
+through the test, the ratio is 0.931 to 1.001 (bench test_idle).
 
 Cells
 -----
@@ -187,24 +197,29 @@ Cells
      - ff_hot
    * - ota
      - Gm
-     - 15.1 uS
-     - 15.6 uS
-     - 14.5 uS
+     - 14.89 uS
+     - 14.67 uS
+     - 15.18 uS
    * - ota
      - Gm flatness over +/-300 mV
-     - 2.4%
-     - 11.7%
-     - 7.3%
+     - 2.72%
+     - 3.40%
+     - 5.13%
    * - ota
      - DC gain
-     - 51.6 dB
-     - 49.6 dB
-     - 52.4 dB
+     - 58.4 dB
+     - 57.0 dB
+     - 59.2 dB
    * - ota
      - supply current, idle
-     - 17.2 uA
-     - 16.8 uA
      - 17.6 uA
+     - 17.3 uA
+     - 17.7 uA
+   * - ota
+     - Gm3t Rt at test bias
+     - 1.29
+     - 1.42
+     - 1.15
    * - tgate
      - on-resistance, worst over the signal range
      - 1.4 kOhm

@@ -26,8 +26,8 @@ Findings of the first review
      - blocks thd or power
      - Gm of 15 uS with CA 6.75 pF and CB 3.38 pF, every tail and output
        branch sized for 1.2 times the 4.5 uA peak.
-     - ``ota`` bench (``branch_min_ua``, ``tail_min_ua``), ``thd`` and
-       ``power`` rows
+     - ``thd`` and ``power`` rows, and the ``ota`` bench's Gm flatness,
+       where a starved branch would show
    * - 2
      - The ADC's 1 pF differential load at node B was left out of CB, so Q
        became 0.75 and the test ratio fell to 0.90.
@@ -40,8 +40,9 @@ Findings of the first review
        so the oscillator did not start.
      - blocks osc rows
      - Test bias of one half. Gm3t Rt is about 1.4 at tt and 1.3 at
-       ff_hot, below the planned 1.8, because Rt of 150 kOhm keeps the
-       amplitude under 0.45 Vpp; start-up still takes at most 22.3 us.
+       ff_hot, below the planned 1.8. With the redesigned OTA and Rt of
+       123 kOhm it is 1.15 to 1.42, and start-up takes at most 18.6 us at
+       the corners and the crossings run.
      - ``test`` bench (``amplitude_mvpp``, ``startup_us``) at every corner
    * - 4
      - With its sense stage on, the damping OTA's current grows faster than
@@ -49,15 +50,15 @@ Findings of the first review
      - blocks osc_ratio
      - TEST_BIAS also switches off the damping OTA's sense stage and its
        CMFB adaptive leg.
-     - ``test`` bench; the planted fault that leaves the sense stage on is
-       not built yet
+     - ``test`` bench, and the planted fault that leaves the sense stage on
+       in test mode
    * - 5
      - A kick of two clock cycles cancels itself, and start-up took 28 us at
        1 MHz.
      - costs osc_startup margin
      - The kick current steps on one cycle after the reversal and stays
        until exit.
-     - ``test`` bench at 1 MHz; the runs at 0.5 and 4 MHz are not built yet
+     - ``test`` bench at 1 MHz, and at 0.5 and 4 MHz in ``make crossings``
    * - 6
      - Standard-threshold gates are off near VCM at ss_cold.
      - risks osc rows and Q
@@ -75,8 +76,8 @@ Findings of the first review
        show whether the adaptive bias works.
      - hides a broken block
      - Gm flatness of each OTA over +/-300 mV in its own row.
-     - ``ota`` bench (``gm_flat_pct``); the model bench and the fault are
-       not built yet
+     - ``ota`` bench (``gm_flat_pct``), missed and listed; the model bench
+       and its fault are not built yet
    * - 9
      - The source may sit 50 mV low, so the lowest Gm4 gate at ss_cold is
        VCM - 200 mV.
@@ -119,8 +120,8 @@ Cases of the second reading
        drawn OTA's wiring would pass unseen.
      - hides a binding row
      - The thd bench, its mismatch run and the stretch row take the
-       extracted OTA in all four places once the OTA is drawn.
-     - not built yet (listed as pending)
+       extracted OTA in all four places.
+     - every filter bench of ``signoff run signoff/gigquad.toml``
    * - R2
      - No bench applies the 50 mV input common-mode offset that the port
        allows, which sets Gm4's tail headroom.
@@ -141,11 +142,77 @@ Cases of the second reading
        the test frequency is about 1.18 times the loaded cutoff.
      - fails osc_ratio in production
      - Node B carries 2 pF of its own to VSS on each side, which keeps its
-       common-mode loop stable with the ADC idle (65 to 77 deg). The ratio
-       with the ADC idle is still 1.10 to 1.11, so the case stays open and
-       the datasheet asks for the ADC in track mode during test.
-     - ``test_idle`` and ``cmfb_idle`` benches at every corner; the ratio
-       is listed as pending
+       common-mode loop stable with the ADC idle (65 to 77 deg). The filter's new output
+       ADC_TRACK is high while the test bias is on, so that the ADC tracks
+       through the test, and the ratio with the ADC idle is then 0.931 to
+       1.001 (51.6 to 65.9 deg of margin).
+     - ``test_idle`` and ``cmfb_idle`` benches at every corner
+
+Cases of the review of the first cut
+------------------------------------
+
+The review of the first cut ran a clean clone of .ci/run and single runs of
+the thd and test benches at crossings of the specification's ranges and with
+a second draw of mismatch samples. The figures in the last column come from
+``signoff run signoff/gigquad.toml`` with the drawn OTA's extraction in all
+four places, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - ss transistors, low passives, 1.62 V and -40 C: near each peak of
+       the 600 mVpp sine the output ran away to 0.7 V, held and snapped
+       back. THD -9.9 dB.
+     - a block stops working
+     - The boost copy returned into both followers formed a positive loop.
+       Each sense device's current is now returned from the follower into
+       which it flows, so the sense stage is a function of the input
+       alone, and the boost reaches the fold through a mirror of ota_core
+       (see the note on the runaway of the boost).
+     - ``thd`` at ss_cold_low_passives in ``make crossings``
+   * - 14
+     - At ss_cold the output expanded 6 mV at the peaks and THD was
+       -39.3 dB, set by the difference of Gm4's and Gm1's large-signal
+       curves.
+     - misses thd
+     - A weakly inverted LVT pair at 3 uA a side degenerated by 33 kOhm of
+       high poly, so that Gm follows the same poly as the boost, and a
+       feedforward sense stage (see the note on the choice of the sense
+       stage). THD is -66.9 dB at ss_cold and thd_common_mode -63.9 dB.
+     - ``thd`` and ``thd_cm`` at every corner
+   * - 15
+     - Ten samples gave -40.5 dB, a second draw -40.0 dB, with HD2 near
+       -41 dB from the weakly inverted sense devices and mirrors.
+     - risks thd_mismatch
+     - Sense mirrors of LVT units of 2 by 16 um, sense devices of two units,
+       both drawn common-centroid with dummies (see the note on the second
+       harmonic across mismatch). The ten CI samples give -60.2 to
+       -49.1 dB.
+     - ``thd_mismatch`` at tt, and 30 samples of the seed 20261 in ``make
+       crossings``
+   * - 16
+     - ff transistors, 1.62 V, 85 C, low passives: start-up 58.8 us with
+       230 mVpp, Gm3t Rt about 1.3.
+     - misses osc_startup at a crossing
+     - The latch flips of test_ctrl were the first cause (see the note on
+       the latches of test_ctrl). Gm3t Rt is 1.15 to 1.42 with Rt of
+       123 kOhm, below the planned 1.8, and start-up is 16.8 us at ff_hot
+       with 1.62 V. The row test_loop_gain stands in signoff/pending.
+     - ``osc_startup_low_supply``, and the test bench at every crossing
+   * - 17
+     - The noise run's operating point at ff_hot came from ngspice's
+       transient fallback.
+     - risks noise
+     - A relative pivot threshold of 1e-1 and 500 iterations for the
+       operating point (see the note on the noise operating point).
+     - ``noise`` at every corner; signoff notes any transient fallback
 
 Review of the redesigned OTA
 ----------------------------
@@ -194,26 +261,33 @@ probe or a changed device. The table keeps the measured failures.
        ota_branch_current row has no value. With probes the least branch is
        1.79 uA at ss_cold and 0.74 uA at sf_cold (1.87 uA with O1 fixed).
      - hides a project row
-     - Write the cascode currents again from the schematic run.
-     - ``ota`` bench
+     - None. The row was dropped, because the devices of the drawn OTA
+       cannot be probed in its extraction, and a starved branch shows in
+       the Gm flatness row.
+     - ``ota`` bench (``gm_flat_pct``)
    * - O4
      - ``make views`` stops in layout/ota.tcl with "adaptive.M15 has no place
        in the rows", because the row plan predates the rebuilt sense stage,
        so the drawn OTA and its DRC, LVS and extracted THD cannot run.
      - blocks the drawn OTA's rows
-     - Place the new sense stage in the row plan.
-     - ``make views``
+     - The row plan places the new sense stage, the boost fold mirror and
+       the boost sinks.
+     - ``make views``, and DRC and LVS in ``signoff run signoff/ota.toml``
    * - O5
      - At ff_hot_low_supply the powerup bench shows test_ctrl leaving NORMAL
        every third clock (NORM low, then TEST_BIAS high), and the output
        common mode reaches 60 mV above VCM. With Gear integration, as the test_ctrl bench
        uses, the logic holds and the outputs settle in 1.9 us.
      - false powerup figure at a crossing
-     - Gear integration in every bench that holds test_ctrl in kit cells.
-     - ``powerup`` at ff_hot_low_supply
+     - A charge tolerance of 0.1 fC in the test and power-up benches (see
+       the note on the latches of test_ctrl), kept as the rows
+       osc_startup_low_supply and powerup_low_supply.
+     - ``powerup`` and ``test`` at ff_hot with 1.62 V
    * - O6
      - The power bench gives 244.4 uW at full swing and 216.9 uW idle at tt,
        against the plan's 200 and 170 uW, which leaves 5.6 uW to the limit.
      - costs power margin
      - None asked. The OTA draws 21.4 uA idle against the 20 uA planned.
+       With the adaptive leg removed the drawn filter gives 225.5 uW at
+       full swing and 187.4 uW idle.
      - ``power`` at tt

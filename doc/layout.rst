@@ -227,42 +227,29 @@ lvs         94 devices, 45 nets and 12 ports match uniquely, in the
 pex         7810 fF of wiring capacitance, the most of it on VSS
             (4261 fF) and VDD (3946 fF)
 faults      the planted ring fault is caught by lvs
-spec        ota_gm_flatness 2.717% at tt, 224.83% at ss_cold,
+spec        ota_gm_flatness 2.717% at tt, 3.401% at ss_cold,
             5.126% at ff_hot on the extracted OTA, against 1%
 =========== ======================================================
 
-The ss_cold figure comes from one point of the DC sweep. The extracted OTA's
-operating point at ss_cold converged only by ngspice's transient fallback,
-and at -15 mV and -12.5 mV of differential input the output current steps
-away from the curve and back, which gives slopes of 80.6 and -51.3 uS
-against 14.67 uS on either side. Without those two points the extracted
-sweep is within 3.4% of Gm at zero input, as the schematic's is
-(3.398%, ``taskset -c 6-7 signoff sim signoff/ota.toml ota --corner ss_cold
---schematic``, which converged by gmin stepping). At tt and ff_hot the
-schematic gave 2.73% and 5.138%. The 1% aim is missed for the cause given in
-the note on the choice of the sense stage.
+The schematic gives 2.73%, 3.398% and 5.138% (``signoff sim
+signoff/ota.toml ota --corner NAME --schematic``), and the 1% aim is missed
+for the cause given in the note on the choice of the sense stage. The
+ss_cold figure first read 224.83% from two points of the DC sweep, which the
+note on the step in the extracted sweep traces to the bench.
 
-With the drawn OTA in all four places, the filter gave at tt
-(``taskset -c 6-7 signoff sim signoff/gigquad.toml BENCH --corner tt``, each
-again with ``--schematic``):
+The filter benches simulate the project's own extraction,
+build/layout/ota_extracted.spice, which layout/extract.tcl writes from a flat
+copy of the cell with the parallel units merged. Its device areas and its
+7.81 pF of coupling capacitance equal those of signoff's extraction (see the
+note on the junction areas of the merged extraction). With the drawn OTA in
+all four places, ``signoff run signoff/gigquad.toml`` gave at tt a cutoff of
+488.0 kHz, a gain at 5 kHz of -0.017 dB, a CMFB phase margin of 58.7 deg
+(51.4 deg at ff_hot) and an OTA Gm of 14.89 uS with 58.4 dB of DC gain and
+17.55 uA of idle current. The equivalent Gm pole read by the ota bench is
+28.5 MHz at tt, 42.8 MHz at ss_cold and 22.3 MHz at ff_hot, against 51.6 to
+75 MHz on the schematic, so the drawn OTA's wiring roughly halves it.
 
-===================== ============== ==============
-Figure                Extracted OTA  Schematic OTA
-===================== ============== ==============
-cutoff (ac.f3db_khz)  478.4 kHz      492.4 kHz
-gain at 5 kHz         -0.0171 dB     -0.0171 dB
-CMFB phase margin     59.35 deg      70.46 deg
-  node A, node B      59.35, 64.73   72.61, 70.46
-OTA Gm at zero input  14.893 uS      14.891 uS
-OTA Gm flatness       2.718%         2.73%
-OTA DC gain           58.44 dB       58.44 dB
-OTA idle current      17.552 uA      17.553 uA
-===================== ============== ==============
-
-Both filter rows stay within their limits (450 to 550 kHz, at least 45
-degrees). The cutoff falls by 2.8% and the CMFB loop loses 6 to 13 degrees
-with the wiring of the drawn OTA, about as with the layout before. The
-wiring capacitance of the ports in the extraction, to the rails and to
+The wiring capacitance of the ports in the extraction, to the rails and to
 other nets together, is 76 fF on OUTP and OUTN, 35 and 32 fF on SENSE_P and
 SENSE_N, and 48 and 40 fF on INP and INN; the largest internal net carries
 515 fF. The internal nets of this extraction were not mapped to the
