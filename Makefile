@@ -9,16 +9,17 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LOGIC := build/test_ctrl/test_ctrl.spice
 PROBE := build/bench/biquad_probe.spice
 LAYOUT := build/layout/ota.gds build/ota/ota.spice build/layout/ota_extracted.spice
+MODEL := build/model/ota.osdi
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm test_input test_idle cmfb_idle
 CELL_BENCHES := ota ota_test tgate comparator bias_tree test_ctrl
 BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 
-.PHONY: all views netlists logic probe layout typical test check plots clean crossings schematic
+.PHONY: all views netlists logic probe layout model typical test check plots clean crossings schematic
 all: views typical
 
-views: netlists logic probe layout
+views: netlists logic probe layout model
 
 netlists: $(NETLISTS)
 
@@ -27,6 +28,8 @@ logic: $(LOGIC)
 probe: $(PROBE)
 
 layout: $(LAYOUT)
+
+model: $(MODEL)
 
 # xschem exits 0 even where a symbol is missing, so check the subcircuit
 build/xschem/%.spice: xschem/%.sch
@@ -55,6 +58,10 @@ build/layout/ota_extracted.spice: layout/extract.tcl build/layout/ota.gds build/
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
 	@test -s $@ || { grep -i error build/layout/extract.log; echo "magic wrote no $@ (build/layout/extract.log)"; exit 1; }
+
+build/model/ota.osdi: model/ota.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
 
 # the drawn OTA's schematic, for LVS and for --schematic runs
 build/ota/ota.spice: netlist/ota.spice build/xschem/ota_core.spice build/xschem/adaptive_bias.spice build/xschem/cmfb.spice

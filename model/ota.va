@@ -1,0 +1,90 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss);
+    inout inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss;
+    electrical inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss;
+
+    // differential output current, normal mode, c0 + c1 v + ... + c9 v^9
+    parameter real c0 = 0.0;
+    parameter real c1 = 20e-6;
+    parameter real c2 = 0.0;
+    parameter real c3 = 0.0;
+    parameter real c4 = 0.0;
+    parameter real c5 = 0.0;
+    parameter real c6 = 0.0;
+    parameter real c7 = 0.0;
+    parameter real c8 = 0.0;
+    parameter real c9 = 0.0;
+
+    // the same with the sense stage off
+    parameter real t0 = 0.0;
+    parameter real t1 = 20e-6;
+    parameter real t2 = 0.0;
+    parameter real t3 = 0.0;
+    parameter real t4 = 0.0;
+    parameter real t5 = 0.0;
+    parameter real t6 = 0.0;
+    parameter real t7 = 0.0;
+    parameter real t8 = 0.0;
+    parameter real t9 = 0.0;
+
+    // range of the fit, beyond which the current follows its slope at the edge
+    parameter real vfit = 0.35 from (0:inf);
+
+    // output conductance, common-mode loop and supply
+    parameter real gout = 20e-9 from [0:inf);
+    parameter real gcm = 50e-6 from [0:inf);
+    parameter real idd = 50e-6 from [0:inf);
+    parameter real vibn = 0.6 from (0:inf);
+    parameter real vibp = 0.6 from (0:inf);
+    parameter real ibias = 1e-6 from (0:inf);
+    parameter real vlogic = 0.9 from (0:inf);
+
+    // capacitances that load the integrator nodes
+    parameter real cin = 20e-15 from [0:inf);
+    parameter real cout = 50e-15 from [0:inf);
+
+    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm;
+
+    analog begin
+        // input clamped to the fitted range
+        v = V(inp, inn);
+        vclamped = v;
+        if (vclamped > vfit) vclamped = vfit;
+        if (vclamped < -vfit) vclamped = -vfit;
+
+        normal = c0 + vclamped*(c1 + vclamped*(c2 + vclamped*(c3 + vclamped*(c4 + vclamped*(c5 + vclamped*(c6 + vclamped*(c7 + vclamped*(c8 + vclamped*c9))))))));
+        slope_normal = c1 + vclamped*(2*c2 + vclamped*(3*c3 + vclamped*(4*c4 + vclamped*(5*c5 + vclamped*(6*c6 + vclamped*(7*c7 + vclamped*(8*c8 + vclamped*9*c9)))))));
+        current_normal = normal + slope_normal*(v - vclamped);
+
+        off = t0 + vclamped*(t1 + vclamped*(t2 + vclamped*(t3 + vclamped*(t4 + vclamped*(t5 + vclamped*(t6 + vclamped*(t7 + vclamped*(t8 + vclamped*t9))))))));
+        slope_off = t1 + vclamped*(2*t2 + vclamped*(3*t3 + vclamped*(4*t4 + vclamped*(5*t5 + vclamped*(6*t6 + vclamped*(7*t7 + vclamped*(8*t8 + vclamped*9*t9)))))));
+        current_off = off + slope_off*(v - vclamped);
+
+        // sense stage switched by ADAPT_OFF as a smooth logic level
+        weight = 0.5*(1 + tanh((V(adapt_off, vss) - vlogic)/0.05));
+        idiff = (1 - weight)*current_normal + weight*current_off;
+
+        // idiff leaves OUTP into its load and returns through OUTN
+        I(outp, vss) <+ -0.5*idiff;
+        I(outn, vss) <+ 0.5*idiff;
+        I(outp, outn) <+ 0.5*gout*V(outp, outn);
+
+        // common-mode loop to VCM on the sensed output mean
+        icm = gcm*(0.5*(V(sense_p, vss) + V(sense_n, vss)) - V(vcm, vss));
+        I(outp, vss) <+ 0.5*icm;
+        I(outn, vss) <+ 0.5*icm;
+
+        // bias inputs load their mirrors as diodes would, at their operating point
+        I(ibn, vss) <+ ibias*V(ibn, vss)/vibn;
+        I(vdd, ibp) <+ ibias*V(vdd, ibp)/vibp;
+        I(vdd, vss) <+ idd;
+
+        // capacitances
+        I(inp, vss) <+ ddt(cin*V(inp, vss));
+        I(inn, vss) <+ ddt(cin*V(inn, vss));
+        I(outp, vss) <+ ddt(cout*V(outp, vss));
+        I(outn, vss) <+ ddt(cout*V(outn, vss));
+    end
+endmodule
