@@ -16,37 +16,41 @@ CLK, RST_N, TEST --> test_ctrl --> gates, comparator enable, test bias, kick
 
 ## Results
 
-Every figure comes from the schematic (transistor-level netlists of the xschem cells with estimated wire loads, and kit cells for the logic), from the run `signoff run signoff/gigquad.toml`, which leaves its runs in build/signoff/gigquad/spec/BENCH/CORNER. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The OTA is drawn (layout/ota.tcl, doc/layout.rst), and every filter bench simulates its extraction in all four places. The extracted column comes from the run `signoff run signoff/gigquad.toml`, which leaves its runs in build/signoff/gigquad/spec/BENCH/CORNER. The schematic column comes from `signoff sim signoff/gigquad.toml BENCH --corner NAME --samples 0 --schematic` for the ac and power benches at tt and the thd and test benches at each corner, with the OTA's transistor netlist in its place. The other benches were not run on the schematic for this table, and the Gm flatness comes from `signoff sim signoff/ota.toml ota --corner NAME --schematic`. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C), and each figure is the worst of them unless a corner is named. signoff's reports label the filter rows "on the schematic" in both runs, because the filter itself is a schematic; the cells.spice file of each run shows the extracted OTA.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Cutoff | 450 to 550 kHz at tt | 511 kHz | 463 kHz | 568 kHz | ac |
-| Passband gain at 5 kHz | 0 +/- 0.5 dB | -0.05 dB | -0.05 dB | -0.06 dB | ac |
-| THD, 600 mVpp at 5 kHz | -40 dB | -57.2 dB | -39.3 dB, missed | -55.1 dB | thd |
-| THD, worst of 10 mismatch samples | -40 dB at tt | -40.5 dB | | | thd |
-| Input noise, 100 Hz to 500 kHz, at 85 C | 350 uVrms | 163 uVrms | 187 uVrms | 142 uVrms | noise |
-| Supply power at full swing | 250 uW at tt | 216 uW | | | power |
-| Test frequency over cutoff | 0.9 to 1.1 | 0.935 | 0.961 | 0.918 | test |
-| Test start-up | 50 us | 17.8 us | 14.4 us | 22.3 us | test |
-| 5 MHz over 50 kHz tone, transient | -35 dB at tt, -30 dB | -40.2 dB | -41.6 dB | -38.8 dB | function |
-| CMFB phase margin | 45 deg | 71 deg | 77 deg | 65 deg | cmfb |
-| Outputs within 20 mV of VCM after power-up | 20 us | 1.1 us | 4.4 us | missed, 25 mV off | powerup |
+| Row | Limit | Schematic OTA | Extracted OTA | Bench |
+|---|---|---|---|---|
+| Cutoff at tt | 450 to 550 kHz | 492.3 kHz | 488.0 kHz | ac |
+| Passband gain at 5 kHz | 0 +/- 0.5 dB | -0.017 dB at tt | -0.020 dB at ss_cold | ac |
+| THD, 600 mVpp at 5 kHz | -40 dB | -68.5 dB at ss_cold | -66.7 dB at ff_hot | thd |
+| THD, worst of 10 mismatch samples at tt | -40 dB | not run | -49.1 dB | thd |
+| THD, input common mode 50 mV off VCM | -40 dB | not run | -63.9 dB at ss_cold | thd_cm |
+| Input noise, 100 Hz to 500 kHz, at 85 C | 350 uVrms | not run | 190.9 uVrms at ss_cold | noise |
+| Supply power at full swing, tt | 250 uW | 225.5 uW (idle 187.4 uW) | 225.5 uW (idle 187.4 uW) | power |
+| Test frequency over cutoff | 0.9 to 1.1 | 0.980 to 1.031 | 0.931 to 1.001 | test |
+| Test start-up | 50 us | 15.8 us at ff_hot | 14.5 us at ff_hot | test |
+| Test amplitude | 600 mVpp | 483 mVpp at ss_cold | 491 mVpp at ss_cold | test |
+| 5 MHz over 50 kHz tone, transient | -35 dB at tt, -30 dB | not run | -40.8 dB at tt, -38.6 dB at ff_hot | function |
+| CMFB phase margin | 45 deg | not run | 51.4 deg at ff_hot | cmfb |
+| Outputs within 20 mV of VCM after power-up | 20 us | not run | 6.1 us at ss_cold | powerup |
+| OTA Gm flatness over +/-300 mV | 1% | 2.73 to 5.14% | 2.72 to 5.13%, missed | ota |
+| Damping OTA's Gm3t Rt in test mode | 1.8 | not run | 1.15 to 1.42, missed | ota_test |
 
-The operating point of the noise run at ff_hot converged only through ngspice's transient fallback, as the run notes.
+The Gm flatness of the OTA and Gm3t Rt miss their rows and stand in signoff/pending with their causes, which the design notes in doc/failures explain. Every other binding row of the specification that is built is met at every corner with the extracted OTA. The schematic OTA gives no second harmonic (below -127 dB), while the extracted OTA's HD2 is -69 to -76 dB, so the drawn OTA's asymmetry sets most of its even-order distortion. The Verilog-A model, the test logic's own bench, reset test and flow, and the planted model and logic faults are not built yet, and stand in signoff/pending too. The crossings of the specification's ranges, the test bench at 0.5 and 4 MHz and 30 mismatch samples are run by `make crossings`, outside CI (doc/crossings.rst).
 
 ![Frequency response at tt](doc/plots/frequency_response.png)
 
 ![Test mode at tt](doc/plots/test_mode.png)
 
-Both plots are drawn by `make plots` from the tt runs of the last sign-off run.
+![OTA layout](doc/plots/ota_layout.png)
 
-THD at ss_cold, the power-up figure at ff_hot and the test frequency with the ADC idle (1.10 to 1.11) miss their limits and stand in signoff/pending with their causes, which the design notes in doc/failures explain. The Verilog-A model, the test logic's own bench and flow and the planted circuit and logic faults are not built yet, and stand in signoff/pending too. The OTA layout (doc/layout.rst) passes DRC and LVS in `signoff run signoff/ota.toml`, whose Gm flatness row cannot run on the extracted netlist yet. The datasheet gives the ports and the figures of the cells, and the design review the findings on the plan and the run that covers each.
+The plots are drawn by `make plots` from the tt runs of the last sign-off run and from the OTA's GDS.
 
 ## Use
 
-`make` netlists the xschem cells, synthesises test_ctrl into kit cells and runs every bench once at the typical corner. `make check` runs the project's own unit tests and then `signoff run signoff/gigquad.toml`, whole, over every corner and the mismatch run; it is the test command of this project and of its CI (`.ci/run`).
+`make` netlists the xschem cells, synthesises test_ctrl into kit cells and runs every bench once at the typical corner. `make check` runs the project's own unit tests and then `signoff run signoff/gigquad.toml` and `signoff run signoff/ota.toml`, each whole, over every corner and the mismatch run; it is the test command of this project and of its CI (`.ci/run`). `make schematic` repeats the filter's sign-off run with the OTA's schematic, and `make crossings` runs the crossings, both outside CI.
 
-The project needs `signoff`, the sign-off command of this workplace, besides xschem, ngspice, Yosys, Tcl and the SKY130 kit under `$PDK_ROOT`. signoff judges what the project has built and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the present state.
+The project needs `signoff`, the sign-off command of this workplace, besides xschem, ngspice, Yosys, Magic, KLayout (for the layout plot), Tcl and the SKY130 kit under `$PDK_ROOT`. signoff judges what the project has built and ends with one verdict line. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which is the present state.
 
 | Folder | Contents |
 |---|---|
@@ -55,6 +59,8 @@ The project needs `signoff`, the sign-off command of this workplace, besides xsc
 | rtl, synth | test_ctrl in SystemVerilog and its synthesis into sky130_fd_sc_hd |
 | benches | ngspice decks, one a bench, and their shared harness |
 | scripts | Tcl measurements that turn a run's data into figures, and plotting |
-| tests | unit tests of the measurements, with their inputs in tests/cases |
-| signoff | the configuration, the copy of the locked limits, and the pending list |
+| layout | the OTA's Magic script and its extraction script |
+| tests | unit tests of the measurements with their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff | the configurations of the filter and of the drawn OTA, the copy of the locked limits, and the pending list |
+| crossings | the extra corners of `make crossings` and the configuration that adds them |
 | doc | datasheet, design review, and a note on each design failure |
