@@ -6,7 +6,9 @@ gigquad distortion at full scale, input common mode 50 mV off VCM
 vdd vdd 0 {vdd}
 vd vd 0 sin(0 0.3 5k)
 
-vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
+* The clock is held low, because test_ctrl holds its outputs in normal mode
+* and a running clock costs most of the run time without moving a harmonic.
+vclock clock_source 0 0
 vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})
 vtest test_source 0 0
 
