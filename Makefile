@@ -101,10 +101,8 @@ RUNS := build/signoff/gigquad/spec
 plots: build/layout/ota.gds
 	@mkdir -p doc/plots
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/ota.gds -rd image=doc/plots/ota_layout.png
-	tclsh scripts/plot.tcl $(RUNS)/ac/tt/ac.txt frequency gain 1 \
-	  "Frequency response at tt, extracted OTA (make plots)" "frequency (Hz)" "gain (dB)" doc/plots/frequency_response.png
-	tclsh scripts/plot.tcl $(RUNS)/test/tt/test.txt time output 0 \
-	  "Test mode at tt, extracted OTA (make plots)" "time (us)" "OUTP - OUTN (V)" doc/plots/test_mode.png 1e6 1
+	gnuplot -e "runs='$(RUNS)'" -e "image='doc/plots/frequency_response.png'" plots/frequency_response.gp
+	gnuplot -e "runs='$(RUNS)'" -e "image='doc/plots/test_mode.png'" plots/test_mode.gp
 
 # Runs outside CI, at the crossings of the specification's ranges. Give the
 # affinity on the command line, for example taskset -c 3-5 make -j3 crossings.
