@@ -151,3 +151,8 @@ build/crossings/%.log: $(CROSSING_INPUTS)
 
 clean:
 	rm -rf build
+
+# test_ctrl through the kit's stock OpenROAD flow, as the bench flow runs it
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl build/flow
