@@ -1,6 +1,8 @@
 * test_ctrl's RTL in Icarus. Its outputs reach the filter through buf_1 cells,
 * whose output stage matches that of the flip-flops that drive them in the
-* gate netlist.
+* gate netlist. No kit cell of the logic holds state here, so the decks keep
+* ngspice's default integration and charge tolerance, which the latches of
+* the kit cells need tightened in the test bench.
 .subckt test_ctrl CLK RST_N TEST COMP_EN TEST_BIAS NORM REV KICK VDD VSS
 acapture [CLK RST_N TEST] [clock_bit reset_bit test_bit] capture
 alogic [clock_bit reset_bit test_bit] [comp_en_bit test_bias_bit norm_bit rev_bit kick_bit] logic

@@ -147,6 +147,10 @@ proc main {} {
             set notes {}
             if {"reset" in $kinds} {
                 lappend results reset [logic::check_reset_response $run $from $to]
+                set delay [logic::reset_delay $run $from $to]
+                if {$delay > 0} {
+                    lappend notes "outputs move [format %.2f [expr {$delay * 1e9}]] ns after RST_N falls"
+                }
             }
             if {"oscillation" in $kinds} {
                 set requested $from
@@ -169,6 +173,9 @@ proc main {} {
             if {"settling" in $kinds} {
                 lappend results settled [logic::check_settled $run $from $to]
                 lappend results quiet [logic::check_quiet $run $from $to]
+                if {![catch {logic::settling $run $from $to} settling]} {
+                    lappend notes "outputs within [format %.0f [expr {$logic::settle_band * 1e3}]] mV of VCM [format %.1f [expr {$settling * 1e6}]] us after NORMAL"
+                }
             }
             set missed 0
             foreach {check reason} $results {

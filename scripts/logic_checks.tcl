@@ -403,6 +403,56 @@ proc logic::check_settled {run from to} {
     return ""
 }
 
+# time from the last rise of NORM in the window to the outputs staying within
+# the band of VCM up to the end of the window
+proc logic::settling {run from to} {
+    variable settle_band
+    set half [expr {[dict get $run vdd] / 2.0}]
+    set times [dict get $run time]
+    set start ""
+    foreach t [measure::crossings $times [dict get $run norm] $half rising] {
+        if {$t >= $from && $t < $to} {
+            set start $t
+        }
+    }
+    if {$start eq ""} {
+        error "NORM does not rise in the window"
+    }
+    lassign [measure::window $times [dict get $run outp] $start $to] window outp
+    lassign [measure::window $times [dict get $run outn] $start $to] - outn
+    lassign [measure::window $times [dict get $run vcm] $start $to] - vcm
+    set deviations [lmap p $outp n $outn reference $vcm {
+        expr {max(abs($p - $reference), abs($n - $reference))}
+    }]
+    expr {[measure::settle $window $deviations 0.0 $settle_band] - $start}
+}
+
+# latest time after each fall of RST_N in the window at which an output
+# crosses half the supply, within the clock edge response
+proc logic::reset_delay {run from to} {
+    variable outputs
+    variable response
+    set half [expr {[dict get $run vdd] / 2.0}]
+    set times [dict get $run time]
+    set delay 0.0
+    foreach interval [dict get $run resets] {
+        set fall [lindex $interval 0]
+        if {$fall < $from || $fall >= $to || $fall <= [lindex $times 0]} {
+            continue
+        }
+        foreach output $outputs {
+            foreach direction {rising falling} {
+                foreach t [measure::crossings $times [dict get $run $output] $half $direction] {
+                    if {$t > $fall && $t - $fall <= $response} {
+                        set delay [expr {max($delay, $t - $fall)}]
+                    }
+                }
+            }
+        }
+    }
+    return $delay
+}
+
 # OSC_OUT low from shortly after COMP_EN last fell in the window, or from the
 # start of the window if it did not fall
 proc logic::check_quiet {run from to} {

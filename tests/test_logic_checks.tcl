@@ -161,6 +161,13 @@ test reset-at-clock {a reset that waits for the next clock edge misses} -body {
     logic::check_reset_response $run 19.75e-6 22.75e-6
 } -result {KICKED 20 ns after RST_N fell at 20.7505 us}
 
+test reset-delay {outputs 0.4 ns after RST_N read 0.4 ns, and none within 10 ns read 0} -body {
+    set at_once [load reset_delay reset {2e-6 20.75e-6 21.25e-6} states $reset_states]
+    set at_clock [load reset_delay_clock reset {2e-6 20.75e-6 21.75e-6} states [lreplace $reset_states 8 8 21.5e-6]]
+    list [format %.3f [expr {[logic::reset_delay $at_once 19.75e-6 22.75e-6] * 1e9}]] \
+        [logic::reset_delay $at_clock 19.75e-6 22.75e-6]
+} -result {0.400 0.0}
+
 test reset-none {a window in which RST_N does not fall fails} -body {
     logic::check_reset_response $correct 10e-6 20e-6
 } -result {RST_N does not fall in the window}
@@ -219,6 +226,33 @@ test settled-inside {offsets of 15 and -15 mV pass} -body {
 test settled-short-window {a window that ends before the settling time fails} -body {
     logic::check_settled $correct 29.75e-6 36e-6
 } -result {the window ends 2.5 us before the outputs are judged}
+
+# Outputs that decay from the given offsets with a time constant of 1 us
+# from 33.5 us, when NORM rises. The settling time is read at the first
+# sample inside the band, up to one 20 ns step late.
+proc decaying {name offset_p offset_n} {
+    global work
+    set table [measure::read_table [logic_runs::entry_exit [file join $work $name]]]
+    set times [dict get $table time]
+    foreach vector {v(outp) v(outn)} offset [list $offset_p $offset_n] {
+        dict set table $vector [lmap t $times level [dict get $table $vector] {
+            expr {$t >= 33.5e-6 ? 1.08 + $offset * exp(-($t - 33.5e-6) / 1e-6) : $level}
+        }]
+    }
+    logic::run $table 1.8
+}
+
+test settling-known {a decay from 100 mV settles within 20 mV ln 5 us after NORMAL} -body {
+    near [logic::settling [decaying settling_100 0.1 0.1] 29.75e-6 40e-6] [expr {log(5) * 1e-6 - 0.9e-9}] 25e-9
+} -result 1
+
+test settling-worst-second {decays from 100 and -200 mV settle with the larger, ln 10 us} -body {
+    near [logic::settling [decaying settling_100_200 0.1 -0.2] 29.75e-6 40e-6] [expr {log(10) * 1e-6 - 0.9e-9}] 25e-9
+} -result 1
+
+test settling-worst-first {decays from -200 and 100 mV settle with the larger, ln 10 us} -body {
+    near [logic::settling [decaying settling_200_100 -0.2 0.1] 29.75e-6 40e-6] [expr {log(10) * 1e-6 - 0.9e-9}] 25e-9
+} -result 1
 
 test quiet-late-pulse {OSC_OUT running after COMP_EN falls misses} -body {
     logic::check_quiet [load oscillator_on oscillator {500e3 12e-6 36e-6}] 29.75e-6 40e-6
