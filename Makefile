@@ -16,6 +16,9 @@ FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm tes
 CELL_BENCHES := ota ota_test tgate comparator bias_tree test_ctrl
 BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 
+# the test logic's RTL in Icarus around the model filter, with its reset test
+BENCHES += logic
+
 .PHONY: all views netlists logic probe layout model typical test check plots clean crossings schematic
 all: views typical
 
