@@ -105,9 +105,9 @@ nominal parameters that were set from the transistor figures at tt.
 Cases
 -----
 
-Each case is a window of one run. Stimulus changes fall half way between
-rising clock edges, apart from the pulses and the reset that must fall
-between edges.
+Each case is a window of one run. TEST and RST_N change half way between
+rising clock edges, apart from the short TEST pulses and the fall of RST_N
+in test mode, which the table places.
 
 .. list-table::
    :header-rows: 1

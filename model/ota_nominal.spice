@@ -1,7 +1,7 @@
-* Nominal parameters of the OTA model, set by hand from the transistor
-* figures at tt until the fitted parameters are written. The model's currents
-* c and t are the difference of the two output currents, so each linear term
-* is twice the OTA's Gm.
+* Nominal parameters of the OTA model from the transistor figures at tt,
+* which stand in until the fitted parameters are written. The model's
+* currents c and t are the difference of the two output currents, so each
+* linear term is twice the OTA's Gm.
 .model ota_model ota
 * 15 uS, with Gm about 1% lower at 0.24 V
 + c1=30u c3=-1.7u
@@ -14,7 +14,9 @@
 * DC gain near 58 dB
 + gout=20n
 + gcm=50u
+* idle supply current
 + idd=17.6u
 + ibias=1u vibn=0.6 vibp=0.6
+* half the supply at tt
 + vlogic=0.9
 + cin=20f cout=50f
