@@ -115,7 +115,9 @@ inputs draw no DC current.
      -
      - power
 
-The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten mismatch samples at tt the THD
+The thd and thd_cm benches hold CLK low after the reset, since the logic
+holds its outputs in normal mode, and a running clock gave the same THD to
+0.01 dB (the note on THD runs and the logic's clock). The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten mismatch samples at tt the THD
 lies between -60.2 and -49.1 dB. The noise figure at tt came from the
 transient fallback of ngspice's operating point in that run, and a copy with
 the present solver settings gave 161.2 uVrms from a true operating point.
@@ -183,6 +185,47 @@ The tester should count OSC_OUT over the last part of a test of at least
 50 us and divide by the ratio above. The frequency is measured with the ADC
 in track mode, which ADC_TRACK asks for. With the ADC idle but tracking
 through the test, the ratio is 0.931 to 1.001 (bench test_idle).
+
+Test logic
+----------
+
+test_ctrl is a five-state machine whose outputs come straight from
+flip-flops. ARMED follows on the third rising clock edge after TEST rises,
+REVERSED and KICKED on the next two, and RELEASED on the third edge after
+TEST falls, then NORMAL. RST_N forces NORMAL at once. A TEST pulse that no
+rising clock edge samples is ignored, and one that a single edge samples
+gives one clock of ARMED and returns through RELEASED without closing the
+reversing gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Failed checks of the logic bench, 11 cases at 0.5, 1 and 4 MHz
+     - 0 of 69
+     - logic, RTL in Icarus around the model filter
+   * - Outputs unknown after reset
+     - 0
+     - logic, Icarus reset test
+   * - Worst setup slack, slow and fast Liberty, 5% derate, 4 MHz
+     - 197.4 ns
+     - flow
+   * - Worst hold slack, slow and fast Liberty, 5% derate
+     - 0.107 ns
+     - flow
+   * - Routing and antenna violations after detailed routing
+     - 0
+     - flow
+   * - Cells and area in the flow's layout, tap cells included
+     - 47 cells, 399 um2
+     - flow
+
+The logic bench, its cases and checks are described in the test logic note
+(doc/test_logic.rst) and the flow in the flow note (doc/flow.rst). The
+flow's fast Liberty is the kit's ff_n40C_1v95, the fastest that it has,
+below the 1.98 V of the specification's range.
 
 Cells
 -----

@@ -291,3 +291,79 @@ probe or a changed device. The table keeps the measured failures.
        With the adaptive leg removed the drawn filter gives 225.5 uW at
        full swing and 187.4 uW idle.
      - ``power`` at tt
+
+Review of the held clock and the flow
+-------------------------------------
+
+The thd and thd_cm benches hold CLK low, where the plan runs the clock in
+every bench that holds test_ctrl, and test_ctrl goes through the stock
+OpenROAD flow. A reviewer who had no part in either reran the decks of
+earlier THD runs with only the clock source changed, ran the flow once, and
+timed its routed database with other Liberty files and loads. The held clock
+gave the same THD as the running clock to 0.01 dB at ss_cold (-66.88 dB),
+ff_hot (-66.71 dB), the worst mismatch sample of the sign-off run
+(-49.07 dB), thd_cm at ss_cold (-63.90 dB) and the ff_hot_low_supply
+crossing (-62.42 dB, also with a 4 MHz clock), and every flip-flop of
+test_ctrl starts from its reset in both cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Hold repair put a delay cell on RST_N after the branch to NORM's
+       set input, so at a reset in test mode the flow's netlist lets NORM
+       rise 0.06 ns before REV falls at tt, which the logic_overlap row
+       (at most 0 ns) would miss. The benches simulate the netlist of
+       synth/test_ctrl.tcl, where REV opens 0.71 ns first.
+     - breaks a row in the flow's netlist
+     - FLOW_F1
+     - FLOW_C1
+   * - F2
+     - TEST and RST_N were timed as synchronous inputs with a 50 ns
+       budget, although both are asynchronous, which brought the hold
+       cells of F1 and put a removal check into the hold figure.
+     - wrong condition
+     - FLOW_F2
+     - FLOW_C2
+   * - F3
+     - The slow Liberty of the flow was ss_100C_1v60, but ss_n40C_1v60 is
+       slower (setup 196.924 against 197.353 ns), and ff_100C_1v95 gives
+       less hold slack than ff_n40C_1v95 (0.105 against 0.107 ns).
+     - wrong corner
+     - FLOW_F3
+     - FLOW_C3
+   * - F4
+     - The SDC put 50 fF on every output against the 150 fF on NORM and
+       REV and 100 fF on TEST_BIAS of the test_ctrl bench. With those loads
+       the output buffers break their largest slew and capacitance at the
+       slow corners, and the violations figure counted neither.
+     - a row could read as met
+     - FLOW_F4
+     - FLOW_C4
+   * - F5
+     - The worst setup path ran from CLK to NORM against an output budget
+       of 50 ns that no capturing clock sets, and the flip-flop to
+       flip-flop slack was not reported.
+     - figure without meaning
+     - FLOW_F5
+     - FLOW_C5
+   * - F6
+     - The plan, the datasheet and this review did not say that the THD
+       benches hold the clock.
+     - documentation
+     - The datasheet, the README and the note on THD runs and the logic's
+       clock say it, with the equivalence above.
+     - this section
+   * - F7
+     - One commit removed the hand-written plotter while the Makefile still
+       called it, so ``make plots`` failed until the next commit moved the
+       plots to gnuplot.
+     - documentation
+     - Mended by the gnuplot plots.
+     - ``make plots``

@@ -14,3 +14,32 @@ clock source changed, took 84 s instead of 662 s and gave the same THD
 the latch-flip hazard of the logic at large time steps from these benches.
 The function and power benches keep the running clock, because the first is
 the whole circuit in operation and the second counts the logic's power.
+
+The decks of earlier runs with the running clock, run again by ngspice with
+only the clock source changed, gave these THD figures with the extracted
+OTA. Every harmonic from the second to the ninth agreed within 0.01 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Running clock
+     - Held clock
+   * - thd at tt
+     - -67.88 dB
+     - -67.88 dB
+   * - thd at ss_cold
+     - -66.87 dB
+     - -66.88 dB
+   * - thd at ff_hot
+     - -66.71 dB
+     - -66.71 dB
+   * - thd, worst mismatch sample of the sign-off run
+     - -49.07 dB
+     - -49.07 dB
+   * - thd_cm at ss_cold
+     - -63.90 dB
+     - -63.90 dB
+   * - thd at the ff_hot_low_supply crossing
+     - -62.42 dB (also at 4 MHz)
+     - -62.42 dB
