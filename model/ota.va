@@ -32,9 +32,22 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
     // range of the fit, beyond which the current follows its slope at the edge
     parameter real vfit = 0.35 from (0:inf);
 
-    // output conductance, common-mode loop and supply
+    // relative change of the output current per volt of input common mode, about vicm
+    parameter real kicm = 0.0;
+    parameter real vicm = 1.08;
+
+    // differential output conductance, gout + gout2 v^2 + gout4 v^4, since the sense stage's boost raises it
     parameter real gout = 20e-9 from [0:inf);
+    parameter real gout2 = 0.0;
+    parameter real gout4 = 0.0;
+
+    // common-mode loop, its offset from VCM and the common-mode current that each swing draws
     parameter real gcm = 50e-6 from [0:inf);
+    parameter real voffset = 0.0;
+    parameter real qin = 0.0;
+    parameter real qout = 0.0;
+
+    // supply and bias pins
     parameter real idd = 50e-6 from [0:inf);
     parameter real vibn = 0.6 from (0:inf);
     parameter real vibp = 0.6 from (0:inf);
@@ -45,7 +58,7 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
     parameter real cin = 20e-15 from [0:inf);
     parameter real cout = 50e-15 from [0:inf);
 
-    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm;
+    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm, gdiff;
 
     analog begin
         // input clamped to the fitted range
@@ -64,15 +77,17 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
 
         // sense stage switched by ADAPT_OFF as a smooth logic level
         weight = 0.5*(1 + tanh((V(adapt_off, vss) - vlogic)/0.05));
-        idiff = (1 - weight)*current_normal + weight*current_off;
+        idiff = ((1 - weight)*current_normal + weight*current_off)*(1 + kicm*(0.5*(V(inp, vss) + V(inn, vss)) - vicm));
 
         // idiff leaves OUTP into its load and returns through OUTN
         I(outp, vss) <+ -0.5*idiff;
         I(outn, vss) <+ 0.5*idiff;
-        I(outp, outn) <+ 0.5*gout*V(outp, outn);
+        gdiff = gout + vclamped*vclamped*(gout2 + vclamped*vclamped*gout4);
+        I(outp, outn) <+ 0.5*gdiff*V(outp, outn);
 
-        // common-mode loop to VCM on the sensed output mean
-        icm = gcm*(0.5*(V(sense_p, vss) + V(sense_n, vss)) - V(vcm, vss));
+        // common-mode loop to VCM on the sensed output mean, less the current that the swings push out
+        icm = gcm*(0.5*(V(sense_p, vss) + V(sense_n, vss)) - V(vcm, vss) - voffset)
+            - qin*v*v - qout*V(outp, outn)*V(outp, outn);
         I(outp, vss) <+ 0.5*icm;
         I(outn, vss) <+ 0.5*icm;
 

@@ -1,0 +1,392 @@
+source [file join [file dirname [info script]] model_fit.tcl]
+
+# With the argument fit, the bench stops after the sweeps and the fit.
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "full"}]
+if {$mode ni {fit full}} {
+    error "mode must be fit or full, not $mode"
+}
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        error "$name is not set"
+    }
+}
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+set kit_cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set osdi [file join $root build model ota.osdi]
+foreach path [list $kit_cells $osdi [file join $root netlist biquad.spice]] {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+}
+
+set otas {gm1 gm2 gm3 gm4}
+set span 0.35
+
+proc write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Runs a deck in the run folder and returns its log. ngspice exits 0 after
+# many failures, so the log is searched too.
+proc simulate {name text} {
+    set deck [file join $::folder $name.sp]
+    set log [file join $::folder $name.log]
+    write_file $deck $text
+    set start [clock milliseconds]
+    cd $::folder
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $::root
+    puts "$name: [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]] s"
+    set output [read_file $log]
+    if {$status} {
+        error "ngspice failed on $name.sp ($message), see $log"
+    }
+    foreach pattern {
+        {(?n)^\s*Error\M}
+        {(?ni)error:}
+        {(?i)timestep too small}
+        {(?i)simulation\(s\) aborted}
+        {(?i)transient op started}
+        {(?i)no convergence}
+        {(?i)singular matrix}
+    } {
+        if {[regexp $pattern $output line]} {
+            error "ngspice reports '[string trim $line]' on $name.sp, see $log"
+        }
+    }
+    return $output
+}
+
+# The harness names its netlists from the project's root, and ngspice runs
+# in the run folder, so its includes are made absolute.
+proc harness {} {
+    set lines {}
+    foreach line [split [read_file [file join $::root benches harness.spice]] \n] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> path]} {
+            set line ".include [file join $::root $path]"
+        }
+        lappend lines $line
+    }
+    set path [file join $::folder harness.spice]
+    write_file $path [join $lines \n]
+    return $path
+}
+
+# The biquad with each OTA's instance line rewritten by a command prefix,
+# which takes the OTA's name and its twelve nodes.
+proc biquad {name rewrite} {
+    set lines {}
+    set count 0
+    foreach line [split [read_file [file join $::root netlist biquad.spice]] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[regexp {^x(gm[1-4])$} [lindex $words 0] -> ota] && [lindex $words end] eq "ota"} {
+            if {[llength $words] != 14} {
+                error "the instance of $ota in the biquad has [expr {[llength $words] - 2}] nodes, not 12"
+            }
+            set line [{*}$rewrite $ota [lrange $words 1 12]]
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count != 4} {
+        error "the biquad has $count OTA instances, not 4"
+    }
+    set path [file join $::folder $name.spice]
+    write_file $path [join $lines \n]
+    return $path
+}
+
+# ammeters in each OTA's bias pins
+proc probed {ota nodes} {
+    lassign [lrange $nodes 7 8] ibn ibp
+    set nodes [lreplace $nodes 7 8 ${ibn}_probe ${ibp}_probe]
+    return "vprobe_ibn_$ota $ibn ${ibn}_probe 0\nvprobe_ibp_$ota ${ibp}_probe $ibp 0\nx$ota [join $nodes] ota"
+}
+
+proc modelled {ota nodes} {
+    return "n$ota [join $nodes] ota_$ota"
+}
+
+proc filter_deck {title biquad_path extra control} {
+    return [join [list "* $title" \
+        ".include $::env(SIGNOFF_HEADER)" \
+        ".include $::env(SIGNOFF_NETLIST)" \
+        ".include $::kit_cells" \
+        ".include [harness]" \
+        ".include $biquad_path" \
+        {*}$extra \
+        "vdd vdd 0 {vdd}" \
+        {*}$control \
+        ".end" ""] \n]
+}
+
+# filter's operating point
+# The clock is held and the reset asserted, so the test logic rests in
+# normal mode as it does after reset.
+set probe_path [biquad biquad_probe probed]
+set nodes {
+    gm4_in_p xdut.xfilter.in_p gm4_in_n xdut.xfilter.in_n
+    node_a_p xdut.kick_node node_a_n xdut.xfilter.an
+    node_b_p outp node_b_n outn
+    gm3_in_p xdut.xfilter.damp_p gm3_in_n xdut.xfilter.damp_n
+    vcm vcm
+}
+set lets {}
+set echoes {}
+foreach {name node} $nodes {
+    lappend lets "let $name = v($node)"
+    lappend echoes "echo op $name = \$&$name"
+}
+foreach ota $otas {
+    set index [string index $ota end]
+    lappend lets "let ibn_$ota = i(v.xdut.xfilter.vprobe_ibn_$ota)" "let ibp_$ota = i(v.xdut.xfilter.vprobe_ibp_$ota)" \
+        "let vibn_$ota = v(xdut.ibn$index)" "let vibp_$ota = $vdd - v(xdut.ibp$index)"
+    foreach quantity {ibn ibp vibn vibp} {
+        lappend echoes "echo op ${quantity}_$ota = \$&${quantity}_$ota"
+    }
+}
+set output [simulate operating_point [filter_deck "gigquad operating point, transistor OTAs" $probe_path {
+    "vd vd 0 0"
+    "vclock clock_source 0 0"
+    "vreset reset_source 0 0"
+    "vtest test_source 0 0"
+} [list ".control" "set num_threads=1" "option reltol=1e-4" "op" {*}$lets {*}$echoes ".endc"]]]
+set names {}
+foreach {name node} $nodes {
+    lappend names $name
+}
+foreach ota $otas {
+    lappend names ibn_$ota ibp_$ota vibn_$ota vibp_$ota
+}
+set op [model_fit::echoed $output $names]
+
+proc mean {a b} {
+    expr {0.5 * ([dict get $::op $a] + [dict get $::op $b])}
+}
+
+# input and output common modes of each OTA in place
+set common [dict create \
+    gm4 [list [mean gm4_in_p gm4_in_n] [mean node_a_p node_a_n]] \
+    gm1 [list [mean node_b_p node_b_n] [mean node_a_p node_a_n]] \
+    gm2 [list [mean node_a_p node_a_n] [mean node_b_p node_b_n]] \
+    gm3 [list [mean gm3_in_p gm3_in_n] [mean node_b_p node_b_n]]]
+
+# DC sweeps of the extracted OTAs
+# Each OTA is driven at its own common modes and fed its own bias currents
+# from the filter. The test-mode copy of Gm3 has ADAPT_OFF high and half its
+# bias, which is what the bias tree gives it in test mode.
+set cases [list {*}$otas gm3_test]
+set bias {}
+foreach case $cases {
+    set ota [lindex [split $case _] 0]
+    set scale [expr {$case eq "gm3_test" ? 0.5 : 1.0}]
+    dict set bias $case [list [expr {$scale * [dict get $op ibn_$ota]}] [expr {$scale * [dict get $op ibp_$ota]}]]
+}
+set lines [list "* OTA sweeps at the filter's operating point" \
+    ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)" \
+    "* Tighten the tolerances, since solver error at the default ones swamps the fit residual." \
+    ".option reltol=1e-6 abstol=1e-14 vntol=1e-9" \
+    "vdm drive 0 dc 0 ac 0" "vout output_drive 0 dc 0 ac 0" \
+    "vinput_shift input_shift 0 0" "voutput_shift output_shift 0 0" \
+    "vvcm vcm_pin 0 [dict get $op vcm]"]
+foreach case $cases {
+    set ota [lindex [split $case _] 0]
+    lassign [dict get $common $ota] input_common output_common
+    lassign [dict get $bias $case] ibn ibp
+    set adapt [expr {$case eq "gm3_test" ? $vdd : 0}]
+    lappend lines "* $case" \
+        "vsupply_$case supply_$case 0 {vdd}" \
+        "vin_$case input_common_$case input_shift $input_common" \
+        "einp_$case inp_$case input_common_$case drive 0 0.5" \
+        "einn_$case inn_$case input_common_$case drive 0 -0.5" \
+        "vhold_$case output_common_$case output_shift $output_common" \
+        "eholdp_$case holdp_$case output_common_$case output_drive 0 0.5" \
+        "eholdn_$case holdn_$case output_common_$case output_drive 0 -0.5" \
+        "vop_$case meterp_$case holdp_$case 0" \
+        "von_$case metern_$case holdn_$case 0" \
+        "rop_$case outp_$case meterp_$case 1" \
+        "ron_$case outn_$case metern_$case 1" \
+        "ibn_$case 0 ibn_$case $ibn" \
+        "ibp_$case ibp_$case 0 $ibp" \
+        "vadapt_$case adapt_$case 0 $adapt" \
+        "x$case inp_$case inn_$case outp_$case outn_$case outp_$case outn_$case vcm_pin ibn_$case ibp_$case adapt_$case supply_$case 0 ota"
+}
+
+# Each sweep writes, for every OTA, its differential and common-mode
+# output currents, the latter as the sum of the currents out of OUTP and OUTN.
+proc sweep {source range step file {extra {}}} {
+    set control [list "dc $source -$range $range $step" "let scale = v(drive)" "let output_scale = v(output_drive)"]
+    set vectors {scale output_scale}
+    foreach case $::cases {
+        lappend control "let idiff_$case = i(vop_$case) - i(von_$case)" "let icommon_$case = i(vop_$case) + i(von_$case)"
+        lappend vectors idiff_$case icommon_$case
+    }
+    foreach {name expression} $extra {
+        lappend control "let $name = $expression"
+        lappend vectors $name
+    }
+    lappend control "wrdata $file [join $vectors]"
+    return $control
+}
+set supplies {}
+foreach case $cases {
+    lappend supplies supply_$case "-i(vsupply_$case) - [lindex [dict get $bias $case] 1]"
+}
+set control [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
+lappend control {*}[sweep vdm $span 0.005 sweep.txt $supplies]
+# outputs swept with the inputs at their common mode
+lappend control {*}[sweep vout $span 0.025 output.txt]
+# output conductance against the input, from 20 mV steps at the outputs
+lappend control "alter vout dc = 0.01" {*}[sweep vdm $span 0.025 output_high.txt]
+lappend control "alter vout dc = -0.01" {*}[sweep vdm $span 0.025 output_low.txt] "alter vout dc = 0"
+# input common mode 10 mV up and down
+lappend control "alter vinput_shift dc = 0.01" {*}[sweep vdm $span 0.025 common_high.txt]
+lappend control "alter vinput_shift dc = -0.01" {*}[sweep vdm $span 0.025 common_low.txt] "alter vinput_shift dc = 0"
+# common-mode loop from a 20 mV step of the output common mode
+lappend control "dc voutput_shift -0.01 0.01 0.02"
+foreach case $cases {
+    lappend control "let common_$case = i(vop_$case) + i(von_$case)" \
+        "let gcm_$case = -(common_$case\[1\] - common_$case\[0\]) / 0.02" "echo op gcm_$case = \$&gcm_$case"
+}
+# capacitances at 1 MHz, input side then output side
+lappend control "alter vdm acmag=1" "ac lin 1 1e6 1e6"
+foreach case $cases {
+    lappend control "let cin_$case = abs(imag(i(einp_$case))) / (2 * pi * 1e6 * 0.5)" "echo op cin_$case = \$&cin_$case"
+}
+lappend control "alter vdm acmag=0" "alter vout acmag=1" "ac lin 1 1e6 1e6"
+foreach case $cases {
+    lappend control "let cout_$case = abs(imag(i(vop_$case))) / (2 * pi * 1e6 * 0.5)" "echo op cout_$case = \$&cout_$case"
+}
+lappend control ".endc" ".end" ""
+set output [simulate sweeps [join [concat $lines $control] \n]]
+set names {}
+foreach quantity {gcm cin cout} {
+    foreach case $cases {
+        lappend names ${quantity}_$case
+    }
+}
+set measured [model_fit::echoed $output $names]
+
+# fit of each OTA
+foreach name {sweep output output_high output_low common_high common_low} {
+    set tables($name) [measure::read_table [file join $folder $name.txt]]
+}
+set fits {}
+foreach case $cases {
+    set ota [lindex [split $case _] 0]
+    lassign [model_fit::sweep $tables(sweep) scale idiff_$case $span] voltages currents
+    set fit [model_fit::fit $voltages $currents $span]
+    set coefficients [dict get $fit coefficients]
+
+    # output conductance, even in the input
+    lassign [model_fit::conductance [measure::column $tables(output_high) scale] \
+        [measure::column $tables(output_high) idiff_$case] [measure::column $tables(output_low) idiff_$case] 0.02 $span] \
+        gout gout2 gout4
+    dict set fit gout $gout
+    dict set fit gout2 $gout2
+    dict set fit gout4 $gout4
+
+    # input common mode, as the change of scale of the whole curve
+    set scales {}
+    foreach name {common_high common_low} {
+        lappend scales [model_fit::scale $coefficients [measure::column $tables($name) scale] \
+            [measure::column $tables($name) idiff_$case]]
+    }
+    dict set fit kicm [expr {([lindex $scales 0] - [lindex $scales 1]) / 0.02}]
+    dict set fit vicm [lindex [dict get $common $ota] 0]
+
+    # common-mode loop and the common-mode current of each swing
+    dict set fit gcm [dict get $measured gcm_$case]
+    dict set fit voffset [expr {[lindex [dict get $common $ota] 1] - [dict get $op vcm]}]
+    foreach {quantity name column} {qin sweep scale qout output output_scale} {
+        dict set fit $quantity [model_fit::square_law [measure::column $tables($name) $column] \
+            [measure::column $tables($name) icommon_$case] $span]
+    }
+
+    dict set fit idd [measure::interpolate [measure::column $tables(sweep) scale] [measure::column $tables(sweep) supply_$case] 0.0]
+    dict set fit cin [dict get $measured cin_$case]
+    dict set fit cout [dict get $measured cout_$case]
+    dict set fit thd [model_fit::curve_thd $coefficients $model_fit::full_scale]
+    dict set fits $case $fit
+}
+
+# figures of the fitted curves
+set residuals {}
+set distortions {}
+foreach ota $otas {
+    set fit [dict get $fits $ota]
+    lappend residuals $ota [dict get $fit residual_pct]
+    lappend distortions $ota [dict get $fit thd]
+    measure::figure ${ota}_gm_us [expr {[dict get $fit gm] * 1e6}] %.4f
+    measure::figure ${ota}_full_scale_ua [expr {[dict get $fit full_scale] * 1e6}] %.4f
+    measure::figure ${ota}_residual_pct [dict get $fit residual_pct] %.5f
+    measure::figure ${ota}_thd_db [dict get $fit thd] %.2f
+}
+set test_fit [dict get $fits gm3_test]
+measure::figure gm3_test_gm_us [expr {[dict get $test_fit gm] * 1e6}] %.4f
+measure::figure gm3_test_residual_pct [dict get $test_fit residual_pct] %.5f
+measure::figure fit_residual_pct [lindex [model_fit::worst $residuals] 1] %.5f
+measure::figure ota_thd_db [lindex [model_fit::worst $distortions] 1] %.2f
+puts "fit: worst residual in [lindex [model_fit::worst $residuals] 0], worst curve distortion in [lindex [model_fit::worst $distortions] 0]"
+
+# parameters of the model
+set cards {}
+foreach ota $otas {
+    set fit [dict get $fits $ota]
+    set test [dict get $fits [expr {$ota eq "gm3" ? "gm3_test" : $ota}]]
+    set words [list ".model ota_$ota ota" \
+        [model_fit::parameters c [dict get $fit coefficients]] \
+        [model_fit::parameters t [dict get $test coefficients]] \
+        "vfit=$span vlogic=[expr {$vdd / 2.0}]"]
+    set line {}
+    foreach name {kicm vicm gout gout2 gout4 gcm voffset qin qout idd cin cout} {
+        lappend line [format "%s=%.8e" $name [dict get $fit $name]]
+    }
+    lappend words [join $line] [format "ibias=%.6e vibn=%.6f vibp=%.6f" \
+        [dict get $op ibn_$ota] [dict get $op vibn_$ota] [dict get $op vibp_$ota]]
+    lappend cards [join $words "\n+ "]
+}
+write_file [file join $folder ota_models.spice] "[join $cards \n]\n"
+if {$mode eq "fit"} {
+    exit 0
+}
+
+# filters at 600 mVpp and 5 kHz
+set sources {
+    "vd vd 0 sin(0 0.3 5k)"
+    "vclock clock_source 0 0"
+    "vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})"
+    "vtest test_source 0 0"
+}
+proc transient {name} {
+    list ".control" "set num_threads=1" "option reltol=1e-4" "save v(outp) v(outn)" \
+        "tran 20n 400u 0 50n" "let output = v(outp) - v(outn)" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt output" ".endc"
+}
+simulate filter_transistor [filter_deck "gigquad distortion, extracted OTAs, clock held" \
+    [file join $root netlist biquad.spice] $sources [transient filter_transistor]]
+set model_path [biquad biquad_model modelled]
+simulate filter_model [filter_deck "gigquad distortion, model OTAs, clock held" $model_path \
+    [concat [list ".include [file join $folder ota_models.spice]"] $sources] \
+    [linsert [transient filter_model] 1 "pre_osdi $osdi"]]
+
+proc distortion {name} {
+    set table [measure::read_table [file join $::folder $name.txt]]
+    lindex [measure::thd [measure::column $table time] [measure::column $table output] 5e3 200e-6 400e-6] 0
+}
+set transistor [distortion filter_transistor]
+set model [distortion filter_model]
+measure::figure thd_transistor_db $transistor %.2f
+measure::figure thd_model_db $model %.2f
+measure::figure thd_error_db [expr {abs($model - $transistor)}] %.2f

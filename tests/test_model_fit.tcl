@@ -1,0 +1,196 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model_fit.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# a curve sampled every 5 mV over +/-350 mV, as the bench sweeps it
+proc curve {script} {
+    set voltages {}
+    set currents {}
+    for {set n -70} {$n <= 70} {incr n} {
+        set v [expr {$n * 0.005}]
+        lappend voltages $v
+        lappend currents [apply [list {v n} $script] $v $n]
+    }
+    return [list $voltages $currents]
+}
+
+# the 9th-order curve that every fit test starts from
+set known {1e-8 30e-6 2e-7 -40e-6 -3e-7 60e-6 0 -200e-6 0 300e-6}
+lassign [curve {model_fit::evaluate $::known $v}] voltages currents
+
+# fit
+test fit-known {a 9th-order curve gives back its coefficients} -body {
+    set found [dict get [model_fit::fit $voltages $currents 0.35] coefficients]
+    set errors {}
+    foreach c $found k $known scale {1e-9 1e-9 1e-8 1e-7 1e-6 1e-5 1e-4 1e-3 1e-2 1e-1} {
+        if {![near $c $k [expr {1e-4 * $scale}]]} {
+            lappend errors "$c for $k"
+        }
+    }
+    set errors
+} -result {}
+
+test fit-gm {the Gm at zero is c1, so a factor of 2 shows} -body {
+    near [dict get [model_fit::fit $voltages $currents 0.35] gm] 30e-6 1e-9
+} -result 1
+
+test fit-full-scale {the full-scale current is the current at +300 mV} -body {
+    near [dict get [model_fit::fit $voltages $currents 0.35] full_scale] [model_fit::evaluate $known 0.3] 1e-10
+} -result 1
+
+test fit-exact {an exact polynomial leaves no residual} -body {
+    expr {[dict get [model_fit::fit $voltages $currents 0.35] residual_pct] < 1e-6}
+} -result 1
+
+# A 2 nA ripple of alternating sign is nearly orthogonal to the polynomial.
+# Its residual of 0.02962% of the 8.0515 uA full scale is that of an
+# independent least-squares solver on the same points.
+test fit-residual {a 2 nA ripple on an 8 uA full scale reads 0.0296%} -body {
+    lassign [curve {expr {[model_fit::evaluate $::known $v] + ($n % 2 ? 2e-9 : -2e-9)}}] v i
+    near [dict get [model_fit::fit $v $i 0.35] residual_pct] 0.029618 1e-5
+} -result 1
+
+test fit-sign {a sweep of the wrong sign fails} -body {
+    model_fit::fit $voltages [lmap i $currents {expr {-$i}}] 0.35
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test fit-too-few {too few points fail} -body {
+    model_fit::least_squares {-0.1 0 0.1} {-1 0 1} 9 0.35
+} -returnCodes error -match glob -result {*too few*}
+
+test fit-degenerate {points at one voltage fail} -body {
+    model_fit::least_squares [lrepeat 30 0.1] [lrepeat 30 1.0] 9 0.35
+} -returnCodes error -match glob -result {*do not determine*}
+
+# distortion of the fitted curve
+test thd-third {v - v^3 at 300 mV peak has its third harmonic at -32.35 dB} -body {
+    set thd [model_fit::curve_thd {0 1 0 -1} 0.3]
+    near $thd [expr {20 * log10(0.3 ** 3 / 4 / (0.3 - 0.75 * 0.3 ** 3))}] 0.01
+} -result 1
+
+test thd-second {v + 0.2 v^2 at 300 mV peak has its second harmonic at -30.46 dB} -body {
+    near [model_fit::curve_thd {0 1 0.2} 0.3] [expr {20 * log10(0.2 * 0.3 / 2)}] 0.01
+} -result 1
+
+test thd-sign {the sign of the curve does not change its distortion} -body {
+    near [model_fit::curve_thd {0 -1 0 1} 0.3] [model_fit::curve_thd {0 1 0 -1} 0.3] 1e-9
+} -result 1
+
+test thd-linear {a straight line has no distortion} -body {
+    expr {[model_fit::curve_thd {1e-9 30e-6} 0.3] < -200}
+} -result 1
+
+# worst of the OTAs
+test worst-first {the larger value first} -body {
+    model_fit::worst {gm1 0.03 gm2 0.01}
+} -result {gm1 0.03}
+
+test worst-last {the larger value last} -body {
+    model_fit::worst {gm1 0.01 gm2 0.03}
+} -result {gm2 0.03}
+
+test worst-negative {the least negative distortion is the worst} -body {
+    model_fit::worst {gm1 -60 gm2 -55 gm3 -58}
+} -result {gm2 -55}
+
+test worst-empty {nothing to compare fails} -body {
+    model_fit::worst {}
+} -returnCodes error -match glob -result {no values*}
+
+# sweeps read from files
+test sweep-garbled {a sweep with a value that is no number fails} -body {
+    model_fit::sweep [measure::read_table [file join $cases model_sweep_garbled.txt]] vdiff_gm1 idiff_gm1 0.35
+} -returnCodes error -match glob -result {*line 40: '-4.800000e-06e' is not a number}
+
+test sweep-missing {a missing sweep fails} -body {
+    model_fit::sweep [measure::read_table [file join $cases model_sweep_none.txt]] vdiff_gm1 idiff_gm1 0.35
+} -returnCodes error -match glob -result {no data file*}
+
+test sweep-short {a sweep of 13 points over +/-300 mV fails} -body {
+    model_fit::sweep [measure::read_table [file join $cases model_sweep_short.txt]] vdiff_gm1 idiff_gm1 0.35
+} -returnCodes error -match glob -result {*points}
+
+test sweep-one-end {a sweep short at the positive end fails} -body {
+    model_fit::sweep [measure::read_table [file join $cases model_sweep_one_end.txt]] vdiff_gm1 idiff_gm1 0.35
+} -returnCodes error -match glob -result {*does not cover +/-0.35 V}
+
+test sweep-column {a sweep without the OTA's column fails} -body {
+    model_fit::sweep [measure::read_table [file join $cases model_sweep_one_end.txt]] vdiff_gm2 idiff_gm2 0.35
+} -returnCodes error -match glob -result {no vector 'vdiff_gm2'*}
+
+test sweep-falling {a sweep that falls fails} -body {
+    set table [dict create vdiff [lreverse $voltages] idiff [lreverse $currents]]
+    model_fit::sweep $table vdiff idiff 0.35
+} -returnCodes error -match glob -result {*does not rise*}
+
+test sweep-range {the fitted range holds the 141 points within +/-350 mV} -body {
+    set table [dict create vdiff [concat -0.4 $voltages 0.4] idiff [concat 0 $currents 0]]
+    llength [lindex [model_fit::sweep $table vdiff idiff 0.35] 0]
+} -result 141
+
+# output conductance, input common mode and common-mode current
+test conductance-known {40 nS rising by 50 nS/V^2 and 1.5 uS/V^4 reads back} -body {
+    set high {}
+    set low {}
+    foreach v $voltages {
+        set g [expr {40e-9 + 50e-9 * $v ** 2 + 1.5e-6 * $v ** 4}]
+        lappend high [expr {1e-6 * $v - $g * 0.01}]
+        lappend low [expr {1e-6 * $v + $g * 0.01}]
+    }
+    lmap c [model_fit::conductance $voltages $high $low 0.02 0.35] {format %.4g $c}
+} -result {4e-08 5e-08 1.5e-06}
+
+test conductance-sign {a current out of OUTP that rises with OUTP gives a negative conductance} -body {
+    set high [lmap v $voltages {expr {40e-9 * 0.01}}]
+    set low [lmap v $voltages {expr {-40e-9 * 0.01}}]
+    format %.4g [lindex [model_fit::conductance $voltages $high $low 0.02 0.35] 0]
+} -result -4e-08
+
+test conductance-short {output steps shorter than the sweep fail} -body {
+    model_fit::conductance $voltages [lrange $currents 1 end] $currents 0.02 0.35
+} -returnCodes error -match glob -result {*points for 141 voltages}
+
+test scale-known {a curve 0.2% high reads 1.002} -body {
+    format %.6f [model_fit::scale $known $voltages [lmap i $currents {expr {1.002 * $i}}]]
+} -result 1.002000
+
+test scale-zero {a zero curve fails} -body {
+    model_fit::scale {0 0} $voltages $currents
+} -returnCodes error -match glob -result {*zero*}
+
+test square-law {a common-mode current of 5 nA + 0.3 uA/V^2 reads 0.3 uA/V^2} -body {
+    format %.4g [model_fit::square_law $voltages [lmap v $voltages {expr {5e-9 + 0.3e-6 * $v * $v}}] 0.35]
+} -result 3e-07
+
+test square-law-sign {a falling common-mode current reads negative} -body {
+    format %.4g [model_fit::square_law $voltages [lmap v $voltages {expr {-1.4e-6 * $v * $v}}] 0.35]
+} -result -1.4e-06
+
+# values echoed by a deck
+test echoed-good {echoed values read by name} -body {
+    model_fit::echoed "op vcm = 1.08\nop ibn_gm1 = 1.10557E-06\n" {ibn_gm1 vcm}
+} -result {ibn_gm1 1.10557e-6 vcm 1.08}
+
+test echoed-missing {a value that was not echoed fails} -body {
+    model_fit::echoed "op vcm = 1.08\n" {vcm ibn_gm1}
+} -returnCodes error -match glob -result {*no value of ibn_gm1}
+
+test echoed-nan {a value that is no number fails} -body {
+    model_fit::echoed "op vcm = nan\n" {vcm}
+} -returnCodes error -match glob -result {*gives 'nan' for vcm}
+
+# model parameters
+test parameters {coefficients become numbered parameters} -body {
+    model_fit::parameters t {1e-9 -2.5e-5}
+} -result {t0=1.0000000000e-09 t1=-2.5000000000e-05}
+
+cleanupTests
+if {$tcltest::numTests(Failed) > 0} {
+    exit 1
+}
