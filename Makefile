@@ -16,7 +16,7 @@ FILTER_BENCHES := ac thd noise power test function cmfb powerup ac_cm thd_cm tes
 CELL_BENCHES := ota ota_test tgate comparator bias_tree test_ctrl
 BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 
-.PHONY: all views netlists logic probe layout model typical test check plots clean crossings schematic
+.PHONY: all views netlists logic probe layout model typical test check plots clean crossings schematic curves
 all: views typical
 
 views: netlists logic probe layout model
@@ -148,6 +148,20 @@ build/crossings/thd_mismatch.tt.log: $(CROSSING_INPUTS)
 
 build/crossings/%.log: $(CROSSING_INPUTS)
 	$(call run_crossing,$(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) --samples 0)
+
+# THD of the model filter against amplitude and frequency at each corner,
+# fitted at that corner, outside CI. A failed point stays in its table, and
+# each run's log ends with its exit status. Run it as make -j3 curves.
+CURVE_CONFIG := curves/gigquad.toml
+CURVE_CORNERS := tt ss_cold ff_hot
+curves: $(CURVE_CORNERS:%=build/curves/%.log)
+	@cat $^
+
+build/curves/%.log: views $(CURVE_CONFIG) scripts/model_bench.tcl scripts/model_fit.tcl
+	@mkdir -p build/curves
+	rm -rf build/curves/runs/$*
+	signoff sim $(CURVE_CONFIG) model_curves --corner $* --out build/curves/runs/$* > $@.part 2>&1; \
+	  echo "exit $$?" >> $@.part; mv $@.part $@
 
 clean:
 	rm -rf build

@@ -76,8 +76,9 @@ Findings of the first review
        show whether the adaptive bias works.
      - hides a broken block
      - Gm flatness of each OTA over +/-300 mV in its own row.
-     - ``ota`` bench (``gm_flat_pct``), missed and listed; the model bench
-       and its fault are not built yet
+     - ``ota`` bench (``gm_flat_pct``), missed and listed; ``model_fit``
+       bench (``ota_thd_db``, each OTA's fitted curve) and its fault
+       sense_device_width
    * - 9
      - The source may sit 50 mV low, so the lowest Gm4 gate at ss_cold is
        VCM - 200 mV.
@@ -101,7 +102,7 @@ Findings of the first review
        THD it is compared with.
      - risks model_thd
      - Fit residual under 0.03% of full-scale current.
-     - model bench, not built yet
+     - ``model`` bench (``fit_residual_pct``), row model_fit_residual
 
 Cases of the second reading
 ---------------------------

@@ -58,7 +58,7 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
     parameter real cin = 20e-15 from [0:inf);
     parameter real cout = 50e-15 from [0:inf);
 
-    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm, gdiff;
+    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm, gdiff, vout;
 
     analog begin
         // input clamped to the fitted range
@@ -85,9 +85,15 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
         gdiff = gout + vclamped*vclamped*(gout2 + vclamped*vclamped*gout4);
         I(outp, outn) <+ 0.5*gdiff*V(outp, outn);
 
-        // common-mode loop to VCM on the sensed output mean, less the current that the swings push out
+        // Common-mode loop to VCM on the sensed output mean, less the current
+        // that the swings push out. Both swings are clamped to the fitted range,
+        // since the squares would otherwise give the filter a second DC solution
+        // tens of volts away.
+        vout = V(outp, outn);
+        if (vout > vfit) vout = vfit;
+        if (vout < -vfit) vout = -vfit;
         icm = gcm*(0.5*(V(sense_p, vss) + V(sense_n, vss)) - V(vcm, vss) - voffset)
-            - qin*v*v - qout*V(outp, outn)*V(outp, outn);
+            - qin*vclamped*vclamped - qout*vout*vout;
         I(outp, vss) <+ 0.5*icm;
         I(outn, vss) <+ 0.5*icm;
 

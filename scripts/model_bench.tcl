@@ -1,9 +1,11 @@
 source [file join [file dirname [info script]] model_fit.tcl]
 
-# With the argument fit, the bench stops after the sweeps and the fit.
+# With the argument fit, the bench stops after the sweeps and the fit. With
+# curves, it runs the model filter over amplitude and frequency instead of
+# the comparison, for the datasheet.
 set mode [expr {$argc > 0 ? [lindex $argv 0] : "full"}]
-if {$mode ni {fit full}} {
-    error "mode must be fit or full, not $mode"
+if {$mode ni {fit full curves}} {
+    error "mode must be fit, full or curves, not $mode"
 }
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
     if {![info exists env($name)]} {
@@ -362,31 +364,70 @@ if {$mode eq "fit"} {
     exit 0
 }
 
-# filters at 600 mVpp and 5 kHz
-set sources {
-    "vd vd 0 sin(0 0.3 5k)"
-    "vclock clock_source 0 0"
-    "vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})"
-    "vtest test_source 0 0"
+# filters with the clock held
+proc sources {peak frequency} {
+    list "vd vd 0 sin(0 $peak $frequency)" \
+        "vclock clock_source 0 0" \
+        "vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})" \
+        "vtest test_source 0 0"
 }
-proc transient {name} {
+proc transient {name stop step} {
     list ".control" "set num_threads=1" "option reltol=1e-4" "save v(outp) v(outn)" \
-        "tran 20n 400u 0 50n" "let output = v(outp) - v(outn)" \
+        "tran 20n $stop 0 $step" "let output = v(outp) - v(outn)" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt output" ".endc"
 }
-simulate filter_transistor [filter_deck "gigquad distortion, extracted OTAs, clock held" \
-    [file join $root netlist biquad.spice] $sources [transient filter_transistor]]
 set model_path [biquad biquad_model modelled]
-simulate filter_model [filter_deck "gigquad distortion, model OTAs, clock held" $model_path \
-    [concat [list ".include [file join $folder ota_models.spice]"] $sources] \
-    [linsert [transient filter_model] 1 "pre_osdi $osdi"]]
-
-proc distortion {name} {
-    set table [measure::read_table [file join $::folder $name.txt]]
-    lindex [measure::thd [measure::column $table time] [measure::column $table output] 5e3 200e-6 400e-6] 0
+proc model_filter {name peak frequency stop step} {
+    simulate $name [filter_deck "gigquad distortion, model OTAs, clock held" $::model_path \
+        [concat [list ".include [file join $::folder ota_models.spice]"] [sources $peak $frequency]] \
+        [linsert [transient $name $stop $step] 1 "pre_osdi $::osdi"]]
 }
-set transistor [distortion filter_transistor]
-set model [distortion filter_model]
+proc distortion {name frequency start stop} {
+    set table [measure::read_table [file join $::folder $name.txt]]
+    lindex [measure::thd [measure::column $table time] [measure::column $table output] $frequency $start $stop] 0
+}
+
+# THD of the model filter against amplitude and frequency
+# The run ends 200 us after the start, or one period for a slower tone,
+# and is measured over its whole periods after 200 us.
+if {$mode eq "curves"} {
+    set corner $env(SIGNOFF_CORNER)
+    set out [file join $root build curves]
+    file mkdir $out
+    proc point {name peak frequency} {
+        set periods [expr {int(ceil(200e-6 * $frequency - 1e-9))}]
+        set window [expr {$periods / double($frequency)}]
+        set step [expr {min(50e-9, 1.0 / ($frequency * 400))}]
+        if {[catch {
+            model_filter $name $peak $frequency [expr {200e-6 + $window}] $step
+            distortion $name $frequency 200e-6 [expr {200e-6 + $window}]
+        } result]} {
+            return [list failed [lindex [split $result \n] 0]]
+        }
+        return [list [format %.2f $result] ""]
+    }
+    set rows [list "amplitude_mvpp thd_db note"]
+    foreach amplitude {100 200 300 400 500 600 700 800 900} {
+        lassign [point amplitude_$amplitude [expr {$amplitude / 2000.0}] 5e3] thd note
+        lappend rows [string trim "$amplitude $thd $note"]
+    }
+    write_file [file join $out ${corner}_amplitude.txt] "[join $rows \n]\n"
+    set rows [list "frequency_khz thd_db note"]
+    foreach frequency {1 2 5 10 20 50 100 200} {
+        lassign [point frequency_$frequency 0.3 [expr {$frequency * 1e3}]] thd note
+        lappend rows [string trim "$frequency $thd $note"]
+    }
+    write_file [file join $out ${corner}_frequency.txt] "[join $rows \n]\n"
+    puts "curves: build/curves/${corner}_amplitude.txt and ${corner}_frequency.txt"
+    exit 0
+}
+
+# transistor and model filters at 600 mVpp and 5 kHz
+simulate filter_transistor [filter_deck "gigquad distortion, extracted OTAs, clock held" \
+    [file join $root netlist biquad.spice] [sources 0.3 5k] [transient filter_transistor 400u 50n]]
+model_filter filter_model 0.3 5k 400u 50n
+set transistor [distortion filter_transistor 5e3 200e-6 400e-6]
+set model [distortion filter_model 5e3 200e-6 400e-6]
 measure::figure thd_transistor_db $transistor %.2f
 measure::figure thd_model_db $model %.2f
 measure::figure thd_error_db [expr {abs($model - $transistor)}] %.2f

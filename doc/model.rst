@@ -1,0 +1,210 @@
+OTA model
+=========
+
+model/ota.va is a Verilog-A model of the OTA with the twelve ports of the
+subcircuit ``ota``, compiled by OpenVAF (``make model``) into
+build/model/ota.osdi. It holds the OTA's differential output current as a
+polynomial of its differential input, fitted at each corner from DC sweeps
+of each of the four extracted OTAs in place, and the few effects around it
+that the biquad's loop does not cancel. It is continuous in time and has no
+event, delay or transition.
+
+Equations
+---------
+
+With v = V(INP, INN) and vc the same voltage clamped to the fitted range
++/-vfit, the differential output current is
+
+    idiff = [(1 - w) P_c(v) + w P_t(v)] (1 + kicm (vic - vicm))
+
+where P_c and P_t are the 9th-order polynomials c0 + c1 vc + ... + c9 vc^9
+and t0 + ... + t9 vc^9, each continued beyond vfit along its slope at the
+edge, vic is the input common mode, and w = (1 + tanh((V(ADAPT_OFF) -
+vlogic) / 50 mV)) / 2 blends in the curve with the sense stage off. idiff is
+the current out of OUTP into the load less the current out of OUTN, so half
+of it leaves OUTP and half enters OUTN.
+
+Across the outputs the model has a differential conductance that rises with
+the input swing, as the sense stage's boost raises the tail and fold
+currents,
+
+    gdiff = gout + gout2 vc^2 + gout4 vc^4
+
+and the sum of the currents out of OUTP and OUTN is
+
+    icommon = -gcm (Vsense - VCM - voffset) + qin vc^2 + qout vo^2
+
+where Vsense is the mean of SENSE_P and SENSE_N and vo is V(OUTP, OUTN)
+clamped to +/-vfit. Both squares are clamped, because unclamped they gave the
+model filter a second DC solution with node A near -21 V. IBN and IBP load
+their bias sources as resistors that carry ibias at vibn and vibp, the
+supply draws idd, and each input and output has its capacitance cin or cout
+to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Fitted from
+   * - c0 to c9
+     - DC sweep of the input over +/-350 mV in 5 mV steps, outputs held at
+       their common mode through 1 Ohm
+   * - t0 to t9
+     - the same sweep of Gm3 with ADAPT_OFF high and half its bias, as in
+       test mode (Gm1, Gm2 and Gm4 take their c coefficients)
+   * - vfit
+     - 350 mV, the fitted range
+   * - kicm, vicm
+     - sweeps in 25 mV steps with the input common mode 10 mV up and down,
+       as the least-squares scale of the whole curve against the fit
+   * - gout, gout2, gout4
+     - sweeps in 25 mV steps with the outputs held 10 mV apart either way
+   * - gcm, voffset
+     - a 20 mV step of the held output common mode, and that common mode
+       less VCM
+   * - qin, qout
+     - the common-mode current of the input sweep and of a sweep of the
+       outputs over +/-350 mV
+   * - idd, ibias, vibn, vibp
+     - the sweep at zero input and the filter's operating point
+   * - cin, cout
+     - AC at 1 MHz at the operating point, differential drive
+   * - vlogic
+     - half the supply
+
+Fit
+---
+
+The ``model`` bench (``tclsh scripts/model_bench.tcl``, one command bench of
+signoff/gigquad.toml) takes the cells from $SIGNOFF_NETLIST, with the OTA as
+its extraction, and writes its own decks into the run folder. It first finds
+the filter's operating point with the transistor OTAs, the clock held low
+and RST_N low, which is the state that the test logic keeps after reset, and
+reads each OTA's input and output common modes and, through 0 V sources in
+a copy of the biquad, the bias currents of its IBN and IBP pins. It then
+sweeps the four extracted OTAs (and the test-mode copy of Gm3) side by side
+at those common modes, fed those bias currents, with the tolerances of the
+``ota`` bench (reltol 1e-6, abstol 1e-14 A).
+
+scripts/model_fit.tcl fits the polynomial by Householder least squares on
+the voltage scaled by vfit, and gives the largest difference of the fit
+from the sweep over +/-350 mV in percent of the current at +300 mV
+(``fit_residual_pct``, worst of the four OTAs), and the THD of each fitted
+curve for a 600 mVpp sine, through the same harmonic measurement as the
+``thd`` bench (``ota_thd_db``, worst of the four). The ``model_fit`` bench
+runs the operating point, the sweeps and the fit alone, for the planted
+fault. Each run leaves the model cards in ota_models.spice.
+
+The bench then builds the filter twice from netlist/biquad.spice, once with
+the extracted OTAs and once with the four fitted models in their places,
+the gates, capacitors, bias tree, VCM reference, comparator and test logic
+being the same transistors in both, and runs each for 400 us at 600 mVpp
+and 5 kHz with the clock held. Both THDs are measured by ``measure::thd``
+over the second period, as in the ``thd`` bench, and the bench prints
+``thd_transistor_db``, ``thd_model_db`` and their difference
+``thd_error_db``. A whole run took 4.8 minutes at tt alone and 5.7 minutes
+with three corners side by side, of which the transistor filter took 2 to 3.
+
+With the clock held the logic does not switch, which keeps the transistor
+filter's run to about 3 minutes against 12 for the ``thd`` bench. At tt the
+transistor filter with the clock held gave -67.88 dB (run ``signoff sim
+signoff/gigquad.toml model --corner tt``), the same figure to 0.01 dB as the
+``thd`` bench with the clock running (run ``signoff sim signoff/gigquad.toml
+thd --corner tt``), both with the extracted OTA.
+
+Results
+-------
+
+Every figure below comes from one run of ``signoff sim
+signoff/gigquad.toml model --corner CORNER`` for each corner. The fit and
+the transistor THD are of the extracted OTA, the model THD of the model
+fitted in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gm at zero input, Gm1 (Gm4)
+     - fit of the extracted OTA
+     - 30.81 (30.82) uS
+     - 29.93 (29.94) uS
+     - 31.91 (31.92) uS
+   * - Current at +300 mV, Gm1
+     - fit of the extracted OTA
+     - 9.285 uA
+     - 9.182 uA
+     - 9.408 uA
+   * - Fit residual, worst OTA (limit 0.03%)
+     - fit of the extracted OTA
+     - 0.0196%
+     - 0.0151%
+     - 0.0243%
+   * - Fit residual, test mode of Gm3
+     - fit of the extracted OTA
+     - 0.397%
+     - 0.646%
+     - 0.245%
+   * - THD of the fitted curve, worst OTA (limit -40 dB)
+     - fit of the extracted OTA
+     - -56.11 dB
+     - -47.21 dB
+     - -52.89 dB
+   * - Filter THD, 600 mVpp, 5 kHz
+     - extracted OTA
+     - -67.88 dB
+     - -66.88 dB
+     - -66.71 dB
+   * - Filter THD, 600 mVpp, 5 kHz
+     - model
+     - -71.58 dB
+     - -69.16 dB
+     - -70.90 dB
+   * - THD error (limit 3 dB)
+     - model against extracted OTA
+     - 3.70 dB, missed
+     - 2.28 dB
+     - 4.19 dB, missed
+
+The Gm here is that of idiff, twice the 15 uS of the datasheet, which
+counts half the difference of the output currents.
+
+The model follows the transistors' third harmonic at tt (-72.10 dB against
+-72.70 dB) and at ss_cold (-70.52 dB against -68.94 dB), but has no second
+harmonic, where the extracted filter has -72.15 dB at tt, -75.50 dB at
+ss_cold and -69.24 dB at ff_hot. At ff_hot the model's third harmonic is
+also 5.6 dB above the transistors' (-71.41 dB against -77.03 dB). That second harmonic is dynamic:
+the filter's DC transfer over +/-300 mV has no even part, and a single
+extracted OTA driven at 5 kHz with its outputs held gives a second harmonic
+of -78.2 dB of its output current, growing with frequency, against -214 dB
+for the schematic OTA. A model fitted from DC sweeps cannot hold it, so
+model_thd stays open (see the note on the second harmonic that the model
+cannot hold).
+
+Planted fault
+-------------
+
+tests/faults/sense_device_width.patch halves the width of the sense device
+M5 of the adaptive bias in its schematic, from which the layout script
+takes its sizes. In a copy of the project with the patch, ``make layout``
+and ``signoff sim signoff/gigquad.toml model_fit --corner tt`` gave an
+ota_thd_db of -32.20 dB (second harmonic -32.78 dB) and a fit residual of
+0.0337%, against -56.11 dB and 0.0196% without it. The fault entry holds it
+to the row model_ota_thd, the specification's THD limit of -40 dB applied
+to each OTA's fitted curve.
+
+Curves
+------
+
+``make -j3 curves`` runs the ``model_curves`` bench of curves/gigquad.toml
+at each corner, outside CI. It fits the model at that corner as the
+``model`` bench does and runs the model filter from 100 to 900 mVpp at
+5 kHz and from 1 to 200 kHz at 600 mVpp. Each corner's two tables,
+build/curves/CORNER_amplitude.txt and build/curves/CORNER_frequency.txt,
+give the THD of each point, or ``failed`` with the simulator's message.
+Above a few kHz these curves are of the model alone: a single extracted OTA
+at 10 kHz already shows a third harmonic 14 dB above that of its DC curve,
+since its sense stage lags the input.
