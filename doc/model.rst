@@ -205,6 +205,9 @@ at each corner, outside CI. It fits the model at that corner as the
 5 kHz and from 1 to 200 kHz at 600 mVpp. Each corner's two tables,
 build/curves/CORNER_amplitude.txt and build/curves/CORNER_frequency.txt,
 give the THD of each point, or ``failed`` with the simulator's message.
+Beyond 700 mVpp the input leaves the fitted range of +/-350 mV, and the
+model continues each curve along its slope at the edge, so those points are
+the model's extrapolation.
 Above a few kHz these curves are of the model alone: a single extracted OTA
 at 10 kHz already shows a third harmonic 14 dB above that of its DC curve,
 since its sense stage lags the input.

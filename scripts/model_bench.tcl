@@ -7,24 +7,6 @@ set mode [expr {$argc > 0 ? [lindex $argv 0] : "full"}]
 if {$mode ni {fit full curves}} {
     error "mode must be fit, full or curves, not $mode"
 }
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists env($name)]} {
-        error "$name is not set"
-    }
-}
-set root [pwd]
-set folder $env(SIGNOFF_DIR)
-set vdd $env(SIGNOFF_VDD)
-set kit_cells [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
-set osdi [file join $root build model ota.osdi]
-foreach path [list $kit_cells $osdi [file join $root netlist biquad.spice]] {
-    if {![file readable $path]} {
-        error "no file $path"
-    }
-}
-
-set otas {gm1 gm2 gm3 gm4}
-set span 0.35
 
 proc write_file {path text} {
     set channel [open $path w]
@@ -38,6 +20,31 @@ proc read_file {path} {
     close $channel
     return $text
 }
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+    if {![info exists env($name)]} {
+        error "$name is not set"
+    }
+}
+set root [pwd]
+set folder $env(SIGNOFF_DIR)
+set vdd $env(SIGNOFF_VDD)
+
+# kit cells of the test logic, from the kit that the header names
+set header [read_file $env(SIGNOFF_HEADER)]
+if {![regexp {\.include\s+(\S+)/libs\.tech/} $header -> kit]} {
+    error "the header $env(SIGNOFF_HEADER) names no kit"
+}
+set kit_cells [file join $kit libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set osdi [file join $root build model ota.osdi]
+foreach path [list $kit_cells $osdi [file join $root netlist biquad.spice]] {
+    if {![file readable $path]} {
+        error "no file $path"
+    }
+}
+
+set otas {gm1 gm2 gm3 gm4}
+set span 0.35
 
 # Runs a deck in the run folder and returns its log. ngspice exits 0 after
 # many failures, so the log is searched too.
@@ -396,11 +403,13 @@ if {$mode eq "curves"} {
     file mkdir $out
     proc point {name peak frequency} {
         set periods [expr {int(ceil(200e-6 * $frequency - 1e-9))}]
-        set window [expr {$periods / double($frequency)}]
-        set step [expr {min(50e-9, 1.0 / ($frequency * 400))}]
+        # The stop time is rounded as ngspice prints it, so that the window
+        # ends on the last time point and not a rounding step beyond it.
+        set stop [format %.9g [expr {200e-6 + $periods / double($frequency)}]]
+        set step [format %.6g [expr {min(50e-9, 1.0 / ($frequency * 400))}]]
         if {[catch {
-            model_filter $name $peak $frequency [expr {200e-6 + $window}] $step
-            distortion $name $frequency 200e-6 [expr {200e-6 + $window}]
+            model_filter $name $peak $frequency $stop $step
+            distortion $name $frequency 200e-6 $stop
         } result]} {
             return [list failed [lindex [split $result \n] 0]]
         }
