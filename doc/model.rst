@@ -13,7 +13,7 @@ Equations
 ---------
 
 With v = V(INP, INN) and vc the same voltage clamped to the fitted range
-+/-vfit, the differential output current is
++/-vfit, the differential output current is::
 
     idiff = [(1 - w) P_c(v) + w P_t(v)] (1 + kicm (vic - vicm))
 
@@ -26,11 +26,11 @@ of it leaves OUTP and half enters OUTN.
 
 Across the outputs the model has a differential conductance that rises with
 the input swing, as the sense stage's boost raises the tail and fold
-currents,
+currents::
 
     gdiff = gout + gout2 vc^2 + gout4 vc^4
 
-and the sum of the currents out of OUTP and OUTN is
+and the sum of the currents out of OUTP and OUTN is::
 
     icommon = -gcm (Vsense - VCM - voffset) + qin vc^2 + qout vo^2
 
@@ -211,3 +211,91 @@ the model's extrapolation.
 Above a few kHz these curves are of the model alone: a single extracted OTA
 at 10 kHz already shows a third harmonic 14 dB above that of its DC curve,
 since its sense stage lags the input.
+
+The runs of the three corner targets of ``make curves``
+(``make build/curves/CORNER.log``, three side by side) gave the tables below,
+every point from the model filter fitted at its corner, and no point failed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude at 5 kHz
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 100 mVpp
+     - -112.46 dB
+     - -95.51 dB
+     - -94.50 dB
+   * - 200 mVpp
+     - -107.39 dB
+     - -83.93 dB
+     - -83.97 dB
+   * - 300 mVpp
+     - -95.82 dB
+     - -77.80 dB
+     - -79.49 dB
+   * - 400 mVpp
+     - -85.09 dB
+     - -74.29 dB
+     - -77.59 dB
+   * - 500 mVpp
+     - -78.07 dB
+     - -72.21 dB
+     - -75.42 dB
+   * - 600 mVpp
+     - -71.58 dB
+     - -69.16 dB
+     - -70.90 dB
+   * - 700 mVpp
+     - -65.61 dB
+     - -63.73 dB
+     - -65.93 dB
+   * - 800 mVpp
+     - -65.35 dB
+     - -63.19 dB
+     - -65.92 dB
+   * - 900 mVpp
+     - -66.15 dB
+     - -63.71 dB
+     - -66.89 dB
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency at 600 mVpp
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1 kHz
+     - -71.98 dB
+     - -71.66 dB
+     - -71.66 dB
+   * - 2 kHz
+     - -71.93 dB
+     - -71.25 dB
+     - -71.56 dB
+   * - 5 kHz
+     - -71.58 dB
+     - -69.16 dB
+     - -70.90 dB
+   * - 10 kHz
+     - -70.50 dB
+     - -65.39 dB
+     - -69.12 dB
+   * - 20 kHz
+     - -67.71 dB
+     - -60.10 dB
+     - -65.35 dB
+   * - 50 kHz
+     - -61.06 dB
+     - -52.04 dB
+     - -57.97 dB
+   * - 100 kHz
+     - -56.12 dB
+     - -46.63 dB
+     - -52.59 dB
+   * - 200 kHz
+     - -53.96 dB
+     - -44.55 dB
+     - -49.50 dB
