@@ -19,7 +19,7 @@ BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 # the test logic's RTL in Icarus around the model filter, with its reset test
 BENCHES += logic
 
-.PHONY: all views netlists logic probe layout model typical test check plots clean crossings schematic curves
+.PHONY: all views netlists logic probe layout model typical test check plots datasheet clean crossings schematic curves
 all: views typical
 
 views: netlists logic probe layout model
@@ -94,18 +94,30 @@ check: views test
 # CI, for the schematic column of the results. It leaves its runs in
 # build/signoff/gigquad-schematic.
 SCHEMATIC_CONFIG := build/schematic/gigquad.toml
+JOBS ?= 8
 schematic: views
 	@mkdir -p build/schematic
-	{ echo 'name = "gigquad-schematic"'; sed '/^# The OTA is drawn/d; /^layout = \|^extracted = /d; /^# planted faults/,$$d' $(CONFIG); } > $(SCHEMATIC_CONFIG)
-	signoff run $(SCHEMATIC_CONFIG)
+	{ echo 'name = "gigquad-schematic"'; sed '/^# The OTA is drawn/d; /^layout = \|^extracted = /d; /^\[\[fault\]\]/,/^$$/d' $(CONFIG); } > $(SCHEMATIC_CONFIG)
+	signoff run $(SCHEMATIC_CONFIG) -j $(JOBS)
 
-# the layout from its GDS, the rest from the tt runs of the last signoff run
+# the layout from its GDS, the THD curves from make curves, the rest from
+# the last signoff run
 RUNS := build/signoff/gigquad/spec
 plots: build/layout/ota.gds
 	@mkdir -p doc/plots
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/ota.gds -rd image=doc/plots/ota_layout.png
 	gnuplot -e "runs='$(RUNS)'" -e "image='doc/plots/frequency_response.png'" plots/frequency_response.gp
 	gnuplot -e "runs='$(RUNS)'" -e "image='doc/plots/test_mode.png'" plots/test_mode.gp
+	gnuplot -e "curves='build/curves'" -e "image='doc/plots/thd_amplitude.png'" plots/thd_amplitude.gp
+	gnuplot -e "curves='build/curves'" -e "image='doc/plots/thd_frequency.png'" plots/thd_frequency.gp
+
+# The table of rows, from the last sign-off run with the extracted OTA and
+# the last make schematic.
+datasheet:
+	tclsh scripts/results_table.tcl doc/results.rst \
+	  extracted=build/signoff/gigquad/spec/values.csv \
+	  schematic=build/signoff/gigquad-schematic/spec/values.csv \
+	  -- signoff/gigquad.limits.toml $(CONFIG)
 
 # Runs outside CI, at the crossings of the specification's ranges. Give the
 # affinity on the command line, for example taskset -c 3-5 make -j3 crossings.

@@ -290,3 +290,87 @@ Cells
      - 0, 0 ns
 
 test_ctrl is 15 sky130_fd_sc_hd cells (231 um2 by the typical Liberty).
+
+Model
+-----
+
+The OTA's Verilog-A model (model/ota.va, compiled by OpenVAF) holds each
+OTA's differential output current as a ninth-order polynomial of its input,
+fitted at each corner from DC sweeps of the four extracted OTAs in place,
+with the output conductance, the common-mode loop, the bias pins and the
+capacitances around it. The model note (doc/model.rst) gives its equations
+and fit. The ``model`` bench fits it and runs the filter with the extracted
+OTAs and with the models, at 600 mVpp and 5 kHz with the clock held.
+
+MODEL_TABLE
+
+Sign-off rows
+-------------
+
+The table holds every row of the sign-off configuration that has a figure.
+The extracted lines come from ``signoff run signoff/gigquad.toml``, with the
+drawn OTA's extraction in all four places of the filter and the model fitted
+from it. The schematic lines come from ``make schematic``, the same run with
+the OTA's transistor netlist in all four places and no planted faults. Rows
+of the logic and the flow do not depend on the OTA and appear in both. A
+mismatch line gives the worst sample and the range of the samples at tt.
+
+.. include:: results.rst
+
+Crossings and mismatch
+----------------------
+
+``make crossings`` runs each block's shortest bench once at nine crossings
+of the specification's ranges, the test bench at 0.5 and 4 MHz, and 30
+mismatch samples of the thd bench at tt with the seed 20261, all with the
+extracted OTA (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over the crossings
+   * - THD, 600 mVpp at 5 kHz
+     - -70.7 to -62.4 dB, the worst at ff_hot_low_supply
+   * - Cutoff, untrimmed
+     - 374 to 654 kHz
+   * - Test frequency over the cutoff
+     - 0.933 to 1.001
+   * - Test start-up
+     - at most 24.9 us, 0.5 MHz clock included
+   * - Test amplitude
+     - at most 584 mVpp
+   * - Common-mode loop phase margin
+     - at least 48.7 deg
+   * - Outputs within 20 mV of VCM after power-up
+     - missed at sf_cold, 20.5 mV below VCM
+   * - THD, 30 mismatch samples at tt
+     - -60.2 to -44.0 dB, median -53.6 dB
+
+The power-up miss at sf_cold, the OTA's Gm flatness (up to 11.0% at
+ss_cold_low_passives) and Gm3t Rt (1.07 to 1.54) stand in signoff/pending.
+
+Curves
+------
+
+.. image:: plots/frequency_response.png
+
+The frequency response at the three corners, with the extracted OTA, lies
+against an ideal second-order Butterworth response at 500 kHz.
+
+.. image:: plots/thd_amplitude.png
+
+.. image:: plots/thd_frequency.png
+
+THD against amplitude and frequency comes from the model filter, fitted at
+each corner (``make curves``). Above 700 mVpp the input leaves the fitted
+range and the model continues along the slope at its edge. The curves
+rest on the model alone and were not compared with the transistors away
+from 600 mVpp and 5 kHz.
+
+.. image:: plots/test_mode.png
+
+.. image:: plots/ota_layout.png
+
+The plots are drawn by ``make plots`` with gnuplot from the last sign-off
+run and ``make curves``, and with KLayout from the OTA's GDS.

@@ -80,8 +80,9 @@ TEST come from sources through 1 kOhm and buf_2 cells. The bench first
 takes the model filter's cutoff from an AC run with the logic held in
 NORMAL by tie cells, then runs three transients, at 1, 0.5 and 4 MHz.
 
-Until the fitted parameters of the model are written, the OTAs take
-nominal parameters that were set from the transistor figures at tt.
+The bench runs once with no corner, so its OTAs take nominal parameters set
+from the transistor figures at tt, where the model bench fits the model at
+each corner from the extracted OTA.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,6 @@
-* Nominal parameters of the OTA model from the transistor figures at tt,
-* which stand in until the fitted parameters are written. The model's
+* Nominal parameters of the OTA model from the transistor figures at tt, for
+* the logic bench, which runs once with no corner. The model bench fits the
+* model at each corner from the extracted OTA instead. The model's
 * currents c and t are the difference of the two output currents, so each
 * linear term is twice the OTA's Gm.
 .model ota_model ota
