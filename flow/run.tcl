@@ -41,22 +41,28 @@ file delete -force $work
 file mkdir $work
 
 # corners and their Liberty, as the flow reads them
-set corners {}
-foreach line [split [exec {*}$flow print-CORNERS] \n] {
-    regexp {^CORNERS: (.*)$} $line -> corners
+proc flow_variable {name} {
+    set value {}
+    foreach line [split [exec {*}$::flow print-$name] \n] {
+        regexp "^$name: (.*)\$" $line -> value
+    }
+    if {[llength $value] == 0} {
+        fail "the flow gives no $name"
+    }
+    return $value
 }
-if {[lsort $corners] ne {fast slow}} {
-    fail "the flow's corners are '$corners', expected slow and fast"
+set corners [flow_variable TIMING_CORNERS]
+set expected {fast_cold fast_hot slow_cold slow_hot}
+if {[lsort $corners] ne $expected} {
+    fail "the timed corners are '$corners', expected [join $expected {, }]"
+}
+foreach corner [flow_variable CORNERS] {
+    if {$corner ni $corners} {
+        fail "the flow repairs at $corner, which is not timed"
+    }
 }
 foreach corner $corners {
-    set key [string toupper $corner]_LIB_FILES
-    set liberty($corner) {}
-    foreach line [split [exec {*}$flow print-$key] \n] {
-        regexp "^$key: (.*)\$" $line -> liberty($corner)
-    }
-    if {[llength $liberty($corner)] == 0} {
-        fail "the flow gives no $key"
-    }
+    set liberty($corner) [flow_variable [string toupper $corner]_LIB_FILES]
 }
 
 # flow
@@ -68,6 +74,7 @@ if {[catch {exec {*}$flow finish > $work/flow.log 2>@1}]} {
 set seconds [expr {[clock seconds] - $start}]
 
 # timing, one corner a session
+set reports {}
 foreach corner $corners {
     set env(FLOW_LIBERTY) $liberty($corner)
     set env(FLOW_RESULTS) $results
@@ -76,11 +83,12 @@ foreach corner $corners {
             > $work/timing_$corner.log 2>@1}]} {
         fail "timing at $corner failed, see $work/timing_$corner.log"
     }
+    lappend reports $corner $work/timing_$corner.rpt
 }
 
 # figures
-if {[catch {exec tclsh $root/scripts/flow_figures.tcl $work/timing_slow.rpt $work/timing_fast.rpt \
-        $logs/5_2_route.json $logs/6_report.json} figures]} {
+if {[catch {exec tclsh $root/scripts/flow_figures.tcl $logs/5_2_route.json $logs/6_report.json \
+        {*}$reports} figures]} {
     fail $figures
 }
 puts $figures
