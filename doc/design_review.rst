@@ -323,37 +323,37 @@ test_ctrl starts from its reset in both cases.
        (at most 0 ns) would miss. The benches simulate the netlist of
        synth/test_ctrl.tcl, where REV opens 0.71 ns first.
      - breaks a row in the flow's netlist
-     - FLOW_F1
-     - FLOW_C1
+     - TEST and RST_N lose their hold and removal checks (F2), so the flow adds no delay cell on them. The flow bench times the reset's earliest NORM rise against the latest REV fall with the set and clear arcs on, at four Liberty corners. The margin is 0.005 ns at ff_100C_1v95, which is met but thin, because NORM's set path and REV's clear path are nearly equal (the note on the reset overlap of the flow's netlist).
+     - ``flow_reset_break`` row (at least 0 ns), which gives -0.455 to -1.676 ns on the old netlist
    * - F2
      - TEST and RST_N were timed as synchronous inputs with a 50 ns
        budget, although both are asynchronous, which brought the hold
        cells of F1 and put a removal check into the hold figure.
      - wrong condition
-     - FLOW_F2
-     - FLOW_C2
+     - False paths for hold from TEST and RST_N to the flip-flops, with a bound of a tenth of the period, and the reason in the SDC.
+     - ``flow`` bench, ``hold_slack_ns``
    * - F3
      - The slow Liberty of the flow was ss_100C_1v60, but ss_n40C_1v60 is
        slower (setup 196.924 against 197.353 ns), and ff_100C_1v95 gives
        less hold slack than ff_n40C_1v95 (0.105 against 0.107 ns).
      - wrong corner
-     - FLOW_F3
-     - FLOW_C3
+     - The flow repairs at ss_n40C_1v60 and ff_n40C_1v95, and the bench times all four files, each in its own session, and takes the worst.
+     - ``flow_setup_slack`` and ``flow_hold_slack`` rows
    * - F4
      - The SDC put 50 fF on every output against the 150 fF on NORM and
        REV and 100 fF on TEST_BIAS of the test_ctrl bench. With those loads
        the output buffers break their largest slew and capacitance at the
        slow corners, and the violations figure counted neither.
      - a row could read as met
-     - FLOW_F4
-     - FLOW_C4
+     - One load a output as in the test_ctrl bench, buf_4 on NORM and REV, and the largest slew, capacitance and fanout violations at the four corners counted in ``violations``.
+     - ``flow_violations`` row
    * - F5
      - The worst setup path ran from CLK to NORM against an output budget
        of 50 ns that no capturing clock sets, and the flip-flop to
        flip-flop slack was not reported.
      - figure without meaning
-     - FLOW_F5
-     - FLOW_C5
+     - The outputs get half a period, when the test_ctrl bench samples them, and the flip-flop to flip-flop slack is printed on its own (246.7 ns).
+     - ``flow`` bench, ``register_setup_slack_ns``
    * - F6
      - The plan, the datasheet and this review did not say that the THD
        benches hold the clock.
