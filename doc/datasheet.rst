@@ -209,23 +209,33 @@ reversing gates.
    * - Outputs unknown after reset
      - 0
      - logic, Icarus reset test
-   * - Worst setup slack, slow and fast Liberty, 5% derate, 4 MHz
-     - 197.4 ns
+   * - Worst setup slack, four Liberty corners, 5% derate, 4 MHz
+     - 24.26 ns, TEST against its bound of a tenth of the period
      - flow
-   * - Worst hold slack, slow and fast Liberty, 5% derate
-     - 0.107 ns
+   * - Worst flip-flop to flip-flop setup slack
+     - 246.7 ns
      - flow
-   * - Routing and antenna violations after detailed routing
+   * - Worst hold slack
+     - 0.105 ns
+     - flow
+   * - REV falling before NORM rises when RST_N falls, routed netlist
+     - 0.005 ns at ff_100C_1v95
+     - flow
+   * - Routing, antenna, slew, capacitance and fanout violations
      - 0
      - flow
    * - Cells and area in the flow's layout, tap cells included
-     - 47 cells, 399 um2
+     - 44 cells, 359 um2
      - flow
 
 The logic bench, its cases and checks are described in the test logic note
-(doc/test_logic.rst) and the flow in the flow note (doc/flow.rst). The
-flow's fast Liberty is the kit's ff_n40C_1v95, the fastest that it has,
-below the 1.98 V of the specification's range.
+(doc/test_logic.rst) and the flow in the flow note (doc/flow.rst). The flow
+times ss_n40C_1v60, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95, the kit's
+fast Liberty being at 1.95 V, below the 1.98 V of the specification's range.
+In the routed netlist NORM's set path and REV's clear path from RST_N are
+nearly equal, so break-before-make at a reset holds by 5 ps at the fast hot
+corner, where the synthesised netlist of the transistor benches gives 0.71
+ns at tt.
 
 Cells
 -----
