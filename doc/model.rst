@@ -5,8 +5,9 @@ model/ota.va is a Verilog-A model of the OTA with the twelve ports of the
 subcircuit ``ota``, compiled by OpenVAF (``make model``) into
 build/model/ota.osdi. It holds the OTA's differential output current as a
 polynomial of its differential input, fitted at each corner from DC sweeps
-of each of the four extracted OTAs in place, and the few effects around it
-that the biquad's loop does not cancel. It is continuous in time and has no
+of each of the four extracted OTAs in place, the few effects around it that
+the biquad's loop does not cancel, and an even charge, fitted from AC, that
+gives the drawn OTA's second harmonic. It is continuous in time and has no
 event, delay or transition.
 
 Equations
@@ -23,6 +24,14 @@ edge, vic is the input common mode, and w = (1 + tanh((V(ADAPT_OFF) -
 vlogic) / 50 mV)) / 2 blends in the curve with the sense stage off. idiff is
 the current out of OUTP into the load less the current out of OUTN, so half
 of it leaves OUTP and half enters OUTN.
+
+The differential output current also carries the time derivative of an even
+charge::
+
+    qeven = [(1 - w) ke + w kt] vc^2
+
+which holds the second harmonic of the drawn OTA. Its current vanishes at DC
+and its second harmonic rises 6 dB an octave.
 
 Across the outputs the model has a differential conductance that rises with
 the input swing, as the sense stage's boost raises the tail and fold
@@ -69,6 +78,10 @@ to VSS.
      - the sweep at zero input and the filter's operating point
    * - cin, cout
      - AC at 1 MHz at the operating point, differential drive
+   * - ke, kt
+     - AC at 10 kHz at input offsets of -200, 0 and +200 mV, as the part of
+       the imaginary transadmittance odd in the offset, 2 omega ke v (kt from
+       the test-mode copy of Gm3, and equal to ke for Gm1, Gm2 and Gm4)
    * - vlogic
      - half the supply
 
@@ -95,6 +108,14 @@ curve for a 600 mVpp sine, through the same harmonic measurement as the
 runs the operating point, the sweeps and the fit alone, for the planted
 fault. Each run leaves the model cards in ota_models.spice.
 
+After the DC sweeps the same deck runs an AC analysis at 10 kHz and 1 MHz
+with the input held at -200, 0 and +200 mV, and writes the imaginary part of
+each OTA's differential output current for each offset.
+``model_fit::even_charge`` takes ke as the least-squares slope of the 10 kHz
+values against the offset divided by 2 omega, which keeps only the part odd
+in the offset. The bench prints it as ``gm1_ke_ff_per_v`` and so on, and
+logs the same figure read at 1 MHz, where the charge has rolled off.
+
 The bench then builds the filter twice from netlist/biquad.spice, once with
 the extracted OTAs and once with the four fitted models in their places,
 the gates, capacitors, bias tree, VCM reference, comparator and test logic
@@ -102,8 +123,9 @@ being the same transistors in both, and runs each for 400 us at 600 mVpp
 and 5 kHz with the clock held. Both THDs are measured by ``measure::thd``
 over the second period, as in the ``thd`` bench, and the bench prints
 ``thd_transistor_db``, ``thd_model_db`` and their difference
-``thd_error_db``. A whole run took 4.8 minutes at tt alone and 5.7 minutes
-with three corners side by side, of which the transistor filter took 2 to 3.
+``thd_error_db``. The simulations of a whole run took 4.2 minutes at tt,
+5.1 at ss_cold and 3.7 at ff_hot, with at most one other simulation beside
+them, of which the transistor filter took 1.7 to 2.2 minutes.
 
 With the clock held the logic does not switch, which keeps the transistor
 filter's run to about 3 minutes against 12 for the ``thd`` bench. At tt the
@@ -153,6 +175,11 @@ fitted in the same run.
      - -56.11 dB
      - -47.21 dB
      - -52.89 dB
+   * - Even charge ke, Gm1
+     - AC of the extracted OTA
+     - -306.6 fF/V
+     - -209.1 fF/V
+     - -428.8 fF/V
    * - Filter THD, 600 mVpp, 5 kHz
      - extracted OTA
      - -67.88 dB
@@ -160,29 +187,27 @@ fitted in the same run.
      - -66.71 dB
    * - Filter THD, 600 mVpp, 5 kHz
      - model
-     - -71.58 dB
-     - -69.16 dB
-     - -70.90 dB
+     - -69.82 dB
+     - -68.61 dB
+     - -68.29 dB
    * - THD error (limit 3 dB)
      - model against extracted OTA
-     - 3.70 dB, missed
-     - 2.28 dB
-     - 4.19 dB, missed
+     - 1.94 dB
+     - 1.73 dB
+     - 1.58 dB
 
 The Gm here is that of idiff, twice the 15 uS of the datasheet, which
 counts half the difference of the output currents.
 
-The model follows the transistors' third harmonic at tt (-72.10 dB against
--72.70 dB) and at ss_cold (-70.52 dB against -68.94 dB), but has no second
-harmonic, where the extracted filter has -72.15 dB at tt, -75.50 dB at
-ss_cold and -69.24 dB at ff_hot. At ff_hot the model's third harmonic is
-also 5.6 dB above the transistors' (-71.41 dB against -77.03 dB). That second harmonic is dynamic:
-the filter's DC transfer over +/-300 mV has no even part, and a single
-extracted OTA driven at 5 kHz with its outputs held gives a second harmonic
-of -78.2 dB of its output current, growing with frequency, against -214 dB
-for the schematic OTA. A model fitted from DC sweeps cannot hold it, so
-model_thd stays open (see the note on the second harmonic that the model
-cannot hold).
+The model follows the transistors' third harmonic at tt (-72.09 dB against
+-72.70 dB) and at ss_cold (-70.52 dB against -68.94 dB). At ff_hot its third
+harmonic is 5.6 dB above the transistors' (-71.41 dB against -77.03 dB).
+The extracted filter's second harmonic is dynamic, absent from its DC
+transfer and from the schematic OTA, and the even charge gives the model
+-74.61 dB at tt, -77.90 dB at ss_cold and -71.74 dB at ff_hot against
+-72.15 dB, -75.50 dB and -69.24 dB for the extracted OTAs (see the note on
+the second harmonic of the drawn OTA in the model). The model filter's
+second harmonic therefore stays 2.4 to 2.5 dB below the transistors'.
 
 Planted fault
 -------------
@@ -212,7 +237,8 @@ Above a few kHz these curves are of the model alone: a single extracted OTA
 at 10 kHz already shows a third harmonic 14 dB above that of its DC curve,
 since its sense stage lags the input.
 
-The runs of the three corner targets of ``make curves``
+The curves were run before the model held the even charge, and were not run
+again with it. The runs of the three corner targets of ``make curves``
 (``make build/curves/CORNER.log``, three side by side) gave the tables below,
 every point from the model filter fitted at its corner, and no point failed.
 

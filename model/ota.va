@@ -58,7 +58,11 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
     parameter real cin = 20e-15 from [0:inf);
     parameter real cout = 50e-15 from [0:inf);
 
-    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm, gdiff, vout;
+    // even charge ke v^2 behind the differential output current, and kt with the sense stage off
+    parameter real ke = 0.0;
+    parameter real kt = 0.0;
+
+    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm, gdiff, vout, qeven;
 
     analog begin
         // input clamped to the fitted range
@@ -84,6 +88,12 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
         I(outn, vss) <+ 0.5*idiff;
         gdiff = gout + vclamped*vclamped*(gout2 + vclamped*vclamped*gout4);
         I(outp, outn) <+ 0.5*gdiff*V(outp, outn);
+
+        // The unequal halves of the drawn OTA lag the input unequally, which
+        // adds a second harmonic that grows with frequency and is absent at DC.
+        qeven = ((1 - weight)*ke + weight*kt)*vclamped*vclamped;
+        I(outp, vss) <+ -0.5*ddt(qeven);
+        I(outn, vss) <+ 0.5*ddt(qeven);
 
         // Common-mode loop to VCM on the sensed output mean, less the current
         // that the swings push out. Both swings are clamped to the fitted range,

@@ -196,6 +196,11 @@ set common [dict create \
 # from the filter. The test-mode copy of Gm3 has ADAPT_OFF high and half its
 # bias, which is what the bias tree gives it in test mode.
 set cases [list {*}$otas gm3_test]
+set charge_offsets {-0.2 0 0.2}
+set charge_frequency 1e4
+proc charge_file {offset} {
+    format ac_%dmv.txt [expr {round(1000 * $offset)}]
+}
 set bias {}
 foreach case $cases {
     set ota [lindex [split $case _] 0]
@@ -277,6 +282,20 @@ lappend control "alter vdm acmag=0" "alter vout acmag=1" "ac lin 1 1e6 1e6"
 foreach case $cases {
     lappend control "let cout_$case = abs(imag(i(vop_$case))) / (2 * pi * 1e6 * 0.5)" "echo op cout_$case = \$&cout_$case"
 }
+# transadmittance at input offsets, for the even charge
+# The 10 kHz point is the second harmonic of the 5 kHz tone. The 1 MHz point
+# shows the charge's roll-off and is not fitted.
+lappend control "alter vout acmag=0" "alter vdm acmag=1"
+foreach offset $charge_offsets {
+    lappend control "alter vdm dc = $offset" "ac dec 1 $charge_frequency 1e6"
+    set vectors {}
+    foreach case $cases {
+        lappend control "let im_$case = imag(i(vop_$case) - i(von_$case))"
+        lappend vectors im_$case
+    }
+    lappend control "wrdata [charge_file $offset] [join $vectors]"
+}
+lappend control "alter vdm dc = 0" "alter vdm acmag=0"
 lappend control ".endc" ".end" ""
 set output [simulate sweeps [join [concat $lines $control] \n]]
 set names {}
@@ -290,6 +309,10 @@ set measured [model_fit::echoed $output $names]
 # fit of each OTA
 foreach name {sweep output output_high output_low common_high common_low} {
     set tables($name) [measure::read_table [file join $folder $name.txt]]
+}
+set charge_tables {}
+foreach offset $charge_offsets {
+    lappend charge_tables $offset [measure::read_table [file join $folder [charge_file $offset]]]
 }
 set fits {}
 foreach case $cases {
@@ -326,6 +349,8 @@ foreach case $cases {
     dict set fit idd [measure::interpolate [measure::column $tables(sweep) scale] [measure::column $tables(sweep) supply_$case] 0.0]
     dict set fit cin [dict get $measured cin_$case]
     dict set fit cout [dict get $measured cout_$case]
+    dict set fit ke [model_fit::even_charge $charge_tables im_$case $charge_frequency]
+    dict set fit ke_1mhz [model_fit::even_charge $charge_tables im_$case 1e6]
     dict set fit thd [model_fit::curve_thd $coefficients $model_fit::full_scale]
     dict set fits $case $fit
 }
@@ -341,10 +366,13 @@ foreach ota $otas {
     measure::figure ${ota}_full_scale_ua [expr {[dict get $fit full_scale] * 1e6}] %.4f
     measure::figure ${ota}_residual_pct [dict get $fit residual_pct] %.5f
     measure::figure ${ota}_thd_db [dict get $fit thd] %.2f
+    measure::figure ${ota}_ke_ff_per_v [expr {[dict get $fit ke] * 1e15}] %.2f
+    puts "fit: $ota even charge [format %.2f [expr {[dict get $fit ke_1mhz] * 1e15}]] fF/V from the 1 MHz point"
 }
 set test_fit [dict get $fits gm3_test]
 measure::figure gm3_test_gm_us [expr {[dict get $test_fit gm] * 1e6}] %.4f
 measure::figure gm3_test_residual_pct [dict get $test_fit residual_pct] %.5f
+measure::figure gm3_test_ke_ff_per_v [expr {[dict get $test_fit ke] * 1e15}] %.2f
 measure::figure fit_residual_pct [lindex [model_fit::worst $residuals] 1] %.5f
 measure::figure ota_thd_db [lindex [model_fit::worst $distortions] 1] %.2f
 puts "fit: worst residual in [lindex [model_fit::worst $residuals] 0], worst curve distortion in [lindex [model_fit::worst $distortions] 0]"
@@ -359,9 +387,10 @@ foreach ota $otas {
         [model_fit::parameters t [dict get $test coefficients]] \
         "vfit=$span vlogic=[expr {$vdd / 2.0}]"]
     set line {}
-    foreach name {kicm vicm gout gout2 gout4 gcm voffset qin qout idd cin cout} {
+    foreach name {kicm vicm gout gout2 gout4 gcm voffset qin qout idd cin cout ke} {
         lappend line [format "%s=%.8e" $name [dict get $fit $name]]
     }
+    lappend line [format "kt=%.8e" [dict get $test ke]]
     lappend words [join $line] [format "ibias=%.6e vibn=%.6f vibp=%.6f" \
         [dict get $op ibn_$ota] [dict get $op vibn_$ota] [dict get $op vibp_$ota]]
     lappend cards [join $words "\n+ "]

@@ -236,3 +236,41 @@ proc model_fit::square_law {voltages currents span} {
     set squares [lmap v $voltages {expr {$v * $v}}]
     return [lindex [model_fit::least_squares $squares $currents 1 [expr {$span * $span}]] 1]
 }
+
+# Coefficient ke of an even charge ke v^2 behind the differential output
+# current, from the imaginary part of the transadmittance in AC tables taken
+# at DC input offsets, given as offset and table pairs. The part odd in the
+# offset is 2 omega ke v, and over offsets in pairs of opposite sign the
+# least-squares slope through zero holds that part alone.
+proc model_fit::even_charge {tables name frequency} {
+    if {$frequency <= 0} {
+        error "frequency $frequency is not positive"
+    }
+    set offsets {}
+    set parts {}
+    foreach {offset table} $tables {
+        set row [lsearch -exact -real [lmap f [measure::column $table frequency] {
+            expr {abs($f / $frequency - 1) < 1e-6 ? 1.0 : 0.0}
+        }] 1.0]
+        if {$row < 0} {
+            error "the AC table at $offset V has no point at $frequency Hz"
+        }
+        lappend offsets $offset
+        lappend parts [lindex [measure::column $table $name] $row]
+    }
+    foreach offset $offsets {
+        if {[lsearch -exact -real $offsets [expr {-$offset}]] < 0} {
+            error "the offset $offset V has no partner at [expr {-$offset}] V"
+        }
+    }
+    set slope 0.0
+    set norm 0.0
+    foreach v $offsets part $parts {
+        set slope [expr {$slope + $v * $part}]
+        set norm [expr {$norm + $v * $v}]
+    }
+    if {$norm == 0.0} {
+        error "no AC table away from zero offset"
+    }
+    return [expr {$slope / $norm / (4 * acos(-1) * $frequency)}]
+}

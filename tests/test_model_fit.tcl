@@ -172,6 +172,67 @@ test square-law-sign {a falling common-mode current reads negative} -body {
     format %.4g [model_fit::square_law $voltages [lmap v $voltages {expr {-1.4e-6 * $v * $v}}] 0.35]
 } -result -1.4e-06
 
+# even charge from AC tables at input offsets
+# Each table holds an even part and the odd part 2 omega ke v of the charge
+# ke v^2 at 10 kHz, and a smaller charge at 1 MHz.
+proc charge_tables {ke {offsets {-0.2 0 0.2}}} {
+    set tables {}
+    foreach v $offsets {
+        set even [expr {-8.6e-9 - 1.2e-5 * $v * $v}]
+        lappend tables $v [dict create frequency {1e4 1e6} \
+            im_gm1 [list [expr {$even + 4 * acos(-1) * 1e4 * $ke * $v}] [expr {$even + 4 * acos(-1) * 1e6 * 0.02 * $ke * $v}]]]
+    }
+    return $tables
+}
+
+test charge-known {an even charge of -300 fF/V at 10 kHz reads back} -body {
+    format %.4g [model_fit::even_charge [charge_tables -3e-13] im_gm1 1e4]
+} -result -3e-13
+
+test charge-sign {a charge of the other sign reads positive} -body {
+    format %.4g [model_fit::even_charge [charge_tables 3e-13] im_gm1 1e4]
+} -result 3e-13
+
+test charge-order {the tables in reverse order of offset give the same charge} -body {
+    set tables {}
+    foreach {v table} [charge_tables -3e-13] {
+        set tables [linsert $tables 0 $v $table]
+    }
+    format %.4g [model_fit::even_charge $tables im_gm1 1e4]
+} -result -3e-13
+
+test charge-pairs {two pairs of offsets give the same charge} -body {
+    format %.4g [model_fit::even_charge [charge_tables -3e-13 {-0.2 -0.1 0.1 0.2}] im_gm1 1e4]
+} -result -3e-13
+
+test charge-frequency {the 1 MHz point is read from its own row} -body {
+    format %.4g [model_fit::even_charge [charge_tables -3e-13] im_gm1 1e6]
+} -result -6e-15
+
+test charge-no-point {a table without the frequency fails} -body {
+    model_fit::even_charge [charge_tables -3e-13] im_gm1 1e5
+} -returnCodes error -match glob -result {*no point at 1e5 Hz}
+
+test charge-unpaired {an offset without its partner of opposite sign fails} -body {
+    model_fit::even_charge [charge_tables -3e-13 {-0.2 0 0.1}] im_gm1 1e4
+} -returnCodes error -match glob -result {*offset -0.2 V has no partner*}
+
+test charge-zero {tables at zero offset alone fail} -body {
+    model_fit::even_charge [charge_tables -3e-13 {0}] im_gm1 1e4
+} -returnCodes error -match glob -result {no AC table away from zero*}
+
+test charge-column {a table without the OTA's column fails} -body {
+    model_fit::even_charge [charge_tables -3e-13] im_gm2 1e4
+} -returnCodes error -match glob -result {no vector 'im_gm2'*}
+
+test charge-garbled {an AC table with a value that is no number fails} -body {
+    measure::read_table [file join $cases model_ac_garbled.txt]
+} -returnCodes error -match glob -result {*line 3: '-8.2390x237e-07' is not a number}
+
+test charge-missing {a missing AC table fails} -body {
+    measure::read_table [file join $cases model_ac_none.txt]
+} -returnCodes error -match glob -result {no data file*}
+
 # values echoed by a deck
 test echoed-good {echoed values read by name} -body {
     model_fit::echoed "op vcm = 1.08\nop ibn_gm1 = 1.10557E-06\n" {ibn_gm1 vcm}

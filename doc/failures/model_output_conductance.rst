@@ -26,5 +26,5 @@ input, the change of the whole curve with the input common mode, the
 common-mode loop's conductance and offset, and the common-mode current of
 each swing, all fitted from DC sweeps. The model filter's static third
 harmonic then follows the transistors', and the THD error at tt fell to
-3.70 dB, where the second harmonic of the extraction remains (see the note on
-the second harmonic that the model cannot hold).
+3.70 dB, where the second harmonic of the extraction remained (see the note
+on the second harmonic of the drawn OTA in the model).

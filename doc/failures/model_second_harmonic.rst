@@ -1,5 +1,5 @@
-Second harmonic that the model cannot hold
-==========================================
+Second harmonic of the drawn OTA in the model
+=============================================
 
 With the fit of the note on the terms that the loop does not cancel, the
 ``model`` bench gave a THD error of 3.70 dB at tt and 4.19 dB at ff_hot
@@ -21,7 +21,75 @@ follow positive and negative inputs with different lags. In the filter the OTAs'
 add on each node while their odd parts cancel, because Gm1 and Gm3 take their
 inputs reversed.
 
-The model's Gm comes from DC sweeps as the specification asks, so it holds no
-term of this kind, and model_thd stays open at tt and ff_hot with these
-figures. Holding it would need a lag in each half of the model's sense
-stage, fitted from a transient of each OTA in place.
+Fix
+---
+
+The model's differential output current now carries the time derivative of
+an even charge ke vc^2, which gives a second harmonic that rises 6 dB an
+octave and no current at DC. The ``model`` bench fits ke from an AC analysis
+of each OTA in the sweep's fixture at input offsets of -200, 0 and +200 mV,
+as the part of the imaginary transadmittance at 10 kHz that is odd in the
+offset, 2 omega ke v. The DC fit is unchanged. With the AC analyses the
+sweeps took 107 s at tt, against 122 s before them.
+
+In a scratch copy of the sweep deck at tt, ke read at 10 kHz from offsets of
++/-100, +/-200 and +/-300 mV was -352, -307 and -253 fF/V, and at +/-200 mV
+it was the same to 1% from 1 to 10 kHz. A least-squares charge k2 v^2 + k4
+v^4 over the three pairs of offsets gives the same second harmonic for a
+300 mV peak as the single term at +/-200 mV to 1%, so the model keeps the
+single term. Read at higher frequencies, ke falls above 20 kHz, changes sign
+near 70 kHz and is -5.3 fF/V at 1 MHz (the bench prints it for each OTA), so
+the charge rolls off well below the cutoff while the model holds it at every
+frequency. The model's second harmonic of tones above some tens of
+kHz is therefore too large.
+
+Results
+-------
+
+The single-OTA figures are from one extracted Gm1 in the sweep's fixture at
+600 mVpp with its outputs held, against the model fitted at the same corner
+in the same fixture. The filter figures are from ``signoff sim
+signoff/gigquad.toml model --corner CORNER``, one run for each corner, at
+600 mVpp and 5 kHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ke of Gm1 (gm1_ke_ff_per_v)
+     - -306.6 fF/V
+     - -209.1 fF/V
+     - -428.8 fF/V
+   * - HD2 of one OTA at 5 kHz, extracted OTA (model)
+     - -78.22 (-80.59) dB
+     - -81.59 (-83.80) dB
+     - -75.31 (-77.81) dB
+   * - HD2 of one OTA at 10 kHz, extracted OTA (model)
+     - -70.96 (-74.57) dB
+     - -74.59 (-77.78) dB
+     - -67.91 (-71.79) dB
+   * - Filter HD2, extracted OTA (model)
+     - -72.15 (-74.61) dB
+     - -75.50 (-77.90) dB
+     - -69.24 (-71.74) dB
+   * - Filter HD3, extracted OTA (model)
+     - -72.70 (-72.09) dB
+     - -68.94 (-70.52) dB
+     - -77.03 (-71.41) dB
+   * - Filter THD, extracted OTA (model)
+     - -67.88 (-69.82) dB
+     - -66.88 (-68.61) dB
+     - -66.71 (-68.29) dB
+   * - THD error (limit 3 dB)
+     - 1.94 dB
+     - 1.73 dB
+     - 1.58 dB
+
+The row model_thd is met at every corner. The model's second harmonic stays
+2.2 to 2.5 dB below the transistors' at 5 kHz, both in one OTA and in the
+filter, and 3.2 to 3.9 dB below at 10 kHz in one OTA, since the transistor
+OTA's second harmonic rises about 7 dB an octave against the model's 6. The
+small-signal charge does not hold that excess, which grows with frequency.
