@@ -237,10 +237,13 @@ Above a few kHz these curves are of the model alone: a single extracted OTA
 at 10 kHz already shows a third harmonic 14 dB above that of its DC curve,
 since its sense stage lags the input.
 
-The curves were run before the model held the even charge, and were not run
-again with it. The runs of the three corner targets of ``make curves``
-(``make build/curves/CORNER.log``, three side by side) gave the tables below,
-every point from the model filter fitted at its corner, and no point failed.
+The runs of the three corner targets of ``make curves``
+(``make build/curves/CORNER.log``, two side by side and then the third, with
+the model holding the even charge) gave the tables below, every point from
+the model filter fitted at its corner, and no point failed. Above 20 kHz the
+even charge read from the extracted OTA's AC falls while the model's stays
+(see the note on the second harmonic of the drawn OTA in the model), so the
+model's second harmonic at those points is larger than that charge gives.
 
 .. list-table::
    :header-rows: 1
@@ -250,41 +253,41 @@ every point from the model filter fitted at its corner, and no point failed.
      - ss_cold
      - ff_hot
    * - 100 mVpp
-     - -112.46 dB
-     - -95.51 dB
-     - -94.50 dB
+     - -90.07 dB
+     - -91.19 dB
+     - -86.68 dB
    * - 200 mVpp
-     - -107.39 dB
-     - -83.93 dB
-     - -83.97 dB
+     - -84.05 dB
+     - -82.26 dB
+     - -79.47 dB
    * - 300 mVpp
-     - -95.82 dB
-     - -77.80 dB
-     - -79.49 dB
+     - -80.43 dB
+     - -76.82 dB
+     - -75.55 dB
    * - 400 mVpp
-     - -85.09 dB
-     - -74.29 dB
-     - -77.59 dB
+     - -77.30 dB
+     - -73.51 dB
+     - -73.26 dB
    * - 500 mVpp
-     - -78.07 dB
-     - -72.21 dB
-     - -75.42 dB
+     - -74.02 dB
+     - -71.46 dB
+     - -71.24 dB
    * - 600 mVpp
-     - -71.58 dB
-     - -69.16 dB
-     - -70.90 dB
+     - -69.82 dB
+     - -68.61 dB
+     - -68.29 dB
    * - 700 mVpp
-     - -65.61 dB
-     - -63.73 dB
-     - -65.93 dB
+     - -64.91 dB
+     - -63.50 dB
+     - -64.59 dB
    * - 800 mVpp
-     - -65.35 dB
-     - -63.19 dB
-     - -65.92 dB
+     - -64.67 dB
+     - -62.98 dB
+     - -64.54 dB
    * - 900 mVpp
-     - -66.15 dB
-     - -63.71 dB
-     - -66.89 dB
+     - -65.39 dB
+     - -63.49 dB
+     - -65.30 dB
 
 .. list-table::
    :header-rows: 1
@@ -294,34 +297,34 @@ every point from the model filter fitted at its corner, and no point failed.
      - ss_cold
      - ff_hot
    * - 1 kHz
-     - -71.98 dB
-     - -71.66 dB
-     - -71.66 dB
+     - -71.89 dB
+     - -71.61 dB
+     - -71.50 dB
    * - 2 kHz
-     - -71.93 dB
-     - -71.25 dB
-     - -71.56 dB
+     - -71.57 dB
+     - -71.11 dB
+     - -70.94 dB
    * - 5 kHz
-     - -71.58 dB
-     - -69.16 dB
-     - -70.90 dB
+     - -69.82 dB
+     - -68.61 dB
+     - -68.29 dB
    * - 10 kHz
-     - -70.50 dB
-     - -65.39 dB
-     - -69.12 dB
+     - -66.42 dB
+     - -64.51 dB
+     - -64.07 dB
    * - 20 kHz
-     - -67.71 dB
-     - -60.10 dB
-     - -65.35 dB
+     - -61.35 dB
+     - -59.06 dB
+     - -58.61 dB
    * - 50 kHz
-     - -61.06 dB
-     - -52.04 dB
-     - -57.97 dB
+     - -53.36 dB
+     - -50.92 dB
+     - -50.52 dB
    * - 100 kHz
-     - -56.12 dB
      - -46.63 dB
-     - -52.59 dB
+     - -45.05 dB
+     - -43.87 dB
    * - 200 kHz
-     - -53.96 dB
-     - -44.55 dB
-     - -49.50 dB
+     - -39.91 dB
+     - -41.02 dB
+     - -36.93 dB
