@@ -1,7 +1,7 @@
 .include netlist/gigquad.spice
-.include netlist/biquad.spice
-.include netlist/ota_model.spice
-.include model/ota_nominal.spice
+* the biquad with the four OTAs as their models, fitted in the run folder
+.include biquad_model.spice
+.include ota_models.spice
 
 xdut inp inn outp outn vcm ibias clk rst_n test osc_out adc_track vdd 0 gigquad
 

@@ -80,28 +80,11 @@ TEST come from sources through 1 kOhm and buf_2 cells. The bench first
 takes the model filter's cutoff from an AC run with the logic held in
 NORMAL by tie cells, then runs three transients, at 1, 0.5 and 4 MHz.
 
-The bench runs once with no corner, so its OTAs take nominal parameters set
-from the transistor figures at tt, where the model bench fits the model at
-each corner from the extracted OTA.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Parameter
-     - Value
-     - Reason
-   * - Gm in normal mode
-     - 15 uS, about 1% lower at 0.24 V
-     - the OTA's Gm at tt
-   * - Gm3t at test bias
-     - 10.5 uS
-     - Gm3t Rt of 1.29, as the transistors at tt
-   * - limiting at test bias
-     - cubic, flat from 0.24 V
-     - holds the oscillation near 450 mVpp, the transistors' amplitude at tt
-   * - output conductance
-     - 20 nS
-     - DC gain near 58 dB
+The bench runs once, at tt. Its OTA models take their parameters from the
+model bench's fit in the same run (``scripts/model_bench.tcl fit``), from DC
+and AC sweeps of the four extracted OTAs in place, so that Gm3 holds its
+fitted curve with the sense stage off in test mode. The fit adds about two
+minutes to the bench.
 
 Cases
 -----
@@ -191,10 +174,12 @@ their tests in tests/test_logic_checks.tcl.
 Results
 -------
 
-The run ``signoff sim signoff/gigquad.toml logic --corner tt`` made 69
-checks and gave ``failures = 0`` and ``unknown_outputs = 0``. Every check
-passed. The model filter's cutoff was 480.8 kHz. The run takes about 95 s on
-an idle core.
+The run ``signoff sim signoff/gigquad.toml logic --corner tt``, with the
+model fitted to the extracted OTA in the same run, made 69 checks and gave
+``failures = 0`` and ``unknown_outputs = 0``. Every check passed. The model
+filter's cutoff was 471.8 kHz, 3% under the 488.0 kHz of the extracted
+filter in the sign-off run. The bench took 4.8 minutes of CPU, the fit
+included.
 
 .. list-table::
    :header-rows: 1
@@ -206,11 +191,11 @@ an idle core.
    * - entry
      - 1 MHz
      - NORMAL, ARMED, REVERSED, KICKED
-     - steady 6.9 us after TEST, 524.8 kHz, 1.091 of the cutoff
+     - steady 7.1 us after TEST, 486.4 kHz, 1.031 of the cutoff
    * - exit
      - 1 MHz
      - KICKED, RELEASED, NORMAL
-     - outputs within 20 mV of VCM 0.5 us after NORMAL
+     - outputs within 20 mV of VCM 0.3 us after NORMAL
    * - TEST pulse between clock edges
      - 1 MHz
      - NORMAL
@@ -222,40 +207,37 @@ an idle core.
    * - TEST low for a clock during entry
      - 1 MHz
      - NORMAL, ARMED, RELEASED, ARMED, REVERSED, KICKED
-     - steady 5.0 us after the last TEST rise, 524.4 kHz, 1.091
+     - steady 5.0 us after the last TEST rise, 486.0 kHz, 1.030
    * - reset in test mode
      - 1 MHz
      - KICKED, NORMAL
-     - outputs move 1.62 ns after RST_N falls, within 20 mV of VCM 1.0 us
+     - outputs move 1.62 ns after RST_N falls, within 20 mV of VCM 0.8 us
        after NORMAL
    * - TEST raised in reset
      - 1 MHz
      - NORMAL, ARMED, REVERSED, KICKED
-     - steady 6.9 us after the release, 524.9 kHz, 1.092
+     - steady 7.1 us after the release, 486.7 kHz, 1.032
    * - entry
      - 0.5 MHz
      - NORMAL, ARMED, REVERSED, KICKED
-     - steady 11.4 us after TEST, 524.7 kHz, 1.091
+     - steady 11.6 us after TEST, 486.4 kHz, 1.031
    * - exit
      - 0.5 MHz
      - KICKED, RELEASED, NORMAL
-     - outputs within 20 mV of VCM 1.0 us after NORMAL
+     - outputs within 20 mV of VCM 1.2 us after NORMAL
    * - entry
      - 4 MHz
      - NORMAL, ARMED, REVERSED, KICKED
-     - steady 3.6 us after TEST, 524.7 kHz, 1.091
+     - steady 3.7 us after TEST, 486.5 kHz, 1.031
    * - exit
      - 4 MHz
      - KICKED, RELEASED, NORMAL
-     - outputs within 20 mV of VCM 1.1 us after NORMAL
+     - outputs within 20 mV of VCM 1.3 us after NORMAL
 
 OSC_OUT turns steady within a few periods of the kick, while the
 oscillation is still growing, because the comparator needs only a few
-millivolts. The frequency ratio lies near the top of its window. The
-nominal model's limiting has no phase lag, whereas the transistors'
-limiting pulls the oscillation under the natural frequency, as the
-datasheet's section on test mode says, and the capacitance that test mode
-switches off node B still lifts it.
+millivolts. With nominal parameters in place of the fit, an earlier run of
+the bench gave 1.091 of the cutoff, since their limiting had no phase lag.
 
 Reset test
 ----------

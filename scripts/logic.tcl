@@ -89,6 +89,19 @@ proc main {} {
     copy_into $env(SIGNOFF_HEADER) $folder header.spice
     copy_into $env(SIGNOFF_NETLIST) $folder cells.spice
     copy_into [file join $root build model ota.osdi] $folder ota.osdi
+
+    # model fitted to the OTAs in place
+    set fit [file join $folder fit]
+    file mkdir $fit
+    set dir $env(SIGNOFF_DIR)
+    set env(SIGNOFF_DIR) $fit
+    set status [catch {exec tclsh [file join $root scripts model_bench.tcl] fit > [file join $fit fit.log] 2>@1}]
+    set env(SIGNOFF_DIR) $dir
+    if {$status} {
+        error "the model's fit failed ([file join $fit fit.log])"
+    }
+    copy_into [file join $fit biquad_model.spice] $folder biquad_model.spice
+    copy_into [file join $fit ota_models.spice] $folder ota_models.spice
     set handle [open [file join $folder .spiceinit] w]
     puts $handle "set ngbehavior=hsa"
     puts $handle "set num_threads=1"

@@ -396,6 +396,7 @@ foreach ota $otas {
     lappend cards [join $words "\n+ "]
 }
 write_file [file join $folder ota_models.spice] "[join $cards \n]\n"
+set model_path [biquad biquad_model modelled]
 if {$mode eq "fit"} {
     exit 0
 }
@@ -412,7 +413,6 @@ proc transient {name stop step} {
         "tran 20n $stop 0 $step" "let output = v(outp) - v(outn)" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt output" ".endc"
 }
-set model_path [biquad biquad_model modelled]
 proc model_filter {name peak frequency stop step} {
     simulate $name [filter_deck "gigquad distortion, model OTAs, clock held" $::model_path \
         [concat [list ".include [file join $::folder ota_models.spice]"] [sources $peak $frequency]] \
