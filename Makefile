@@ -19,7 +19,7 @@ BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 # the test logic's RTL in Icarus around the model filter, with its reset test
 BENCHES += logic
 
-.PHONY: all views netlists logic probe layout model typical test check plots datasheet clean crossings schematic curves
+.PHONY: all views netlists logic probe layout model typical test check plots datasheet clean crossings schematic schematic_model curves
 all: views typical
 
 views: netlists logic probe layout model
@@ -111,12 +111,18 @@ plots: build/layout/ota.gds
 	gnuplot -e "curves='build/curves'" -e "image='doc/plots/thd_amplitude.png'" plots/thd_amplitude.gp
 	gnuplot -e "curves='build/curves'" -e "image='doc/plots/thd_frequency.png'" plots/thd_frequency.gp
 
-# The table of rows, from the last sign-off run with the extracted OTA and
-# the last make schematic.
+# the model bench alone on the schematic OTA, after a change of the model
+schematic_model: views
+	signoff sim $(CONFIG) model --schematic --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/gigquad-schematic-model
+
+# The table of rows, from the last sign-off run with the extracted OTA, the
+# last make schematic and make schematic_model, whose model rows replace
+# those of make schematic.
 datasheet:
 	tclsh scripts/results_table.tcl doc/results.rst \
 	  extracted=build/signoff/gigquad/spec/values.csv \
 	  schematic=build/signoff/gigquad-schematic/spec/values.csv \
+	  schematic=build/signoff/gigquad-schematic-model/spec/values.csv \
 	  -- signoff/gigquad.limits.toml $(CONFIG)
 
 # Runs outside CI, at the crossings of the specification's ranges. Give the

@@ -312,7 +312,39 @@ capacitances around it. The model note (doc/model.rst) gives its equations
 and fit. The ``model`` bench fits it and runs the filter with the extracted
 OTAs and with the models, at 600 mVpp and 5 kHz with the clock held.
 
-MODEL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Filter THD, extracted OTAs
+     - -67.88 dB
+     - -66.88 dB
+     - -66.71 dB
+   * - Filter THD, model OTAs fitted to them
+     - -69.82 dB
+     - -68.61 dB
+     - -68.29 dB
+   * - THD error (model_thd, at most 3 dB)
+     - 1.94 dB
+     - 1.73 dB
+     - 1.58 dB
+   * - Fit residual, worst OTA (at most 0.03%)
+     - 0.020%
+     - 0.015%
+     - 0.024%
+   * - THD of the fitted curve alone, worst OTA
+     - -56.1 dB
+     - -47.2 dB
+     - -52.9 dB
+
+The figures above come from the model bench of the sign-off run. Fitted to
+the schematic OTA (``make schematic_model``), the model gives -71.57, -69.24
+and -70.92 dB against -71.44, -68.48 and -72.68 dB for the transistors, an
+error of 0.13, 0.76 and 1.76 dB at tt, ss_cold and ff_hot. The schematic OTA
+has no second harmonic, so its fit carries no even charge.
 
 Sign-off rows
 -------------
@@ -321,7 +353,9 @@ The table holds every row of the sign-off configuration that has a figure.
 The extracted lines come from ``signoff run signoff/gigquad.toml``, with the
 drawn OTA's extraction in all four places of the filter and the model fitted
 from it. The schematic lines come from ``make schematic``, the same run with
-the OTA's transistor netlist in all four places and no planted faults. Rows
+the OTA's transistor netlist in all four places and no planted faults, and
+their model rows from ``make schematic_model``, the model bench alone after
+the model's last change. Rows
 of the logic and the flow do not depend on the OTA and appear in both. A
 mismatch line gives the worst sample and the range of the samples at tt.
 

@@ -53,7 +53,10 @@ foreach source $sources {
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path does not start with signoff's values header"
     }
-    lappend labels $label
+    # A later file of the same label replaces the rows that it holds.
+    if {$label ni $labels} {
+        lappend labels $label
+    }
     foreach line [lrange $lines 1 end] {
         lassign [csv::split $line] name where value unit
         if {![string is double -strict $value]} {

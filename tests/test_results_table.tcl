@@ -50,6 +50,11 @@ expect_rows "two runs keep their labels" [list one=$cases/results_values.csv two
     {Distortion|at most -40 dB|two|-60.5|-55.25|}
 }
 
+expect_rows "a later file of a label replaces its rows" [list run=$cases/results_values.csv run=$cases/results_rerun.csv] {
+    {Distortion|at most -40 dB|run|-61.5|-55.25|}
+    {Phase margin|at least 45 deg|run|||51}
+}
+
 proc expect_table_failure {label arguments pattern} {
     file delete $::table
     expect_failure $label [list $::table {*}$arguments -- $::cases/results_limits.toml] $pattern
