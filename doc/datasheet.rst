@@ -95,7 +95,7 @@ inputs draw no DC current.
      - -65.2 dB
      - thd_cm
    * - Input noise, 100 Hz to 500 kHz, at 85 C
-     - 161.9 uVrms
+     - 161.2 uVrms
      - 190.9 uVrms
      - 135.8 uVrms
      - noise
@@ -118,9 +118,7 @@ inputs draw no DC current.
 The thd and thd_cm benches hold CLK low after the reset, since the logic
 holds its outputs in normal mode, and a running clock gave the same THD to
 0.01 dB (the note on THD runs and the logic's clock). The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten mismatch samples at tt the THD
-lies between -60.2 and -49.1 dB. The noise figure at tt came from the
-transient fallback of ngspice's operating point in that run, and a copy with
-the present solver settings gave 161.2 uVrms from a true operating point.
+lies between -60.2 and -49.1 dB.
 
 Power-up
 --------
@@ -410,7 +408,10 @@ THD against amplitude and frequency comes from the model filter, fitted at
 each corner (``make curves``). Above 700 mVpp the input leaves the fitted
 range and the model continues along the slope at its edge. The curves
 rest on the model alone and were not compared with the transistors away
-from 600 mVpp and 5 kHz.
+from 600 mVpp and 5 kHz. Above 20 kHz they overstate the THD, because the
+extracted OTA's even charge falls off there in AC while the model's does
+not (the model note), so the points at 100 and 200 kHz near -40 dB are the
+model's and not the filter's.
 
 .. image:: plots/test_mode.png
 

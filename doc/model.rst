@@ -128,7 +128,7 @@ over the second period, as in the ``thd`` bench, and the bench prints
 them, of which the transistor filter took 1.7 to 2.2 minutes.
 
 With the clock held the logic does not switch, which keeps the transistor
-filter's run to about 3 minutes against 12 for the ``thd`` bench. At tt the
+filter's run to about 2 minutes against 11 for the ``thd`` bench with the clock running. At tt the
 transistor filter with the clock held gave -67.88 dB (run ``signoff sim
 signoff/gigquad.toml model --corner tt``), the same figure to 0.01 dB as the
 ``thd`` bench with the clock running (run ``signoff sim signoff/gigquad.toml
