@@ -258,7 +258,7 @@ Planted fault
 
 The patch tests/faults/test_ctrl_reversed_early.patch makes entry go from
 NORMAL straight to REVERSED, so that REV rises on the clock edge on which
-NORM falls. Synthesis still accepts it. In a patched copy the logic bench
+NORM falls. Synthesis still accepts it. In the fault run of ``signoff run signoff/gigquad.toml`` the logic bench
 gave ``failures = 12``: the sequence and order checks of the six cases with
 an entry. REV crossed half the supply 35 ps after NORM, so the overlap check
 did not see it.
