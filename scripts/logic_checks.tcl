@@ -31,57 +31,6 @@ namespace eval logic {
     variable steady_periods 5
 }
 
-# value of a waveform at time t, interpolated between its two samples there
-proc logic::level_at {times values t} {
-    set i [lsearch -sorted -real -bisect $times $t]
-    set i [expr {max(0, min($i, [llength $times] - 2))}]
-    set j [expr {$i + 1}]
-    set t0 [lindex $times $i]
-    set t1 [lindex $times $j]
-    if {$t < $t0 || $t > $t1} {
-        error "[format %.6g $t] s lies outside the data, [lindex $times 0] to [lindex $times end] s"
-    }
-    set y0 [lindex $values $i]
-    set y1 [lindex $values $j]
-    if {$t1 == $t0} {
-        return $y1
-    }
-    expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}
-}
-
-# intervals in which a waveform lies below level, as start and end pairs
-proc logic::intervals_below {times values level} {
-    set events {}
-    foreach t [measure::crossings $times $values $level falling] {
-        lappend events [list $t 1]
-    }
-    foreach t [measure::crossings $times $values $level rising] {
-        lappend events [list $t 0]
-    }
-    set below [expr {[lindex $values 0] < $level}]
-    set start [lindex $times 0]
-    set intervals {}
-    foreach event [lsort -real -index 0 $events] {
-        lassign $event t falling
-        if {$falling && !$below} {
-            set start $t
-            set below 1
-        } elseif {!$falling && $below} {
-            lappend intervals [list $start $t]
-            set below 0
-        }
-    }
-    if {$below} {
-        lappend intervals [list $start [lindex $times end]]
-    }
-    return $intervals
-}
-
-# intervals in which a waveform lies above level
-proc logic::intervals_above {times values level} {
-    logic::intervals_below $times [lmap value $values {expr {-$value}}] [expr {-$level}]
-}
-
 # whether any interval overlaps the open span from t0 to t1, or holds t0 when
 # the two are equal
 proc logic::touches {intervals t0 t1} {
@@ -94,19 +43,6 @@ proc logic::touches {intervals t0 t1} {
     return 0
 }
 
-proc logic::median {values} {
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    if {$count == 0} {
-        error "median of no values"
-    }
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}
-}
-
 # The state that the five outputs show at time t. An output between a tenth
 # and nine tenths of the supply reads as unknown, and a word that is no
 # state's reads as illegal.
@@ -116,7 +52,7 @@ proc logic::state_at {run t} {
     set vdd [dict get $run vdd]
     set bits {}
     foreach output $outputs {
-        set level [logic::level_at [dict get $run time] [dict get $run $output] $t]
+        set level [measure::level_at [dict get $run time] [dict get $run $output] $t]
         if {$level < 0.1 * $vdd} {
             lappend bits 0
         } elseif {$level > 0.9 * $vdd} {
@@ -152,7 +88,7 @@ proc logic::run {table vdd} {
         error "[llength $edges] rising clock edges, need at least two"
     }
     dict set run edges $edges
-    dict set run resets [logic::intervals_below $times [dict get $run reset] $half]
+    dict set run resets [measure::intervals_below $times [dict get $run reset] $half]
     return $run
 }
 
@@ -178,7 +114,7 @@ proc logic::expected {run} {
         } elseif {$state ne ""} {
             set state [dict get [expr {$sync ? $next_high : $next_low}] $state]
             set sync $meta
-            set meta [expr {[logic::level_at $times $test $edge] > $half}]
+            set meta [expr {[measure::level_at $times $test $edge] > $half}]
         }
         if {[logic::touches $resets $edge $sample]} {
             lassign {NORMAL 0 0} state meta sync
@@ -256,8 +192,8 @@ proc logic::check_overlap {run from to} {
     set half [expr {[dict get $run vdd] / 2.0}]
     set times [dict get $run time]
     set longest 0.0
-    set rev_intervals [logic::intervals_above $times [dict get $run rev] $half]
-    foreach norm_interval [logic::intervals_above $times [dict get $run norm] $half] {
+    set rev_intervals [measure::intervals_above $times [dict get $run rev] $half]
+    foreach norm_interval [measure::intervals_above $times [dict get $run norm] $half] {
         lassign $norm_interval norm_start norm_end
         foreach rev_interval $rev_intervals {
             lassign $rev_interval rev_start rev_end
@@ -340,7 +276,7 @@ proc logic::oscillation {run from to} {
     foreach previous [lrange $rises 0 end-1] rise [lrange $rises 1 end] {
         lappend periods [expr {$rise - $previous}]
     }
-    set period [logic::median [lrange $periods [expr {[llength $periods] / 2}] end]]
+    set period [measure::median [lrange $periods [expr {[llength $periods] / 2}] end]]
     set start [measure::rail_from $times $values [expr {0.1 * $vdd}] [expr {0.9 * $vdd}] $period $to]
     set frequency [measure::frequency $times $values [expr {$vdd / 2.0}] $start $to $steady_periods]
     return [list $start $frequency]

@@ -65,6 +65,60 @@ proc measure::interpolate {xs ys x} {
     return [lindex $ys end]
 }
 
+# value of a waveform at time t, interpolated between its two samples there
+proc measure::level_at {times values t} {
+    set i [lsearch -sorted -real -bisect $times $t]
+    set i [expr {max(0, min($i, [llength $times] - 2))}]
+    set j [expr {$i + 1}]
+    measure::interpolate [lrange $times $i $j] [lrange $values $i $j] $t
+}
+
+# intervals in which a waveform lies below level, as start and end pairs
+proc measure::intervals_below {times values level} {
+    set events {}
+    foreach t [measure::crossings $times $values $level falling] {
+        lappend events [list $t 1]
+    }
+    foreach t [measure::crossings $times $values $level rising] {
+        lappend events [list $t 0]
+    }
+    set below [expr {[lindex $values 0] < $level}]
+    set start [lindex $times 0]
+    set intervals {}
+    foreach event [lsort -real -index 0 $events] {
+        lassign $event t falling
+        if {$falling && !$below} {
+            set start $t
+            set below 1
+        } elseif {!$falling && $below} {
+            lappend intervals [list $start $t]
+            set below 0
+        }
+    }
+    if {$below} {
+        lappend intervals [list $start [lindex $times end]]
+    }
+    return $intervals
+}
+
+# intervals in which a waveform lies above level
+proc measure::intervals_above {times values level} {
+    measure::intervals_below $times [lmap value $values {expr {-$value}}] [expr {-$level}]
+}
+
+proc measure::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    if {$count == 0} {
+        error "median of no values"
+    }
+    set middle [expr {$count / 2}]
+    if {$count % 2} {
+        return [lindex $sorted $middle]
+    }
+    expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}
+}
+
 # samples of y within the window from t0 to t1, with both ends interpolated
 proc measure::window {ts ys t0 t1} {
     if {$t0 < [lindex $ts 0] || $t1 > [lindex $ts end] || $t1 <= $t0} {

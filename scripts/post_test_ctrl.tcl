@@ -15,52 +15,6 @@ set expected {
 set next_high {1 2 3 3 1}
 set next_low {0 4 4 4 0}
 
-# value of a waveform at time t, interpolated between its two samples there
-proc level_at {times values t} {
-    set i [lsearch -sorted -real -bisect $times $t]
-    set i [expr {max(0, min($i, [llength $times] - 2))}]
-    set j [expr {$i + 1}]
-    measure::interpolate [lrange $times $i $j] [lrange $values $i $j] $t
-}
-
-# intervals in which a waveform lies above level, as start and end pairs
-proc intervals_above {times values level} {
-    set events {}
-    foreach t [measure::crossings $times $values $level rising] {
-        lappend events [list $t 1]
-    }
-    foreach t [measure::crossings $times $values $level falling] {
-        lappend events [list $t 0]
-    }
-    set above [expr {[lindex $values 0] > $level}]
-    set start [lindex $times 0]
-    set intervals {}
-    foreach event [lsort -real -index 0 $events] {
-        lassign $event t rising
-        if {$rising && !$above} {
-            set start $t
-            set above 1
-        } elseif {!$rising && $above} {
-            lappend intervals [list $start $t]
-            set above 0
-        }
-    }
-    if {$above} {
-        lappend intervals [list $start [lindex $times end]]
-    }
-    return $intervals
-}
-
-proc median {values} {
-    set sorted [lsort -real $values]
-    set count [llength $sorted]
-    set middle [expr {$count / 2}]
-    if {$count % 2} {
-        return [lindex $sorted $middle]
-    }
-    expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}
-}
-
 proc main {} {
     global env outputs expected next_high next_low
 
@@ -99,7 +53,7 @@ proc main {} {
     foreach previous [lrange $edges 0 end-1] edge [lrange $edges 1 end] {
         lappend intervals [expr {$edge - $previous}]
     }
-    set period [median $intervals]
+    set period [measure::median $intervals]
     foreach previous [lrange $edges 0 end-1] interval $intervals {
         if {$interval > 1.5 * $period} {
             puts "sequence error: no clock edge for [format %.4g [expr {$interval * 1e9}]] ns after [format %.6g $previous] s"
@@ -122,14 +76,14 @@ proc main {} {
     foreach edge $edges {
         if {$previous ne ""} {
             set sample [expr {($previous + $edge) / 2.0}]
-            if {[level_at $times $reset $sample] < $half} {
+            if {[measure::level_at $times $reset $sample] < $half} {
                 set state 0
                 set meta 0
                 set sync 0
             }
             foreach output $outputs {
                 set bit [lindex [dict get $expected $output] $state]
-                set level [level_at $times $levels($output) $sample]
+                set level [measure::level_at $times $levels($output) $sample]
                 if {$bit ? $level < $high : $level > $low} {
                     puts "sequence error at [format %.6g $sample] s: $output is [format %.4g $level] V, expected $bit"
                     incr errors
@@ -139,7 +93,7 @@ proc main {} {
         set previous $edge
 
         # next state at this edge
-        if {[level_at $times $reset $edge] < $half} {
+        if {[measure::level_at $times $reset $edge] < $half} {
             set state 0
             set meta 0
             set sync 0
@@ -147,13 +101,13 @@ proc main {} {
         }
         set state [lindex [expr {$sync ? $next_high : $next_low}] $state]
         set sync $meta
-        set meta [expr {[level_at $times $test $edge] > $half}]
+        set meta [expr {[measure::level_at $times $test $edge] > $half}]
     }
 
     # longest overlap of NORM and REV
     set longest 0.0
-    set rev_intervals [intervals_above $times $levels(rev) $half]
-    foreach norm_interval [intervals_above $times $levels(norm) $half] {
+    set rev_intervals [measure::intervals_above $times $levels(rev) $half]
+    foreach norm_interval [measure::intervals_above $times $levels(norm) $half] {
         lassign $norm_interval norm_start norm_end
         foreach rev_interval $rev_intervals {
             lassign $rev_interval rev_start rev_end

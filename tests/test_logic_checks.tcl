@@ -23,21 +23,21 @@ set correct_expected [logic::expected $correct]
 
 # waveforms
 test level-between-samples {a level is interpolated between its two samples} -body {
-    near [logic::level_at {0 1e-6 2e-6} {0 1.8 0.6} 1.5e-6] 1.2 1e-12
+    near [measure::level_at {0 1e-6 2e-6} {0 1.8 0.6} 1.5e-6] 1.2 1e-12
 } -result 1
 
 test level-outside {a time past the data is an error} -body {
-    logic::level_at {0 1e-6} {0 1} 2e-6
+    measure::level_at {0 1e-6} {0 1} 2e-6
 } -returnCodes error -match glob -result {*outside the data*}
 
 test intervals-below {a dip from 1 to 2 us reads as one interval} -body {
-    lmap interval [logic::intervals_below {0 1e-6 1.001e-6 2e-6 2.001e-6 3e-6} {1.8 1.8 0 0 1.8 1.8} 0.9] {
+    lmap interval [measure::intervals_below {0 1e-6 1.001e-6 2e-6 2.001e-6 3e-6} {1.8 1.8 0 0 1.8 1.8} 0.9] {
         lmap t $interval {format %.4f [expr {$t * 1e6}]}
     }
 } -result {{1.0005 2.0005}}
 
 test median-order {the median does not depend on the order of its values} -body {
-    list [logic::median {3 1 2}] [logic::median {1 2 3}] [logic::median {4 1 3 2}] [logic::median {1 2 3 4}]
+    list [measure::median {3 1 2}] [measure::median {1 2 3}] [measure::median {4 1 3 2}] [measure::median {1 2 3 4}]
 } -result {2 2 2.5 2.5}
 
 # reference
