@@ -24,7 +24,9 @@ proc model_fit::least_squares {xs ys degree span} {
     for {set k 0} {$k < $columns} {incr k} {
         lappend matrix [lmap x $xs {expr {pow($x / $span, $k)}}]
     }
-    set rhs $ys
+    # The currents ride along as a last column, so that each reflection
+    # reaches them too.
+    lappend matrix $ys
 
     # triangularise
     for {set k 0} {$k < $columns} {incr k} {
@@ -47,7 +49,7 @@ proc model_fit::least_squares {xs ys degree span} {
         for {set i $k} {$i < $rows} {incr i} {
             set length [expr {$length + [lindex $reflector $i] ** 2}]
         }
-        for {set j $k} {$j < $columns} {incr j} {
+        for {set j $k} {$j <= $columns} {incr j} {
             set target [lindex $matrix $j]
             set dot 0.0
             for {set i $k} {$i < $rows} {incr i} {
@@ -59,15 +61,8 @@ proc model_fit::least_squares {xs ys degree span} {
             }
             lset matrix $j $target
         }
-        set dot 0.0
-        for {set i $k} {$i < $rows} {incr i} {
-            set dot [expr {$dot + [lindex $reflector $i] * [lindex $rhs $i]}]
-        }
-        set factor [expr {2.0 * $dot / $length}]
-        for {set i $k} {$i < $rows} {incr i} {
-            lset rhs $i [expr {[lindex $rhs $i] - $factor * [lindex $reflector $i]}]
-        }
     }
+    set rhs [lindex $matrix $columns]
 
     # back substitution
     set scaled [lrepeat $columns 0.0]
