@@ -119,7 +119,28 @@ foreach line $result {
     }
     lappend merged $instance
 }
-set result $merged
+
+# Magic writes devices in an order that changes from run to run, and the
+# solver's element order can decide a marginal start-up, so the devices are
+# sorted by their terminals and values and numbered again.
+set result {}
+set devices [dict create X {} C {}]
+foreach line $merged {
+    set prefix [string index $line 0]
+    if {[dict exists $devices $prefix]} {
+        dict lappend devices $prefix [join [lrange [regexp -all -inline {\S+} $line] 1 end]]
+    } elseif {[string match .ends* $line]} {
+        dict for {prefix bodies} $devices {
+            set index 0
+            foreach body [lsort $bodies] {
+                lappend result "$prefix[incr index] $body"
+            }
+        }
+        lappend result $line
+    } else {
+        lappend result $line
+    }
+}
 if {$found != 1} {
     puts stderr "$work/ota.spice holds $found ota subcircuits"
     exit 1
