@@ -19,10 +19,10 @@ BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 # the test logic's RTL in Icarus around the model filter, with its reset test
 BENCHES += logic
 
-.PHONY: all views netlists logic probe layout model typical test check plots datasheet clean crossings schematic schematic_model curves
+.PHONY: all views netlists logic logic_cells probe layout model typical test check plots datasheet clean crossings schematic schematic_model curves
 all: views typical
 
-views: netlists logic probe layout model
+views: netlists logic logic_cells probe layout model
 
 netlists: $(NETLISTS)
 
@@ -44,6 +44,13 @@ build/xschem/%.spice: xschem/%.sch
 $(LOGIC): rtl/test_ctrl.sv synth/test_ctrl.tcl
 	@mkdir -p build/test_ctrl
 	TMPDIR=/tmp yosys -q -l build/test_ctrl/yosys.log -c synth/test_ctrl.tcl
+
+# Every kit cell that a transistor bench simulates needs its own [[cell]], or it
+# is simulated from the kit's netlist with no capacitance.
+logic_cells: $(LOGIC)
+	@for cell in $$(grep -ho 'sky130_fd_sc_hd__[a-z0-9_]*' $(LOGIC) netlist/*.spice benches/*.sp* | sort -u); do \
+	  grep -q "^name = \"$$cell\"" $(CONFIG) || { echo "$$cell has no [[cell]] in $(CONFIG) and would be simulated with no capacitance"; exit 1; }; \
+	done
 
 $(PROBE): netlist/biquad.spice scripts/cmfb_probe.tcl
 	tclsh scripts/cmfb_probe.tcl netlist/biquad.spice $@
@@ -97,7 +104,7 @@ SCHEMATIC_CONFIG := build/schematic/gigquad.toml
 JOBS ?= 8
 schematic: views
 	@mkdir -p build/schematic
-	{ echo 'name = "gigquad-schematic"'; sed '/^# The OTA is drawn/d; /^layout = \|^extracted = /d; /^\[\[fault\]\]/,/^$$/d' $(CONFIG); } > $(SCHEMATIC_CONFIG)
+	{ echo 'name = "gigquad-schematic"'; sed '/^# The OTA is drawn/d; /^layout = "build\|^extracted = /d; /^\[\[fault\]\]/,/^$$/d' $(CONFIG); } > $(SCHEMATIC_CONFIG)
 	signoff run $(SCHEMATIC_CONFIG) -j $(JOBS)
 
 # the layout from its GDS, the THD curves from make curves, the rest from

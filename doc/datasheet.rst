@@ -13,7 +13,8 @@ floating pair is a little smaller than half of node A's, so that Q stays
 near 0.707 at ff_hot, where the OTAs' phase lag raises it.
 
 Every figure in this document comes from the run ``signoff run
-signoff/gigquad.toml``, with the drawn OTA's extraction in all four places,
+signoff/gigquad.toml``, with the drawn OTA's extraction in all four places
+and the kit's logic cells as signoff extracts them from the kit's layout,
 unless another run is named.
 
 Ports
