@@ -86,6 +86,14 @@ and AC sweeps of the four extracted OTAs in place, so that Gm3 holds its
 fitted curve with the sense stage off in test mode. The fit adds about two
 minutes to the bench.
 
+The transistor benches, where the filter runs with the synthesised gate
+netlist of test_ctrl, and this bench with its buf and tie cells, simulate
+every kit cell as signoff extracts it from the kit's layout, with its
+junctions and wiring. The kit's own netlists carry no capacitance, and a
+flip-flop built from them flipped at a clock edge in the held-input test at
+ff_hot (the note on latches of the kit's logic cells in the held-input
+test).
+
 Cases
 -----
 
