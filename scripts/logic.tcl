@@ -56,8 +56,7 @@ proc copy_into {source folder name} {
     }
 }
 
-# Runs a deck in the run folder. ngspice exits 0 after many errors, so its
-# log is read too.
+# Runs a deck in the run folder.
 proc simulate {root folder deck} {
     set log [file join $folder [file rootname [file tail $deck]].log]
     set status [catch {exec ngspice -b [file join $root benches $deck] > $log 2>@1}]
@@ -67,10 +66,9 @@ proc simulate {root folder deck} {
     if {$status} {
         error "ngspice failed on $deck ($log)"
     }
-    foreach pattern {{^\s*Error} {simulation\(s\) aborted} {doAnalyses:} {Timestep too small}} {
-        if {[regexp -line -nocase $pattern $text line]} {
-            error "ngspice reports '[string trim $line]' on $deck ($log)"
-        }
+    set failure [measure::ngspice_failure $text]
+    if {$failure ne ""} {
+        error "ngspice reports $failure on $deck ($log)"
     }
 }
 

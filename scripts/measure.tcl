@@ -398,6 +398,28 @@ proc measure::phase_margin {fs magnitudes_db phases_deg} {
     error "the loop gain never falls to unity"
 }
 
+# ngspice exits 0 after many failures, so its log is read for them
+proc measure::ngspice_failure {text} {
+    if {[string trim $text] eq ""} {
+        return "an empty log"
+    }
+    foreach pattern {
+        {^\s*Error\M}
+        {error:}
+        {timestep too small}
+        {simulation\(s\) aborted}
+        {doAnalyses:}
+        {transient op started}
+        {no convergence}
+        {singular matrix}
+    } {
+        if {[regexp -line -nocase "^.*$pattern.*\$" $text line]} {
+            return "'[string trim $line]'"
+        }
+    }
+    return ""
+}
+
 # print a figure for signoff
 proc measure::figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"

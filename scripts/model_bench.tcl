@@ -61,18 +61,9 @@ proc simulate {name text} {
     if {$status} {
         error "ngspice failed on $name.sp ($message), see $log"
     }
-    foreach pattern {
-        {(?n)^\s*Error\M}
-        {(?ni)error:}
-        {(?i)timestep too small}
-        {(?i)simulation\(s\) aborted}
-        {(?i)transient op started}
-        {(?i)no convergence}
-        {(?i)singular matrix}
-    } {
-        if {[regexp $pattern $output line]} {
-            error "ngspice reports '[string trim $line]' on $name.sp, see $log"
-        }
+    set failure [measure::ngspice_failure $output]
+    if {$failure ne ""} {
+        error "ngspice reports $failure on $name.sp, see $log"
     }
     return $output
 }

@@ -253,6 +253,33 @@ test wrap-range {angles wrap into -180 to 180} -body {
     list [measure::wrap 190] [measure::wrap -190] [measure::wrap 540] [measure::wrap 90]
 } -result {-170.0 170.0 180.0 90.0}
 
+# ngspice logs
+set clean_log "Circuit: * filter\nDoing analysis at TEMP = 27.000000\nWarning: Eta0 = -0.03 is negative.\nNo. of Data Rows : 161\n"
+
+test ngspice-clean {a log with warnings alone passes} -body {
+    measure::ngspice_failure $clean_log
+} -result {}
+
+test ngspice-transient-op {an operating point from the transient fallback fails} -body {
+    measure::ngspice_failure "$clean_log  Note: Transient op started\nNo. of Data Rows : 11\n"
+} -result {'Note: Transient op started'}
+
+test ngspice-error-line {an error line fails, whole} -body {
+    measure::ngspice_failure "${clean_log}Error: no such vector output\n"
+} -result {'Error: no such vector output'}
+
+test ngspice-aborted {an aborted analysis fails} -body {
+    measure::ngspice_failure "doAnalyses: TRAN:  Timestep too small\n$clean_log"
+} -result {'doAnalyses: TRAN:  Timestep too small'}
+
+test ngspice-error-word {an error inside a node name passes} -body {
+    measure::ngspice_failure "${clean_log}v(xerror_amp) = 0.9\n"
+} -result {}
+
+test ngspice-empty {an empty log fails} -body {
+    measure::ngspice_failure " \n"
+} -result {an empty log}
+
 set failed $tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]
