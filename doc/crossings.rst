@@ -335,7 +335,10 @@ as signoff wrote them with the same draws, were run again by ngspice alone in
 their run folders and measured by the bench's own post script.
 
 The ten samples of the sign-off run (``signoff run signoff/gigquad.toml``)
-range from -60.2 to -49.1 dB.
+range from -62.3 to -44.6 dB. The 30 samples above were drawn on the
+extraction's earlier device order, before it was sorted, and each device's
+draw follows its place in the netlist, so they are not the same draws as a
+run of the present netlist.
 
 Findings
 --------

@@ -111,7 +111,7 @@ inputs draw no DC current.
      - 51.4 deg
      - cmfb
    * - Supply power at full swing (idle)
-     - 225.5 uW (187.4 uW)
+     - 225.7 uW (187.6 uW)
      -
      -
      - power
@@ -119,7 +119,8 @@ inputs draw no DC current.
 The thd and thd_cm benches hold CLK low after the reset, since the logic
 holds its outputs in normal mode, and a running clock gave the same THD to
 0.01 dB (the note on THD runs and the logic's clock). The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten mismatch samples at tt the THD
-lies between -60.2 and -49.1 dB.
+lies between -62.3 and -44.6 dB. Each device's draw follows its place in
+the netlist, which the extraction of the OTA writes in sorted order.
 
 Power-up
 --------
