@@ -85,7 +85,7 @@ Each run is ``signoff sim crossings/gigquad.toml BENCH --corner NAME
 --samples 0`` and leaves its output in build/crossings/BENCH.NAME.log, with
 the exit status as the last line, and its run folder under
 build/crossings/runs. The clock range runs the test bench with
-``--at clock_period=2u,0.25u`` at tt and ff_hot_low_supply, and the mismatch
+``--at clock_period=2u,0.25u`` at tt and ss_hot_low_passives, and the mismatch
 run is ``signoff sim signoff/gigquad.toml thd --corner tt --samples 30 --seed
 20261``, which the target makes after the others because it runs its own
 workers.
