@@ -10,9 +10,10 @@ vd vd 0 dc 0 ac 1
 * some behind 1 kS, and with the default solver settings the operating point
 * failed every stepping and came from ngspice's transient fallback. A larger
 * relative pivot threshold keeps the factorisation stable there (1e-2 was
-* still too small at tt with the drawn OTA), and the last gmin step at ff_hot
-* needs more than the default 100 iterations.
-.option pivrel=1e-1 itl1=500
+* still too small at tt with the drawn OTA), and the last gmin step needs
+* more than the default 100 iterations, up to 2000 at the crossings with high
+* passives at 85 C, where 500 fell back to the transient operating point.
+.option pivrel=1e-1 itl1=2000
 
 * reset held, so the operating point finds the logic in normal mode
 vclock clock_source 0 0
