@@ -11,7 +11,8 @@ clock range, and the THD bench over a second draw of mismatch samples. It
 runs outside CI.
 
 Every figure in this document comes from the runs that ``make crossings``
-made with the drawn OTA's extraction in all four places.
+made with the drawn OTA's extraction in all four places and the kit's logic
+cells simulated from their extracted layout.
 
 Corners
 -------
@@ -132,7 +133,7 @@ Filter, CMFB and test mode
      - 62.0, 62.1
      - 4.4
      - 191
-     - 0.995
+     - 0.994
      - 16.4
      - 501
    * - ss_hot_low_passives
@@ -159,7 +160,7 @@ Filter, CMFB and test mode
      - 62.4, 62.5
      - 0.8
      - 190
-     - 0.992
+     - 0.991
      - 13.6
      - 584
    * - ff_cold
@@ -178,8 +179,8 @@ Filter, CMFB and test mode
      - 2.3
      - 190
      - 1.001
-     - 24.9
-     - 552
+     - 12.5
+     - 555
    * - sf_cold
      - 418.3
      - -65.3
@@ -200,11 +201,21 @@ Filter, CMFB and test mode
      - 377
 
 The benches are ac, thd, cmfb and cmfb_idle, powerup, noise and test. Every
-noise run found its operating point without the transient fallback. At
+noise run found its operating point without the transient fallback, the
+runs at ff_hot_high_passives and ff_cold_high_passives only after the noise
+deck's operating point was allowed 2000 iterations (the note on the noise
+operating point). The other seven noise runs were made with the earlier 500
+iterations, and converged by gmin stepping. At
 1.62 V the crossings at 1.98 V give a power-up of 2.9 us (ff_cold), 4.4 us
-(ff_cold_high_passives), 3.6 us (ff_hot_high_passives) and 2.0 us (fs_hot),
+(ff_cold_high_passives), 3.6 us (ff_hot_high_passives) and 2.1 us (fs_hot),
 and test start-ups of at most 18.6 us (fs_hot); sf_cold at 1.62 V is the
 crossing itself.
+
+The crossing run made before the kit's logic cells were simulated from their
+extracted layout and before the extraction was sorted gave a test start-up of
+24.9 us and an amplitude of 552 mVpp at ff_cold_high_passives, where this run
+gives 12.5 us and 555 mVpp. No other figure of the three tables moved by more
+than one unit of its last digit.
 
 Cells
 -----
@@ -313,7 +324,7 @@ Clock range
      - 8.1
    * - ss_hot_low_passives
      - 4 MHz
-     - 0.936
+     - 0.935
      - 15.2
      - 2.1
 
@@ -327,18 +338,18 @@ Mismatch
 
 The mismatch run of the target draws 30 samples at tt with the seed 20261
 (``signoff sim signoff/gigquad.toml thd --corner tt --samples 30 --seed
-20261``). The 30 samples range from -60.2 to -44.0 dB with a median of
--53.6 dB, within the design's aim of -43 dB for the drawn OTA, and sample 10 is
-the worst. The nominal run of the same target gives -67.9 dB. The nominal run
-and the first four samples were stopped before they finished, so their decks,
-as signoff wrote them with the same draws, were run again by ngspice alone in
-their run folders and measured by the bench's own post script.
+20261``). The 30 samples range from -63.5 to -41.9 dB with a median of
+-51.0 dB, all within the specification's -40 dB. Sample 17 is the worst and
+the only one above the design's aim of -43 dB for the drawn OTA, by 1.1 dB,
+and the next three give -44.0, -44.2 and -44.5 dB. The nominal run of the
+same target gives -67.9 dB. The note on the second harmonic across mismatch
+gives the devices that set the spread.
 
 The ten samples of the sign-off run (``signoff run signoff/gigquad.toml``)
-range from -62.3 to -44.6 dB. The 30 samples above were drawn on the
-extraction's earlier device order, before it was sorted, and each device's
-draw follows its place in the netlist, so they are not the same draws as a
-run of the present netlist.
+range from -62.3 to -44.6 dB. Each device's draw follows its place in the
+netlist, so these 30 samples, drawn on the sorted extraction, are not the
+draws of the earlier crossing run, which gave -60.2 to -44.0 dB with a median
+of -53.6 dB on the extraction's earlier device order.
 
 Findings
 --------
@@ -348,7 +359,7 @@ ff_hot_low_supply, and the common-mode loop keeps at least 48.7 deg of
 margin (fs_hot). The cutoff lies between 374 and 654 kHz over the crossings.
 The specification sets the untrimmed cutoff at tt alone, and the test ratio,
 which follows the cutoff of the same corner, stays between 0.933 and 1.001
-with start-up within 24.9 us. The largest test amplitude, 584 mVpp at
+with start-up within 18.5 us at the 1 MHz clock. The largest test amplitude, 584 mVpp at
 ff_hot_high_passives, stays under the 600 mVpp of the osc_amplitude row,
 which the sign-off corners hold.
 

@@ -381,7 +381,7 @@ extracted OTA (doc/crossings.rst).
    * - Test frequency over the cutoff
      - 0.933 to 1.001
    * - Test start-up
-     - at most 24.9 us, 0.5 MHz clock included
+     - at most 23.9 us, at the 0.5 MHz clock
    * - Test amplitude
      - at most 584 mVpp
    * - Common-mode loop phase margin
@@ -389,7 +389,7 @@ extracted OTA (doc/crossings.rst).
    * - Outputs within 20 mV of VCM after power-up
      - missed at sf_cold, 20.5 mV below VCM
    * - THD, 30 mismatch samples at tt
-     - -60.2 to -44.0 dB, median -53.6 dB
+     - -63.5 to -41.9 dB, median -51.0 dB
 
 The power-up miss at sf_cold, the OTA's Gm flatness (up to 11.0% at
 ss_cold_low_passives) and Gm3t Rt (1.07 to 1.54) stand in signoff/pending.
