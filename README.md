@@ -42,7 +42,7 @@ The OTA is drawn (layout/ota.tcl, doc/layout.rst), and every filter bench simula
 | OTA Gm flatness over +/-300 mV | 1% | 5.14%, missed | 5.13%, missed | ota |
 | Damping OTA's Gm3t Rt in test mode | 1.8 | 1.15, missed | 1.15, missed | ota_test |
 
-The model rows of the schematic column come from `make schematic_model`, the model bench alone after the model's last change. The logic and flow rows do not depend on the OTA and are given once, from the sign-off run, where the logic bench's model is fitted to the extracted OTA. The Gm flatness of the OTA and Gm3t Rt miss their rows and stand in signoff/pending with their causes, which the design notes in doc/failures explain, together with the fault entry whose slip the test frequency no longer shows and the power-up miss at the sf_cold crossing. Every other row is met at every corner with the extracted OTA, and the four planted faults of the specification (two in the circuit, one in the layout, one in the logic) are caught, the circuit slip of the damping OTA's sense stage by the test amplitude row. The schematic's worst mismatch sample is -41.3 dB and the extracted OTA's -44.6 dB. The two runs draw their samples on different netlists, and each device's draw follows its place in the netlist, so the extracted samples changed when the extraction began to write its devices in sorted order. Both columns were run on the same netlists, the kit's logic cells simulated from their extracted layout in each. `make schematic` ends SIGNOFF FAIL, not OPEN, because it leaves out the planted faults while signoff/pending still lists the fault entry of the sign-off run, which signoff then finds nothing to excuse. The THD benches hold the clock, which the note on THD runs and the logic's clock shows to change no harmonic. The crossings of the specification's ranges, the test bench at 0.5 and 4 MHz and 30 mismatch samples are run by `make crossings`, outside CI (doc/crossings.rst). The last clean-clone run of `.ci/run` took 27 minutes.
+The model rows of the schematic column come from `make schematic_model`, the model bench alone after the model's last change. The logic and flow rows do not depend on the OTA and are given once, from the sign-off run, where the logic bench's model is fitted to the extracted OTA. The Gm flatness of the OTA and Gm3t Rt miss their rows and stand in signoff/pending with their causes, which the design notes in doc/failures explain, together with the fault entry whose slip the test frequency no longer shows and the power-up miss at the sf_cold crossing. Every other row is met at every corner with the extracted OTA, and the four planted faults of the specification (two in the circuit, one in the layout, one in the logic) are caught, the circuit slip of the damping OTA's sense stage by the test amplitude row. The schematic's worst mismatch sample is -41.3 dB and the extracted OTA's -44.6 dB. The two runs draw their samples on different netlists, and each device's draw follows its place in the netlist, so the extracted samples changed when the extraction began to write its devices in sorted order. Both columns were run on the same netlists, the kit's logic cells simulated from their extracted layout in each. `make schematic` ends SIGNOFF FAIL, not OPEN, because it leaves out the planted faults while signoff/pending still lists the fault entry of the sign-off run, which signoff then finds nothing to excuse. The THD benches hold the clock, which the note on THD runs and the logic's clock shows to change no harmonic. The crossings of the specification's ranges, the test bench at 0.5 and 4 MHz and 30 mismatch samples are run by `make crossings`, outside CI (doc/crossings.rst). The last clean-clone run of `.ci/run` took 22 minutes.
 
 ![Frequency response](doc/plots/frequency_response.png)
 
