@@ -135,11 +135,16 @@ foreach line $merged {
             foreach body [lsort $bodies] {
                 lappend result "$prefix[incr index] $body"
             }
+            dict set devices $prefix {}
         }
         lappend result $line
     } else {
         lappend result $line
     }
+}
+if {[llength [concat {*}[dict values $devices]]]} {
+    puts stderr "$work/ota.spice has devices after its last .ends"
+    exit 1
 }
 if {$found != 1} {
     puts stderr "$work/ota.spice holds $found ota subcircuits"
