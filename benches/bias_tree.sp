@@ -6,9 +6,10 @@ bias tree output currents, test bias and kick
 vsupply vdd 0 {vdd}
 vtree vdd vdd_tree 0
 
-* bench current, 10 uA with 1 MOhm in parallel
+* bench current, 10 uA with 1 MOhm about the pin's operating point
 ibias vdd ibias_source 10u
-rbias vdd ibias_source 1meg
+rbias ibias_source bias_point 1meg
+cbias bias_point 0 1
 vibias ibias_source ibias 0
 
 vtest_source test_source 0 {test_level*vdd}

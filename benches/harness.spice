@@ -10,9 +10,12 @@ vdigital digital 0 {vdd}
 
 * Bias current from VDD with the bench source's own impedance. It follows
 * the supply as it ramps, because a fixed source at VDD = 0 would lift the
-* pads above the supply through the junctions.
+* pads above the supply through the junctions. The 1 MOhm returns to the
+* pin's own operating point, which the 1 F capacitor holds from the
+* operating point on, so that the pin gets exactly 10 uA at every corner.
 bbench vdd ibias i = 10u * min(1, max(0, v(vdd) / {vdd}))
-rbench vdd ibias 1meg
+rbench ibias bias_point 1meg
+cbench bias_point 0 1
 
 * The source sits at 0.6 VDD, the nominal VCM, and follows the supply as it
 * ramps. A follower of the VCM pin would close a loop through the open input

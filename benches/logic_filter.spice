@@ -8,9 +8,10 @@ xdut inp inn outp outn vcm ibias clk rst_n test osc_out adc_track vdd 0 gigquad
 vdd vdd 0 {vdd}
 vdigital digital 0 {vdd}
 
-* bias current with the bench source's impedance
+* bias current with the bench source's impedance about the pin's operating point
 ibench vdd ibias 10u
-rbench vdd ibias 1meg
+rbench ibias bias_point 1meg
+cbench bias_point 0 1
 
 * differential source at 0.6 VDD through 1 kOhm a side
 vd vd 0 dc 0 ac 1

@@ -11,6 +11,11 @@ gigquad power-up
 
 * supply and bench current ramp together over 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
+
+* The run starts from zero, not from an operating point, so the bias
+* source's return point follows the pin within 0.1 us until the supply has
+* settled and is held from then on.
+bbias_point 0 bias_point i = (v(ibias) - v(bias_point)) * (time < 12u ? 1e7 : 0)
 vd vd 0 dc 0
 
 vclock clock_source 0 pulse(0 {vdd} 0.5u 1n 1n 0.5u 1u)
