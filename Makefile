@@ -176,17 +176,29 @@ build/crossings/%.log: $(CROSSING_INPUTS)
 	$(call run_crossing,$(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) --samples 0)
 
 # THD of the model filter against amplitude and frequency at each corner,
-# fitted at that corner, outside CI. A failed point stays in its table, and
-# each run's log ends with its exit status. Run it as make -j3 curves.
+# fitted at that corner, and of the transistor filter with the extracted OTA
+# at 5, 20, 50, 100 and 200 kHz, outside CI. A failed point stays in its
+# table, and each run's log ends with its exit status. Run it as
+# make -j3 curves.
 CURVE_CONFIG := curves/gigquad.toml
 CURVE_CORNERS := tt ss_cold ff_hot
-curves: $(CURVE_CORNERS:%=build/curves/%.log)
+CURVE_TONES := thd thd_20k thd_50k thd_100k thd_200k
+curves: $(CURVE_CORNERS:%=build/curves/%.log) $(CURVE_CORNERS:%=build/curves/%_transistor.log)
 	@cat $^
 
 build/curves/%.log: views $(CURVE_CONFIG) scripts/model_bench.tcl scripts/model_fit.tcl
 	@mkdir -p build/curves
 	rm -rf build/curves/runs/$*
 	signoff sim $(CURVE_CONFIG) model_curves --corner $* --out build/curves/runs/$* > $@.part 2>&1; \
+	  echo "exit $$?" >> $@.part; mv $@.part $@
+
+# signoff sim exits 1 on any missed row, so the points are judged by
+# curve_points.tcl, which fails on a tone that printed no THD.
+build/curves/%_transistor.log: views $(CURVE_CONFIG) $(CURVE_TONES:%=benches/%.sp) benches/thd_tone.spice scripts/post_thd.tcl scripts/curve_points.tcl
+	@mkdir -p build/curves
+	rm -rf build/curves/runs/transistor_$*
+	signoff sim $(CURVE_CONFIG) $(CURVE_TONES) --corner $* --samples 0 -j 1 --out build/curves/runs/transistor_$* > $@.part 2>&1; \
+	  tclsh scripts/curve_points.tcl build/curves/runs/transistor_$* $* build/curves/$*_transistor.txt >> $@.part 2>&1; \
 	  echo "exit $$?" >> $@.part; mv $@.part $@
 
 clean:

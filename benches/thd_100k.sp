@@ -1,24 +1,4 @@
 gigquad distortion at full scale, 100 kHz
-.include benches/harness.spice
-.include netlist/biquad.spice
-.include netlist/ota.spice
-
-vdd vdd 0 {vdd}
-vd vd 0 sin(0 0.3 100k)
-
-* The clock is held low, as in the 5 kHz deck.
-vclock clock_source 0 0
-vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})
-vtest test_source 0 0
-
-.control
-set num_threads=1
-option reltol=1e-4
-save v(outp) v(outn)
-tran 2.5n 50u 0 5n
-let output = v(outp) - v(outn)
-set wr_singlescale
-set wr_vecnames
-wrdata thd.txt output
-.endc
+.param tone=100k
+.include benches/thd_tone.spice
 .end

@@ -7,11 +7,11 @@ file delete -force $work
 file mkdir $work
 
 # runs a post script on a folder and returns its figures as a dict
-proc post {script folder {vdd 1.8}} {
+proc post {script folder {vdd 1.8} {arguments {}}} {
     global root env
     set env(SIGNOFF_DIR) $folder
     set env(SIGNOFF_VDD) $vdd
-    set text [exec tclsh [file join $root scripts $script] 2>@1]
+    set text [exec tclsh [file join $root scripts $script] {*}$arguments 2>@1]
     set figures {}
     foreach line [split $text \n] {
         if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
@@ -52,17 +52,34 @@ test ac-missing {a run with no data fails} -body {
 # distortion
 test thd-known {harmonics of 1% and 0.5% read -39.03 dB} -body {
     signals::distorted [case thd] thd.txt {0.01 0.005}
-    set figures [post post_thd.tcl [case thd]]
+    set figures [post post_thd.tcl [case thd] 1.8 {5e3 1}]
     list [near [dict get $figures thd_db] -39.03 0.02] [near [dict get $figures h2_db] -40 0.02] \
         [near [dict get $figures h3_db] -46.02 0.02] [expr {[dict get $figures h4_db] < -90}]
 } -result {1 1 1 1}
+
+test thd-tone {a 50 kHz tone over its last two periods reads its own harmonics} -body {
+    signals::distorted [case thd_tone] thd.txt {0.002 0.01} 50e3 100e-6
+    set figures [post post_thd.tcl [case thd_tone] 1.8 {50e3 2}]
+    list [near [dict get $figures thd_db] -39.83 0.02] [near [dict get $figures h2_db] -53.98 0.02] \
+        [near [dict get $figures h3_db] -40 0.02]
+} -result {1 1 1}
+
+test thd-tone-too-short {a run shorter than the periods asked for fails} -body {
+    signals::distorted [case thd_short] thd.txt {0.01} 50e3 100e-6
+    post post_thd.tcl [case thd_short] 1.8 {5e3 1}
+} -returnCodes error -match glob -result {*lies outside the data*}
+
+test thd-no-tone {a run without the tone and window fails} -body {
+    signals::distorted [case thd_bare] thd.txt {0.01}
+    post post_thd.tcl [case thd_bare]
+} -returnCodes error -match glob -result {*usage*}
 
 test thd-garbled {a garbled data file fails} -body {
     file mkdir [case garbled]
     set channel [open [file join [case garbled] thd.txt] w]
     puts $channel "time output\n0 0\n1e-6 NaNx\n2e-6 0"
     close $channel
-    post post_thd.tcl [case garbled]
+    post post_thd.tcl [case garbled] 1.8 {5e3 1}
 } -returnCodes error -match glob -result {*is not a number*}
 
 test thd-cm-low-worse {the worse common mode is reported when it is the low one} -body {

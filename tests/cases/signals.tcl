@@ -36,11 +36,11 @@ proc signals::response {folder name f0 gain_db} {
 }
 
 # tone of 0.3 V with harmonics given as relative amplitudes from the second up
-proc signals::distorted {folder name harmonics} {
+proc signals::distorted {folder name harmonics {frequency 5e3} {stop 400e-6}} {
     variable pi
     set rows {}
-    foreach t [signals::times 400e-6 16000] {
-        set w [expr {2 * $pi * 5e3 * $t}]
+    foreach t [signals::times $stop 16000] {
+        set w [expr {2 * $pi * $frequency * $t}]
         set y [expr {0.3 * sin($w)}]
         set k 2
         foreach relative $harmonics {
