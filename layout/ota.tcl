@@ -7,95 +7,99 @@ load ota
 units internal
 snap internal
 
-# placement, rows from the bottom
-# A group is {pattern count members ?dummies? ?part/parts? ?left|right?}.
-# alternate repeats the members in turn, centroid lays two members out as
-# ABBA, sequence takes the members as written, and spread interleaves
-# {member units ...} evenly. count is the units of each member. The first
-# group of a row sits on the axis, and each later group is split in two
-# halves about it, or kept whole on the side given. A device's fingers (nf
-# times mult) are shared evenly among its units.
+# The cell is two mirror images about a vertical axis at x = 0. Each row is
+# {kind centre group ...} from the bottom. The centre group straddles the
+# axis and reads the same from both ends once each unit is replaced by its
+# twin; it may be empty. Every later group is the left half of the row only,
+# written as drawn and placed further out than the groups before it, and the
+# right half is its mirror image, each unit replaced by its twin and flipped.
+# A group is {pattern count members ?dummies? ?part/parts?}: alternate repeats
+# the members in turn, centroid lays two members out as ABBA, sequence takes
+# the members as written and spread interleaves {member units ...} evenly.
+# count is the units of each member, and part/parts keeps that share of them
+# for a group that spans rows. A device's fingers (nf times mult) are shared
+# evenly among its units.
 set rows {
-    {resistors {
-        {sequence - {core.R1}}
-        {sequence - {adaptive.R1 adaptive.R2}}
-        {sequence - {cmfb.R1 cmfb.R2}}
-        {sequence - {cmfb.R3} left}
-        {sequence - {cmfb.R4} left}}}
-    {nmos {
-        {alternate 13 {core.M5 core.M6} dummies 1/2}
-        {sequence - {adaptive.M19 core.M29} dummies}}}
-    {nmos {
-        {alternate 13 {core.M5 core.M6} dummies 2/2}
-        {sequence - {core.M29 adaptive.M19} dummies}}}
-    {nmos {
-        {sequence - {core.M3 core.M4 core.M3 core.M17 core.M4 core.M3 core.M4} dummies}
-        {sequence - {cmfb.M19 cmfb.M20} dummies left}
-        {sequence - {core.M20} right}}}
-    {nmos {
-        {alternate 3 {core.M26 core.M27} dummies}
-        {sequence - {adaptive.M8 adaptive.M9 adaptive.M9 adaptive.M8
-            adaptive.M17 adaptive.M18 adaptive.M18 adaptive.M17} dummies}
-        {sequence - {core.M23} left}}}
-    {nmos {
-        {alternate 3 {core.M27 core.M26} dummies}
-        {sequence - {adaptive.M8 adaptive.M9 adaptive.M9 adaptive.M8
-            adaptive.M17 adaptive.M18 adaptive.M18 adaptive.M17} dummies}
-        {sequence - {adaptive.M20} right}}}
-    {nmos {
-        {alternate 11 {core.M15 core.M16} dummies 1/2}
-        {alternate 1 {adaptive.M7 adaptive.M16} dummies}
-        {sequence - {cmfb.M3 cmfb.M4 cmfb.M8 cmfb.M7} dummies}}}
-    {nmos {
-        {alternate 11 {core.M15 core.M16} dummies 2/2}
-        {alternate 1 {adaptive.M16 adaptive.M7} dummies}
-        {alternate 2 {core.M13 core.M14} dummies}
-        {sequence - {cmfb.M14 cmfb.M15} dummies left}}}
-    {nmos {
-        {centroid 4 {core.M1 core.M2} dummies}
-        {centroid 2 {adaptive.M15 adaptive.M6} dummies}
-        {centroid 2 {adaptive.M5 adaptive.M14} dummies}
-        {sequence - {cmfb.M1 cmfb.M2 cmfb.M6B cmfb.M5 cmfb.M5B cmfb.M2B cmfb.M6 cmfb.M1B} dummies}}}
-    {pmos {
-        {sequence - {core.M9 core.M10 core.M9 core.M10 core.M9 cmfb.M9
-            core.M10 core.M9 core.M10 core.M9 core.M10} dummies}
-        {alternate 2 {core.M11 core.M12} dummies}
-        {sequence - {core.M19 cmfb.M10}}
-        {sequence - {core.M21} right}
-        {sequence - {cmfb.MD1 cmfb.MX cmfb.MD2} dummies left}
-        {sequence - {cmfb.M16 cmfb.M18 cmfb.M22 cmfb.M17} dummies right}}}
-    {pmos {
-        {alternate 13 {core.M7 core.M8} dummies 1/2}
-        {sequence - {core.M18 core.M22}}
-        {sequence - {cmfb.M21} left}
-        {sequence - {cmfb.M13} right}}}
-    {pmos {
-        {alternate 13 {core.M7 core.M8} dummies 2/2}
-        {sequence - {adaptive.M1 adaptive.M10}}}}
-    {pmos {
-        {sequence - {core.M24 core.M25 core.M24 core.M25 core.M24 core.M28
-            core.M25 core.M24 core.M25 core.M24 core.M25} dummies}}}
-    {pmos {
-        {sequence - {core.M25 core.M24 core.M25 core.M24 core.M25 core.M28
-            core.M24 core.M25 core.M24 core.M25 core.M24} dummies}}}
-    {pmos {
-        {sequence - {adaptive.M2 adaptive.M3 adaptive.M4 adaptive.M2
-            adaptive.M11 adaptive.M13 adaptive.M12 adaptive.M11} dummies}}}
-    {pmos {
-        {sequence - {adaptive.M3 adaptive.M4 adaptive.M2 adaptive.M3
-            adaptive.M12 adaptive.M11 adaptive.M13 adaptive.M12} dummies}}}
-    {pmos {
-        {sequence - {adaptive.M4 adaptive.M2 adaptive.M3 adaptive.M4
-            adaptive.M13 adaptive.M12 adaptive.M11 adaptive.M13} dummies}}}
+    {resistors {sequence - {core.R1}}
+        {sequence - {adaptive.R1}}
+        {sequence - {cmfb.R2}}}
+    {resistors {sequence - {cmfb.R4}}}
+    {resistors {sequence - {cmfb.R3}}}
+    {nmos {sequence - {adaptive.M19 core.M29 adaptive.M19 core.M29 adaptive.M19
+            adaptive.M19 core.M29 adaptive.M19 core.M29 adaptive.M19} dummies}
+        {alternate 13 {core.M5} dummies 1/2}}
+    {nmos {sequence - {core.M29 adaptive.M19 core.M29 adaptive.M19 core.M29
+            core.M29 adaptive.M19 core.M29 adaptive.M19 core.M29} dummies}
+        {alternate 13 {core.M5} dummies 2/2}}
+    {nmos {sequence - {core.M3 core.M3 core.M3 core.M17 core.M4 core.M4 core.M4} dummies}
+        {sequence - {cmfb.M19} dummies}}
+    {nmos {sequence - {core.M23}}
+        {alternate 6 {core.M26} dummies 1/2}
+        {sequence - {adaptive.M8 adaptive.M9 adaptive.M9 adaptive.M8} dummies}}
+    {nmos {sequence - {adaptive.M20}}
+        {alternate 6 {core.M26} dummies 2/2}
+        {sequence - {adaptive.M9 adaptive.M8 adaptive.M8 adaptive.M9} dummies}}
+    {nmos {sequence - {core.M20}}
+        {alternate 11 {core.M16} dummies 1/2}
+        {sequence - {core.M14} dummies}
+        {sequence - {adaptive.M7} dummies}
+        {sequence - {cmfb.M8 cmfb.M7} dummies}}
+    {nmos {}
+        {alternate 11 {core.M16} dummies 2/2}
+        {sequence - {core.M14} dummies}
+        {sequence - {adaptive.M7} dummies}
+        {sequence - {cmfb.M14} dummies}}
+    {nmos {}
+        {sequence - {core.M1 core.M1 core.M1 core.M1} dummies}
+        {sequence - {adaptive.M5 adaptive.M5} dummies}
+        {sequence - {adaptive.M6 adaptive.M6 adaptive.M6 adaptive.M6} dummies}
+        {sequence - {cmfb.M6 cmfb.M5 cmfb.M5B cmfb.M6B} dummies}}
+    {pmos {sequence - {core.M10 core.M10 core.M10 core.M10 core.M10 cmfb.M9
+            core.M9 core.M9 core.M9 core.M9 core.M9} dummies}
+        {sequence - {core.M12 core.M12} dummies}
+        {sequence - {core.M19}}
+        {sequence - {cmfb.M16 cmfb.M18} dummies}}
+    {pmos {sequence - {core.M18}}
+        {alternate 13 {core.M8} dummies 1/2}}
+    {pmos {sequence - {core.M22}}
+        {alternate 13 {core.M8} dummies 2/2}
+        {sequence - {adaptive.M1}}}
+    {pmos {sequence - {core.M24 core.M24 core.M24 core.M24 core.M24 core.M28
+            core.M25 core.M25 core.M25 core.M25 core.M25} dummies}}
+    {pmos {sequence - {core.M21}}
+        {alternate 5 {core.M24} dummies}}
+    {pmos {sequence - {cmfb.MD1 cmfb.MX cmfb.MD2} dummies}
+        {sequence - {adaptive.M2 adaptive.M3 adaptive.M4 adaptive.M2} dummies}}
+    {pmos {sequence - {cmfb.M21}}
+        {sequence - {adaptive.M3 adaptive.M4 adaptive.M2 adaptive.M3} dummies}}
+    {pmos {sequence - {cmfb.M13}}
+        {sequence - {adaptive.M4 adaptive.M2 adaptive.M3 adaptive.M4} dummies}}
 }
 
-# Capacitor banks, each {row side members}: the members side by side, from
-# the bottom of that row up, at the left or right edge of the rows. A bank
-# stands clear of every row beside it; on the left it moves out to do so.
-set capacitors {
-    {0 right {cmfb.C3 cmfb.C4}}
-    {8 left {cmfb.C1 cmfb.C2}}
+# Twins, each device of the left half with its mirror image on the right.
+# Their nets give the twin of every net of one half; a net that no pair
+# changes is shared by both halves.
+set twins {
+    core.M1 core.M2 core.M3 core.M4 core.M5 core.M6 core.M8 core.M7
+    core.M10 core.M9 core.M12 core.M11 core.M14 core.M13 core.M16 core.M15
+    core.M24 core.M25 core.M26 core.M27
+    adaptive.M1 adaptive.M10 adaptive.M2 adaptive.M11 adaptive.M3 adaptive.M12
+    adaptive.M4 adaptive.M13 adaptive.M5 adaptive.M14 adaptive.M6 adaptive.M15
+    adaptive.M7 adaptive.M16 adaptive.M8 adaptive.M17 adaptive.M9 adaptive.M18
+    adaptive.R1 adaptive.R2
+    cmfb.M5 cmfb.M1 cmfb.M5B cmfb.M1B cmfb.M6 cmfb.M2 cmfb.M6B cmfb.M2B
+    cmfb.M7 cmfb.M3 cmfb.M8 cmfb.M4 cmfb.R2 cmfb.R1 cmfb.C2 cmfb.C1
 }
+
+# shared devices of equal size that face each other across the axis
+set pairs {
+    core.M19 cmfb.M10 cmfb.MD1 cmfb.MD2 cmfb.M16 cmfb.M17 cmfb.M18 cmfb.M22
+    cmfb.M19 cmfb.M20 cmfb.M14 cmfb.M15 cmfb.C3 cmfb.C4
+}
+
+# The capacitors of the left half side by side below the rows, from the axis
+# outward; the right half holds their twins.
+set capacitors {cmfb.C3 cmfb.C2}
 
 # length in um that a resistor's snake legs come near
 set resistor_leg 27.0
@@ -103,6 +107,7 @@ set resistor_leg 27.0
 # drawing rules in internal units of 5 nm
 proc u {microns} {expr {int(round($microns * 200.0))}}
 set gap [u 0.6]
+set group_gap [u 1.5]
 set ring_clearance [u 0.5]
 set resistor_clearance [u 0.8]
 set capacitor_gap [u 2.0]
@@ -115,7 +120,6 @@ set stub_width [u 0.26]
 set trunk_width [u 0.5]
 set trunk_pitch [u 1.3]
 set power_width [u 2.0]
-
 # netlists
 proc spice_lines {path} {
     set lines {}
@@ -201,7 +205,58 @@ foreach line $top_body {
     }
 }
 
-# unit sequence of each group, split among the rows that hold its parts
+# twin of each device and of each net; a device or net absent is its own
+set device_twin [dict create]
+foreach {left right} [concat $twins $pairs] {
+    foreach key [list $left $right] {
+        if {![dict exists $devices $key]} {error "$key is a twin but not in the netlists"}
+        if {[dict exists $device_twin $key]} {error "$key is given two twins"}
+    }
+    dict set device_twin $left $right
+    dict set device_twin $right $left
+}
+proc twin_of {key} {
+    global device_twin
+    expr {[dict exists $device_twin $key] ? [dict get $device_twin $key] : $key}
+}
+set net_twin [dict create]
+set left_nets [dict create]
+foreach {left right} $twins {
+    foreach a [dict get $devices $left nets] b [dict get $devices $right nets] {
+        foreach {from to} [list $a $b $b $a] {
+            if {[dict exists $net_twin $from] && [dict get $net_twin $from] ne $to} {
+                error "$left and $right make $from the twin of both [dict get $net_twin $from] and $to"
+            }
+            dict set net_twin $from $to
+        }
+        if {$a ne $b} {dict set left_nets $a 1}
+    }
+}
+foreach {left right} $twins {
+    foreach b [dict get $devices $right nets] {dict unset left_nets $b}
+}
+proc net_twin {net} {
+    global net_twin
+    expr {[dict exists $net_twin $net] ? [dict get $net_twin $net] : $net}
+}
+foreach {left right} $pairs {
+    foreach key [list $left $right] {
+        foreach net [dict get $devices $key nets] {
+            if {[net_twin $net] ne $net} {error "$key, one of a shared pair, has $net of one half"}
+        }
+    }
+}
+# Twins of unequal size still draw, so that a slip in a schematic reaches the
+# benches, but the halves no longer mirror.
+foreach {left right} [concat $twins $pairs] {
+    foreach field {model w l} {
+        if {[dict get $devices $left $field] ne [dict get $devices $right $field]} {
+            puts "warning: $left and $right differ in $field, so the halves do not mirror"
+        }
+    }
+}
+
+# unit sequence of a group
 proc sequence {pattern count members} {
     set order {}
     switch $pattern {
@@ -231,17 +286,15 @@ proc sequence {pattern count members} {
     return $order
 }
 
-# the units of a group in this row, whether dummies end it, and its side
+# the units of a group in this row and whether dummies end it
 proc group_order {group} {
+    if {$group eq ""} {return {{} 0}}
     lassign $group pattern count members
     set order [sequence $pattern $count $members]
     set dummies 0
-    set side split
     foreach option [lrange $group 3 end] {
         if {$option eq "dummies"} {
             set dummies 1
-        } elseif {$option in {left right}} {
-            set side $option
         } else {
             lassign [split $option /] index parts
             set size [expr {double([llength $order]) / $parts}]
@@ -250,7 +303,18 @@ proc group_order {group} {
             set order [lrange $order $first $last]
         }
     }
-    list $order $dummies $side
+    list $order $dummies
+}
+
+# each centre group must be its own mirror image
+foreach row $rows {
+    set order [lindex [group_order [lindex $row 1]] 0]
+    set count [llength $order]
+    for {set i 0} {$i < $count} {incr i} {
+        if {[twin_of [lindex $order $i]] ne [lindex $order end-$i]} {
+            error "the centre group {$order} is not its own mirror image"
+        }
+    }
 }
 
 # Split each transistor into its units of whole fingers, spread as evenly as
@@ -258,14 +322,18 @@ proc group_order {group} {
 # finger's width and the layout must simulate as the schematic does.
 set placed [dict create]
 foreach row $rows {
-    foreach group [lindex $row 1] {
+    lassign [group_order [lindex $row 1]] order
+    foreach key $order {dict incr placed $key}
+    foreach group [lrange $row 2 end] {
         foreach key [lindex [group_order $group] 0] {
             dict incr placed $key
+            dict incr placed [twin_of $key]
         }
     }
 }
-foreach bank $capacitors {
-    foreach key [lindex $bank 2] {dict incr placed $key}
+foreach key $capacitors {
+    dict incr placed $key
+    dict incr placed [twin_of $key]
 }
 foreach key [dict keys $devices] {
     if {![dict exists $placed $key]} {
@@ -368,9 +436,10 @@ proc measure {cell model} {
         dict set shape gates $gates
         dict set shape contacts [layer_box metal1 [list $gx1 $y1 $gx2 $gy1]]
     } elseif {[string match res* $model]} {
-        set middle [expr {($y1 + $y2) / 2}]
-        dict set shape top [layer_box xpc [list $x1 $middle $x2 $y2]]
-        dict set shape bottom [layer_box xpc [list $x1 $y1 $x2 $middle]]
+        # a snake of an even count of legs has both ends at the bottom
+        set middle [expr {($x1 + $x2) / 2}]
+        dict set shape ends [list [layer_box xpc [list $x1 $y1 $middle $y2]] \
+            [layer_box xpc [list $middle $y1 $x2 $y2]]]
     } else {
         set strip [layer_box metal4 [list [expr {$x2 - [u 1.0]}] $y1 $x2 $y2]]
         dict set shape strip $strip
@@ -404,9 +473,6 @@ proc extracted {name} {
     list $model [expr {($length + $extra) / 200.0}]
 }
 
-# Generate one unit and work out where it goes: its lower left corner at x,
-# a MOS unit's channel bottom on y, a resistor's middle on y. The unit is
-# moved there once its row has its final place. Pins are {net side x y}.
 set instance_count 0
 proc generate {model size name} {
     global instance_count
@@ -420,11 +486,16 @@ proc generate {model size name} {
 # Magic counts the bends of a snake by its own rule, so the legs are drawn,
 # extracted and corrected until the extracted length is the schematic's. The
 # leg is kept on a 10 nm grid, since the generator draws a leg that ends on
-# an odd 5 nm step with about 0.8 um of extra length.
-proc draw_resistor {key model size name} {
+# an odd 5 nm step with about 0.8 um of extra length. A resistor on the axis
+# takes an even count of legs, so that its two ends mirror each other.
+proc draw_resistor {key model size name even} {
     global resistor_leg
     set length [dict get $size l]
-    set legs [expr {max(1, 2 * int(round(($length / $resistor_leg - 1) / 2.0)) + 1)}]
+    if {$even} {
+        set legs [expr {max(2, 2 * int(round($length / $resistor_leg / 2.0)))}]
+    } else {
+        set legs [expr {max(1, 2 * int(round(($length / $resistor_leg - 1) / 2.0)) + 1)}]
+    }
     set leg [expr {round($length / $legs * 100.0) / 100.0}]
     set size [dict merge $size [list w [resistor_width $key $model [dict get $size w]] legs $legs]]
     for {set try 0} {$try < 6} {incr try} {
@@ -443,14 +514,43 @@ proc draw_resistor {key model size name} {
     error "$key extracts at $drawn um, not at the schematic's $length um"
 }
 
-proc draw_unit {key model size nets name x y} {
+# key, model, size, nets and instance name of the next unit of a device
+set next [dict create]
+proc unit_of {key} {
+    global devices units next
+    set index [expr {[dict exists $next $key] ? [dict get $next $key] : 0}]
+    dict set next $key [expr {$index + 1}]
+    set device [dict get $devices $key]
+    set model [dict get $device model]
+    set nets [dict get $device nets]
+    if {[string match *fet* $model]} {
+        set nets [lrange $nets 0 2]
+    } elseif {[string match res* $model]} {
+        set nets [lrange $nets 0 1]
+    }
+    list $key $model [lindex [dict get $units $key] $index] $nets [string map {. _} $key]_$index
+}
+
+# Generate a unit and measure it. The unit is moved to its place once its
+# row has its final height.
+proc make_unit {key model size nets name {even 0}} {
     if {[string match res* $model]} {
-        set drawn [draw_resistor $key $model $size $name]
+        set drawn [draw_resistor $key $model $size $name $even]
         puts "$key: [dict get $size l] um drawn as $drawn um"
     } else {
         generate $model $size $name
     }
     set shape [measure [instance list celldef $name] $model]
+    lassign [dict get $shape bounds] x1 y1 x2 y2
+    dict create key $key model $model size $size nets $nets name $name shape $shape width [expr {$x2 - $x1}]
+}
+
+# A unit with its lower left corner at x, a MOS unit's channel bottom on y, a
+# resistor's middle on y, and flipped left to right if asked. Pins are
+# {net side x y}.
+proc place_unit {unit x y flip} {
+
+    dict with unit {}
     lassign [dict get $shape bounds] x1 y1 x2 y2
     set dx [expr {$x - $x1}]
     set pins {}
@@ -466,22 +566,24 @@ proc draw_unit {key model size nets name x y} {
             set sx [expr {$gx1 - [u 0.145] + $i * $pitch + $dx}]
             lappend pins [list [expr {$i % 2 ? $source : $drain}] top $sx [expr {$gy2 + $dy}]]
         }
+        # the gate strap runs the width of the unit, so its pin sits in the
+        # middle, on the axis for a unit that straddles it
         set strap [shift [dict get $shape contacts] $dx $dy]
         lappend straps [list metal1 $strap]
-        set middle [expr {$gx1 + $dx + ($fingers / 2) * $pitch + $pitch / 2 - [u 0.145]}]
-        lappend pins [list $gate bottom $middle [lindex $strap 1]]
+        lappend pins [list $gate bottom [expr {($x1 + $x2) / 2 + $dx}] [lindex $strap 1]]
     } elseif {[string match res* $model]} {
         # a snake's end contacts reach only local interconnect, so each gets
         # its own contacts to metal1
         set dy [expr {$y - ($y1 + $y2) / 2}]
-        foreach end {top bottom} net [lreverse $nets] {
-            lassign [shift [dict get $shape $end] $dx $dy] cx1 cy1 cx2 cy2
+        foreach end [dict get $shape ends] net $nets {
+            lassign [shift $end $dx $dy] cx1 cy1 cx2 cy2
             set middle [expr {($cx1 + $cx2) / 2}]
             set half [expr {max(17, ($cx2 - $cx1 - 40) / 2)}]
             set cut [list [expr {$middle - $half}] [expr {$cy1 + 20}] [expr {$middle + $half}] [expr {$cy2 - 20}]]
             set pad [grow $cut 12]
+            set side [expr {$cy1 + $cy2 > 2 * $y ? "top" : "bottom"}]
             lappend straps [list mcon $cut] [list metal1 $pad]
-            lappend pins [list $net $end $middle [lindex $pad [expr {$end eq "top" ? 3 : 1}]]]
+            lappend pins [list $net $side $middle [lindex $pad [expr {$side eq "top" ? 3 : 1}]]]
         }
     } else {
         set dy [expr {$y - $y1}]
@@ -489,7 +591,24 @@ proc draw_unit {key model size nets name x y} {
         lappend pins [list [lindex $nets 1] strip {*}[shift [dict get $shape strip] $dx $dy]]
     }
     set bounds [shift [list $x1 $y1 $x2 $y2] $dx $dy]
-    return [dict create instances [list [list $name {*}[lrange $bounds 0 1]]] \
+    if {$flip} {
+        # mirror every point about the middle of the unit
+        set sum [expr {[lindex $bounds 0] + [lindex $bounds 2]}]
+        set pins [lmap pin $pins {
+            if {[llength $pin] == 4} {
+                lreplace $pin 2 2 [expr {$sum - [lindex $pin 2]}]
+            } else {
+                lassign $pin net side px1 py1 px2 py2
+                list $net $side [expr {$sum - $px2}] $py1 [expr {$sum - $px1}] $py2
+            }
+        }]
+        set straps [lmap strap $straps {
+            lassign $strap layer area
+            lassign $area sx1 sy1 sx2 sy2
+            list $layer [list [expr {$sum - $sx2}] $sy1 [expr {$sum - $sx1}] $sy2]
+        }]
+    }
+    return [dict create instances [list [list $name {*}[lrange $bounds 0 1] $flip]] \
         bounds $bounds pins $pins straps $straps]
 }
 
@@ -513,121 +632,121 @@ proc merge {row unit} {
     return $row
 }
 
-# key, model, size, nets and instance name of the next unit of a device
-set next [dict create]
-proc unit_of {key} {
-    global devices units next
-    set index [expr {[dict exists $next $key] ? [dict get $next $key] : 0}]
-    dict set next $key [expr {$index + 1}]
-    set device [dict get $devices $key]
-    set model [dict get $device model]
-    set nets [dict get $device nets]
-    if {[string match *fet* $model]} {
-        set nets [lrange $nets 0 2]
-    } elseif {[string match res* $model]} {
-        set nets [lrange $nets 0 1]
+# side of the cell that holds each net of a twin pair first
+set home [dict create]
+foreach {left right} $twins {
+    foreach a [dict get $devices $left nets] b [dict get $devices $right nets] {
+        if {$a eq $b} continue
+        if {![dict exists $home $a]} {dict set home $a left}
+        if {![dict exists $home $b]} {dict set home $b right}
     }
-    list $key $model [lindex [dict get $units $key] $index] $nets [string map {. _} $key]_$index
 }
 
-# devices, row by row, each row on its own axis for now
-set drawn {}
+# a dummy is one finger of its neighbour, tied to the rail
 set dummy_count 0
-foreach row $rows {
-    lassign $row kind groups
-    set record [dict create kind $kind instances {} pins {} straps {} bounds {}]
-    set x 0
-    set y 0
-    foreach group $groups {
-        lassign [group_order $group] order dummies side
-        set list {}
-        foreach key $order {
-            set unit [unit_of $key]
-            set model [lindex $unit 1]
-            if {[string match *fet* $model] && ![string match [string index $kind 0]fet* $model]} {
-                error "$key, a $model, stands in a row of kind $kind"
-            }
-            lappend list $unit
+proc dummy {unit kind} {
+    global dummy_count
+    lassign $unit key model size
+    set rail [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+    incr dummy_count
+    list dummy$dummy_count $model [dict replace $size nf 1] [list $rail $rail $rail] dummy$dummy_count
+}
+
+proc group_units {group kind} {
+    lassign [group_order $group] order dummies
+    set list {}
+    foreach key $order {
+        set unit [unit_of $key]
+        set model [lindex $unit 1]
+        if {[string match *fet* $model] && ![string match [string index $kind 0]fet* $model]} {
+            error "$key, a $model, stands in a row of kind $kind"
         }
-        # a dummy is one finger of its neighbour, tied to the rail
-        if {$dummies} {
-            set rail [expr {$kind eq "pmos" ? "vdd" : "vss"}]
-            set rail [list $rail $rail $rail]
-            foreach end {0 end} {
-                lassign [lindex $list $end] key model size
-                incr dummy_count
-                set dummy [list dummy$dummy_count $model [dict replace $size nf 1] $rail dummy$dummy_count]
-                set list [expr {$end eq "0" ? [linsert $list 0 $dummy] : [linsert $list end $dummy]}]
-            }
-        }
-        # the first group is the centre, each later one is split about it
-        if {![info exists layout]} {
-            set layout [list $list]
-            set centre 0
+        lappend list $unit
+    }
+    if {$dummies && [llength $list]} {
+        set list [list [dummy [lindex $list 0] $kind] {*}$list [dummy [lindex $list end] $kind]]
+    }
+    return $list
+}
+
+# the mirror image of a left group, as drawn from left to right
+proc mirror_units {list kind} {
+    set mirror {}
+    foreach unit $list {
+        if {[string match dummy* [lindex $unit 0]]} {
+            lappend mirror [dummy $unit $kind]
         } else {
-            switch $side {
-                left {set half [llength $list]}
-                right {set half 0}
-                default {
-                    if {[llength $list] % 2} {
-                        error "group {$group} has an odd count of units and cannot mirror about the axis"
-                    }
-                    set half [expr {[llength $list] / 2}]
-                }
+            lappend mirror [unit_of [twin_of [lindex $unit 0]]]
+        }
+    }
+    lreverse $mirror
+}
+
+# Devices, row by row, each on the axis. The left half is laid out from the
+# axis outward and the right half is its reflection, so that the two halves
+# are mirror images to the internal unit.
+set drawn {}
+foreach row $rows {
+    set kind [lindex $row 0]
+    set record [dict create kind $kind instances {} pins {} straps {} bounds {}]
+    set centre [group_units [lindex $row 1] $kind]
+    set count [llength $centre]
+    set made {}
+    foreach unit $centre index [lsearch -all $centre *] {
+        lassign $unit key model size nets name
+        # a resistor on the axis puts its net of the left half on the left
+        set on_axis [expr {$count % 2 && $index == $count / 2}]
+        if {$on_axis && [string match res* $model]} {
+            lassign $nets a b
+            if {[dict exists $home $b] && [dict get $home $b] eq "left"} {
+                set nets [list $b $a]
             }
-            set layout [list [lrange $list 0 $half-1] {*}$layout [lrange $list $half end]]
-            incr centre
         }
+        lappend made [make_unit $key $model $size $nets $name $on_axis]
     }
-    foreach segment $layout index [lsearch -all $layout *] {
-        if {$segment eq ""} continue
-        set bounds {}
-        foreach item $segment {
-            set unit [draw_unit {*}$item $x $y]
-            set record [merge $record $unit]
-            set bounds [union $bounds [dict get $unit bounds]]
-            set x [expr {[lindex [dict get $unit bounds] 2] + $gap}]
+    set edge [expr {-$gap / 2}]
+    if {$count % 2} {
+        set middle [lindex $made [expr {$count / 2}]]
+        set x1 [expr {-[dict get $middle width] / 2}]
+        # its pins are marked, since a shared net on them crosses the axis
+        set unit [place_unit $middle $x1 0 0]
+        dict set unit pins [lmap pin [dict get $unit pins] {linsert $pin end axis}]
+        set record [merge $record $unit]
+        set edge [expr {$x1 - $gap}]
+    }
+    # both halves from the axis outward, a group's units as the next ones
+    set left_order [lreverse [lrange $made 0 [expr {$count / 2 - 1}]]]
+    set right_order [lrange $made [expr {($count + 1) / 2}] end]
+    foreach group [lrange $row 2 end] {
+        set list [group_units $group $kind]
+        set mirror [mirror_units $list $kind]
+        lappend left_order group
+        lappend right_order group
+        foreach unit [lreverse $list] {lappend left_order [make_unit {*}$unit]}
+        foreach unit $mirror {lappend right_order [make_unit {*}$unit]}
+    }
+    foreach unit $left_order mirror $right_order {
+        if {$unit eq "group"} {
+            if {$count || $edge < -$gap} {set edge [expr {$edge + $gap - $group_gap}]}
+            continue
         }
-        if {$index == $centre} {dict set record axis [expr {([lindex $bounds 0] + [lindex $bounds 2]) / 2}]}
-        set x [expr {$x + [u 1.5]}]
+        set x1 [expr {$edge - [dict get $unit width]}]
+        set record [merge $record [place_unit $unit $x1 0 0]]
+        set record [merge $record [place_unit $mirror [expr {-$edge}] 0 1]]
+        set edge [expr {$x1 - $gap}]
     }
-    unset layout
     lappend drawn $record
 }
 
-# each bank's capacitors side by side, their routes reserved above and below
-set banks {}
-foreach bank $capacitors {
-    lassign $bank row side members
-    set record [dict create kind capacitors row $row side $side members $members \
-        instances {} pins {} straps {} bounds {}]
-    set x 0
-    foreach key $members {
-        set unit [draw_unit {*}[unit_of $key] $x 0]
-        set record [merge $record $unit]
-        set x [expr {[lindex [dict get $unit bounds] 2] + $capacitor_gap}]
-    }
-    set count [llength $members]
-    lassign [dict get $record bounds] x1 y1 x2 y2
-    dict set record band [list $x1 [expr {$y1 - ($count - 1) * $capacitor_route - [u 0.5]}] \
-        $x2 [expr {$y2 + $count * $capacitor_route + [u 0.5]}]]
-    lappend banks $record
-}
-
-# rows on the axis of their centre groups
+# rows about the axis
 set outers {}
-set shifts {}
-set left 0
-set right 0
-foreach record $drawn {
+set edge 0
+foreach record $drawn index [lsearch -all $drawn *] {
     set clearance [expr {[dict get $record kind] eq "resistors" ? $resistor_clearance : $ring_clearance}]
     set outer [grow [dict get $record bounds] [expr {$clearance + $tap_width}]]
-    set shift [expr {-[dict get $record axis]}]
     lappend outers $outer
-    lappend shifts $shift
-    set left [expr {min($left, [lindex $outer 0] + $shift)}]
-    set right [expr {max($right, [lindex $outer 2] + $shift)}]
-    puts "row [expr {[llength $outers] - 1}]: [expr {([lindex $outer 0] + $shift) / 200.0}] to [expr {([lindex $outer 2] + $shift) / 200.0}] um"
+    set edge [expr {max($edge, -[lindex $outer 0], [lindex $outer 2])}]
+    puts "row $index: [expr {[lindex $outer 0] / 200.0}] to [expr {[lindex $outer 2] / 200.0}] um"
 }
 
 # pins of each channel: the top pins of the row below, then the bottom pins
@@ -638,81 +757,216 @@ for {set i 0} {$i <= [llength $drawn]} {incr i} {
     set above {}
     if {$i > 0} {
         foreach pin [dict get [lindex $drawn $i-1] pins] {
-            if {[lindex $pin 1] eq "top"} {
-                lappend below [lreplace $pin 2 2 [expr {[lindex $pin 2] + [lindex $shifts $i-1]}]]
-            }
+            if {[lindex $pin 1] eq "top"} {lappend below $pin}
         }
     }
     if {$i < [llength $drawn]} {
         foreach pin [dict get [lindex $drawn $i] pins] {
-            if {[lindex $pin 1] eq "bottom"} {
-                lappend above [lreplace $pin 2 2 [expr {[lindex $pin 2] + [lindex $shifts $i]}]]
-            }
+            if {[lindex $pin 1] eq "bottom"} {lappend above $pin}
         }
     }
     lappend channels [list $below $above]
 }
 
-# A net reached from more than one side of a channel, a capacitor, a ring or
-# a port gets a trunk of metal3 right of the rows.
-set reach [dict create]
-set side 0
-foreach channel $channels {
-    foreach group $channel {
-        incr side
-        foreach pin $group {dict set reach [lindex $pin 0] $side 1}
-    }
-}
-foreach bank $banks {
-    foreach pin [dict get $bank pins] {
-        dict set reach [lindex $pin 0] [incr side] 1
-    }
-}
-set trunks [dict create]
-set trunk_x [expr {$right + [u 3.0]}]
-foreach net [list vss vdd {*}[lmap port $ports {string tolower $port}] {*}[dict keys $reach]] {
-    if {[dict exists $trunks $net]} continue
-    if {$net ni {vss vdd} && [string toupper $net] ni $ports && [dict size [dict get $reach $net]] < 2} continue
-    set width [expr {$net in {vss vdd} ? $power_width : $trunk_width}]
-    dict set trunks $net [list [expr {$trunk_x + $width / 2}] $width]
-    set trunk_x [expr {$trunk_x + $width + $trunk_pitch - $trunk_width}]
-}
-
-# tracks of one side of a channel by the left edge rule
-proc tracks {group} {
-    global trunks
-    set spans [dict create]
+# Segments of one side of a channel, {net part low high}. A net of one half
+# never crosses the axis: its pins on either side run to a trunk on that
+# side. A shared net with pins on both sides, or on the unit that straddles
+# the axis, crosses it.
+proc segments {group} {
+    set xs [dict create]
+    set centre [dict create]
     foreach pin $group {
-        lassign $pin net side x
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] low high
-            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
+        lassign $pin net side x y mark
+        dict lappend xs $net $x
+        if {$mark eq "axis"} {dict set centre $net 1}
+        if {abs($x) < [u 0.05] && [net_twin $net] ne $net} {
+            error "$net, a net of one half, has a pin on the axis"
         }
     }
-    set ends {}
+    set found {}
+    dict for {net list} $xs {
+        set left [lmap x $list {expr {$x < 0 ? $x : [continue]}}]
+        set right [lmap x $list {expr {$x > 0 ? $x : [continue]}}]
+        if {[net_twin $net] eq $net && ([dict exists $centre $net] || ([llength $left] && [llength $right]))} {
+            lappend found [list $net across [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
+            continue
+        }
+        foreach part {left right} {
+            set list [set $part]
+            if {[llength $list]} {
+                lappend found [list $net $part [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
+            }
+        }
+    }
+    return $found
+}
+
+# places that each net reaches on each side
+set places [dict create]
+proc reach {net part} {
+    global places
+    dict set places $net $part [expr {[dict exists $places $net $part] ? [dict get $places $net $part] + 1 : 1}]
+}
+set channel_segments {}
+foreach channel $channels {
+    set both {}
+    foreach group $channel {
+        set list [segments $group]
+        foreach segment $list {reach {*}[lrange $segment 0 1]}
+        lappend both $list
+    }
+    lappend channel_segments $both
+}
+foreach key $capacitors {
+    foreach net [dict get $devices $key nets] {reach $net left}
+    foreach net [dict get $devices [twin_of $key] nets] {reach $net right}
+}
+foreach rail {vss vdd} {
+    reach $rail left
+    reach $rail right
+}
+
+# A net reached twice on a side, or a port there, gets a trunk of metal3 on
+# that side. A net on both sides that no segment joins across the axis gets
+# a trunk on each side and a bridge above the rows between them.
+set port_nets [lmap port $ports {string tolower $port}]
+set sides [dict create]
+set bridged {}
+dict for {net counts} $places {
+    set count [dict create left 0 right 0 across 0]
+    dict for {part number} $counts {dict set count $part $number}
+    dict with count {}
+    set port [expr {$net in $port_nets}]
+    set need {}
+    foreach side {left right} {
+        set here [expr {[dict get $count $side] + $across}]
+        set other [dict get $count [expr {$side eq "left" ? "right" : "left"}]]
+        if {$here >= 2 || ($port && $here) || ([dict get $count $side] && $other && !$across)} {
+            lappend need $side
+        }
+    }
+    if {[llength $need] == 2 && !$across} {lappend bridged $net}
+    dict set sides $net $need
+}
+foreach port $port_nets {
+    if {![dict exists $sides $port] || ![llength [dict get $sides $port]]} {error "port $port reaches no device"}
+}
+
+# Trunks stand in columns outside the rows, the column of a net of the left
+# half mirrored by that of its twin on the right and a shared net in the
+# same column on both sides.
+proc column {net side} {
+    expr {$side eq "left" ? $net : [net_twin $net]}
+}
+set columns {}
+dict for {net need} $sides {
+    foreach side $need {
+        set name [column $net $side]
+        if {$name ni $columns} {lappend columns $name}
+    }
+}
+set first {}
+foreach name [list vss vdd {*}$port_nets] {
+    if {$name in $columns && $name ni $first} {lappend first $name}
+}
+set columns [concat $first [lmap name [lsort $columns] {expr {$name in $first ? [continue] : $name}}]]
+set trunks [dict create]
+set offset [expr {$edge + [u 3.0]}]
+foreach name $columns {
+    set width [expr {$name in {vss vdd} ? $power_width : $trunk_width}]
+    set x [expr {$offset + $width / 2}]
+    dict for {net need} $sides {
+        foreach side $need {
+            if {[column $net $side] eq $name} {
+                dict set trunks $net $side [list [expr {$side eq "left" ? -$x : $x}] $width]
+            }
+        }
+    }
+    set offset [expr {$offset + $width + $trunk_pitch - $trunk_width}]
+}
+proc trunk_x {net side} {
+    global trunks
+    lindex [dict get $trunks $net $side] 0
+}
+
+# Tracks of one side of a channel, by the left edge rule counted outward from
+# the axis on each side. Crossing segments take the first tracks, the nets of
+# the two halves the next, in the same order on both sides so that each
+# track has its mirror image, and the shared nets of one side the rest.
+proc tracks {list} {
+    global trunks
+    set margin [u 0.3]
+    set across {}
+    set halves [dict create left {} right {}]
+    foreach segment $list {
+        lassign $segment net part low high
+        foreach side {left right} {
+            if {$part in [list $side across] && [dict exists $trunks $net $side]} {
+                set x [trunk_x $net $side]
+                set low [expr {min($low, $x)}]
+                set high [expr {max($high, $x)}]
+            }
+        }
+        set low [expr {$low - $margin}]
+        set high [expr {$high + $margin}]
+        switch $part {
+            across {lappend across [list $net $part $low $high]}
+            left {dict lappend halves left [list $net $part $low [expr {min($high, -[u 0.15])}]]}
+            right {dict lappend halves right [list $net $part [expr {max($low, [u 0.15])}] $high]}
+        }
+    }
     set assigned {}
-    foreach item [lsort -integer -index 1 [lmap {net span} $spans {list $net {*}$span}]] {
-        lassign $item net low high
-        set low [expr {$low - [u 0.3]}]
-        if {[dict exists $trunks $net]} {set high [lindex [dict get $trunks $net] 0]}
-        set high [expr {$high + [u 0.3]}]
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + [u 0.6] > $low} {incr track}
-        if {$track == [llength $ends]} {lappend ends $high} else {lset ends $track $high}
+    set ends [dict create left {} right {}]
+    foreach segment [lsort -index 0 $across] track [lsearch -all $across *] {
+        lassign $segment net part low high
+        # a crossing track is held as far out on both sides, so that it
+        # shifts the tracks of the two halves alike
+        set reach [expr {max(-$low, $high)}]
+        dict lappend ends left $reach
+        dict lappend ends right $reach
         lappend assigned [list $net $track $low $high]
     }
-    list [llength $ends] $assigned
+    foreach stage {halves shared} {
+        foreach side {left right} {
+            set items {}
+            foreach segment [dict get $halves $side] {
+                lassign $segment net part low high
+                if {([net_twin $net] eq $net) != ($stage eq "shared")} continue
+                if {$side eq "left"} {
+                    lappend items [list [expr {-$high}] [expr {-$low}] $net $low $high]
+                } else {
+                    lappend items [list $low $high [net_twin $net] $low $high]
+                }
+            }
+            set list [dict get $ends $side]
+            foreach item [lsort -command compare_items $items] {
+                lassign $item inner outer key low high
+                set track 0
+                while {$track < [llength $list] && [lindex $list $track] + [u 0.6] > $inner} {incr track}
+                if {$track == [llength $list]} {lappend list $outer} else {lset list $track $outer}
+                set net [expr {$side eq "left" ? $key : [net_twin $key]}]
+                lappend assigned [list $net $track $low $high]
+            }
+            dict set ends $side $list
+        }
+    }
+    list [expr {max([llength [dict get $ends left]], [llength [dict get $ends right]])}] $assigned
+}
+proc compare_items {a b} {
+    foreach index {0 1} {
+        set order [expr {[lindex $a $index] - [lindex $b $index]}]
+        if {$order} {return [expr {$order < 0 ? -1 : 1}]}
+    }
+    string compare [lindex $a 2] [lindex $b 2]
 }
 
 # stack the rows and channels
 set y 0
 set offsets {}
 set channel_tracks {}
-foreach channel $channels index [lsearch -all $channels *] {
-    lassign [tracks [lindex $channel 0]] lower_count lower
-    lassign [tracks [lindex $channel 1]] upper_count upper
+foreach both $channel_segments index [lsearch -all $channel_segments *] {
+    lassign [tracks [lindex $both 0]] lower_count lower
+    lassign [tracks [lindex $both 1]] upper_count upper
     if {$index > 0} {
         set y [expr {[lindex $outers $index-1 3] + [lindex $offsets end] + $channel_margin}]
     }
@@ -723,57 +977,29 @@ foreach channel $channels index [lsearch -all $channels *] {
         lappend offsets [expr {$y - [lindex $outers $index 1]}]
     }
 }
+set bridge_y [expr {$y + $track_width / 2}]
 
-# Each bank stands from the bottom of its row up. Every row and channel track
-# in its band must end short of it, and bands must not share a height, since
-# the plate routes cross the rows to the trunks.
-set edges {}
-foreach bank $banks index [lsearch -all $banks *] {
-    lassign [dict get $bank band] x1 y1 x2 y2
-    set row [dict get $bank row]
-    set dy [expr {[lindex $outers $row 1] + [lindex $offsets $row] - $y1}]
-    set low [expr {$y1 + $dy}]
-    set high [expr {$y2 + $dy}]
-    set extents {}
-    foreach outer $outers dx $shifts oy $offsets {
-        if {[lindex $outer 3] + $oy > $low && [lindex $outer 1] + $oy < $high} {
-            lappend extents [list [expr {[lindex $outer 0] + $dx}] [expr {[lindex $outer 2] + $dx}]]
-        }
+# The capacitors stand below the rows, the left bank flipped so that each
+# plate strip faces the trunks on its own side. Each bank's plates reach
+# their trunks in metal4: counted from the outside, each plate route runs one
+# step higher above the bank and each strip route but the first one step
+# lower below it, so that no route crosses another capacitor.
+set banks {}
+foreach side {left right} {
+    set record [dict create kind capacitors instances {} pins {} straps {} bounds {} side $side]
+    set x [expr {$capacitor_gap / 2}]
+    foreach key $capacitors {
+        if {$side eq "right"} {set key [twin_of $key]}
+        set unit [make_unit {*}[unit_of $key]]
+        set width [dict get $unit width]
+        set x1 [expr {$side eq "left" ? -$x - $width : $x}]
+        set record [merge $record [place_unit $unit $x1 0 [expr {$side eq "left"}]]]
+        set x [expr {$x + $width + $capacitor_gap}]
     }
-    foreach channel $channel_tracks {
-        foreach {assigned base} $channel {
-            foreach item $assigned {
-                lassign $item net track start end
-                set ty [expr {$base + $track * $track_pitch}]
-                if {$ty + $track_width > $low && $ty - $track_width < $high} {
-                    lappend extents [list $start $end]
-                }
-            }
-        }
-    }
-    set clearance [u 1.0]
-    if {[dict get $bank side] eq "left"} {
-        set limit [expr {$left + $x2 - $x1}]
-        foreach extent $extents {set limit [expr {min($limit, [lindex $extent 0] - $clearance)}]}
-        set dx [expr {$limit - $x2}]
-    } else {
-        set dx [expr {$right - $x2}]
-        foreach extent $extents {
-            if {[lindex $extent 1] + $clearance > $x1 + $dx} {
-                error "the bank of [dict get $bank members] does not fit right of row $row"
-            }
-        }
-    }
-    foreach other $edges {
-        if {[lindex $other 0] < $high && [lindex $other 1] > $low} {
-            error "two capacitor banks share a height, so their routes would cross"
-        }
-    }
-    lappend edges [list $low $high]
-    dict set bank dx $dx
-    dict set bank dy $dy
-    lset banks $index $bank
+    lappend banks $record
 }
+set bank_top [tcl::mathfunc::max {*}[lmap bank $banks {lindex [dict get $bank bounds] 3}]]
+set bank_dy [expr {-[u 1.0] - $bank_top - [llength $capacitors] * $capacitor_route - [u 0.5]}]
 
 # via stacks centred on a point
 proc via1 {x y} {
@@ -793,28 +1019,28 @@ proc via3 {x y} {
 }
 
 set trunk_ends [dict create]
-proc reach_trunk {net y} {
+proc reach_trunk {net side y} {
     global trunk_ends
-    dict lappend trunk_ends $net $y
+    dict lappend trunk_ends [list $net $side] $y
 }
 
 # devices to their places and their gate straps
 foreach record [list {*}$drawn {*}$banks] \
-    dx [list {*}$shifts {*}[lmap bank $banks {dict get $bank dx}]] \
-    dy [list {*}$offsets {*}[lmap bank $banks {dict get $bank dy}]] {
+    dy [list {*}$offsets {*}[lmap bank $banks {set bank_dy}]] {
     foreach instance [dict get $record instances] {
-        lassign $instance name x y
+        lassign $instance name x y flip
         select cell $name
-        move to [expr {$x + $dx}] [expr {$y + $dy}]
+        if {$flip} {sideways}
+        move to $x [expr {$y + $dy}]
     }
     select clear
     foreach strap [dict get $record straps] {
         lassign $strap layer area
-        rect $layer {*}[shift $area $dx $dy]
+        rect $layer {*}[shift $area 0 $dy]
     }
 }
 
-# channels: a track of metal2 for each net, stubs of metal1 from the pins
+# channels: a track of metal2 for each segment, stubs of metal1 from the pins
 foreach channel $channels placed $channel_tracks index [lsearch -all $channels *] {
     lassign $placed lower lower_y upper upper_y
     foreach group $channel assigned [list $lower $upper] base [list $lower_y $upper_y] row [list [expr {$index - 1}] $index] {
@@ -822,13 +1048,17 @@ foreach channel $channels placed $channel_tracks index [lsearch -all $channels *
             lassign $item net track low high
             set ty [expr {$base + $track * $track_pitch}]
             rect metal2 $low [expr {$ty - $track_width / 2}] $high [expr {$ty + $track_width / 2}]
-            if {[dict exists $trunks $net]} {
-                via2 [lindex [dict get $trunks $net] 0] $ty
-                reach_trunk $net $ty
+            foreach side {left right} {
+                if {![dict exists $trunks $net $side]} continue
+                set tx [trunk_x $net $side]
+                if {$tx >= $low && $tx <= $high} {
+                    via2 $tx $ty
+                    reach_trunk $net $side $ty
+                }
             }
             foreach pin $group {
                 lassign $pin pin_net side x py
-                if {$pin_net ne $net} continue
+                if {$pin_net ne $net || $x < $low || $x > $high} continue
                 set py [expr {$py + [lindex $offsets $row]}]
                 set half [expr {$stub_width / 2}]
                 if {$side eq "top"} {
@@ -842,40 +1072,43 @@ foreach channel $channels placed $channel_tracks index [lsearch -all $channels *
     }
 }
 
-# Capacitor plates to their trunks in metal4. Counted from the right, each
-# plate route runs one step higher above the bank, and each strip route but
-# the first one step lower below it, so no route crosses another capacitor.
+# capacitor plates to their trunks
 foreach bank $banks {
+    set side [dict get $bank side]
+    set outward [expr {$side eq "left" ? -1 : 1}]
     set pins [dict get $bank pins]
     set count [expr {[llength $pins] / 2}]
     foreach pin $pins index [lsearch -all $pins *] {
-        lassign $pin net side x1 y1 x2 y2
-        lassign [shift [list $x1 $y1 $x2 $y2] [dict get $bank dx] [dict get $bank dy]] x1 y1 x2 y2
-        set tx [lindex [dict get $trunks $net] 0]
+        lassign $pin net part x1 y1 x2 y2
+        lassign [shift [list $x1 $y1 $x2 $y2] 0 $bank_dy] x1 y1 x2 y2
+        set tx [trunk_x $net $side]
         set step [expr {$count - 1 - $index / 2}]
         set mx [expr {($x1 + $x2) / 2}]
-        if {$side eq "plate"} {
+        set end [expr {$tx + $outward * 33}]
+        if {$part eq "plate"} {
             set ry [expr {$y2 + ($step + 1) * $capacitor_route}]
             rect metal4 [expr {$mx - [u 0.5]}] [expr {$y2 - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$ry + [u 0.5]}]
-            rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+            rect metal4 $mx [expr {$ry - [u 0.5]}] $end [expr {$ry + [u 0.5]}]
         } elseif {$step == 0} {
             set ry [expr {($y1 + $y2) / 2}]
-            rect metal4 [expr {$x2 - [u 0.2]}] [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+            set start [expr {$side eq "left" ? $x1 + [u 0.2] : $x2 - [u 0.2]}]
+            rect metal4 $start [expr {$ry - [u 0.5]}] $end [expr {$ry + [u 0.5]}]
         } else {
             set ry [expr {$y1 - $step * $capacitor_route}]
             rect metal4 [expr {$mx - [u 0.5]}] [expr {$ry - [u 0.5]}] [expr {$mx + [u 0.5]}] [expr {$y1 + [u 0.5]}]
-            rect metal4 $mx [expr {$ry - [u 0.5]}] [expr {$tx + 33}] [expr {$ry + [u 0.5]}]
+            rect metal4 $mx [expr {$ry - [u 0.5]}] $end [expr {$ry + [u 0.5]}]
         }
         via3 $tx $ry
-        reach_trunk $net $ry
+        reach_trunk $net $side $ry
     }
 }
 
 # Guard rings: substrate taps around the NMOS and resistor rows, n-well taps
-# around the PMOS rows, each tied to its rail's trunk through metal2.
+# around the PMOS rows, each tied on both sides to its rail's trunks through
+# metal2.
 set well {}
-foreach record $drawn outer $outers dx $shifts dy $offsets {
-    lassign [shift $outer $dx $dy] x1 y1 x2 y2
+foreach record $drawn outer $outers dy $offsets {
+    lassign [shift $outer 0 $dy] x1 y1 x2 y2
     if {[dict get $record kind] eq "pmos"} {
         set tap nsd
         set contact nsc
@@ -886,9 +1119,7 @@ foreach record $drawn outer $outers dx $shifts dy $offsets {
         set contact psc
         set rail vss
     }
-    set inner [grow [list $x1 $y1 $x2 $y2] [expr {-$tap_width}]]
     set middle [grow [list $x1 $y1 $x2 $y2] [expr {-$tap_width / 2}]]
-    lassign $inner ix1 iy1 ix2 iy2
     lassign $middle mx1 my1 mx2 my2
     foreach {layer half} [list $tap [expr {$tap_width / 2}] li 33 $contact 17] {
         rect $layer [expr {$mx1 - $half}] [expr {$my1 - $half}] [expr {$mx2 + $half}] [expr {$my1 + $half}]
@@ -896,32 +1127,68 @@ foreach record $drawn outer $outers dx $shifts dy $offsets {
         rect $layer [expr {$mx1 - $half}] [expr {$my1 - $half}] [expr {$mx1 + $half}] [expr {$my2 + $half}]
         rect $layer [expr {$mx2 - $half}] [expr {$my1 - $half}] [expr {$mx2 + $half}] [expr {$my2 + $half}]
     }
-    rect mcon [expr {$mx2 - 17}] [expr {$my1 + [u 0.3]}] [expr {$mx2 + 17}] [expr {$my2 - [u 0.3]}]
-    rect metal1 [expr {$mx2 - 29}] [expr {$my1 + [u 0.3] - 12}] [expr {$mx2 + 29}] [expr {$my2 - [u 0.3] + 12}]
     set ry [expr {($my1 + $my2) / 2}]
-    via1 $mx2 $ry
-    set tx [lindex [dict get $trunks $rail] 0]
-    rect metal2 $mx2 [expr {$ry - $track_width / 2}] $tx [expr {$ry + $track_width / 2}]
-    via2 $tx $ry
-    reach_trunk $rail $ry
+    foreach mx [list $mx1 $mx2] side {left right} {
+        rect mcon [expr {$mx - 17}] [expr {$my1 + [u 0.3]}] [expr {$mx + 17}] [expr {$my2 - [u 0.3]}]
+        rect metal1 [expr {$mx - 29}] [expr {$my1 + [u 0.3] - 12}] [expr {$mx + 29}] [expr {$my2 - [u 0.3] + 12}]
+        via1 $mx $ry
+        set tx [trunk_x $rail $side]
+        rect metal2 $mx [expr {$ry - $track_width / 2}] $tx [expr {$ry + $track_width / 2}]
+        via2 $tx $ry
+        reach_trunk $rail $side $ry
+    }
 }
 if {$well ne ""} {rect nwell {*}$well}
 
-# trunks, with the ports labelled at their top ends
-dict for {net ys} $trunk_ends {
-    lassign [dict get $trunks $net] x width
+# Bridges above the rows join the two trunks of a net that no segment joins
+# across the axis. The bridges of a pair of twins run between VDD bridges,
+# so that each has the same neighbours.
+set order {}
+set twinned {}
+foreach net [lsort $bridged] {
+    if {[net_twin $net] eq $net} {
+        if {$net ni {vss vdd}} {lappend order $net}
+    } elseif {$net ni $twinned && [net_twin $net] in $bridged} {
+        set pair [list $net [net_twin $net]]
+        if {[dict exists $home $net] && [dict get $home $net] eq "right"} {set pair [lreverse $pair]}
+        lappend order vdd [lindex $pair 0] vdd [lindex $pair 1] vdd
+        lappend twinned {*}$pair
+    } elseif {$net ni $twinned} {
+        lappend order $net
+    }
+}
+foreach rail {vss vdd} {
+    if {$rail in $bridged && $rail ni $order} {lappend order $rail}
+}
+foreach net $order index [lsearch -all $order *] {
+    set ty [expr {$bridge_y + $index * $track_pitch}]
+    set x1 [trunk_x $net left]
+    set x2 [trunk_x $net right]
+    rect metal2 [expr {$x1 - [u 0.3]}] [expr {$ty - $track_width / 2}] [expr {$x2 + [u 0.3]}] [expr {$ty + $track_width / 2}]
+    foreach x [list $x1 $x2] side {left right} {
+        via2 $x $ty
+        reach_trunk $net $side $ty
+    }
+}
+foreach net $bridged {
+    if {$net ni $order} {error "$net has no bridge between its trunks"}
+}
+
+# trunks, with each port labelled at the top of its trunk on its own side
+dict for {end ys} $trunk_ends {
+    lassign $end net side
+    lassign [dict get $trunks $net $side] x width
     set low [expr {[tcl::mathfunc::min {*}$ys] - [u 0.4]}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + [u 0.4]}]
     rect metal3 [expr {$x - $width / 2}] $low [expr {$x + $width / 2}] $high
     set port [lsearch -inline -exact $ports [string toupper $net]]
-    if {$port ne ""} {
+    set label [expr {[dict exists $home $net] ? [dict get $home $net] : "right"}]
+    if {$label ni [dict get $sides $net]} {set label $side}
+    if {$port ne "" && $side eq $label} {
         box values [expr {$x - $width / 2}] [expr {$high - [u 0.5]}] [expr {$x + $width / 2}] $high
         label $port n metal3
         port make
     }
-}
-foreach port $ports {
-    if {![dict exists $trunk_ends [string tolower $port]]} {error "port $port reaches no device"}
 }
 
 select top cell
