@@ -287,30 +287,6 @@ C {devices/lab_pin.sym} 5620 -30 0 1 {name=l205 lab=IBP4}
 C {devices/lab_pin.sym} 5580 0 0 0 {name=l206 lab=IBIAS}
 C {devices/lab_pin.sym} 5620 30 0 1 {name=l207 lab=IBP4_MID}
 C {devices/lab_pin.sym} 5620 0 0 1 {name=l208 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 200 0 0 {name=MIBP3 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6020 170 0 1 {name=l209 lab=IBP3_MID}
-C {devices/lab_pin.sym} 5980 200 0 0 {name=l210 lab=IBIAS}
-C {devices/lab_pin.sym} 6020 230 0 1 {name=l211 lab=VSS}
-C {devices/lab_pin.sym} 6020 200 0 1 {name=l212 lab=VSS}
-T {fixed half of IBP3} 6060 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6000 0 0 0 {name=MIBP3_CASCODE L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6020 -30 0 1 {name=l213 lab=IBP3}
-C {devices/lab_pin.sym} 5980 0 0 0 {name=l214 lab=IBIAS}
-C {devices/lab_pin.sym} 6020 30 0 1 {name=l215 lab=IBP3_MID}
-C {devices/lab_pin.sym} 6020 0 0 1 {name=l216 lab=VSS}
-T {input cascode unit} 6060 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6400 200 0 0 {name=MIBP3_HALF L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6420 170 0 1 {name=l217 lab=IBP3_HALF_MID}
-C {devices/lab_pin.sym} 6380 200 0 0 {name=l218 lab=IBP3_HALF_GATE}
-C {devices/lab_pin.sym} 6420 230 0 1 {name=l219 lab=VSS}
-C {devices/lab_pin.sym} 6420 200 0 1 {name=l220 lab=VSS}
-T {switched half of IBP3} 6460 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 6400 0 0 0 {name=MIBP3_HALF_CASCODE L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 6420 -30 0 1 {name=l221 lab=IBP3}
-C {devices/lab_pin.sym} 6380 0 0 0 {name=l222 lab=IBP3_HALF_GATE}
-C {devices/lab_pin.sym} 6420 30 0 1 {name=l223 lab=IBP3_HALF_MID}
-C {devices/lab_pin.sym} 6420 0 0 1 {name=l224 lab=VSS}
-T {gate follows the half-leg switch} 6460 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 6800 200 0 0 {name=MREFERENCE_1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6820 170 0 1 {name=l225 lab=REFERENCE_MID}
 C {devices/lab_pin.sym} 6780 200 0 0 {name=l226 lab=IBIAS}
@@ -433,30 +409,6 @@ C {devices/lab_pin.sym} 2020 -230 0 1 {name=l309 lab=IBN4_MID}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l310 lab=PBIAS}
 C {devices/lab_pin.sym} 2020 -170 0 1 {name=l311 lab=IBN4}
 C {devices/lab_pin.sym} 2020 -200 0 1 {name=l312 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -400 0 0 {name=MIBN3 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -430 0 1 {name=l313 lab=VDD}
-C {devices/lab_pin.sym} 2380 -400 0 0 {name=l314 lab=PBIAS}
-C {devices/lab_pin.sym} 2420 -370 0 1 {name=l315 lab=IBN3_MID}
-C {devices/lab_pin.sym} 2420 -400 0 1 {name=l316 lab=VDD}
-T {fixed half of IBN3} 2460 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=MIBN3_CASCODE L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 -230 0 1 {name=l317 lab=IBN3_MID}
-C {devices/lab_pin.sym} 2380 -200 0 0 {name=l318 lab=PBIAS}
-C {devices/lab_pin.sym} 2420 -170 0 1 {name=l319 lab=IBN3}
-C {devices/lab_pin.sym} 2420 -200 0 1 {name=l320 lab=VDD}
-T {cascode unit} 2460 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -400 0 0 {name=MIBN3_HALF L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -430 0 1 {name=l321 lab=VDD}
-C {devices/lab_pin.sym} 2780 -400 0 0 {name=l322 lab=IBN3_HALF_GATE}
-C {devices/lab_pin.sym} 2820 -370 0 1 {name=l323 lab=IBN3_HALF_MID}
-C {devices/lab_pin.sym} 2820 -400 0 1 {name=l324 lab=VDD}
-T {switched half of IBN3} 2860 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 -200 0 0 {name=MIBN3_HALF_CASCODE L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 -230 0 1 {name=l325 lab=IBN3_HALF_MID}
-C {devices/lab_pin.sym} 2780 -200 0 0 {name=l326 lab=IBN3_HALF_GATE}
-C {devices/lab_pin.sym} 2820 -170 0 1 {name=l327 lab=IBN3}
-C {devices/lab_pin.sym} 2820 -200 0 1 {name=l328 lab=VDD}
-T {gate follows the half-leg switch} 2860 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -400 0 0 {name=MCOMPARATOR_1 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3220 -430 0 1 {name=l329 lab=VDD}
 C {devices/lab_pin.sym} 3180 -400 0 0 {name=l330 lab=PBIAS}
@@ -593,3 +545,111 @@ C {devices/lab_pin.sym} 2780 -900 0 0 {name=l422 lab=TEST_BIAS_N}
 C {devices/lab_pin.sym} 2820 -870 0 1 {name=l423 lab=IBN3_HALF_GATE}
 C {devices/lab_pin.sym} 2820 -900 0 1 {name=l424 lab=VDD}
 T {turns the half leg off, long for low leakage} 2860 -910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 1000 0 0 {name=MIBP3_1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 970 0 1 {name=l425 lab=IBP3_UNIT_A}
+C {devices/lab_pin.sym} 5980 1000 0 0 {name=l426 lab=IBIAS}
+C {devices/lab_pin.sym} 6020 1030 0 1 {name=l427 lab=VSS}
+C {devices/lab_pin.sym} 6020 1000 0 1 {name=l428 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 800 0 0 {name=MIBP3_2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 770 0 1 {name=l429 lab=IBP3_MID}
+C {devices/lab_pin.sym} 5980 800 0 0 {name=l430 lab=IBIAS}
+C {devices/lab_pin.sym} 6020 830 0 1 {name=l431 lab=IBP3_UNIT_A}
+C {devices/lab_pin.sym} 6020 800 0 1 {name=l432 lab=VSS}
+T {fixed half of IBP3 as two strings of two units in series, which keeps one unit's current on four times the area, since this half alone carries the test current} 6060 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 1000 0 0 {name=MIBP3_3 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6420 970 0 1 {name=l433 lab=IBP3_UNIT_B}
+C {devices/lab_pin.sym} 6380 1000 0 0 {name=l434 lab=IBIAS}
+C {devices/lab_pin.sym} 6420 1030 0 1 {name=l435 lab=VSS}
+C {devices/lab_pin.sym} 6420 1000 0 1 {name=l436 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6400 800 0 0 {name=MIBP3_4 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6420 770 0 1 {name=l437 lab=IBP3_MID}
+C {devices/lab_pin.sym} 6380 800 0 0 {name=l438 lab=IBIAS}
+C {devices/lab_pin.sym} 6420 830 0 1 {name=l439 lab=IBP3_UNIT_B}
+C {devices/lab_pin.sym} 6420 800 0 1 {name=l440 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6000 600 0 0 {name=MIBP3_CASCODE L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6020 570 0 1 {name=l441 lab=IBP3}
+C {devices/lab_pin.sym} 5980 600 0 0 {name=l442 lab=IBIAS}
+C {devices/lab_pin.sym} 6020 630 0 1 {name=l443 lab=IBP3_MID}
+C {devices/lab_pin.sym} 6020 600 0 1 {name=l444 lab=VSS}
+T {input cascode unit} 6060 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 1000 0 0 {name=MIBP3_HALF_1 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6820 970 0 1 {name=l445 lab=IBP3_HALF_UNIT_A}
+C {devices/lab_pin.sym} 6780 1000 0 0 {name=l446 lab=IBP3_HALF_GATE}
+C {devices/lab_pin.sym} 6820 1030 0 1 {name=l447 lab=VSS}
+C {devices/lab_pin.sym} 6820 1000 0 1 {name=l448 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 800 0 0 {name=MIBP3_HALF_2 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6820 770 0 1 {name=l449 lab=IBP3_HALF_MID}
+C {devices/lab_pin.sym} 6780 800 0 0 {name=l450 lab=IBP3_HALF_GATE}
+C {devices/lab_pin.sym} 6820 830 0 1 {name=l451 lab=IBP3_HALF_UNIT_A}
+C {devices/lab_pin.sym} 6820 800 0 1 {name=l452 lab=VSS}
+T {switched half, drawn as the fixed half so that the two track} 6860 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 1000 0 0 {name=MIBP3_HALF_3 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 970 0 1 {name=l453 lab=IBP3_HALF_UNIT_B}
+C {devices/lab_pin.sym} 7180 1000 0 0 {name=l454 lab=IBP3_HALF_GATE}
+C {devices/lab_pin.sym} 7220 1030 0 1 {name=l455 lab=VSS}
+C {devices/lab_pin.sym} 7220 1000 0 1 {name=l456 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 800 0 0 {name=MIBP3_HALF_4 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 7220 770 0 1 {name=l457 lab=IBP3_HALF_MID}
+C {devices/lab_pin.sym} 7180 800 0 0 {name=l458 lab=IBP3_HALF_GATE}
+C {devices/lab_pin.sym} 7220 830 0 1 {name=l459 lab=IBP3_HALF_UNIT_B}
+C {devices/lab_pin.sym} 7220 800 0 1 {name=l460 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 6800 600 0 0 {name=MIBP3_HALF_CASCODE L=4 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 6820 570 0 1 {name=l461 lab=IBP3}
+C {devices/lab_pin.sym} 6780 600 0 0 {name=l462 lab=IBP3_HALF_GATE}
+C {devices/lab_pin.sym} 6820 630 0 1 {name=l463 lab=IBP3_HALF_MID}
+C {devices/lab_pin.sym} 6820 600 0 1 {name=l464 lab=VSS}
+T {gate follows the half-leg switch} 6860 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -1500 0 0 {name=MIBN3_1 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -1530 0 1 {name=l465 lab=VDD}
+C {devices/lab_pin.sym} 2380 -1500 0 0 {name=l466 lab=PBIAS}
+C {devices/lab_pin.sym} 2420 -1470 0 1 {name=l467 lab=IBN3_UNIT_A}
+C {devices/lab_pin.sym} 2420 -1500 0 1 {name=l468 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -1300 0 0 {name=MIBN3_2 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -1330 0 1 {name=l469 lab=IBN3_UNIT_A}
+C {devices/lab_pin.sym} 2380 -1300 0 0 {name=l470 lab=PBIAS}
+C {devices/lab_pin.sym} 2420 -1270 0 1 {name=l471 lab=IBN3_MID}
+C {devices/lab_pin.sym} 2420 -1300 0 1 {name=l472 lab=VDD}
+T {fixed half of IBN3, drawn as that of IBP3} 2460 -1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -1500 0 0 {name=MIBN3_3 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -1530 0 1 {name=l473 lab=VDD}
+C {devices/lab_pin.sym} 2780 -1500 0 0 {name=l474 lab=PBIAS}
+C {devices/lab_pin.sym} 2820 -1470 0 1 {name=l475 lab=IBN3_UNIT_B}
+C {devices/lab_pin.sym} 2820 -1500 0 1 {name=l476 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 -1300 0 0 {name=MIBN3_4 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 -1330 0 1 {name=l477 lab=IBN3_UNIT_B}
+C {devices/lab_pin.sym} 2780 -1300 0 0 {name=l478 lab=PBIAS}
+C {devices/lab_pin.sym} 2820 -1270 0 1 {name=l479 lab=IBN3_MID}
+C {devices/lab_pin.sym} 2820 -1300 0 1 {name=l480 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -1100 0 0 {name=MIBN3_CASCODE L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -1130 0 1 {name=l481 lab=IBN3_MID}
+C {devices/lab_pin.sym} 2380 -1100 0 0 {name=l482 lab=PBIAS}
+C {devices/lab_pin.sym} 2420 -1070 0 1 {name=l483 lab=IBN3}
+C {devices/lab_pin.sym} 2420 -1100 0 1 {name=l484 lab=VDD}
+T {cascode unit} 2460 -1110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -1500 0 0 {name=MIBN3_HALF_1 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -1530 0 1 {name=l485 lab=VDD}
+C {devices/lab_pin.sym} 3180 -1500 0 0 {name=l486 lab=IBN3_HALF_GATE}
+C {devices/lab_pin.sym} 3220 -1470 0 1 {name=l487 lab=IBN3_HALF_UNIT_A}
+C {devices/lab_pin.sym} 3220 -1500 0 1 {name=l488 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -1300 0 0 {name=MIBN3_HALF_2 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -1330 0 1 {name=l489 lab=IBN3_HALF_UNIT_A}
+C {devices/lab_pin.sym} 3180 -1300 0 0 {name=l490 lab=IBN3_HALF_GATE}
+C {devices/lab_pin.sym} 3220 -1270 0 1 {name=l491 lab=IBN3_HALF_MID}
+C {devices/lab_pin.sym} 3220 -1300 0 1 {name=l492 lab=VDD}
+T {switched half, drawn as the fixed half so that the two track} 3260 -1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -1500 0 0 {name=MIBN3_HALF_3 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -1530 0 1 {name=l493 lab=VDD}
+C {devices/lab_pin.sym} 3580 -1500 0 0 {name=l494 lab=IBN3_HALF_GATE}
+C {devices/lab_pin.sym} 3620 -1470 0 1 {name=l495 lab=IBN3_HALF_UNIT_B}
+C {devices/lab_pin.sym} 3620 -1500 0 1 {name=l496 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3600 -1300 0 0 {name=MIBN3_HALF_4 L=4 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -1330 0 1 {name=l497 lab=IBN3_HALF_UNIT_B}
+C {devices/lab_pin.sym} 3580 -1300 0 0 {name=l498 lab=IBN3_HALF_GATE}
+C {devices/lab_pin.sym} 3620 -1270 0 1 {name=l499 lab=IBN3_HALF_MID}
+C {devices/lab_pin.sym} 3620 -1300 0 1 {name=l500 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -1100 0 0 {name=MIBN3_HALF_CASCODE L=4 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3220 -1130 0 1 {name=l501 lab=IBN3_HALF_MID}
+C {devices/lab_pin.sym} 3180 -1100 0 0 {name=l502 lab=IBN3_HALF_GATE}
+C {devices/lab_pin.sym} 3220 -1070 0 1 {name=l503 lab=IBN3}
+C {devices/lab_pin.sym} 3220 -1100 0 1 {name=l504 lab=VDD}
+T {gate follows the half-leg switch} 3260 -1110 0 0 0.2 0.2 {}
