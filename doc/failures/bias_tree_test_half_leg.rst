@@ -3,7 +3,7 @@ Matching of the test current in the bias tree
 
 The damping OTA's test current had a sigma of about 3.5%, led by one
 4 um2 half-leg of the bias tree (the design review, finding 21). IBP3 and
-IBN3 each have a fixed half and a switched half of one unit and one cascode
+IBN3 each had a fixed half and a switched half of one unit and one cascode
 unit each. In test mode TEST_BIAS parks the gates of the switched halves at
 the rails (MIBP3_OFF and MIBN3_OFF), so the test current flows through the
 fixed halves MIBP3 and MIBN3 alone, and their mismatch, not that of the
