@@ -238,7 +238,8 @@ wide, as the note on the fixed-width resistor asked.
 Size and checks
 ---------------
 
-The cell is 357.3 um by 356.5 um, 127,350 um2 (ota.area_um2), against
+The cell is 357.3 um by 356.5 um (build/layout/ota.log), 127,345 um2
+(ota.area_um2), against
 289.0 by 305.5 um (88,261 um2) before the halves were mirrored. The trunks
 of both sides, the bridges and the two rows that hold the trim and leak
 resistors on the axis take the difference. The transistor rows reach 131.8

@@ -20,7 +20,8 @@ fixed halves, so that the two still track in normal mode.
 The kit's models do not compose two units in series into one of twice the
 length. A lone unit and two strings of two units at the same gate voltage
 and 100 mV across them differ by -3.6% at 0.27 uA and by +11% at 4 nA
-(nfet_01v8, W = 1 um, L = 4 um, tt, an operating point of each in ngspice).
+(nfet_01v8, W = 1 um, L = 4 um, an operating point of each in one ngspice
+deck with the kit's tt models, outside the benches).
 The bias_tree bench at tt on the schematic (``signoff sim
 signoff/gigquad.toml bias_tree --corner tt --schematic --samples 0``) and
 the test bench at tt (``signoff sim signoff/gigquad.toml test --corner tt

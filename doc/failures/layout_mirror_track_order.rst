@@ -3,7 +3,8 @@ Tracks of the two halves out of step
 
 The first mirrored drawing gave an HD2 of -99.9 dB at tt and -98.3 dB at
 ff_hot on the extracted OTA (``signoff sim signoff/gigquad.toml thd
---corner NAME --samples 0``), and the extraction still held 211.7 fF on
+--corner NAME --samples 0``), and signoff's extraction (``signoff extract
+signoff/ota.toml ota``) still held 211.7 fF on
 fold_n against 196.7 fF on fold_p and 133.9 fF on sink_n against 126.2 fF
 on sink_p. A unit that straddles the axis, such as the one-finger diode
 core.M23, has its drain left of the axis and its source right of it. Its
