@@ -4,6 +4,7 @@
 module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss);
     inout inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss;
     electrical inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss;
+    electrical stage1, stage2;
 
     // differential output current, normal mode, c0 + c1 v + ... + c9 v^9
     parameter real c0 = 0.0;
@@ -62,6 +63,16 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
     parameter real ke = 0.0;
     parameter real kt = 0.0;
 
+    // boost's lag, in one or two stages, each with the pole pole0 + pole1 x + pole2 x^2 at its state x,
+    // and its share share1 + share2 (x + s) of the output current per volt of input and unit of state
+    parameter integer stages = 1 from [1:2];
+    parameter real pole0 = 1e9 from (0:inf);
+    parameter real pole1 = 0.0;
+    parameter real pole2 = 0.0;
+    parameter real share1 = 0.0;
+    parameter real share2 = 0.0;
+
+    real square, first, second, bounded, rate_first, rate_second, boost, lag;
     real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm, gdiff, vout, qeven;
 
     analog begin
@@ -79,9 +90,29 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
         slope_off = t1 + vclamped*(2*t2 + vclamped*(3*t3 + vclamped*(4*t4 + vclamped*(5*t5 + vclamped*(6*t6 + vclamped*(7*t7 + vclamped*(8*t8 + vclamped*9*t9)))))));
         current_off = off + slope_off*(v - vclamped);
 
+        // The boost state follows the squared input, as a fraction of its
+        // value at vfit, through one or two stages. Each stage is a 1 pF
+        // capacitor on an internal node, charged toward its input at a rate
+        // set by its own state, so that its residual lies near the currents
+        // of the other nodes. The second stage runs with one stage too, and is
+        // then not used.
+        square = (vclamped/vfit)*(vclamped/vfit);
+        first = V(stage1);
+        second = V(stage2);
+        // The pole is taken at the state bounded to 0 to 1, since a pole that
+        // falls to zero outside that range gives a second DC solution.
+        bounded = min(max(first, 0), 1);
+        rate_first = 2*`M_PI*(pole0 + pole1*bounded + pole2*bounded*bounded);
+        bounded = min(max(second, 0), 1);
+        rate_second = 2*`M_PI*(pole0 + pole1*bounded + pole2*bounded*bounded);
+        I(stage1) <+ 1e-12*ddt(V(stage1)) - 1e-12*rate_first*(square - first);
+        I(stage2) <+ 1e-12*ddt(V(stage2)) - 1e-12*rate_second*(first - second);
+        boost = stages > 1 ? second : first;
+        lag = vclamped*(boost - square)*(share1 + share2*(boost + square));
+
         // sense stage switched by ADAPT_OFF as a smooth logic level
         weight = 0.5*(1 + tanh((V(adapt_off, vss) - vlogic)/0.05));
-        idiff = ((1 - weight)*current_normal + weight*current_off)*(1 + kicm*(0.5*(V(inp, vss) + V(inn, vss)) - vicm));
+        idiff = ((1 - weight)*(current_normal + lag) + weight*current_off)*(1 + kicm*(0.5*(V(inp, vss) + V(inn, vss)) - vicm));
 
         // idiff leaves OUTP into its load and returns through OUTN
         I(outp, vss) <+ -0.5*idiff;

@@ -269,3 +269,292 @@ proc model_fit::even_charge {tables name frequency} {
     }
     return [expr {$slope / $norm / (4 * acos(-1) * $frequency)}]
 }
+
+# Part of the transadmittance that a lag of the given stages removes, per
+# siemens of its share, -(1 - (1 + j f/pole)^-stages), as real and imaginary
+# parts.
+proc model_fit::lag_shape {frequency pole stages} {
+    set ratio [expr {double($frequency) / $pole}]
+    set magnitude [expr {pow(1 + $ratio * $ratio, -0.5 * $stages)}]
+    set angle [expr {-$stages * atan($ratio)}]
+    list [expr {$magnitude * cos($angle) - 1}] [expr {$magnitude * sin($angle)}]
+}
+
+# Least-squares Gm and share of a lag with the given pole, through the
+# transadmittance ys (real and imaginary pairs) at the frequencies. Returns
+# the Gm, the share and the sum of squared residuals.
+proc model_fit::lag_at {frequencies ys pole stages} {
+    set count 0
+    set sum_shape 0.0
+    set sum_squares 0.0
+    set sum_y 0.0
+    set sum_cross 0.0
+    set shapes {}
+    foreach f $frequencies y $ys {
+        lassign [model_fit::lag_shape $f $pole $stages] shape_re shape_im
+        lassign $y y_re y_im
+        lappend shapes [list $shape_re $shape_im]
+        incr count
+        set sum_shape [expr {$sum_shape + $shape_re}]
+        set sum_squares [expr {$sum_squares + $shape_re ** 2 + $shape_im ** 2}]
+        set sum_y [expr {$sum_y + $y_re}]
+        set sum_cross [expr {$sum_cross + $shape_re * $y_re + $shape_im * $y_im}]
+    }
+    set determinant [expr {$count * $sum_squares - $sum_shape ** 2}]
+    if {$determinant <= 0} {
+        error "the lag at $pole Hz is not determined by [llength $frequencies] frequencies"
+    }
+    set gm [expr {($sum_y * $sum_squares - $sum_shape * $sum_cross) / $determinant}]
+    set share [expr {($count * $sum_cross - $sum_shape * $sum_y) / $determinant}]
+    set residual 0.0
+    foreach y $ys shape $shapes {
+        lassign $y y_re y_im
+        lassign $shape shape_re shape_im
+        set residual [expr {$residual + ($y_re - $gm - $share * $shape_re) ** 2 + ($y_im - $share * $shape_im) ** 2}]
+    }
+    return [list $gm $share $residual]
+}
+
+# Lag of the given stages through one offset's transadmittance, its pole
+# searched on a log grid a decade beyond the frequencies at each end and
+# refined by golden section. Returns a dict of gm, share, pole and residual.
+proc model_fit::lag_offset {frequencies ys stages} {
+    if {[llength $frequencies] < 4} {
+        error "[llength $frequencies] frequencies are too few for a lag"
+    }
+    set low [expr {log10([tcl::mathfunc::min {*}$frequencies]) - 1}]
+    set high [expr {log10([tcl::mathfunc::max {*}$frequencies]) + 1}]
+    set steps [expr {int(ceil(20 * ($high - $low)))}]
+    set best ""
+    for {set k 0} {$k <= $steps} {incr k} {
+        set x [expr {$low + ($high - $low) * $k / $steps}]
+        set residual [lindex [model_fit::lag_at $frequencies $ys [expr {10 ** $x}] $stages] 2]
+        if {$best eq "" || $residual < [lindex $best 1]} {
+            set best [list $x $residual]
+        }
+    }
+    set step [expr {($high - $low) / $steps}]
+    set a [expr {max($low, [lindex $best 0] - $step)}]
+    set b [expr {min($high, [lindex $best 0] + $step)}]
+    set golden [expr {(sqrt(5) - 1) / 2}]
+    for {set k 0} {$k < 40} {incr k} {
+        set c [expr {$b - $golden * ($b - $a)}]
+        set d [expr {$a + $golden * ($b - $a)}]
+        if {[lindex [model_fit::lag_at $frequencies $ys [expr {10 ** $c}] $stages] 2] <
+                [lindex [model_fit::lag_at $frequencies $ys [expr {10 ** $d}] $stages] 2]} {
+            set b $d
+        } else {
+            set a $c
+        }
+    }
+    set pole [expr {10 ** (0.5 * ($a + $b))}]
+    lassign [model_fit::lag_at $frequencies $ys $pole $stages] gm share residual
+    return [dict create gm $gm share $share pole $pole residual $residual]
+}
+
+# Weighted least squares through small normal equations, by Gaussian
+# elimination with partial pivoting. Each row holds the basis values at one
+# point.
+proc model_fit::weighted_fit {rows values weights} {
+    set size [llength [lindex $rows 0]]
+    if {[llength $rows] < $size} {
+        error "[llength $rows] points are too few for $size coefficients"
+    }
+    set matrix {}
+    for {set i 0} {$i < $size} {incr i} {
+        set line {}
+        for {set j 0} {$j <= $size} {incr j} {
+            set sum 0.0
+            foreach row $rows value $values weight $weights {
+                set right [expr {$j < $size ? [lindex $row $j] : $value}]
+                set sum [expr {$sum + $weight ** 2 * [lindex $row $i] * $right}]
+            }
+            lappend line $sum
+        }
+        lappend matrix $line
+    }
+    for {set k 0} {$k < $size} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $k]) > abs([lindex $matrix $pivot $k])} {
+                set pivot $i
+            }
+        }
+        if {[lindex $matrix $pivot $k] == 0.0} {
+            error "the points do not determine $size coefficients"
+        }
+        set line [lindex $matrix $pivot]
+        lset matrix $pivot [lindex $matrix $k]
+        lset matrix $k $line
+        for {set i [expr {$k + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[lindex $matrix $i $k] / [lindex $matrix $k $k]}]
+            for {set j $k} {$j <= $size} {incr j} {
+                lset matrix $i $j [expr {[lindex $matrix $i $j] - $factor * [lindex $matrix $k $j]}]
+            }
+        }
+    }
+    set coefficients [lrepeat $size 0.0]
+    for {set k [expr {$size - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $matrix $k $size]
+        for {set j [expr {$k + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - [lindex $matrix $k $j] * [lindex $coefficients $j]}]
+        }
+        lset coefficients $k [expr {$sum / [lindex $matrix $k $k]}]
+    }
+    return $coefficients
+}
+
+# Even part of each OTA's transadmittance at each pair of opposite offsets,
+# divided by its transadmittance at zero offset in units of its value at the
+# lowest frequency, which removes the OTA's own poles. The tables are offset
+# and AC table pairs with the real and imaginary parts in the named columns.
+# Returns the frequencies and a list of offset and response pairs, the
+# offsets positive and rising.
+proc model_fit::lag_data {tables real_name imaginary_name} {
+    set frequencies ""
+    set responses {}
+    foreach {offset table} $tables {
+        set fs [measure::column $table frequency]
+        if {$frequencies eq ""} {
+            set frequencies $fs
+        } elseif {$fs ne $frequencies} {
+            error "the AC table at $offset V has other frequencies than the first"
+        }
+        set ys {}
+        foreach re [measure::column $table $real_name] im [measure::column $table $imaginary_name] {
+            lappend ys [list $re $im]
+        }
+        dict set responses [expr {double($offset)}] $ys
+    }
+    if {![dict exists $responses 0.0]} {
+        error "no AC table at zero offset"
+    }
+    set reference [dict get $responses 0.0]
+    set scale [lindex $reference 0 0]
+    if {$scale <= 0} {
+        error "the transadmittance at zero offset is $scale S, so the AC has the wrong sign or no gain"
+    }
+    set pairs {}
+    foreach offset [lsort -real [dict keys $responses]] {
+        if {$offset <= 0} {
+            continue
+        }
+        if {![dict exists $responses [expr {-$offset}]]} {
+            error "the offset $offset V has no partner at [expr {-$offset}] V"
+        }
+        set ys {}
+        foreach up [dict get $responses $offset] down [dict get $responses [expr {-$offset}]] zero $reference {
+            set re [expr {0.5 * ([lindex $up 0] + [lindex $down 0])}]
+            set im [expr {0.5 * ([lindex $up 1] + [lindex $down 1])}]
+            set h_re [expr {[lindex $zero 0] / $scale}]
+            set h_im [expr {[lindex $zero 1] / $scale}]
+            set norm [expr {$h_re ** 2 + $h_im ** 2}]
+            lappend ys [list [expr {($re * $h_re + $im * $h_im) / $norm}] [expr {($im * $h_re - $re * $h_im) / $norm}]]
+        }
+        lappend pairs $offset $ys
+    }
+    if {[llength $pairs] < 6} {
+        error "[expr {[llength $pairs] / 2}] pairs of offsets are too few for the boost's lag"
+    }
+    return [list $frequencies $pairs]
+}
+
+# The boost's lag from the transadmittance at pairs of offsets, for a state
+# x = (v/span)^2 behind the squared input. At an offset v the lag of a share
+# s1 + s2 (x + s) per volt of input removes 2x (s1 + 2 s2 x) of the Gm,
+# through one stage or two equal stages at the pole that the state x gives.
+# The stages that fit the offsets better, with the same count of parameters,
+# are kept. The pole is fitted as a polynomial of the state of at most second
+# order, in relative error, and must stay positive over the whole state.
+# A lag that explains less than three quarters of the responses' spread
+# about their Gm is not resolved, and the model then carries none.
+proc model_fit::boost_lag {tables real_name imaginary_name span} {
+    lassign [model_fit::lag_data $tables $real_name $imaginary_name] frequencies pairs
+    set best ""
+    foreach stages {1 2} {
+        set points {}
+        set total 0.0
+        foreach {offset ys} $pairs {
+            set point [model_fit::lag_offset $frequencies $ys $stages]
+            dict set point offset $offset
+            lappend points $point
+            set total [expr {$total + [dict get $point residual]}]
+        }
+        if {$best eq "" || $total < [lindex $best 1]} {
+            set best [list $stages $total $points]
+        }
+    }
+    lassign $best stages residual points
+
+    # spread of the responses with no lag
+    set spread 0.0
+    foreach {offset ys} $pairs {
+        set mean 0.0
+        foreach y $ys {
+            set mean [expr {$mean + [lindex $y 0] / [llength $ys]}]
+        }
+        foreach y $ys {
+            set spread [expr {$spread + ([lindex $y 0] - $mean) ** 2 + [lindex $y 1] ** 2}]
+        }
+    }
+    set explained [expr {$spread > 0 ? 1 - $residual / $spread : 0.0}]
+    set result [dict create stages $stages explained $explained points $points \
+        share1 0.0 share2 0.0 pole0 [expr {10 * [tcl::mathfunc::max {*}$frequencies]}] pole1 0.0 pole2 0.0]
+    if {$explained < 0.75} {
+        dict set result stages 1
+        return $result
+    }
+
+    # share against the state
+    set rows {}
+    set shares {}
+    set states {}
+    set poles {}
+    set weights {}
+    foreach point $points {
+        set x [expr {([dict get $point offset] / $span) ** 2}]
+        lappend rows [list [expr {2 * $x}] [expr {4 * $x * $x}]]
+        lappend shares [dict get $point share]
+        lappend states $x
+        lappend poles [dict get $point pole]
+        lappend weights [expr {1.0 / [dict get $point pole]}]
+    }
+    lassign [model_fit::weighted_fit $rows $shares [lrepeat [llength $rows] 1.0]] share1 share2
+    dict set result share1 $share1
+    dict set result share2 $share2
+
+    # pole against the state, of the highest order that stays positive
+    for {set order [expr {min(2, [llength $points] - 2)}]} {$order >= 0} {incr order -1} {
+        set rows [lmap x $states {
+            set row {}
+            for {set k 0} {$k <= $order} {incr k} {
+                lappend row [expr {$x ** $k}]
+            }
+            set row
+        }]
+        set coefficients [concat [model_fit::weighted_fit $rows $poles $weights] [lrepeat [expr {2 - $order}] 0.0]]
+        set lowest ""
+        for {set k 0} {$k <= 100} {incr k} {
+            set pole [model_fit::evaluate $coefficients [expr {$k / 100.0}]]
+            if {$lowest eq "" || $pole < $lowest} {
+                set lowest $pole
+            }
+        }
+        if {$lowest > 0} {
+            lassign $coefficients pole0 pole1 pole2
+            dict set result pole0 $pole0
+            dict set result pole1 $pole1
+            dict set result pole2 $pole2
+            return $result
+        }
+    }
+    error "the fitted pole of the boost's lag is not positive over the state"
+}
+
+# share of the Gm that lags at an input v, and the pole there
+proc model_fit::lag_figures {lag v span} {
+    set x [expr {($v / $span) ** 2}]
+    set share [expr {2 * $x * ([dict get $lag share1] + 2 * [dict get $lag share2] * $x)}]
+    set pole [model_fit::evaluate [list [dict get $lag pole0] [dict get $lag pole1] [dict get $lag pole2]] $x]
+    return [list $share $pole]
+}

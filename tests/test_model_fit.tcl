@@ -233,6 +233,150 @@ test charge-missing {a missing AC table fails} -body {
     measure::read_table [file join $cases model_ac_none.txt]
 } -returnCodes error -match glob -result {no data file*}
 
+# boost's lag from the transadmittance at offsets
+test lag-shape-one {one stage at its pole removes half the share, a quarter turn behind} -body {
+    lmap x [model_fit::lag_shape 1e5 1e5 1] {format %.6f $x}
+} -result {-0.500000 -0.500000}
+
+test lag-shape-two {two stages at their pole remove the whole share in phase and half in quadrature} -body {
+    lmap x [model_fit::lag_shape 1e5 1e5 2] {format %.6f $x}
+} -result {-1.000000 -0.500000}
+
+# AC tables at offsets of 50 mV steps over +/-350 mV, 4 frequencies a decade
+# from 1 kHz to 10 MHz, of an OTA whose Gm 30 uS - 2 uS x falls to a lagging
+# share 2x (s1 + 2 s2 x) at the state x = (v/350 mV)^2, behind stages of the
+# pole p0 + p1 x + p2 x^2, and whose own pole at 30 MHz and an odd part of the
+# transadmittance must not disturb the fit.
+proc lag_tables {stages share1 share2 poles {offsets {}}} {
+    if {$offsets eq ""} {
+        for {set k -7} {$k <= 7} {incr k} {
+            lappend offsets [expr {$k * 0.05}]
+        }
+    }
+    set frequencies {}
+    for {set k 12} {$k <= 28} {incr k} {
+        lappend frequencies [expr {10 ** ($k / 4.0)}]
+    }
+    set tables {}
+    foreach v $offsets {
+        set x [expr {($v / 0.35) ** 2}]
+        set gm [expr {30e-6 - 2e-6 * $x}]
+        set share [expr {2 * $x * ($share1 + 2 * $share2 * $x)}]
+        set pole [model_fit::evaluate $poles $x]
+        set table [dict create frequency $frequencies re_gm1 {} im_gm1 {}]
+        foreach f $frequencies {
+            lassign [model_fit::lag_shape $f $pole $stages] shape_re shape_im
+            set y_re [expr {$gm + $share * $shape_re}]
+            set y_im [expr {$share * $shape_im + 1e-6 * $v * $f / 1e5}]
+            set ratio [expr {$f / 30e6}]
+            set h_re [expr {1 / (1 + $ratio ** 2)}]
+            set h_im [expr {-$ratio / (1 + $ratio ** 2)}]
+            dict lappend table re_gm1 [expr {$y_re * $h_re - $y_im * $h_im}]
+            dict lappend table im_gm1 [expr {$y_re * $h_im + $y_im * $h_re}]
+        }
+        lappend tables $v $table
+    }
+    return $tables
+}
+
+# The stages and whatever share or pole differs from the expected by more
+# than 0.1% of the sum of its coefficients' magnitudes.
+proc lag_misses {lag stages shares poles} {
+    set misses [expr {[dict get $lag stages] == $stages ? {} : [list "[dict get $lag stages] stages"]}]
+    foreach names {{share1 share2} {pole0 pole1 pole2}} expected [list $shares $poles] {
+        set scale 0.0
+        foreach value $expected {
+            set scale [expr {$scale + abs($value)}]
+        }
+        foreach name $names value $expected {
+            if {![near [dict get $lag $name] $value [expr {1e-3 * $scale}]]} {
+                lappend misses "$name [dict get $lag $name]"
+            }
+        }
+    }
+    return $misses
+}
+
+test lag-two-stages {two stages of a known pole and share read back} -body {
+    lag_misses [model_fit::boost_lag [lag_tables 2 12e-6 -2e-6 {40e3 700e3 -300e3}] re_gm1 im_gm1 0.35] \
+        2 {12e-6 -2e-6} {40e3 700e3 -300e3}
+} -result {}
+
+test lag-one-stage {one stage of a known pole and share reads back} -body {
+    lag_misses [model_fit::boost_lag [lag_tables 1 8e-6 1e-6 {20e3 300e3 0}] re_gm1 im_gm1 0.35] \
+        1 {8e-6 1e-6} {20e3 300e3 0}
+} -result {}
+
+test lag-sign {a share that raises the Gm with frequency reads negative} -body {
+    lag_misses [model_fit::boost_lag [lag_tables 1 -8e-6 0 {2e6 0 0}] re_gm1 im_gm1 0.35] \
+        1 {-8e-6 0} {2e6 0 0}
+} -result {}
+
+test lag-three-pairs {three pairs of offsets fit a pole of first order} -body {
+    lag_misses [model_fit::boost_lag [lag_tables 2 12e-6 -2e-6 {40e3 700e3 0} {-0.3 -0.2 -0.1 0 0.1 0.2 0.3}] re_gm1 im_gm1 0.35] \
+        2 {12e-6 -2e-6} {40e3 700e3 0}
+} -result {}
+
+test lag-none {an OTA with no lag gets none} -body {
+    set lag [model_fit::boost_lag [lag_tables 1 0 0 {1e5 0 0}] re_gm1 im_gm1 0.35]
+    list [dict get $lag stages] [dict get $lag share1] [dict get $lag share2]
+} -result {1 0.0 0.0}
+
+test lag-figures {the share at 300 mV and the pole there} -body {
+    set lag [dict create share1 12e-6 share2 -2e-6 pole0 40e3 pole1 700e3 pole2 -300e3]
+    set x [expr {(0.3 / 0.35) ** 2}]
+    lassign [model_fit::lag_figures $lag 0.3 0.35] share pole
+    list [near $share [expr {2 * $x * (12e-6 - 4e-6 * $x)}] 1e-12] [near $pole [expr {40e3 + 700e3 * $x - 300e3 * $x * $x}] 1e-6]
+} -result {1 1}
+
+test lag-unpaired {an offset without its partner of opposite sign fails} -body {
+    model_fit::boost_lag [lag_tables 2 12e-6 -2e-6 {40e3 700e3 -300e3} {-0.2 -0.1 0 0.1 0.2 0.25 0.3 0.35}] re_gm1 im_gm1 0.35
+} -returnCodes error -match glob -result {*offset 0.25 V has no partner*}
+
+test lag-no-zero {tables without zero offset fail} -body {
+    model_fit::boost_lag [lag_tables 2 12e-6 -2e-6 {40e3 700e3 -300e3} {-0.2 -0.1 0.1 0.2}] re_gm1 im_gm1 0.35
+} -returnCodes error -match glob -result {no AC table at zero offset}
+
+test lag-few {two pairs of offsets are too few} -body {
+    model_fit::boost_lag [lag_tables 2 12e-6 -2e-6 {40e3 700e3 -300e3} {-0.2 -0.1 0 0.1 0.2}] re_gm1 im_gm1 0.35
+} -returnCodes error -match glob -result {2 pairs of offsets are too few*}
+
+test lag-column {tables without the real part fail} -body {
+    model_fit::boost_lag [lag_tables 2 12e-6 -2e-6 {40e3 700e3 -300e3}] re_gm2 im_gm1 0.35
+} -returnCodes error -match glob -result {no vector 're_gm2'*}
+
+test lag-frequencies {tables at other frequencies fail} -body {
+    set tables [lag_tables 2 12e-6 -2e-6 {40e3 700e3 -300e3}]
+    set table [lindex $tables end]
+    dict set table frequency [lreplace [dict get $table frequency] 0 0 999.0]
+    lset tables end $table
+    model_fit::boost_lag $tables re_gm1 im_gm1 0.35
+} -returnCodes error -match glob -result {*other frequencies than the first}
+
+test lag-wrong-sign {a transadmittance of the wrong sign fails} -body {
+    set tables {}
+    foreach {v table} [lag_tables 2 12e-6 -2e-6 {40e3 700e3 -300e3}] {
+        dict set table re_gm1 [lmap y [dict get $table re_gm1] {expr {-$y}}]
+        dict set table im_gm1 [lmap y [dict get $table im_gm1] {expr {-$y}}]
+        lappend tables $v $table
+    }
+    model_fit::boost_lag $tables re_gm1 im_gm1 0.35
+} -returnCodes error -match glob -result {*wrong sign or no gain}
+
+test lag-garbled {an AC table of the lag with a value that is no number fails} -body {
+    measure::read_table [file join $cases model_ac_lag_garbled.txt]
+} -returnCodes error -match glob -result {*line 4: '2.9715e-05.1' is not a number}
+
+test weighted-fit {a weighted quadratic through exact points reads back} -body {
+    set rows [lmap x {0 0.25 0.5 0.75 1} {list 1 $x [expr {$x * $x}]}]
+    set values [lmap x {0 0.25 0.5 0.75 1} {expr {40e3 + 700e3 * $x - 300e3 * $x * $x}}]
+    lmap c [model_fit::weighted_fit $rows $values {1 2 3 4 5}] {format %.6g $c}
+} -result {40000 700000 -300000}
+
+test weighted-fit-singular {points at one state do not determine a line} -body {
+    model_fit::weighted_fit {{1 0.5} {1 0.5} {1 0.5}} {1 2 3} {1 1 1}
+} -returnCodes error -match glob -result {*do not determine*}
+
 # values echoed by a deck
 test echoed-good {echoed values read by name} -body {
     model_fit::echoed "op vcm = 1.08\nop ibn_gm1 = 1.10557E-06\n" {ibn_gm1 vcm}
