@@ -189,6 +189,12 @@ set common [dict create \
 set cases [list {*}$otas gm3_test]
 set charge_offsets {-0.2 0 0.2}
 set charge_frequency 1e4
+# AC at input offsets in 50 mV steps over the fitted range, for the even
+# charge and the boost's lag
+set offsets {}
+for {set millivolts [expr {-round(1000 * $span)}]} {$millivolts <= round(1000 * $span)} {incr millivolts 50} {
+    lappend offsets [expr {$millivolts / 1000.0}]
+}
 proc charge_file {offset} {
     format ac_%dmv.txt [expr {round(1000 * $offset)}]
 }
@@ -273,16 +279,16 @@ lappend control "alter vdm acmag=0" "alter vout acmag=1" "ac lin 1 1e6 1e6"
 foreach case $cases {
     lappend control "let cout_$case = abs(imag(i(vop_$case))) / (2 * pi * 1e6 * 0.5)" "echo op cout_$case = \$&cout_$case"
 }
-# transadmittance at input offsets, for the even charge
+# transadmittance at input offsets, for the even charge and the boost's lag
 # The 10 kHz point is the second harmonic of the 5 kHz tone. The 1 MHz point
 # shows the charge's roll-off and is not fitted.
 lappend control "alter vout acmag=0" "alter vdm acmag=1"
-foreach offset $charge_offsets {
-    lappend control "alter vdm dc = $offset" "ac dec 1 $charge_frequency 1e6"
+foreach offset $offsets {
+    lappend control "alter vdm dc = $offset" "ac dec 4 1e3 1e7"
     set vectors {}
     foreach case $cases {
-        lappend control "let im_$case = imag(i(vop_$case) - i(von_$case))"
-        lappend vectors im_$case
+        lappend control "let re_$case = real(i(vop_$case) - i(von_$case))" "let im_$case = imag(i(vop_$case) - i(von_$case))"
+        lappend vectors re_$case im_$case
     }
     lappend control "wrdata [charge_file $offset] [join $vectors]"
 }
@@ -301,9 +307,17 @@ set measured [model_fit::echoed $output $names]
 foreach name {sweep output output_high output_low common_high common_low} {
     set tables($name) [measure::read_table [file join $folder $name.txt]]
 }
+set ac_tables {}
+foreach offset $offsets {
+    lappend ac_tables $offset [measure::read_table [file join $folder [charge_file $offset]]]
+}
 set charge_tables {}
 foreach offset $charge_offsets {
-    lappend charge_tables $offset [measure::read_table [file join $folder [charge_file $offset]]]
+    set index [lsearch -exact -real $offsets $offset]
+    if {$index < 0} {
+        error "no AC table at the even charge's offset $offset V"
+    }
+    lappend charge_tables $offset [lindex $ac_tables [expr {2 * $index + 1}]]
 }
 set fits {}
 foreach case $cases {
@@ -343,6 +357,9 @@ foreach case $cases {
     dict set fit ke [model_fit::even_charge $charge_tables im_$case $charge_frequency]
     dict set fit ke_1mhz [model_fit::even_charge $charge_tables im_$case 1e6]
     dict set fit thd [model_fit::curve_thd $coefficients $model_fit::full_scale]
+    if {$case ne "gm3_test"} {
+        dict set fit lag [model_fit::boost_lag $ac_tables re_$case im_$case $span]
+    }
     dict set fits $case $fit
 }
 
@@ -359,6 +376,16 @@ foreach ota $otas {
     measure::figure ${ota}_thd_db [dict get $fit thd] %.2f
     measure::figure ${ota}_ke_ff_per_v [expr {[dict get $fit ke] * 1e15}] %.2f
     puts "fit: $ota even charge [format %.2f [expr {[dict get $fit ke_1mhz] * 1e15}]] fF/V from the 1 MHz point"
+    set lag [dict get $fit lag]
+    lassign [model_fit::lag_figures $lag $model_fit::full_scale $span] share pole
+    measure::figure ${ota}_lag_stages [dict get $lag stages] %d
+    measure::figure ${ota}_lag_share_us [expr {$share * 1e6}] %.3f
+    measure::figure ${ota}_lag_pole_khz [expr {$pole / 1e3}] %.1f
+    foreach point [dict get $lag points] {
+        puts [format "fit: %s lag at %+.0f mV, share %.3f uS, pole %.1f kHz" $ota \
+            [expr {1000 * [dict get $point offset]}] [expr {[dict get $point share] * 1e6}] [expr {[dict get $point pole] / 1e3}]]
+    }
+    puts [format "fit: %s lag explains %.4f of the spread of the transadmittance" $ota [dict get $lag explained]]
 }
 set test_fit [dict get $fits gm3_test]
 measure::figure gm3_test_gm_us [expr {[dict get $test_fit gm] * 1e6}] %.4f
@@ -382,6 +409,11 @@ foreach ota $otas {
         lappend line [format "%s=%.8e" $name [dict get $fit $name]]
     }
     lappend line [format "kt=%.8e" [dict get $test ke]]
+    set lag [dict get $fit lag]
+    lappend line [format "stages=%d" [dict get $lag stages]]
+    foreach name {pole0 pole1 pole2 share1 share2} {
+        lappend line [format "%s=%.8e" $name [dict get $lag $name]]
+    }
     lappend words [join $line] [format "ibias=%.6e vibn=%.6f vibp=%.6f" \
         [dict get $op ibn_$ota] [dict get $op vibn_$ota] [dict get $op vibp_$ota]]
     lappend cards [join $words "\n+ "]
@@ -399,15 +431,15 @@ proc sources {peak frequency} {
         "vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})" \
         "vtest test_source 0 0"
 }
-proc transient {name stop step} {
+proc transient {name stop step {print 20n}} {
     list ".control" "set num_threads=1" "option reltol=1e-4" "save v(outp) v(outn)" \
-        "tran 20n $stop 0 $step" "let output = v(outp) - v(outn)" \
+        "tran $print $stop 0 $step" "let output = v(outp) - v(outn)" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $name.txt output" ".endc"
 }
-proc model_filter {name peak frequency stop step} {
+proc model_filter {name peak frequency stop step {print 20n}} {
     simulate $name [filter_deck "gigquad distortion, model OTAs, clock held" $::model_path \
         [concat [list ".include [file join $::folder ota_models.spice]"] [sources $peak $frequency]] \
-        [linsert [transient $name $stop $step] 1 "pre_osdi $::osdi"]]
+        [linsert [transient $name $stop $step $print] 1 "pre_osdi $::osdi"]]
 }
 proc distortion {name frequency start stop} {
     set table [measure::read_table [file join $::folder $name.txt]]
@@ -460,3 +492,19 @@ set model [distortion filter_model 5e3 200e-6 400e-6]
 measure::figure thd_transistor_db $transistor %.2f
 measure::figure thd_model_db $model %.2f
 measure::figure thd_error_db [expr {abs($model - $transistor)}] %.2f
+
+# The same at 50 kHz, as the thd_50k bench runs it: five periods from the
+# operating point, of which the last two are measured.
+set tone 50e3
+set stop [format %.9g [expr {5 / $tone}]]
+set step [format %.6g [expr {0.5 / (1000 * $tone)}]]
+set print [format %.6g [expr {0.25 / (1000 * $tone)}]]
+set start [expr {3 / $tone}]
+simulate filter_transistor_50k [filter_deck "gigquad distortion at 50 kHz, extracted OTAs, clock held" \
+    [file join $root netlist biquad.spice] [sources 0.3 $tone] [transient filter_transistor_50k $stop $step $print]]
+model_filter filter_model_50k 0.3 $tone $stop $step $print
+set transistor [distortion filter_transistor_50k $tone $start $stop]
+set model [distortion filter_model_50k $tone $start $stop]
+measure::figure thd_transistor_50k_db $transistor %.2f
+measure::figure thd_model_50k_db $model %.2f
+measure::figure thd_error_50k_db [expr {abs($model - $transistor)}] %.2f
