@@ -211,12 +211,15 @@ set lines [list "* OTA sweeps at the filter's operating point" \
     "vdm drive 0 dc 0 ac 0" "vout output_drive 0 dc 0 ac 0" \
     "vinput_shift input_shift 0 0" "voutput_shift output_shift 0 0" \
     "vvcm vcm_pin 0 [dict get $op vcm]"]
-foreach case $cases {
+# One OTA's fixture: its inputs driven about its own common mode, its outputs
+# held at theirs through 1 Ohm and metered, and its bias and supply, with the
+# given instance line.
+proc fixture {case instance} {
     set ota [lindex [split $case _] 0]
-    lassign [dict get $common $ota] input_common output_common
-    lassign [dict get $bias $case] ibn ibp
-    set adapt [expr {$case eq "gm3_test" ? $vdd : 0}]
-    lappend lines "* $case" \
+    lassign [dict get $::common $ota] input_common output_common
+    lassign [dict get $::bias $case] ibn ibp
+    set adapt [expr {$case eq "gm3_test" ? $::vdd : 0}]
+    list "* $case" \
         "vsupply_$case supply_$case 0 {vdd}" \
         "vin_$case input_common_$case input_shift $input_common" \
         "einp_$case inp_$case input_common_$case drive 0 0.5" \
@@ -231,7 +234,10 @@ foreach case $cases {
         "ibn_$case 0 ibn_$case $ibn" \
         "ibp_$case ibp_$case 0 $ibp" \
         "vadapt_$case adapt_$case 0 $adapt" \
-        "x$case inp_$case inn_$case outp_$case outn_$case outp_$case outn_$case vcm_pin ibn_$case ibp_$case adapt_$case supply_$case 0 ota"
+        [format $instance "inp_$case inn_$case outp_$case outn_$case outp_$case outn_$case vcm_pin ibn_$case ibp_$case adapt_$case supply_$case 0"]
+}
+foreach case $cases {
+    lappend lines {*}[fixture $case "x$case %s ota"]
 }
 
 # Each sweep writes, for every OTA, its differential and common-mode
@@ -419,6 +425,46 @@ foreach ota $otas {
     lappend cards [join $words "\n+ "]
 }
 write_file [file join $folder ota_models.spice] "[join $cards \n]\n"
+
+# The model's own transadmittance at the full-scale offsets, against the fit,
+# so that the model carries the lag that the fit gives.
+set peak $model_fit::full_scale
+set lines [list "* model OTAs in the sweeps' fixture" ".param vdd=$vdd" \
+    ".include [file join $folder ota_models.spice]" \
+    "vdm drive 0 dc 0 ac 1" "vout output_drive 0 dc 0 ac 0" \
+    "vinput_shift input_shift 0 0" "voutput_shift output_shift 0 0" \
+    "vvcm vcm_pin 0 [dict get $op vcm]"]
+foreach ota $otas {
+    lappend lines {*}[fixture $ota "n$ota %s ota_$ota"]
+}
+set control [list ".control" "pre_osdi $osdi" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"]
+foreach offset [list -$peak $peak] {
+    lappend control "alter vdm dc = $offset" "ac dec 4 1e3 1e7"
+    set vectors {}
+    foreach ota $otas {
+        lappend control "let re_$ota = real(i(vop_$ota) - i(von_$ota))" "let im_$ota = imag(i(vop_$ota) - i(von_$ota))"
+        lappend vectors re_$ota im_$ota
+    }
+    lappend control "wrdata [file join $folder [format check_%dmv.txt [expr {round(1000 * $offset)}]]] [join $vectors]"
+}
+simulate model_check [join [concat $lines $control [list ".endc" ".end" ""]] \n]
+foreach ota $otas {
+    set fit [dict get $fits $ota]
+    set up [measure::read_table [file join $folder [format check_%dmv.txt [expr {round(1000 * $peak)}]]]]
+    set down [measure::read_table [file join $folder [format check_%dmv.txt [expr {-round(1000 * $peak)}]]]]
+    set ys {}
+    foreach a_re [measure::column $up re_$ota] a_im [measure::column $up im_$ota] \
+            b_re [measure::column $down re_$ota] b_im [measure::column $down im_$ota] {
+        lappend ys [list [expr {0.5 * ($a_re + $b_re)}] [expr {0.5 * ($a_im + $b_im)}]]
+    }
+    set slope [model_fit::slope [dict get $fit coefficients] $peak]
+    set difference [model_fit::lag_check [measure::column $up frequency] $ys $slope [dict get $fit lag] $peak $span]
+    puts [format "check: %s model transadmittance within %.3f%% of the fit at +/-%.0f mV" $ota \
+        [expr {100 * $difference / $slope}] [expr {1000 * $peak}]]
+    if {$difference > 1e-3 * $slope} {
+        error "the model of $ota departs [format %.3f%% [expr {100 * $difference / $slope}]] from its fitted transadmittance at +/-$peak V"
+    }
+}
 set model_path [biquad biquad_model modelled]
 if {$mode eq "fit"} {
     exit 0

@@ -92,6 +92,16 @@ proc model_fit::evaluate {coefficients x} {
     return $sum
 }
 
+proc model_fit::slope {coefficients x} {
+    set sum 0.0
+    set k [expr {[llength $coefficients] - 1}]
+    foreach c [lreverse [lrange $coefficients 1 end]] {
+        set sum [expr {$sum * $x + $k * $c}]
+        incr k -1
+    }
+    return $sum
+}
+
 # The sweep as voltage and current lists, checked to rise through the
 # fitted range and past it at both ends.
 proc model_fit::sweep {table voltage_name current_name span} {
@@ -463,15 +473,15 @@ proc model_fit::lag_data {tables real_name imaginary_name} {
 # x = (v/span)^2 behind the squared input. At an offset v the lag of a share
 # s1 + s2 (x + s) per volt of input removes 2x (s1 + 2 s2 x) of the Gm,
 # through one stage or two equal stages at the pole that the state x gives.
-# The stages that fit the offsets better, with the same count of parameters,
-# are kept. The pole is fitted as a polynomial of the state of at most second
+# Of the stage counts in choices, the one that fits the offsets better, with
+# the same count of parameters, is kept. The pole is fitted as a polynomial of the state of at most second
 # order, in relative error, and must stay positive over the whole state.
 # A lag that explains less than three quarters of the responses' spread
 # about their Gm is not resolved, and the model then carries none.
-proc model_fit::boost_lag {tables real_name imaginary_name span} {
+proc model_fit::boost_lag {tables real_name imaginary_name span {choices {1 2}}} {
     lassign [model_fit::lag_data $tables $real_name $imaginary_name] frequencies pairs
     set best ""
-    foreach stages {1 2} {
+    foreach stages $choices {
         set points {}
         set total 0.0
         foreach {offset ys} $pairs {
@@ -557,4 +567,18 @@ proc model_fit::lag_figures {lag v span} {
     set share [expr {2 * $x * ([dict get $lag share1] + 2 * [dict get $lag share2] * $x)}]
     set pole [model_fit::evaluate [list [dict get $lag pole0] [dict get $lag pole1] [dict get $lag pole2]] $x]
     return [list $share $pole]
+}
+
+# Largest difference between a transadmittance ys (real and imaginary pairs)
+# at the frequencies and that of the fitted lag at an input v about the DC
+# slope, in siemens.
+proc model_fit::lag_check {frequencies ys slope lag v span} {
+    lassign [model_fit::lag_figures $lag $v $span] share pole
+    set stages [dict get $lag stages]
+    set largest 0.0
+    foreach f $frequencies y $ys {
+        lassign [model_fit::lag_shape $f $pole $stages] shape_re shape_im
+        set largest [expr {max($largest, hypot([lindex $y 0] - $slope - $share * $shape_re, [lindex $y 1] - $share * $shape_im))}]
+    }
+    return $largest
 }

@@ -307,6 +307,10 @@ test lag-one-stage {one stage of a known pole and share reads back} -body {
         1 {8e-6 1e-6} {20e3 300e3 0}
 } -result {}
 
+test lag-choices {two stages held to one stage give one stage} -body {
+    dict get [model_fit::boost_lag [lag_tables 2 12e-6 -2e-6 {40e3 700e3 -300e3}] re_gm1 im_gm1 0.35 {1}] stages
+} -result 1
+
 test lag-sign {a share that raises the Gm with frequency reads negative} -body {
     lag_misses [model_fit::boost_lag [lag_tables 1 -8e-6 0 {2e6 0 0}] re_gm1 im_gm1 0.35] \
         1 {-8e-6 0} {2e6 0 0}
@@ -366,6 +370,42 @@ test lag-wrong-sign {a transadmittance of the wrong sign fails} -body {
 test lag-garbled {an AC table of the lag with a value that is no number fails} -body {
     measure::read_table [file join $cases model_ac_lag_garbled.txt]
 } -returnCodes error -match glob -result {*line 4: '2.9715e-05.1' is not a number}
+
+test slope-known {the slope of the known curve at 300 mV} -body {
+    set expected [expr {30e-6 + 2 * 2e-7 * 0.3 - 3 * 40e-6 * 0.09 - 4 * 3e-7 * 0.027 + 5 * 60e-6 * 0.0081 - 7 * 200e-6 * 0.3 ** 6 + 9 * 300e-6 * 0.3 ** 8}]
+    near [model_fit::slope $known 0.3] $expected 1e-15
+} -result 1
+
+# the model's transadmittance at +/-300 mV against the fitted lag
+proc check_points {lag slope {scale 1.0}} {
+    lassign [model_fit::lag_figures $lag 0.3 0.35] share pole
+    set frequencies {}
+    set ys {}
+    for {set k 12} {$k <= 28} {incr k} {
+        set f [expr {10 ** ($k / 4.0)}]
+        lassign [model_fit::lag_shape $f [expr {$scale * $pole}] [dict get $lag stages]] shape_re shape_im
+        lappend frequencies $f
+        lappend ys [list [expr {$slope + $share * $shape_re}] [expr {$share * $shape_im}]]
+    }
+    list $frequencies $ys
+}
+set check_lag [dict create stages 2 share1 12e-6 share2 -2e-6 pole0 40e3 pole1 700e3 pole2 -300e3]
+
+test lag-check-same {a model that carries the fitted lag departs from it by nothing} -body {
+    lassign [check_points $check_lag 28e-6] frequencies ys
+    expr {[model_fit::lag_check $frequencies $ys 28e-6 $check_lag 0.3 0.35] < 1e-15}
+} -result 1
+
+test lag-check-pole {a model whose pole is twice the fitted one departs by over 1% of its Gm} -body {
+    lassign [check_points $check_lag 28e-6 2.0] frequencies ys
+    expr {[model_fit::lag_check $frequencies $ys 28e-6 $check_lag 0.3 0.35] > 0.01 * 28e-6}
+} -result 1
+
+test lag-check-sign {a model whose share has the other sign departs by over 1% of its Gm} -body {
+    set negative [dict merge $check_lag {share1 -12e-6 share2 2e-6}]
+    lassign [check_points $negative 28e-6] frequencies ys
+    expr {[model_fit::lag_check $frequencies $ys 28e-6 $check_lag 0.3 0.35] > 0.01 * 28e-6}
+} -result 1
 
 test weighted-fit {a weighted quadratic through exact points reads back} -body {
     set rows [lmap x {0 0.25 0.5 0.75 1} {list 1 $x [expr {$x * $x}]}]
