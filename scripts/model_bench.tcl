@@ -457,8 +457,8 @@ foreach ota $otas {
             b_re [measure::column $down re_$ota] b_im [measure::column $down im_$ota] {
         lappend ys [list [expr {0.5 * ($a_re + $b_re)}] [expr {0.5 * ($a_im + $b_im)}]]
     }
-    set slope [model_fit::slope [dict get $fit coefficients] $peak]
-    set difference [model_fit::lag_check [measure::column $up frequency] $ys $slope [dict get $fit lag] $peak $span]
+    lassign [model_fit::lag_check [measure::column $up frequency] $ys [dict get $fit coefficients] [dict get $fit lag] $peak $span] \
+        difference slope
     puts [format "check: %s model transadmittance within %.3f%% of the fit at +/-%.0f mV" $ota \
         [expr {100 * $difference / $slope}] [expr {1000 * $peak}]]
     if {$difference > 1e-3 * $slope} {

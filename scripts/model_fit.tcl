@@ -569,10 +569,13 @@ proc model_fit::lag_figures {lag v span} {
     return [list $share $pole]
 }
 
-# Largest difference between a transadmittance ys (real and imaginary pairs)
-# at the frequencies and that of the fitted lag at an input v about the DC
-# slope, in siemens.
-proc model_fit::lag_check {frequencies ys slope lag v span} {
+# Largest difference between a transadmittance ys (real and imaginary pairs),
+# even in the input, at the frequencies and that of the curve and the fitted
+# lag at an input v, and the curve's slope there, both in siemens. The slope
+# is taken even in the input too, since an even part of the curve adds odd
+# parts to its slope.
+proc model_fit::lag_check {frequencies ys coefficients lag v span} {
+    set slope [expr {0.5 * ([model_fit::slope $coefficients $v] + [model_fit::slope $coefficients [expr {-$v}]])}]
     lassign [model_fit::lag_figures $lag $v $span] share pole
     set stages [dict get $lag stages]
     set largest 0.0
@@ -580,5 +583,5 @@ proc model_fit::lag_check {frequencies ys slope lag v span} {
         lassign [model_fit::lag_shape $f $pole $stages] shape_re shape_im
         set largest [expr {max($largest, hypot([lindex $y 0] - $slope - $share * $shape_re, [lindex $y 1] - $share * $shape_im))}]
     }
-    return $largest
+    return [list $largest $slope]
 }

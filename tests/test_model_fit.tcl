@@ -376,8 +376,10 @@ test slope-known {the slope of the known curve at 300 mV} -body {
     near [model_fit::slope $known 0.3] $expected 1e-15
 } -result 1
 
-# the model's transadmittance at +/-300 mV against the fitted lag
-proc check_points {lag slope {scale 1.0}} {
+# the model's transadmittance at +/-300 mV, even in the input, against the
+# curve and the fitted lag
+proc check_points {coefficients lag {scale 1.0}} {
+    set slope [expr {0.5 * ([model_fit::slope $coefficients 0.3] + [model_fit::slope $coefficients -0.3])}]
     lassign [model_fit::lag_figures $lag 0.3 0.35] share pole
     set frequencies {}
     set ys {}
@@ -392,19 +394,28 @@ proc check_points {lag slope {scale 1.0}} {
 set check_lag [dict create stages 2 share1 12e-6 share2 -2e-6 pole0 40e3 pole1 700e3 pole2 -300e3]
 
 test lag-check-same {a model that carries the fitted lag departs from it by nothing} -body {
-    lassign [check_points $check_lag 28e-6] frequencies ys
-    expr {[model_fit::lag_check $frequencies $ys 28e-6 $check_lag 0.3 0.35] < 1e-15}
+    lassign [check_points $known $check_lag] frequencies ys
+    lassign [model_fit::lag_check $frequencies $ys $known $check_lag 0.3 0.35] difference slope
+    list [expr {$difference < 1e-15}] [near $slope [expr {0.5 * ([model_fit::slope $known 0.3] + [model_fit::slope $known -0.3])}] 1e-15]
+} -result {1 1}
+
+test lag-check-even {a curve with a strong even part is checked against its even slope} -body {
+    set curve [lreplace $known 2 2 2e-5]
+    lassign [check_points $curve $check_lag] frequencies ys
+    lassign [model_fit::lag_check $frequencies $ys $curve $check_lag 0.3 0.35] difference slope
+    expr {$difference < 1e-15 && abs($slope - [model_fit::slope $curve 0.3]) > 1e-6}
 } -result 1
 
 test lag-check-pole {a model whose pole is twice the fitted one departs by over 1% of its Gm} -body {
-    lassign [check_points $check_lag 28e-6 2.0] frequencies ys
-    expr {[model_fit::lag_check $frequencies $ys 28e-6 $check_lag 0.3 0.35] > 0.01 * 28e-6}
+    lassign [check_points $known $check_lag 2.0] frequencies ys
+    lassign [model_fit::lag_check $frequencies $ys $known $check_lag 0.3 0.35] difference slope
+    expr {$difference > 0.01 * $slope}
 } -result 1
 
 test lag-check-sign {a model whose share has the other sign departs by over 1% of its Gm} -body {
-    set negative [dict merge $check_lag {share1 -12e-6 share2 2e-6}]
-    lassign [check_points $negative 28e-6] frequencies ys
-    expr {[model_fit::lag_check $frequencies $ys 28e-6 $check_lag 0.3 0.35] > 0.01 * 28e-6}
+    lassign [check_points $known [dict merge $check_lag {share1 -12e-6 share2 2e-6}]] frequencies ys
+    lassign [model_fit::lag_check $frequencies $ys $known $check_lag 0.3 0.35] difference slope
+    expr {$difference > 0.01 * $slope}
 } -result 1
 
 test weighted-fit {a weighted quadratic through exact points reads back} -body {
