@@ -182,12 +182,12 @@ their tests in tests/test_logic_checks.tcl.
 Results
 -------
 
-The run ``signoff sim signoff/gigquad.toml logic --corner tt``, with the
-model fitted to the extracted OTA in the same run, made 69 checks and gave
-``failures = 0`` and ``unknown_outputs = 0``. Every check passed. The model
-filter's cutoff was 471.8 kHz, 3% under the 488.0 kHz of the extracted
-filter in the sign-off run. The bench took 4.8 minutes of CPU, the fit
-included.
+The run ``signoff sim signoff/gigquad.toml logic``, with the model fitted to
+the extracted OTA in the same run and carrying the boost's lag, made 69
+checks and gave ``failures = 0`` and ``unknown_outputs = 0``. Every check
+passed. The model filter's cutoff was 453.9 kHz, 3.7% under the 471.2 kHz
+of the extracted filter (``signoff sim signoff/gigquad.toml ac --corner
+tt``). The bench took 4.1 minutes of CPU, the fit included.
 
 .. list-table::
    :header-rows: 1
@@ -199,11 +199,11 @@ included.
    * - entry
      - 1 MHz
      - NORMAL, ARMED, REVERSED, KICKED
-     - steady 7.1 us after TEST, 486.4 kHz, 1.031 of the cutoff
+     - steady 7.2 us after TEST, 453.7 kHz, 1.000 of the cutoff
    * - exit
      - 1 MHz
      - KICKED, RELEASED, NORMAL
-     - outputs within 20 mV of VCM 0.3 us after NORMAL
+     - outputs within 20 mV of VCM 1.2 us after NORMAL
    * - TEST pulse between clock edges
      - 1 MHz
      - NORMAL
@@ -215,32 +215,32 @@ included.
    * - TEST low for a clock during entry
      - 1 MHz
      - NORMAL, ARMED, RELEASED, ARMED, REVERSED, KICKED
-     - steady 5.0 us after the last TEST rise, 486.0 kHz, 1.030
+     - steady 5.1 us after the last TEST rise, 454.9 kHz, 1.002
    * - reset in test mode
      - 1 MHz
      - KICKED, NORMAL
-     - outputs move 1.62 ns after RST_N falls, within 20 mV of VCM 0.8 us
+     - outputs move 1.63 ns after RST_N falls, within 20 mV of VCM 1.0 us
        after NORMAL
    * - TEST raised in reset
      - 1 MHz
      - NORMAL, ARMED, REVERSED, KICKED
-     - steady 7.1 us after the release, 486.7 kHz, 1.032
+     - steady 7.2 us after the release, 453.5 kHz, 0.999
    * - entry
      - 0.5 MHz
      - NORMAL, ARMED, REVERSED, KICKED
-     - steady 11.6 us after TEST, 486.4 kHz, 1.031
+     - steady 11.7 us after TEST, 454.1 kHz, 1.001
    * - exit
      - 0.5 MHz
      - KICKED, RELEASED, NORMAL
-     - outputs within 20 mV of VCM 1.2 us after NORMAL
+     - outputs within 20 mV of VCM 1.1 us after NORMAL
    * - entry
      - 4 MHz
      - NORMAL, ARMED, REVERSED, KICKED
-     - steady 3.7 us after TEST, 486.5 kHz, 1.031
+     - steady 3.8 us after TEST, 454.2 kHz, 1.001
    * - exit
      - 4 MHz
      - KICKED, RELEASED, NORMAL
-     - outputs within 20 mV of VCM 1.3 us after NORMAL
+     - outputs within 20 mV of VCM 0.8 us after NORMAL
 
 OSC_OUT turns steady within a few periods of the kick, while the
 oscillation is still growing, because the comparator needs only a few
