@@ -195,7 +195,7 @@ set offsets {}
 for {set millivolts [expr {-round(1000 * $span)}]} {$millivolts <= round(1000 * $span)} {incr millivolts 50} {
     lappend offsets [expr {$millivolts / 1000.0}]
 }
-proc charge_file {offset} {
+proc ac_file {offset} {
     format ac_%dmv.txt [expr {round(1000 * $offset)}]
 }
 set bias {}
@@ -296,7 +296,7 @@ foreach offset $offsets {
         lappend control "let re_$case = real(i(vop_$case) - i(von_$case))" "let im_$case = imag(i(vop_$case) - i(von_$case))"
         lappend vectors re_$case im_$case
     }
-    lappend control "wrdata [charge_file $offset] [join $vectors]"
+    lappend control "wrdata [ac_file $offset] [join $vectors]"
 }
 lappend control "alter vdm dc = 0" "alter vdm acmag=0"
 lappend control ".endc" ".end" ""
@@ -315,7 +315,7 @@ foreach name {sweep output output_high output_low common_high common_low} {
 }
 set ac_tables {}
 foreach offset $offsets {
-    lappend ac_tables $offset [measure::read_table [file join $folder [charge_file $offset]]]
+    lappend ac_tables $offset [measure::read_table [file join $folder [ac_file $offset]]]
 }
 set charge_tables {}
 foreach offset $charge_offsets {
