@@ -308,9 +308,11 @@ The OTA's Verilog-A model (model/ota.va, compiled by OpenVAF) holds each
 OTA's differential output current as a ninth-order polynomial of its input,
 fitted at each corner from DC sweeps of the four extracted OTAs in place,
 with the output conductance, the common-mode loop, the bias pins and the
-capacitances around it. The model note (doc/model.rst) gives its equations
-and fit. The ``model`` bench fits it and runs the filter with the extracted
-OTAs and with the models, at 600 mVpp and 5 kHz with the clock held.
+capacitances around it, and the lag of the sense stage's boost as one or two
+stages of a continuous-time state fitted from AC at input offsets. The model
+note (doc/model.rst) gives its equations and fit. The ``model`` bench fits
+it and runs the filter with the extracted OTAs and with the models, at
+600 mVpp with the clock held, at 5 kHz and at 50 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +347,15 @@ the schematic OTA (``make schematic_model``), the model gives -71.57, -69.24
 and -70.92 dB against -71.44, -68.48 and -72.68 dB for the transistors, an
 error of 0.13, 0.76 and 1.76 dB at tt, ss_cold and ff_hot. The schematic OTA
 has no second harmonic, so its fit carries no even charge.
+
+At 50 kHz the model bench (``signoff sim signoff/gigquad.toml model
+--corner CORNER``, extracted OTA) gave the model filter -26.57, -31.24 and
+-22.46 dB against -15.57, -19.19 and -13.46 dB for the transistors at tt,
+ss_cold and ff_hot, an error of 11.00, 12.05 and 9.00 dB against the row
+model_thd_50k's 3 dB, which stands in signoff/pending. The model carries the
+boost's lag in the differential current, but not the common-mode pulses
+that the lagging fold copies drive, which pull node B's common mode 255 mV
+down at each peak at tt (the model note).
 
 Sign-off rows
 -------------
@@ -408,12 +419,13 @@ against an ideal second-order Butterworth response at 500 kHz.
 
 THD against amplitude and frequency comes from the model filter, fitted at
 each corner (``make curves``). Above 700 mVpp the input leaves the fitted
-range and the model continues along the slope at its edge. The curves
-rest on the model alone and were not compared with the transistors away
-from 600 mVpp and 5 kHz. Above 20 kHz they overstate the THD, because the
-extracted OTA's even charge falls off there in AC while the model's does
-not (the model note), so the points at 100 and 200 kHz near -40 dB are the
-model's and not the filter's.
+range and the model continues along the slope at its edge. The model follows
+the boost's lag in its differential current, and the transistor filter's
+points at 5, 20, 50, 100 and 200 kHz lie beside it. From 20 kHz up the
+model's curve understates the THD, by 6.6 dB at 20 kHz and 11.0 dB at
+50 kHz at tt (``make build/curves/tt.log`` against the extracted filter),
+because the lagging boost also drives common-mode pulses that the model
+does not carry (the model note).
 
 .. image:: plots/test_mode.png
 
