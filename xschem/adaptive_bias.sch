@@ -4,140 +4,120 @@ K {}
 V {}
 S {}
 E {}
-C {devices/ipin.sym} -1400 -600 0 0 {name=p1 lab=INP}
-C {devices/ipin.sym} -1400 -560 0 0 {name=p2 lab=INN}
-C {devices/opin.sym} -1400 -520 0 0 {name=p3 lab=BOOST}
-C {devices/iopin.sym} -1400 -480 0 0 {name=p4 lab=IBN}
-C {devices/ipin.sym} -1400 -440 0 0 {name=p5 lab=ADAPT_OFF}
-C {devices/iopin.sym} -1400 -400 0 0 {name=p6 lab=VDD}
-C {devices/iopin.sym} -1400 -360 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -600 0 0 {name=M1 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -280 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -320 -600 0 1 {name=l2 sig_type=std_logic lab=ADAPT_OFF}
-C {devices/lab_pin.sym} -280 -570 0 0 {name=l3 sig_type=std_logic lab=supply_p}
-C {devices/lab_pin.sym} -280 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {opens in test mode, wide for a small drop at 1.62 V} -260 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -400 0 0 {name=M2 L=16 W=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -480 -430 0 0 {name=l5 sig_type=std_logic lab=supply_p}
-C {devices/lab_pin.sym} -520 -400 0 1 {name=l6 sig_type=std_logic lab=mirror_p}
-C {devices/lab_pin.sym} -480 -370 0 0 {name=l7 sig_type=std_logic lab=mirror_p}
-C {devices/lab_pin.sym} -480 -400 0 0 {name=l8 sig_type=std_logic lab=VDD}
-T {sense diode, long and four units for matching} -460 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -400 0 0 {name=M3 L=16 W=2.2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -280 -430 0 0 {name=l9 sig_type=std_logic lab=supply_p}
-C {devices/lab_pin.sym} -320 -400 0 1 {name=l10 sig_type=std_logic lab=mirror_p}
-C {devices/lab_pin.sym} -280 -370 0 0 {name=l11 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} -280 -400 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {copy 1.1 to the boost diode sets the boost slope} -260 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -400 0 0 {name=M4 L=16 W=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -680 -430 0 0 {name=l13 sig_type=std_logic lab=supply_p}
-C {devices/lab_pin.sym} -720 -400 0 1 {name=l14 sig_type=std_logic lab=mirror_p}
-C {devices/lab_pin.sym} -680 -370 0 0 {name=l15 sig_type=std_logic lab=return_p}
-C {devices/lab_pin.sym} -680 -400 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {copy of the own sense current for its return} -660 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -500 -100 0 0 {name=M5 L=8 W=1.2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -480 -130 0 0 {name=l17 sig_type=std_logic lab=mirror_p}
-C {devices/lab_pin.sym} -520 -100 0 1 {name=l18 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} -480 -70 0 0 {name=l19 sig_type=std_logic lab=resistor_p}
-C {devices/lab_pin.sym} -480 -100 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {sense device, W sets the onset of the boost, two units for a common centroid} -460 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -500 100 0 0 {name=R1 W=1 L=330 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -500 70 0 0 {name=l21 sig_type=std_logic lab=resistor_p}
-C {devices/lab_pin.sym} -500 130 0 0 {name=l22 sig_type=std_logic lab=shift_p}
-C {devices/lab_pin.sym} -520 100 0 1 {name=l23 sig_type=std_logic lab=VSS}
-T {3.2 x the pair resistor in the same width, so the boost slope follows it} -460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -900 -100 0 0 {name=M6 L=2 W=6 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} -880 -130 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} -920 -100 0 1 {name=l25 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} -880 -70 0 0 {name=l26 sig_type=std_logic lab=shift_p}
-C {devices/lab_pin.sym} -880 -100 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {follower of the other input, weak inversion, four units for matching} -860 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -900 300 0 0 {name=M7 L=8 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -880 270 0 0 {name=l28 sig_type=std_logic lab=shift_p}
-C {devices/lab_pin.sym} -920 300 0 1 {name=l29 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} -880 330 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -880 300 0 0 {name=l31 sig_type=std_logic lab=VSS}
-T {follower bias 0.4 uA, long for matching} -860 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -700 300 0 0 {name=M8 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -680 270 0 0 {name=l32 sig_type=std_logic lab=shift_p}
-C {devices/lab_pin.sym} -720 300 0 1 {name=l33 sig_type=std_logic lab=return_p}
-C {devices/lab_pin.sym} -680 330 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -680 300 0 0 {name=l35 sig_type=std_logic lab=VSS}
-T {returns the own sense current, follower current stays fixed, L=4 for matching} -660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 300 0 0 {name=M9 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -280 270 0 0 {name=l36 sig_type=std_logic lab=return_p}
-C {devices/lab_pin.sym} -320 300 0 1 {name=l37 sig_type=std_logic lab=return_p}
-C {devices/lab_pin.sym} -280 330 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -280 300 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {return diode} -260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=M10 L=0.35 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -630 0 0 {name=l40 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 280 -600 0 1 {name=l41 sig_type=std_logic lab=ADAPT_OFF}
-C {devices/lab_pin.sym} 320 -570 0 0 {name=l42 sig_type=std_logic lab=supply_n}
-C {devices/lab_pin.sym} 320 -600 0 0 {name=l43 sig_type=std_logic lab=VDD}
-T {opens in test mode, wide for a small drop at 1.62 V} 340 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=M11 L=16 W=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 -430 0 0 {name=l44 sig_type=std_logic lab=supply_n}
-C {devices/lab_pin.sym} 480 -400 0 1 {name=l45 sig_type=std_logic lab=mirror_n}
-C {devices/lab_pin.sym} 520 -370 0 0 {name=l46 sig_type=std_logic lab=mirror_n}
-C {devices/lab_pin.sym} 520 -400 0 0 {name=l47 sig_type=std_logic lab=VDD}
-T {sense diode, long and four units for matching} 540 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -400 0 0 {name=M12 L=16 W=2.2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -430 0 0 {name=l48 sig_type=std_logic lab=supply_n}
-C {devices/lab_pin.sym} 280 -400 0 1 {name=l49 sig_type=std_logic lab=mirror_n}
-C {devices/lab_pin.sym} 320 -370 0 0 {name=l50 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} 320 -400 0 0 {name=l51 sig_type=std_logic lab=VDD}
-T {copy 1.1 to the boost diode sets the boost slope} 340 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -400 0 0 {name=M13 L=16 W=2 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 -430 0 0 {name=l52 sig_type=std_logic lab=supply_n}
-C {devices/lab_pin.sym} 680 -400 0 1 {name=l53 sig_type=std_logic lab=mirror_n}
-C {devices/lab_pin.sym} 720 -370 0 0 {name=l54 sig_type=std_logic lab=return_n}
-C {devices/lab_pin.sym} 720 -400 0 0 {name=l55 sig_type=std_logic lab=VDD}
-T {copy of the own sense current for its return} 740 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -100 0 0 {name=M14 L=8 W=1.2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 520 -130 0 0 {name=l56 sig_type=std_logic lab=mirror_n}
-C {devices/lab_pin.sym} 480 -100 0 1 {name=l57 sig_type=std_logic lab=INN}
-C {devices/lab_pin.sym} 520 -70 0 0 {name=l58 sig_type=std_logic lab=resistor_n}
-C {devices/lab_pin.sym} 520 -100 0 0 {name=l59 sig_type=std_logic lab=VSS}
-T {sense device, W sets the onset of the boost, two units for a common centroid} 540 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=R2 W=1 L=330 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 500 70 0 0 {name=l60 sig_type=std_logic lab=resistor_n}
-C {devices/lab_pin.sym} 500 130 0 0 {name=l61 sig_type=std_logic lab=shift_n}
-C {devices/lab_pin.sym} 480 100 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {3.2 x the pair resistor in the same width, so the boost slope follows it} 540 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -100 0 0 {name=M15 L=2 W=6 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -130 0 0 {name=l63 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 -100 0 1 {name=l64 sig_type=std_logic lab=INP}
-C {devices/lab_pin.sym} 920 -70 0 0 {name=l65 sig_type=std_logic lab=shift_n}
-C {devices/lab_pin.sym} 920 -100 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {follower of the other input, weak inversion, four units for matching} 940 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M16 L=8 W=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 270 0 0 {name=l67 sig_type=std_logic lab=shift_n}
-C {devices/lab_pin.sym} 880 300 0 1 {name=l68 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} 920 330 0 0 {name=l69 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 300 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {follower bias 0.4 uA, long for matching} 940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=M17 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 270 0 0 {name=l71 sig_type=std_logic lab=shift_n}
-C {devices/lab_pin.sym} 680 300 0 1 {name=l72 sig_type=std_logic lab=return_n}
-C {devices/lab_pin.sym} 720 330 0 0 {name=l73 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 720 300 0 0 {name=l74 sig_type=std_logic lab=VSS}
-T {returns the own sense current, follower current stays fixed, L=4 for matching} 740 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M18 L=4 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 270 0 0 {name=l75 sig_type=std_logic lab=return_n}
-C {devices/lab_pin.sym} 280 300 0 1 {name=l76 sig_type=std_logic lab=return_n}
-C {devices/lab_pin.sym} 320 330 0 0 {name=l77 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 320 300 0 0 {name=l78 sig_type=std_logic lab=VSS}
-T {return diode} 340 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 500 0 0 {name=M19 L=4 W=2 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -80 470 0 0 {name=l79 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} -120 500 0 1 {name=l80 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} -80 530 0 0 {name=l81 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -80 500 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {boost diode, 10 units, L=4 for matching of every boost copy} -60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=M20 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 220 470 0 0 {name=l83 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} 180 500 0 1 {name=l84 sig_type=std_logic lab=ADAPT_OFF}
-C {devices/lab_pin.sym} 220 530 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 500 0 0 {name=l86 sig_type=std_logic lab=VSS}
-T {holds the boost tails off in test mode} 240 440 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -1100 -700 0 0 {name=p1 lab=INP}
+C {devices/ipin.sym} -1100 -660 0 0 {name=p2 lab=INN}
+C {devices/opin.sym} 1240 -450 0 0 {name=p3 lab=BOOST}
+C {devices/iopin.sym} -1100 -580 0 0 {name=p4 lab=IBN}
+C {devices/ipin.sym} -1100 -540 0 0 {name=p5 lab=ADAPT_OFF}
+C {devices/iopin.sym} -1100 -500 0 0 {name=p6 lab=VDD}
+C {devices/iopin.sym} -1100 -460 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=M2 L=4 W=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {sum diode of both sense devices, 0.8 uA standing, short for a pole near 5 MHz, 2.7 mV kit sigma is common to both sides} 640 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -600 0 0 {name=M4 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {return copy, a quarter of the sum} 890 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -600 0 0 {name=M3 L=4 W=0.75 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {boost copy, 0.75 of the sum, sets the boost slope} 1140 -650 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 620 -600 0 0 {name=l2 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 870 -630 0 0 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 870 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -630 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 -600 0 0 {name=l6 sig_type=std_logic lab=VDD}
+N 580 -600 580 -680 {lab=sum}
+N 830 -600 830 -680 {lab=sum}
+N 1080 -600 1080 -680 {lab=sum}
+N 580 -680 830 -680 {lab=sum}
+N 830 -680 1080 -680 {lab=sum}
+N 580 -600 580 -560 {lab=sum}
+N 580 -560 620 -560 {lab=sum}
+N 620 -560 620 -570 {lab=sum}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -300 0 0 {name=M5 L=8 W=1.2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+T {sense device, W sets the onset of the boost, two units for a common centroid, 1.25 mV} -700 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 1 {name=M14 L=8 W=1.2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
+T {sense device, twin of M5, 1.25 mV} 80 -380 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -320 -300 0 1 {name=l7 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} -280 -300 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l9 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} 280 -300 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -420 0 0 {name=M7 L=4 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {standing 0.8 uA from IBN, keeps the boost path fast at zero input and in test mode} 380 -480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 430 -420 0 1 {name=l11 sig_type=std_logic lab=IBN}
+C {devices/lab_pin.sym} 470 -390 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 470 -420 0 0 {name=l13 sig_type=std_logic lab=VSS}
+N 620 -560 620 -520 {lab=sum}
+N -280 -330 -280 -520 {lab=sum}
+N 280 -330 280 -520 {lab=sum}
+N 470 -450 470 -520 {lab=sum}
+N -280 -520 280 -520 {lab=sum}
+N 280 -520 470 -520 {lab=sum}
+N 470 -520 620 -520 {lab=sum}
+C {sky130_fd_pr/res_high_po.sym} -280 -200 0 0 {name=R1 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+T {same width as the pair resistor, L fitted for the boost slope at the three corners} -700 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 280 -200 0 0 {name=R2 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+T {twin of R1} 300 -230 0 0 0.2 0.2 {}
+N -280 -270 -280 -230 {}
+N 280 -270 280 -230 {lab=resistor_n}
+C {devices/lab_pin.sym} -300 -200 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 260 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -100 0 0 {name=M6 L=2 W=6 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+T {follower of the other input, weak inversion, four units, 0.79 mV} -800 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 1 {name=M15 L=2 W=6 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
+T {follower of the other input, 0.79 mV} 420 -150 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -380 -130 0 0 {name=l16 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -420 -100 0 1 {name=l17 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} -380 -100 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 -130 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l20 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} 380 -100 0 1 {name=l21 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -580 -100 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {lifts the follower node in test mode, so the sense device turns off and the standing current stays} -1000 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -100 0 1 {name=M22 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {test-mode pull-up, twin of M21} 600 -60 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -560 -130 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -600 -100 0 1 {name=l23 sig_type=std_logic lab=ADAPT_OFF}
+C {devices/lab_pin.sym} -560 -100 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 -130 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 600 -100 0 0 {name=l26 sig_type=std_logic lab=ADAPT_OFF}
+C {devices/lab_pin.sym} 560 -100 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -200 20 0 0 {name=M8 L=4 W=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+T {returns three quarters of the sum, the follower keeps 0.6 uA, 0.97 mV} -330 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 1 {name=M17 L=4 W=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
+T {twin of M8, 0.97 mV} 230 80 0 1 0.2 0.2 {}
+C {devices/lab_pin.sym} -180 50 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -180 20 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 50 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 20 0 1 {name=l31 sig_type=std_logic lab=VSS}
+N -280 -170 -280 -40 {lab=shift_p}
+N -380 -70 -380 -40 {lab=shift_p}
+N -180 -10 -180 -40 {lab=shift_p}
+N -560 -70 -560 -40 {lab=shift_p}
+N -560 -40 -380 -40 {lab=shift_p}
+N -380 -40 -280 -40 {lab=shift_p}
+N -280 -40 -180 -40 {lab=shift_p}
+N 280 -170 280 -40 {lab=shift_n}
+N 380 -70 380 -40 {lab=shift_n}
+N 180 -10 180 -40 {lab=shift_n}
+N 560 -70 560 -40 {lab=shift_n}
+N 180 -40 280 -40 {lab=shift_n}
+N 280 -40 380 -40 {lab=shift_n}
+N 380 -40 560 -40 {lab=shift_n}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -420 0 0 {name=M9 L=4 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+T {return diode, a third of each return sink, 1.7 mV} 890 -400 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 870 -390 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 870 -420 0 0 {name=l33 sig_type=std_logic lab=VSS}
+N 870 -570 870 -450 {lab=return}
+N 830 -420 830 -450 {lab=return}
+N 830 -450 870 -450 {lab=return}
+N 830 -420 830 100 {lab=return}
+N -220 20 -220 100 {lab=return}
+N 220 20 220 100 {lab=return}
+N -220 100 220 100 {lab=return}
+N 220 100 830 100 {lab=return}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=M19 L=3 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {boost diode, L=3 for a pole near 2.7 MHz at 150 mV, 0.97 mV} 1140 -380 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 -390 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 -420 0 0 {name=l35 sig_type=std_logic lab=VSS}
+N 1120 -570 1120 -450 {lab=BOOST}
+N 1080 -420 1080 -450 {lab=BOOST}
+N 1080 -450 1120 -450 {lab=BOOST}
+N 1120 -450 1240 -450 {lab=BOOST}
