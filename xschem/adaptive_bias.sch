@@ -23,14 +23,14 @@ C {devices/lab_pin.sym} 870 -630 0 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 870 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -630 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 -600 0 0 {name=l6 sig_type=std_logic lab=VDD}
-N 580 -600 580 -680 {lab=sum}
-N 830 -600 830 -680 {lab=sum}
-N 1080 -600 1080 -680 {lab=sum}
-N 580 -680 830 -680 {lab=sum}
-N 830 -680 1080 -680 {lab=sum}
-N 580 -600 580 -560 {lab=sum}
-N 580 -560 620 -560 {lab=sum}
-N 620 -560 620 -570 {lab=sum}
+N 580 -600 580 -680 {}
+N 830 -600 830 -680 {}
+N 1080 -600 1080 -680 {}
+N 580 -680 830 -680 {}
+N 830 -680 1080 -680 {}
+N 580 -600 580 -560 {}
+N 580 -560 620 -560 {}
+N 620 -560 620 -570 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -300 0 0 {name=M5 L=8 W=1.2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
 T {sense device, W sets the onset of the boost, two units for a common centroid, 1.25 mV} -700 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -300 0 1 {name=M14 L=8 W=1.2 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
@@ -44,19 +44,19 @@ T {standing 0.8 uA from IBN, keeps the boost path fast at zero input and in test
 C {devices/lab_pin.sym} 430 -420 0 1 {name=l11 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 470 -390 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 470 -420 0 0 {name=l13 sig_type=std_logic lab=VSS}
-N 620 -560 620 -520 {lab=sum}
-N -280 -330 -280 -520 {lab=sum}
-N 280 -330 280 -520 {lab=sum}
-N 470 -450 470 -520 {lab=sum}
-N -280 -520 280 -520 {lab=sum}
-N 280 -520 470 -520 {lab=sum}
-N 470 -520 620 -520 {lab=sum}
+N 620 -560 620 -520 {}
+N -280 -330 -280 -520 {}
+N 280 -330 280 -520 {}
+N 470 -450 470 -520 {}
+N -280 -520 280 -520 {}
+N 280 -520 470 -520 {}
+N 470 -520 620 -520 {}
 C {sky130_fd_pr/res_high_po.sym} -280 -200 0 0 {name=R1 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
 T {same width as the pair resistor, L fitted for the boost slope at the three corners} -700 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 280 -200 0 0 {name=R2 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
 T {twin of R1} 300 -230 0 0 0.2 0.2 {}
 N -280 -270 -280 -230 {}
-N 280 -270 280 -230 {lab=resistor_n}
+N 280 -270 280 -230 {}
 C {devices/lab_pin.sym} -300 -200 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -100 0 0 {name=M6 L=2 W=6 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
@@ -87,37 +87,37 @@ C {devices/lab_pin.sym} -180 50 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -180 20 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 50 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 20 0 1 {name=l31 sig_type=std_logic lab=VSS}
-N -280 -170 -280 -40 {lab=shift_p}
-N -380 -70 -380 -40 {lab=shift_p}
-N -180 -10 -180 -40 {lab=shift_p}
-N -560 -70 -560 -40 {lab=shift_p}
-N -560 -40 -380 -40 {lab=shift_p}
-N -380 -40 -280 -40 {lab=shift_p}
-N -280 -40 -180 -40 {lab=shift_p}
-N 280 -170 280 -40 {lab=shift_n}
-N 380 -70 380 -40 {lab=shift_n}
-N 180 -10 180 -40 {lab=shift_n}
-N 560 -70 560 -40 {lab=shift_n}
-N 180 -40 280 -40 {lab=shift_n}
-N 280 -40 380 -40 {lab=shift_n}
-N 380 -40 560 -40 {lab=shift_n}
+N -280 -170 -280 -40 {}
+N -380 -70 -380 -40 {}
+N -180 -10 -180 -40 {}
+N -560 -70 -560 -40 {}
+N -560 -40 -380 -40 {}
+N -380 -40 -280 -40 {}
+N -280 -40 -180 -40 {}
+N 280 -170 280 -40 {}
+N 380 -70 380 -40 {}
+N 180 -10 180 -40 {}
+N 560 -70 560 -40 {}
+N 180 -40 280 -40 {}
+N 280 -40 380 -40 {}
+N 380 -40 560 -40 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 -420 0 0 {name=M9 L=4 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 T {return diode, a third of each return sink, 1.7 mV} 890 -400 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 870 -390 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 870 -420 0 0 {name=l33 sig_type=std_logic lab=VSS}
-N 870 -570 870 -450 {lab=return}
-N 830 -420 830 -450 {lab=return}
-N 830 -450 870 -450 {lab=return}
-N 830 -420 830 100 {lab=return}
-N -220 20 -220 100 {lab=return}
-N 220 20 220 100 {lab=return}
-N -220 100 220 100 {lab=return}
-N 220 100 830 100 {lab=return}
+N 870 -570 870 -450 {}
+N 830 -420 830 -450 {}
+N 830 -450 870 -450 {}
+N 830 -420 830 100 {}
+N -220 20 -220 100 {}
+N 220 20 220 100 {}
+N -220 100 220 100 {}
+N 220 100 830 100 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=M19 L=3 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 T {boost diode, L=3 for a pole near 2.7 MHz at 150 mV, 0.97 mV} 1140 -380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -390 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 -420 0 0 {name=l35 sig_type=std_logic lab=VSS}
-N 1120 -570 1120 -450 {lab=BOOST}
-N 1080 -420 1080 -450 {lab=BOOST}
-N 1080 -450 1120 -450 {lab=BOOST}
-N 1120 -450 1240 -450 {lab=BOOST}
+N 1120 -570 1120 -450 {}
+N 1080 -420 1080 -450 {}
+N 1080 -450 1120 -450 {}
+N 1120 -450 1240 -450 {}
