@@ -6,3 +6,5 @@ The plan asks for Gm3t Rt of at least 1.8, where Gm3t is the small-signal transc
 The damping OTA behaves at its test bias like a weakly inverted pair, whose output current saturates at It with a linear range It/Gm3t of 89 mV at ss_cold to 108 mV at ff_hot. For a limiter of that shape the describing function sets the differential peak near 2.0 It/Gm3t when Gm3t Rt is 1.8, so 1.8 implies about 360 to 430 mVpp, and the spread of the poly Rt against Gm3t over the corners moves Gm3t Rt by a further factor of 1.4 and the amplitude with it. The frequency ratio falls as the amplitude grows (see the note on the test amplitude), and at ff_hot it is already 0.918.
 
 Three attempts were made. Rt of 180 kOhm raised the amplitude to 560 to 590 mVpp and the ratio fell to 0.919 at ss_cold. Rt of 150 kOhm, the present value, gives the figures above. Lowering the test bias from 0.5 uA to 0.35 and 0.25 uA in the ota_test bench narrowed It/Gm3t at ff_hot only from 107 to 100 and 94 mV, because Gm3t falls nearly as fast as It. A damping OTA whose test-mode Gm is set by a resistor of the same kind as Rt, or whose linear range at test bias is much narrower than that of a weakly inverted pair, would restore the margin. The row stands in signoff/pending.
+
+The redesign of the boost path for bandwidth added the switch that this note asks for (see the note on the boost lag across the passband). In test mode ADAPT_OFF closes two LVT switches (core M30, M31) that put a second res_high_po of the pair resistor's size (core R2) across the pair's degeneration, so the damping OTA's linear range narrows while its saturation current stays at the test bias. With Rt of 123 kOhm, ota_test on the schematic gives Gm3t Rt of 1.71 at tt, 1.84 at ss_cold and 1.55 at ff_hot, and 1.33 at ss_hot_low_passives (``signoff sim signoff/gigquad.toml ota_test --corner C --schematic --samples 0`` and the crossings configuration), against 1.29, 1.42, 1.15 and 1.07 before. The test bench gives a ratio of 0.993 to 1.061 and at most 473 mVpp at the three corners, and 0.985, 356 mVpp and 12.7 us of start-up at ss_hot_low_passives. The row's 1.8 is still missed at tt, ff_hot and most crossings.

@@ -12,3 +12,5 @@ Three sense stages were tried.
 #. Sense devices referred to plain followers with the sense current returned by a mirror copy, which is the present circuit. It was tuned at tt to 1.03%.
 
 The boost above the knee is set by the sense resistor, a kit poly resistor whose corner moves it by about 15%, and its onset by the weak-inversion current of the sense device. The required boost follows Gm, which moves only 4% across the corners because the resistor and the 2nUT/T0 term move in opposite directions. At ss_cold the resistor is high and the boost too small, and at ff_hot the reverse. A fix needs a boost whose slope follows Gm itself, for example a sense stage degenerated in the same ratio of resistor to 1/gm as the input pair, or a square-law sense device whose mobility falls with temperature as the required boost does. This was not tried.
+
+After the redesign for bandwidth the OTA bench gives 1.23% at tt, 3.11% at ss_cold and 2.39% at ff_hot on the schematic (``signoff sim signoff/gigquad.toml ota --corner C --schematic --samples 0``), against 2.73%, 3.40% and 5.14% for the same bench on the schematic before. The followers now change their gate voltage with current, which adds a temperature term to the boost, and the length of the sense resistor was fitted for the three corners together.
