@@ -19,8 +19,8 @@ zero input and about a microampere at full scale, on picofarads of gate: the
 sense diodes were four units of 2 um by 16 um, the boost copies 2.2 um by
 16 um, the boost diode, tails and sinks 2 um by 4 um units (130 units on one
 node) and the boost fold copies 20 units of 1 um by 8 um. A diode in weak
-inversion has a pole of I/(n UT C), so these nodes sat near 10 kHz at small
-input and below 1 MHz at full scale, and three of them lay in series before
+inversion has a pole of I/(n UT C), so these nodes sat near 30 to 50 kHz at
+zero input and below 1 MHz at full scale, and three of them lay in series before
 the fold. The boost follows the square of the input, whose main part lies at
 twice the tone, so it arrived late and overshot, and the output jumped at
 each peak.
@@ -54,6 +54,11 @@ currents. The mirrors are short and run near moderate or strong inversion.
   both follower nodes towards VDD, so the sense devices turn off while the
   standing currents and with them the boost tails stay on, scaled by the test
   bias like every other current of the damping OTA.
+* ADAPT_OFF, now also a port of ota_core, closes two LVT switches (core M30,
+  M31) in test mode that put a second res_high_po of the pair resistor's
+  size (core R2) across the pair's degeneration, so that the damping OTA's
+  Gm3t Rt stays above 1.3 while its saturation current stays at the test
+  bias (see the note on the test loop gain).
 
 Because both sense currents pass through the same diode and the same copies,
 the mismatch of the sense mirrors changes the boost of both sides alike and
@@ -92,10 +97,14 @@ the ota bench at tt (outputs held at VCM, DC differential input as given):
      - 0.64, 0.57, 0.40 uA in M6
      - 16, 13, 5.2 MHz on the side of M6, 16, 23, 37 MHz on the other
 
-The same list for the first cut gave a sense diode (adaptive M2) at 0.036, 0.22 and 0.34 MHz, the boost diode at 0.028, 0.19 and 0.62 MHz, the fold diode at 0.052, 0.28 and 0.56 MHz and a return diode at 0.37, 2.8 and 1.7 MHz.
+The same list for the first cut gave a sense diode (adaptive M2) at 0.036,
+0.22 and 0.34 MHz, the boost diode at 0.028, 0.19 and 0.62 MHz, the fold
+diode at 0.052, 0.28 and 0.56 MHz and a return diode at 0.37, 2.8 and
+1.7 MHz.
 
-The fold diode stays between 1.3 and 1.9 MHz. Its copies carry up to 9 uA each with no
-more than about 0.2 V across them, so they must be wide, and their mismatch
+The fold diode stays between 1.3 and 1.9 MHz. Its copies carry up to 9 uA
+each with no more than about 0.2 V across them, so they must be wide, and
+their mismatch
 sets the largest share of the second harmonic, which rules out a shorter
 device of the same area. Its lag reaches the output only through the common
 mode, which the CMFB takes up, and the differential output only at the
@@ -106,7 +115,7 @@ Results
 
 All figures are from the schematic, with ``signoff sim
 signoff/gigquad.toml BENCH --corner tt,ss_cold,ff_hot --schematic --samples
-0``. The 50 and 100 kHz rows are aims of this work: -45 dB at 50 kHz with
+0``. The 50 and 100 kHz rows are aims of the redesign: -45 dB at 50 kHz with
 margin for the drawn OTA, and -40 dB at 100 kHz.
 
 .. list-table::
@@ -204,7 +213,10 @@ The candidates were netlists written by a script in build/, run in scratch
 decks of the ota bench (DC sweep over +/-350 mV, and the 50 and 100 kHz sine
 with the outputs held), and in the filter benches through the decks that
 ``signoff sim signoff/gigquad.toml BENCH --corner C --schematic`` writes, with
-the candidate's cells in place of the schematic. The second-harmonic sigma is
+the candidate's cells in place of the schematic. The OTA lag is the
+difference between the harmonics of the output current with a 50 kHz sine
+and those of the OTA's DC transfer, in dB of the fundamental. The
+second-harmonic sigma is
 the root sum of squares over the devices of ota_core and adaptive_bias, each
 shifted by its own kit threshold sigma, of the change in the second harmonic
 of the OTA's output current for a 300 mV peak sine through its DC transfer,
@@ -324,7 +336,7 @@ L = 2 um doubles the boost sinks' share of the second harmonic.
 
 The thd_100k aim of -40 dB is met at tt and ff_hot and missed at ss_cold by
 0.5 dB. The fold diode at 0.6 uA met it, but took the power over the
-budget of this work (idle 187.6 and full 225.7 uW).
+redesign's budget of 187.6 uW idle and 225.7 uW at full swing.
 
 Mismatch
 --------
@@ -376,7 +388,7 @@ currents swing from the standing value to the peak in moderate inversion.
 
 A mirror of given bandwidth matches better only with more current, since its
 copy error goes as the square root of gm over the current, and the power
-bench is within 0.9 uW of this work's idle budget. In the candidate with a
+bench is within 0.9 uW of the redesign's idle budget. In the candidate with a
 diode for each sense device, 0.6 uA of standing current gave an HD2 sigma of
 1.75e-3 at 29.6 uA of OTA idle current. The aim of -43 dB is therefore
 missed, and the thd_mismatch row with it on the schematic; meeting them needs
