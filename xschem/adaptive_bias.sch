@@ -14,9 +14,9 @@ C {devices/iopin.sym} -1100 -460 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=M2 L=4 W=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
 T {sum diode of both sense devices, 0.8 uA standing, short for a pole near 5 MHz, 2.7 mV kit sigma is common to both sides} 640 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -600 0 0 {name=M4 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {return copy, a quarter of the sum} 890 -650 0 0 0.2 0.2 {}
+T {return copy, a quarter of the sum, 5.4 mV} 890 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -600 0 0 {name=M3 L=4 W=0.75 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-T {boost copy, 0.75 of the sum, sets the boost slope} 1140 -650 0 0 0.2 0.2 {}
+T {boost copy, 0.75 of the sum, sets the boost slope, 3.1 mV} 1140 -650 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 870 -630 0 0 {name=l3 sig_type=std_logic lab=VDD}

@@ -53,9 +53,9 @@ C {devices/lab_pin.sym} -210 -350 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 250 -350 0 0 {name=l19 sig_type=std_logic lab=CASCODE_P}
 C {devices/lab_pin.sym} 210 -350 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -230 -250 0 0 {name=M14 L=2 W=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-T {LVT cascode leaves 0.25 V on the sink, L=2 for gain} -600 -240 0 0 0.2 0.2 {}
+T {LVT cascode leaves 0.2 V on the sink, L=2 for gain} -600 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 230 -250 0 1 {name=M13 L=2 W=4 nf=1 mult=2 model=nfet_01v8_lvt spiceprefix=X}
-T {LVT cascode leaves 0.25 V on the sink, L=2 for gain} 270 -240 0 1 0.2 0.2 {}
+T {LVT cascode leaves 0.2 V on the sink, L=2 for gain} 270 -240 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -210 -250 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 210 -250 0 1 {name=l22 sig_type=std_logic lab=VSS}
 N -210 -320 -210 -300 {}
@@ -128,13 +128,13 @@ C {devices/lab_pin.sym} -20 120 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -180 150 0 0 {name=M3 L=4 W=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 T {fixed tail 1 uA} -230 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -380 150 0 0 {name=M5 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
-T {boost tail, 3.25 x the boost diode, carries 2.1 uA standing} -600 200 0 0 0.2 0.2 {}
+T {boost tail, 3.25 x the boost diode, carries 2.1 uA standing, 0.54 mV} -600 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 150 0 0 {name=M30 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {closes in test mode} -760 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 180 150 0 1 {name=M4 L=4 W=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 T {fixed tail 1 uA} 170 200 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 150 0 1 {name=M6 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
-T {boost tail, twin of M5} 360 200 0 1 0.2 0.2 {}
+T {boost tail, twin of M5, 0.54 mV} 360 200 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 150 0 1 {name=M31 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {closes in test mode} 600 100 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -160 180 0 0 {name=l42 sig_type=std_logic lab=VSS}
