@@ -104,11 +104,10 @@ diode at 0.052, 0.28 and 0.56 MHz and a return diode at 0.37, 2.8 and
 
 The fold diode stays between 1.3 and 1.9 MHz. Its copies carry up to 9 uA
 each with no more than about 0.2 V across them, so they must be wide, and
-their mismatch
-sets the largest share of the second harmonic, which rules out a shorter
-device of the same area. Its lag still sets most of what is left at
-100 kHz: fold copies of 2.67 um by 4 um lowered it to about 0.6 MHz and cost
-4 to 5 dB there (see the alternatives below).
+their mismatch sets the largest share of the second harmonic, which rules
+out a shorter device of the same area. Its lag still sets most of what is
+left at 100 kHz: fold copies of 2.67 um by 4 um lowered it to about 0.6 MHz
+and cost 4 to 5 dB there (see the alternatives below).
 
 Results
 -------
