@@ -27,6 +27,7 @@ N 580 -600 580 -680 {}
 N 830 -600 830 -680 {}
 N 1080 -600 1080 -680 {}
 N 580 -680 830 -680 {}
+C {devices/lab_wire.sym} 700 -680 0 0 {name=l36 sig_type=std_logic lab=sum}
 N 830 -680 1080 -680 {}
 N 580 -600 580 -560 {}
 N 580 -560 620 -560 {}
@@ -56,7 +57,9 @@ T {same width as the pair resistor, L fitted for the boost slope at the three co
 C {sky130_fd_pr/res_high_po.sym} 280 -200 0 0 {name=R2 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
 T {twin of R1} 300 -230 0 0 0.2 0.2 {}
 N -280 -270 -280 -230 {}
+C {devices/lab_wire.sym} -280 -250 0 0 {name=l38 sig_type=std_logic lab=resistor_p}
 N 280 -270 280 -230 {}
+C {devices/lab_wire.sym} 280 -250 0 0 {name=l39 sig_type=std_logic lab=resistor_n}
 C {devices/lab_pin.sym} -300 -200 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 -200 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -100 0 0 {name=M6 L=2 W=6 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
@@ -92,6 +95,7 @@ N -380 -70 -380 -40 {}
 N -180 -10 -180 -40 {}
 N -560 -70 -560 -40 {}
 N -560 -40 -380 -40 {}
+C {devices/lab_wire.sym} -330 -40 0 0 {name=l40 sig_type=std_logic lab=follower_p}
 N -380 -40 -280 -40 {}
 N -280 -40 -180 -40 {}
 N 280 -170 280 -40 {}
@@ -100,6 +104,7 @@ N 180 -10 180 -40 {}
 N 560 -70 560 -40 {}
 N 180 -40 280 -40 {}
 N 280 -40 380 -40 {}
+C {devices/lab_wire.sym} 330 -40 0 0 {name=l41 sig_type=std_logic lab=follower_n}
 N 380 -40 560 -40 {}
 C {sky130_fd_pr/nfet_01v8.sym} 850 -420 0 0 {name=M9 L=4 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 T {return diode, a third of each return sink, 1.7 mV} 890 -400 0 0 0.2 0.2 {}
@@ -112,6 +117,7 @@ N 830 -420 830 100 {}
 N -220 20 -220 100 {}
 N 220 20 220 100 {}
 N -220 100 220 100 {}
+C {devices/lab_wire.sym} 0 100 0 0 {name=l37 sig_type=std_logic lab=return}
 N 220 100 830 100 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=M19 L=3 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 T {boost diode, L=3 for a pole near 2.7 MHz at 150 mV, 0.97 mV} 1140 -380 0 0 0.2 0.2 {}

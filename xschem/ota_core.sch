@@ -80,6 +80,7 @@ N -280 -470 -280 -420 {}
 N -210 -380 -210 -420 {}
 N -60 -180 -60 -420 {}
 N -680 -420 -480 -420 {}
+C {devices/lab_wire.sym} -580 -420 0 0 {name=l87 sig_type=std_logic lab=fold_n}
 N -480 -420 -280 -420 {}
 N -280 -420 -210 -420 {}
 N -210 -420 -60 -420 {}
@@ -92,6 +93,7 @@ N 60 -420 210 -420 {}
 N 210 -420 280 -420 {}
 N 280 -420 480 -420 {}
 N 480 -420 680 -420 {}
+C {devices/lab_wire.sym} 580 -420 0 0 {name=l88 sig_type=std_logic lab=fold_p}
 C {sky130_fd_pr/nfet_01v8.sym} -330 -30 0 0 {name=M16 L=4 W=0.5 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
 T {fixed sink 2.2 uA} -400 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -480 -30 0 0 {name=M26 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
@@ -116,12 +118,14 @@ N -210 -220 -210 -100 {}
 N -310 -60 -310 -100 {}
 N -460 -60 -460 -100 {}
 N -460 -100 -310 -100 {}
+C {devices/lab_wire.sym} -390 -100 0 0 {name=l89 sig_type=std_logic lab=sink_n}
 N -310 -100 -210 -100 {}
 N 210 -220 210 -100 {}
 N 310 -60 310 -100 {}
 N 460 -60 460 -100 {}
 N 210 -100 310 -100 {}
 N 310 -100 460 -100 {}
+C {devices/lab_wire.sym} 390 -100 0 0 {name=l90 sig_type=std_logic lab=sink_p}
 C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R1 W=1 L=104 model=res_high_po spiceprefix=X mult=1}
 T {33 kOhm, with 2/gm of 34 kOhm gives 15 uS} -150 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 120 0 1 {name=l41 sig_type=std_logic lab=VSS}
@@ -159,6 +163,7 @@ N -160 120 -160 60 {}
 N -60 -120 -60 60 {}
 N 0 90 0 60 {}
 N -540 60 -360 60 {}
+C {devices/lab_wire.sym} -450 60 0 0 {name=l91 sig_type=std_logic lab=source_p}
 N -360 60 -160 60 {}
 N -160 60 -60 60 {}
 N -60 60 0 60 {}
@@ -169,6 +174,7 @@ N 540 120 540 60 {}
 N 60 60 160 60 {}
 N 160 60 360 60 {}
 N 360 60 540 60 {}
+C {devices/lab_wire.sym} 450 60 0 0 {name=l92 sig_type=std_logic lab=source_n}
 N 60 60 60 200 {}
 N 60 200 0 200 {}
 N 0 200 0 150 {}
@@ -177,8 +183,10 @@ T {test resistor, parallels R1 in test mode so that Gm3t Rt stays above 1.3} 40 
 C {devices/lab_pin.sym} -20 260 0 1 {name=l58 sig_type=std_logic lab=VSS}
 N -540 180 -540 230 {}
 N -540 230 0 230 {}
+C {devices/lab_wire.sym} -270 230 0 0 {name=l93 sig_type=std_logic lab=test_p}
 N 540 180 540 320 {}
 N 540 320 0 320 {}
+C {devices/lab_wire.sym} 270 320 0 0 {name=l94 sig_type=std_logic lab=test_n}
 N 0 320 0 290 {}
 C {sky130_fd_pr/pfet_01v8.sym} -900 -500 0 0 {name=M28 L=3 W=1.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
 T {fold diode, 1.95 mV} -1100 -560 0 0 0.2 0.2 {}
@@ -189,6 +197,7 @@ N -720 -500 -720 -580 {}
 N 720 -500 720 -580 {}
 N -920 -580 -720 -580 {}
 N -720 -580 720 -580 {}
+C {devices/lab_wire.sym} 0 -580 0 0 {name=l95 sig_type=std_logic lab=boost_fold}
 N -920 -500 -920 -440 {}
 N -920 -440 -880 -440 {}
 N -880 -440 -880 -470 {}
@@ -214,6 +223,7 @@ N -250 -250 -250 -200 {}
 N 250 -250 250 -200 {}
 N -250 -200 250 -200 {}
 N 250 -200 980 -200 {}
+C {devices/lab_wire.sym} 600 -200 0 0 {name=l96 sig_type=std_logic lab=cascode_n}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M17 L=4 W=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
 T {IBN diode, 0.2 uA a finger} 1540 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -230 0 0 {name=l69 sig_type=std_logic lab=IBN}
@@ -228,6 +238,7 @@ C {devices/lab_pin.sym} 1320 -530 0 0 {name=l73 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1320 -500 0 0 {name=l74 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1280 -500 0 1 {name=l75 sig_type=std_logic lab=IBP}
 N 1320 -470 1320 -430 {}
+C {devices/lab_wire.sym} 1320 -450 0 0 {name=l97 sig_type=std_logic lab=ibp_cascode}
 C {devices/lab_pin.sym} 1280 -400 0 1 {name=l76 sig_type=std_logic lab=CASCODE_P}
 C {devices/lab_pin.sym} 1320 -370 0 0 {name=l77 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l78 sig_type=std_logic lab=VDD}
