@@ -11,12 +11,12 @@ C {devices/iopin.sym} -1100 -580 0 0 {name=p4 lab=IBN}
 C {devices/ipin.sym} -1100 -540 0 0 {name=p5 lab=ADAPT_OFF}
 C {devices/iopin.sym} -1100 -500 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -1100 -460 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=M2 L=4 W=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-T {sum diode of both sense devices, 0.8 uA standing, short for a pole near 5 MHz, 2.7 mV kit sigma is common to both sides} 640 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -600 0 0 {name=M4 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {return copy, a quarter of the sum, 5.4 mV} 890 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -600 0 0 {name=M3 L=4 W=0.75 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
-T {boost copy, 0.75 of the sum, sets the boost slope, 3.1 mV} 1140 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -600 0 0 {name=M2 L=8 W=1 nf=1 mult=4 model=pfet_01v8_lvt spiceprefix=X}
+T {sum diode of both sense devices, 0.6 uA standing, L=8 for matching, pole near 1.8 MHz, 1.93 mV kit sigma is common to both sides} 640 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 850 -600 0 0 {name=M4 L=8 W=1 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
+T {return copy, half the sum, 2.72 mV} 890 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -600 0 0 {name=M3 L=8 W=1 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
+T {boost copy, 1.25 x the sum, sets the boost slope, 1.72 mV} 1140 -650 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 620 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -600 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 870 -630 0 0 {name=l3 sig_type=std_logic lab=VDD}
@@ -40,8 +40,8 @@ C {devices/lab_pin.sym} -320 -300 0 1 {name=l7 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} -280 -300 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l9 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 280 -300 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -420 0 0 {name=M7 L=4 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-T {standing 0.8 uA from IBN, keeps the boost path fast at zero input and in test mode} 380 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -420 0 0 {name=M7 L=4 W=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
+T {standing 0.6 uA from IBN, keeps the boost path fast at zero input and in test mode, 1.37 mV} 380 -480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 430 -420 0 1 {name=l11 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 470 -390 0 0 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 470 -420 0 0 {name=l13 sig_type=std_logic lab=VSS}
@@ -52,9 +52,9 @@ N 470 -450 470 -520 {}
 N -280 -520 280 -520 {}
 N 280 -520 470 -520 {}
 N 470 -520 620 -520 {}
-C {sky130_fd_pr/res_high_po.sym} -280 -200 0 0 {name=R1 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -280 -200 0 0 {name=R1 W=1 L=490 model=res_high_po spiceprefix=X mult=1}
 T {same width as the pair resistor, L fitted for the boost slope at the three corners} -700 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 280 -200 0 0 {name=R2 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 280 -200 0 0 {name=R2 W=1 L=490 model=res_high_po spiceprefix=X mult=1}
 T {twin of R1} 300 -230 0 0 0.2 0.2 {}
 N -280 -270 -280 -230 {}
 C {devices/lab_wire.sym} -280 -250 0 0 {name=l38 sig_type=std_logic lab=resistor_p}
@@ -82,10 +82,10 @@ C {devices/lab_pin.sym} -560 -100 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 -130 0 1 {name=l25 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 600 -100 0 0 {name=l26 sig_type=std_logic lab=ADAPT_OFF}
 C {devices/lab_pin.sym} 560 -100 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -200 20 0 0 {name=M8 L=4 W=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
-T {returns three quarters of the sum, the follower keeps 0.6 uA, 0.97 mV} -330 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 1 {name=M17 L=4 W=0.5 nf=1 mult=6 model=nfet_01v8 spiceprefix=X}
-T {twin of M8, 0.97 mV} 230 80 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 20 0 0 {name=M8 L=4 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {returns the whole sum, so the follower keeps 0.6 uA while its own sense device conducts, 0.84 mV} -330 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 1 {name=M17 L=4 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+T {twin of M8, 0.84 mV} 230 80 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -180 50 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -180 20 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 50 0 1 {name=l30 sig_type=std_logic lab=VSS}
@@ -106,8 +106,8 @@ N 180 -40 280 -40 {}
 N 280 -40 380 -40 {}
 C {devices/lab_wire.sym} 330 -40 0 0 {name=l41 sig_type=std_logic lab=follower_n}
 N 380 -40 560 -40 {}
-C {sky130_fd_pr/nfet_01v8.sym} 850 -420 0 0 {name=M9 L=4 W=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
-T {return diode, a third of each return sink, 1.7 mV} 890 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 -420 0 0 {name=M9 L=4 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {return diode, half of each return sink, 1.19 mV} 890 -400 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 870 -390 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 870 -420 0 0 {name=l33 sig_type=std_logic lab=VSS}
 N 870 -570 870 -450 {}
@@ -119,8 +119,8 @@ N 220 20 220 100 {}
 N -220 100 220 100 {}
 C {devices/lab_wire.sym} 0 100 0 0 {name=l37 sig_type=std_logic lab=return}
 N 220 100 830 100 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=M19 L=3 W=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
-T {boost diode, L=3 for a pole near 2.7 MHz at 150 mV, 0.97 mV} 1140 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -420 0 0 {name=M19 L=3 W=1 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
+T {boost diode, 0.8 uA standing for a pole near 3.3 MHz at 150 mV, 0.87 mV} 1140 -380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1120 -390 0 0 {name=l34 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 -420 0 0 {name=l35 sig_type=std_logic lab=VSS}
 N 1120 -570 1120 -450 {}

@@ -16,8 +16,8 @@ C {devices/opin.sym} -1400 -380 0 0 {name=p9 lab=CASCODE_P}
 C {devices/ipin.sym} -1400 -340 0 0 {name=p10 lab=ADAPT_OFF}
 C {devices/iopin.sym} -1400 -300 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -1400 -260 0 0 {name=p12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -500 0 0 {name=M24 L=3 W=1.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
-T {boost fold, 8.5 x the fold diode, carries the fold standing current, 0.67 mV} -760 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -500 0 0 {name=M24 L=4 W=1.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
+T {boost fold, 8.5 x the fold diode, carries the fold standing current, L=4 for matching within the fold headroom, 0.58 mV} -760 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -500 0 0 {name=M8 L=4 W=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 T {fixed fold 1.2 uA} -520 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -500 0 0 {name=M10 L=3 W=1.26 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
@@ -26,8 +26,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 1 {name=M9 L=3 W=1.26 nf=1 mult=5 
 T {CMFB fold 2 uA at mid range} 160 -640 0 1 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 1 {name=M7 L=4 W=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
 T {fixed fold 1.2 uA} 460 -610 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 1 {name=M25 L=3 W=1.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
-T {boost fold, twin of M24, 0.67 mV} 640 -640 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 1 {name=M25 L=4 W=1.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
+T {boost fold, twin of M24, 0.58 mV} 640 -640 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -680 -530 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -680 -500 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -480 -530 0 0 {name=l3 sig_type=std_logic lab=VDD}
@@ -94,12 +94,12 @@ N 210 -420 280 -420 {}
 N 280 -420 480 -420 {}
 N 480 -420 680 -420 {}
 C {devices/lab_wire.sym} 580 -420 0 0 {name=l88 sig_type=std_logic lab=fold_p}
-C {sky130_fd_pr/nfet_01v8.sym} -330 -30 0 0 {name=M16 L=4 W=0.5 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
-T {fixed sink 2.2 uA} -400 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -330 -30 0 0 {name=M16 L=4 W=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
+T {fixed sink 1.8 uA, 0.79 mV} -400 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -480 -30 0 0 {name=M26 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
-T {boost sink, 3.25 x the boost diode, 0.54 mV} -760 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 330 -30 0 1 {name=M15 L=4 W=0.5 nf=1 mult=11 model=nfet_01v8 spiceprefix=X}
-T {fixed sink 2.2 uA} 300 20 0 1 0.2 0.2 {}
+T {boost sink, 2.6 x the boost diode, 0.54 mV} -760 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 330 -30 0 1 {name=M15 L=4 W=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
+T {fixed sink 1.8 uA, 0.79 mV} 300 20 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -30 0 1 {name=M27 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
 T {boost sink, twin of M26, 0.54 mV} 500 20 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -310 0 0 0 {name=l29 sig_type=std_logic lab=VSS}
@@ -126,17 +126,17 @@ N 460 -60 460 -100 {}
 N 210 -100 310 -100 {}
 N 310 -100 460 -100 {}
 C {devices/lab_wire.sym} 390 -100 0 0 {name=l90 sig_type=std_logic lab=sink_p}
-C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R1 W=1 L=104 model=res_high_po spiceprefix=X mult=1}
-T {33 kOhm, with 2/gm of 34 kOhm gives 15 uS} -150 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R1 W=1 L=111 model=res_high_po spiceprefix=X mult=1}
+T {35 kOhm, with the pair at 3.5 uA gives 15 uS} -150 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 120 0 1 {name=l41 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -180 150 0 0 {name=M3 L=4 W=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
-T {fixed tail 1 uA} -230 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -180 150 0 0 {name=M3 L=4 W=0.5 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+T {fixed tail 1.4 uA, so that the boost undoes less compression, 0.90 mV} -230 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -380 150 0 0 {name=M5 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
-T {boost tail, 3.25 x the boost diode, carries 2.1 uA standing, 0.54 mV} -600 200 0 0 0.2 0.2 {}
+T {boost tail, 2.6 x the boost diode, carries 2.1 uA standing, 0.54 mV} -600 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -560 150 0 0 {name=M30 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 T {closes in test mode} -760 100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 180 150 0 1 {name=M4 L=4 W=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
-T {fixed tail 1 uA} 170 200 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 180 150 0 1 {name=M4 L=4 W=0.5 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+T {fixed tail 1.4 uA, 0.90 mV} 170 200 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 150 0 1 {name=M6 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
 T {boost tail, twin of M5, 0.54 mV} 360 200 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 150 0 1 {name=M31 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -178,7 +178,7 @@ C {devices/lab_wire.sym} 450 60 0 0 {name=l92 sig_type=std_logic lab=source_n}
 N 60 60 60 200 {}
 N 60 200 0 200 {}
 N 0 200 0 150 {}
-C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=R2 W=1 L=104 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=R2 W=1 L=111 model=res_high_po spiceprefix=X mult=1}
 T {test resistor, parallels R1 in test mode so that Gm3t Rt stays above 1.3} 40 240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -20 260 0 1 {name=l58 sig_type=std_logic lab=VSS}
 N -540 180 -540 230 {}
@@ -188,8 +188,8 @@ N 540 180 540 320 {}
 N 540 320 0 320 {}
 C {devices/lab_wire.sym} 270 320 0 0 {name=l94 sig_type=std_logic lab=test_n}
 N 0 320 0 290 {}
-C {sky130_fd_pr/pfet_01v8.sym} -900 -500 0 0 {name=M28 L=3 W=1.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
-T {fold diode, 1.95 mV} -1100 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -900 -500 0 0 {name=M28 L=4 W=1.5 nf=1 mult=2 model=pfet_01v8 spiceprefix=X}
+T {fold diode, pole near 1 MHz at 150 mV, 1.69 mV} -1100 -560 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -880 -530 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -880 -500 0 0 {name=l60 sig_type=std_logic lab=VDD}
 N -920 -500 -920 -580 {}
@@ -202,7 +202,7 @@ N -920 -500 -920 -440 {}
 N -920 -440 -880 -440 {}
 N -880 -440 -880 -470 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 -300 0 0 {name=M29 L=3 W=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
-T {0.75 x the boost diode into the fold diode} -1200 -250 0 0 0.2 0.2 {}
+T {0.6 x the boost diode into the fold diode, 1.12 mV} -1200 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -920 -300 0 1 {name=l61 sig_type=std_logic lab=BOOST}
 C {devices/lab_pin.sym} -880 -270 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -880 -300 0 0 {name=l63 sig_type=std_logic lab=VSS}
