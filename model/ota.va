@@ -4,7 +4,7 @@
 module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss);
     inout inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss;
     electrical inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd, vss;
-    electrical stage1, stage2;
+    electrical stage1, stage2, slow;
 
     // differential output current, normal mode, c0 + c1 v + ... + c9 v^9
     parameter real c0 = 0.0;
@@ -37,16 +37,27 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
     parameter real kicm = 0.0;
     parameter real vicm = 1.08;
 
-    // differential output conductance, gout + gout2 v^2 + gout4 v^4, since the sense stage's boost raises it
+    // differential output conductance, gout + gout2 v^2 + gout4 v^4, since the sense stage's boost raises it,
+    // and its rise with the square of the output swing, gswing + gswing2 v^2 + gswing4 v^4 per square volt
     parameter real gout = 20e-9 from [0:inf);
     parameter real gout2 = 0.0;
     parameter real gout4 = 0.0;
+    parameter real gswing = 0.0;
+    parameter real gswing2 = 0.0;
+    parameter real gswing4 = 0.0;
 
     // common-mode loop, its offset from VCM and the common-mode current that each swing draws
     parameter real gcm = 50e-6 from [0:inf);
     parameter real voffset = 0.0;
     parameter real qin = 0.0;
     parameter real qout = 0.0;
+
+    // change of the loop's conductance with the square of the output swing, gcm2 vo^2 + gcm4 vo^4,
+    // and the share of the loop that acts behind the pole slow_pole
+    parameter real gcm2 = 0.0;
+    parameter real gcm4 = 0.0;
+    parameter real slow_share = 0.0;
+    parameter real slow_pole = 1e9 from (0:inf);
 
     // supply and bias pins
     parameter real idd = 50e-6 from [0:inf);
@@ -73,7 +84,7 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
     parameter real share2 = 0.0;
 
     real square, first, second, bounded, rate_first, rate_second, boost, lag;
-    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm, gdiff, vout, qeven;
+    real v, vclamped, normal, off, slope_normal, slope_off, current_normal, current_off, weight, idiff, icm, gdiff, vout, qeven, loop;
 
     analog begin
         // input clamped to the fitted range
@@ -117,7 +128,17 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
         // idiff leaves OUTP into its load and returns through OUTN
         I(outp, vss) <+ -0.5*idiff;
         I(outn, vss) <+ 0.5*idiff;
-        gdiff = gout + vclamped*vclamped*(gout2 + vclamped*vclamped*gout4);
+
+        // Both swings are clamped to the fitted range, since their squares
+        // would otherwise give the filter a second DC solution tens of volts
+        // away.
+        vout = V(outp, outn);
+        if (vout > vfit) vout = vfit;
+        if (vout < -vfit) vout = -vfit;
+
+        // output conductance
+        gdiff = gout + vclamped*vclamped*(gout2 + vclamped*vclamped*gout4)
+            + vout*vout*(gswing + vclamped*vclamped*(gswing2 + vclamped*vclamped*gswing4));
         I(outp, outn) <+ 0.5*gdiff*V(outp, outn);
 
         // The unequal halves of the drawn OTA lag the input unequally, which
@@ -126,15 +147,13 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
         I(outp, vss) <+ -0.5*ddt(qeven);
         I(outn, vss) <+ 0.5*ddt(qeven);
 
-        // Common-mode loop to VCM on the sensed output mean, less the current
-        // that the swings push out. Both swings are clamped to the fitted range,
-        // since the squares would otherwise give the filter a second DC solution
-        // tens of volts away.
-        vout = V(outp, outn);
-        if (vout > vfit) vout = vfit;
-        if (vout < -vfit) vout = -vfit;
-        icm = gcm*(0.5*(V(sense_p, vss) + V(sense_n, vss)) - V(vcm, vss) - voffset)
-            - qin*vclamped*vclamped - qout*vout*vout;
+        // Common-mode loop to VCM on the sensed output mean, part of it behind
+        // a pole, less the current that the swings push out. The slow part is
+        // a state on an internal node, one volt to the microamp, so that its
+        // residual is of the order of the other currents and not below abstol.
+        loop = (gcm + vout*vout*(gcm2 + vout*vout*gcm4))*(0.5*(V(sense_p, vss) + V(sense_n, vss)) - V(vcm, vss) - voffset);
+        I(slow) <+ 1e-12*ddt(V(slow)) - 1e-12*2*`M_PI*slow_pole*(loop/1e-6 - V(slow));
+        icm = (1 - slow_share)*loop + slow_share*1e-6*V(slow) - qin*vclamped*vclamped - qout*vout*vout;
         I(outp, vss) <+ 0.5*icm;
         I(outn, vss) <+ 0.5*icm;
 

@@ -45,6 +45,11 @@ foreach path [list $kit_cells $osdi [file join $root netlist biquad.spice]] {
 
 set otas {gm1 gm2 gm3 gm4}
 set span 0.35
+# output swings of the sweeps for the output conductance, and the top of the
+# band over which the common-mode loop's AC is fitted, below the pole of its
+# fast path
+set swings {0.01 0.15 0.3}
+set loop_top 1e6
 
 # Runs a deck in the run folder and returns its log. ngspice exits 0 after
 # many failures, so the log is searched too.
@@ -198,6 +203,9 @@ for {set millivolts [expr {-round(1000 * $span)}]} {$millivolts <= round(1000 * 
 proc ac_file {offset} {
     format ac_%dmv.txt [expr {round(1000 * $offset)}]
 }
+proc swing_file {swing side} {
+    format output_%dmv_%s.txt [expr {round(1000 * $swing)}] $side
+}
 set bias {}
 foreach case $cases {
     set ota [lindex [split $case _] 0]
@@ -209,7 +217,7 @@ set lines [list "* OTA sweeps at the filter's operating point" \
     "* Tighten the tolerances, since solver error at the default ones swamps the fit residual." \
     ".option reltol=1e-6 abstol=1e-14 vntol=1e-9" \
     "vdm drive 0 dc 0 ac 0" "vout output_drive 0 dc 0 ac 0" \
-    "vinput_shift input_shift 0 0" "voutput_shift output_shift 0 0" \
+    "vinput_shift input_shift 0 0" "voutput_shift output_shift 0 dc 0 ac 0" \
     "vvcm vcm_pin 0 [dict get $op vcm]"]
 # One OTA's fixture: its inputs driven about its own common mode, its outputs
 # held at theirs through 1 Ohm and metered, and its bias and supply, with the
@@ -256,6 +264,21 @@ proc sweep {source range step file {extra {}}} {
     lappend control "wrdata $file [join $vectors]"
     return $control
 }
+# AC of the common-mode output current against the output common mode,
+# positive where the loop pulls the outputs back
+proc loop_ac {file {cases ""}} {
+    if {$cases eq ""} {
+        set cases $::cases
+    }
+    set control [list "alter voutput_shift acmag=1" "ac dec 4 1e3 1e7"]
+    set vectors {}
+    foreach case $cases {
+        lappend control "let loop_re_$case = -real(i(vop_$case) + i(von_$case))" "let loop_im_$case = -imag(i(vop_$case) + i(von_$case))"
+        lappend vectors loop_re_$case loop_im_$case
+    }
+    lappend control "wrdata $file [join $vectors]" "alter voutput_shift acmag=0"
+    return $control
+}
 set supplies {}
 foreach case $cases {
     lappend supplies supply_$case "-i(vsupply_$case) - [lindex [dict get $bias $case] 1]"
@@ -264,18 +287,19 @@ set control [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_ve
 lappend control {*}[sweep vdm $span 0.005 sweep.txt $supplies]
 # outputs swept with the inputs at their common mode
 lappend control {*}[sweep vout $span 0.025 output.txt]
-# output conductance against the input, from 20 mV steps at the outputs
-lappend control "alter vout dc = 0.01" {*}[sweep vdm $span 0.025 output_high.txt]
-lappend control "alter vout dc = -0.01" {*}[sweep vdm $span 0.025 output_low.txt] "alter vout dc = 0"
+# output conductance against the input and the output swing
+foreach swing $swings {
+    lappend control "alter vout dc = $swing" {*}[sweep vdm $span 0.025 [swing_file $swing high]]
+    lappend control "alter vout dc = -$swing" {*}[sweep vdm $span 0.025 [swing_file $swing low]]
+}
+lappend control "alter vout dc = 0"
 # input common mode 10 mV up and down
 lappend control "alter vinput_shift dc = 0.01" {*}[sweep vdm $span 0.025 common_high.txt]
 lappend control "alter vinput_shift dc = -0.01" {*}[sweep vdm $span 0.025 common_low.txt] "alter vinput_shift dc = 0"
-# common-mode loop from a 20 mV step of the output common mode
-lappend control "dc voutput_shift -0.01 0.01 0.02"
-foreach case $cases {
-    lappend control "let common_$case = i(vop_$case) + i(von_$case)" \
-        "let gcm_$case = -(common_$case\[1\] - common_$case\[0\]) / 0.02" "echo op gcm_$case = \$&gcm_$case"
-}
+# common-mode loop against the output swing, from the output common mode
+# 10 mV up and down
+lappend control "alter voutput_shift dc = 0.01" {*}[sweep vout $span 0.025 loop_high.txt]
+lappend control "alter voutput_shift dc = -0.01" {*}[sweep vout $span 0.025 loop_low.txt] "alter voutput_shift dc = 0"
 # capacitances at 1 MHz, input side then output side
 lappend control "alter vdm acmag=1" "ac lin 1 1e6 1e6"
 foreach case $cases {
@@ -299,10 +323,11 @@ foreach offset $offsets {
     lappend control "wrdata [ac_file $offset] [join $vectors]"
 }
 lappend control "alter vdm dc = 0" "alter vdm acmag=0"
-lappend control ".endc" ".end" ""
+# common-mode loop's AC, from the output common mode
+lappend control {*}[loop_ac loop_ac.txt] ".endc" ".end" ""
 set output [simulate sweeps [join [concat $lines $control] \n]]
 set names {}
-foreach quantity {gcm cin cout} {
+foreach quantity {cin cout} {
     foreach case $cases {
         lappend names ${quantity}_$case
     }
@@ -310,8 +335,13 @@ foreach quantity {gcm cin cout} {
 set measured [model_fit::echoed $output $names]
 
 # fit of each OTA
-foreach name {sweep output output_high output_low common_high common_low} {
+foreach name {sweep output common_high common_low loop_high loop_low loop_ac} {
     set tables($name) [measure::read_table [file join $folder $name.txt]]
+}
+foreach swing $swings {
+    foreach side {high low} {
+        set tables($swing,$side) [measure::read_table [file join $folder [swing_file $swing $side]]]
+    }
 }
 set ac_tables {}
 foreach offset $offsets {
@@ -332,13 +362,15 @@ foreach case $cases {
     set fit [model_fit::fit $voltages $currents $span]
     set coefficients [dict get $fit coefficients]
 
-    # output conductance, even in the input
-    lassign [model_fit::conductance [measure::column $tables(output_high) scale] \
-        [measure::column $tables(output_high) idiff_$case] [measure::column $tables(output_low) idiff_$case] 0.02 $span] \
-        gout gout2 gout4
-    dict set fit gout $gout
-    dict set fit gout2 $gout2
-    dict set fit gout4 $gout4
+    # output conductance, even in the input and the output swing
+    set pairs {}
+    foreach swing $swings {
+        lappend pairs [expr {2 * $swing}] [measure::column $tables($swing,high) idiff_$case] [measure::column $tables($swing,low) idiff_$case]
+    }
+    foreach name {gout gout2 gout4 gswing gswing2 gswing4} \
+            value [model_fit::output_conductance [measure::column $tables(0.01,high) scale] $pairs $span] {
+        dict set fit $name $value
+    }
 
     # input common mode, as the change of scale of the whole curve
     set scales {}
@@ -350,7 +382,16 @@ foreach case $cases {
     dict set fit vicm [lindex [dict get $common $ota] 0]
 
     # common-mode loop and the common-mode current of each swing
-    dict set fit gcm [dict get $measured gcm_$case]
+    foreach name {gcm gcm2 gcm4} value [model_fit::conductance [measure::column $tables(loop_high) output_scale] \
+            [measure::column $tables(loop_high) icommon_$case] [measure::column $tables(loop_low) icommon_$case] 0.02 $span] {
+        dict set fit $name $value
+    }
+    set ys {}
+    foreach re [measure::column $tables(loop_ac) loop_re_$case] im [measure::column $tables(loop_ac) loop_im_$case] {
+        lappend ys [list $re $im]
+    }
+    dict set fit loop [model_fit::common_loop [measure::column $tables(loop_ac) frequency] $ys \
+        [dict get $measured cout_$case] $loop_top]
     dict set fit voffset [expr {[lindex [dict get $common $ota] 1] - [dict get $op vcm]}]
     foreach {quantity name column} {qin sweep scale qout output output_scale} {
         dict set fit $quantity [model_fit::square_law [measure::column $tables($name) $column] \
@@ -392,6 +433,14 @@ foreach ota $otas {
             [expr {1000 * [dict get $point offset]}] [expr {[dict get $point share] * 1e6}] [expr {[dict get $point pole] / 1e3}]]
     }
     puts [format "fit: %s lag explains %.4f of the spread of the transadmittance" $ota [dict get $lag explained]]
+    set loop [dict get $fit loop]
+    measure::figure ${ota}_loop_us [expr {[dict get $fit gcm] * 1e6}] %.3f
+    measure::figure ${ota}_loop_swing_pct [expr {100 * [model_fit::evaluate [list 0 [dict get $fit gcm2] [dict get $fit gcm4]] \
+        [expr {$model_fit::full_scale ** 2}]] / [dict get $fit gcm]}] %.2f
+    measure::figure ${ota}_loop_slow_pct [expr {100 * [dict get $loop share]}] %.2f
+    measure::figure ${ota}_loop_pole_khz [expr {[dict get $loop pole] / 1e3}] %.2f
+    puts [format "fit: %s slow path of the common-mode loop explains %.4f of the spread of its AC, with %.3f uS at DC" \
+        $ota [dict get $loop explained] [expr {[dict get $loop gcm] * 1e6}]]
 }
 set test_fit [dict get $fits gm3_test]
 measure::figure gm3_test_gm_us [expr {[dict get $test_fit gm] * 1e6}] %.4f
@@ -411,7 +460,7 @@ foreach ota $otas {
         [model_fit::parameters t [dict get $test coefficients]] \
         "vfit=$span vlogic=[expr {$vdd / 2.0}]"]
     set line {}
-    foreach name {kicm vicm gout gout2 gout4 gcm voffset qin qout idd cin cout ke} {
+    foreach name {kicm vicm gout gout2 gout4 gswing gswing2 gswing4 gcm gcm2 gcm4 voffset qin qout idd cin cout ke} {
         lappend line [format "%s=%.8e" $name [dict get $fit $name]]
     }
     lappend line [format "kt=%.8e" [dict get $test ke]]
@@ -420,19 +469,22 @@ foreach ota $otas {
     foreach name {pole0 pole1 pole2 share1 share2} {
         lappend line [format "%s=%.8e" $name [dict get $lag $name]]
     }
+    set loop [dict get $fit loop]
+    lappend line [format "slow_share=%.8e slow_pole=%.8e" [dict get $loop share] [dict get $loop pole]]
     lappend words [join $line] [format "ibias=%.6e vibn=%.6f vibp=%.6f" \
         [dict get $op ibn_$ota] [dict get $op vibn_$ota] [dict get $op vibp_$ota]]
     lappend cards [join $words "\n+ "]
 }
 write_file [file join $folder ota_models.spice] "[join $cards \n]\n"
 
-# The model's own transadmittance at the full-scale offsets, against the fit,
-# so that the model carries the lag that the fit gives.
+# The model's own transadmittance at the full-scale offsets and its
+# common-mode loop's AC, against the fit, so that the model carries the lag
+# and the loop that the fit gives.
 set peak $model_fit::full_scale
 set lines [list "* model OTAs in the sweeps' fixture" ".param vdd=$vdd" \
     ".include [file join $folder ota_models.spice]" \
     "vdm drive 0 dc 0 ac 1" "vout output_drive 0 dc 0 ac 0" \
-    "vinput_shift input_shift 0 0" "voutput_shift output_shift 0 0" \
+    "vinput_shift input_shift 0 0" "voutput_shift output_shift 0 dc 0 ac 0" \
     "vvcm vcm_pin 0 [dict get $op vcm]"]
 foreach ota $otas {
     lappend lines {*}[fixture $ota "n$ota %s ota_$ota"]
@@ -447,6 +499,7 @@ foreach offset [list -$peak $peak] {
     }
     lappend control "wrdata [file join $folder [format check_%dmv.txt [expr {round(1000 * $offset)}]]] [join $vectors]"
 }
+lappend control "alter vdm dc = 0" "alter vdm acmag=0" {*}[loop_ac [file join $folder check_loop.txt] $otas]
 simulate model_check [join [concat $lines $control [list ".endc" ".end" ""]] \n]
 foreach ota $otas {
     set fit [dict get $fits $ota]
@@ -463,6 +516,17 @@ foreach ota $otas {
         [expr {100 * $difference / $slope}] [expr {1000 * $peak}]]
     if {$difference > 1e-3 * $slope} {
         error "the model of $ota departs [format %.3f%% [expr {100 * $difference / $slope}]] from its fitted transadmittance at +/-$peak V"
+    }
+    set table [measure::read_table [file join $folder check_loop.txt]]
+    set ys {}
+    foreach re [measure::column $table loop_re_$ota] im [measure::column $table loop_im_$ota] {
+        lappend ys [list $re $im]
+    }
+    set difference [model_fit::loop_check [measure::column $table frequency] $ys [dict get $fit gcm] [dict get $fit loop] \
+        [dict get $fit cout] $loop_top]
+    puts [format "check: %s model common-mode loop within %.3f%% of the fit" $ota [expr {100 * $difference / [dict get $fit gcm]}]]
+    if {$difference > 1e-3 * [dict get $fit gcm]} {
+        error "the model of $ota departs [format %.3f%% [expr {100 * $difference / [dict get $fit gcm]}]] from its fitted common-mode loop"
     }
 }
 set model_path [biquad biquad_model modelled]

@@ -221,6 +221,42 @@ proc model_fit::conductance {voltages high low step span} {
     return [model_fit::least_squares $squares $conductances 2 [expr {$span * $span}]]
 }
 
+# Output conductance against the input and the output swing, from input
+# sweeps with the outputs held at pairs of opposite offsets, each pair given
+# as its full step and the differential output currents at its high and low
+# offset. The conductance is fitted as g(v) + vo^2 h(v), with g and h even
+# polynomials of the input to the fourth order, and returned as the
+# coefficients of g and then of h.
+proc model_fit::output_conductance {voltages pairs span} {
+    set rows {}
+    set values {}
+    set steps {}
+    foreach {step high low} $pairs {
+        if {[llength $high] != [llength $voltages] || [llength $low] != [llength $voltages]} {
+            error "the output steps of $step V have [llength $high] and [llength $low] points for [llength $voltages] voltages"
+        }
+        if {$step <= 0} {
+            error "the output step $step V is not positive"
+        }
+        lappend steps $step
+        set y [expr {(0.5 * $step / $span) ** 2}]
+        foreach v $voltages above $high below $low {
+            set x [expr {($v / $span) ** 2}]
+            lappend rows [list 1.0 $x [expr {$x * $x}] $y [expr {$x * $y}] [expr {$x * $x * $y}]]
+            lappend values [expr {-($above - $below) / $step}]
+        }
+    }
+    if {[llength [lsort -unique -real $steps]] < 2} {
+        error "[llength [lsort -unique -real $steps]] output step is too few for the conductance against the output swing"
+    }
+    set scaled [model_fit::weighted_fit $rows $values [lrepeat [llength $rows] 1.0]]
+    set coefficients {}
+    foreach c $scaled power {0 2 4 2 4 6} {
+        lappend coefficients [expr {$c / $span ** $power}]
+    }
+    return $coefficients
+}
+
 # least-squares factor by which a sweep's currents exceed the fitted curve
 proc model_fit::scale {coefficients voltages currents} {
     set dot 0.0
@@ -584,4 +620,58 @@ proc model_fit::lag_check {frequencies ys coefficients lag v span} {
         set largest [expr {max($largest, hypot([lindex $y 0] - $slope - $share * $shape_re, [lindex $y 1] - $share * $shape_im))}]
     }
     return [list $largest $slope]
+}
+
+# Common-mode loop of an OTA from its common-mode transadmittance ys (real and
+# imaginary pairs, positive where the loop pulls the outputs back) at the
+# frequencies, as a conductance of which a share acts behind one pole. The
+# current of the output capacitance cout at each output is taken out first,
+# since the model carries it apart, and only the frequencies up to top are
+# fitted. Returns a dict of the conductance at DC, the slow share, the pole
+# and the part of the response's spread that the pole explains. A slow path
+# that explains less than three quarters of it is not resolved, and the
+# share is then zero.
+proc model_fit::common_loop {frequencies ys cout top} {
+    set fitted {}
+    set points {}
+    foreach f $frequencies y $ys {
+        if {$f <= $top} {
+            lappend fitted $f
+            lappend points [list [lindex $y 0] [expr {[lindex $y 1] - 4 * acos(-1) * $f * $cout}]]
+        }
+    }
+    set fit [model_fit::lag_offset $fitted $points 1]
+    set gcm [dict get $fit gm]
+    if {$gcm <= 0} {
+        error "the common-mode loop's conductance is $gcm S, so the AC has the wrong sign or no loop"
+    }
+    set mean 0.0
+    foreach y $points {
+        set mean [expr {$mean + [lindex $y 0] / [llength $points]}]
+    }
+    set spread 0.0
+    foreach y $points {
+        set spread [expr {$spread + ([lindex $y 0] - $mean) ** 2 + [lindex $y 1] ** 2}]
+    }
+    set explained [expr {$spread > 0 ? 1 - [dict get $fit residual] / $spread : 0.0}]
+    set share [expr {$explained < 0.75 ? 0.0 : [dict get $fit share] / $gcm}]
+    return [dict create gcm $gcm share $share pole [dict get $fit pole] explained $explained]
+}
+
+# Largest difference between a model's common-mode transadmittance ys, less
+# that of its output capacitance, and the loop that the fit gives, at the
+# frequencies up to top, in siemens.
+proc model_fit::loop_check {frequencies ys gcm loop cout top} {
+    set share [dict get $loop share]
+    set largest 0.0
+    foreach f $frequencies y $ys {
+        if {$f > $top} {
+            continue
+        }
+        lassign [model_fit::lag_shape $f [dict get $loop pole] 1] shape_re shape_im
+        set expected_re [expr {$gcm * (1 + $share * $shape_re)}]
+        set expected_im [expr {$gcm * $share * $shape_im + 4 * acos(-1) * $f * $cout}]
+        set largest [expr {max($largest, hypot([lindex $y 0] - $expected_re, [lindex $y 1] - $expected_im))}]
+    }
+    return $largest
 }

@@ -156,6 +156,46 @@ test conductance-short {output steps shorter than the sweep fail} -body {
     model_fit::conductance $voltages [lrange $currents 1 end] $currents 0.02 0.35
 } -returnCodes error -match glob -result {*points for 141 voltages}
 
+# sweeps with the outputs held 20 mV, 300 mV and 600 mV apart, of an OTA
+# whose output conductance is 40 nS + 50 nS/V^2 v^2 + 1.5 uS/V^4 v^4 and
+# rises with the output swing by 13 nS/V^2 + 55 nS/V^4 v^2 + 0.6 uS/V^6 v^4
+proc swing_pairs {{swings {0.01 0.15 0.3}} {sign 1}} {
+    set pairs {}
+    foreach swing $swings {
+        set high {}
+        set low {}
+        foreach v $::voltages {
+            set g [expr {40e-9 + 50e-9 * $v ** 2 + 1.5e-6 * $v ** 4 + $sign * $swing ** 2 * (13e-9 + 55e-9 * $v ** 2 + 0.6e-6 * $v ** 4)}]
+            lappend high [expr {1e-6 * $v - $g * $swing}]
+            lappend low [expr {1e-6 * $v + $g * $swing}]
+        }
+        lappend pairs [expr {2 * $swing}] $high $low
+    }
+    return $pairs
+}
+
+test output-conductance-known {a conductance that rises with the input and the output swing reads back} -body {
+    lmap c [model_fit::output_conductance $voltages [swing_pairs] 0.35] {format %.4g $c}
+} -result {4e-08 5e-08 1.5e-06 1.3e-08 5.5e-08 6e-07}
+
+test output-conductance-sign {a conductance that falls with the output swing reads negative} -body {
+    lmap c [lrange [model_fit::output_conductance $voltages [swing_pairs {0.01 0.15 0.3} -1] 0.35] 3 end] {format %.4g $c}
+} -result {-1.3e-08 -5.5e-08 -6e-07}
+
+test output-conductance-one-step {one output step does not give the rise with the swing} -body {
+    model_fit::output_conductance $voltages [swing_pairs {0.01 0.01}] 0.35
+} -returnCodes error -match glob -result {1 output step is too few*}
+
+test output-conductance-short {an output step shorter than the sweep fails} -body {
+    set pairs [swing_pairs]
+    lset pairs 4 [lrange [lindex $pairs 4] 1 end]
+    model_fit::output_conductance $voltages $pairs 0.35
+} -returnCodes error -match glob -result {the output steps of 0.3 V have 140 and 141 points for 141 voltages}
+
+test output-conductance-garbled {a swing sweep with a value that is no number fails} -body {
+    measure::read_table [file join $cases model_swing_garbled.txt]
+} -returnCodes error -match glob -result {*line 3: '1.2x5e-06' is not a number}
+
 test scale-known {a curve 0.2% high reads 1.002} -body {
     format %.6f [model_fit::scale $known $voltages [lmap i $currents {expr {1.002 * $i}}]]
 } -result 1.002000
@@ -427,6 +467,96 @@ test weighted-fit {a weighted quadratic through exact points reads back} -body {
 test weighted-fit-singular {points at one state do not determine a line} -body {
     model_fit::weighted_fit {{1 0.5} {1 0.5} {1 0.5}} {1 2 3} {1 1 1}
 } -returnCodes error -match glob -result {*do not determine*}
+
+# common-mode loop from its AC against the output common mode
+# A loop of 48 uS of which 77% lies behind a pole at 33 kHz, seen through
+# 50 fF at each output, from 1 kHz to 10 MHz at four points a decade. Above
+# 1 MHz the points carry a fast pole that the fit must not see.
+proc loop_points {gcm share pole cout} {
+    set frequencies {}
+    set ys {}
+    for {set k 12} {$k <= 28} {incr k} {
+        set f [expr {10 ** ($k / 4.0)}]
+        lassign [model_fit::lag_shape $f $pole 1] shape_re shape_im
+        set y_re [expr {$gcm * (1 + $share * $shape_re)}]
+        set y_im [expr {$gcm * $share * $shape_im + 4 * acos(-1) * $f * $cout}]
+        if {$f > 1.01e6} {
+            set y_re [expr {0.5 * $y_re}]
+        }
+        lappend frequencies $f
+        lappend ys [list $y_re $y_im]
+    }
+    list $frequencies $ys
+}
+
+proc loop_misses {loop gcm share pole} {
+    set misses {}
+    foreach name {gcm share pole} value [list $gcm $share $pole] {
+        if {![near [dict get $loop $name] $value [expr {1e-4 * abs($value)}]]} {
+            lappend misses "$name [dict get $loop $name]"
+        }
+    }
+    return $misses
+}
+
+test loop-known {a loop with a slow share behind a pole reads back} -body {
+    lassign [loop_points 48e-6 0.77 33e3 50e-15] frequencies ys
+    loop_misses [model_fit::common_loop $frequencies $ys 50e-15 1e6] 48e-6 0.77 33e3
+} -result {}
+
+test loop-capacitance {the output capacitance is taken out before the fit} -body {
+    lassign [loop_points 48e-6 0.77 33e3 0] frequencies ys
+    set plain [model_fit::common_loop $frequencies $ys 0 1e6]
+    lassign [loop_points 48e-6 0.77 33e3 200e-15] frequencies ys
+    set loaded [model_fit::common_loop $frequencies $ys 200e-15 1e6]
+    expr {[loop_misses $plain 48e-6 0.77 33e3] eq {} && [loop_misses $loaded 48e-6 0.77 33e3] eq {}}
+} -result 1
+
+test loop-fast {a loop that rises with frequency reads a negative slow share} -body {
+    lassign [loop_points 48e-6 -0.4 100e3 50e-15] frequencies ys
+    loop_misses [model_fit::common_loop $frequencies $ys 50e-15 1e6] 48e-6 -0.4 100e3
+} -result {}
+
+test loop-flat {a loop with no slow path gets no slow share} -body {
+    lassign [loop_points 48e-6 0 33e3 50e-15] frequencies ys
+    dict get [model_fit::common_loop $frequencies $ys 50e-15 1e6] share
+} -result 0.0
+
+test loop-sign {an AC of the wrong sign fails} -body {
+    lassign [loop_points 48e-6 0.77 33e3 50e-15] frequencies ys
+    model_fit::common_loop $frequencies [lmap y $ys {lmap x $y {expr {-$x}}}] 50e-15 1e6
+} -returnCodes error -match glob -result {*wrong sign or no loop}
+
+test loop-few {too few frequencies below the top fail} -body {
+    lassign [loop_points 48e-6 0.77 33e3 50e-15] frequencies ys
+    model_fit::common_loop $frequencies $ys 50e-15 3e3
+} -returnCodes error -match glob -result {2 frequencies are too few*}
+
+test loop-garbled {an AC table of the loop with a value that is no number fails} -body {
+    measure::read_table [file join $cases model_loop_garbled.txt]
+} -returnCodes error -match glob -result {*line 2: '4.79x6e-05' is not a number}
+
+test loop-missing {a missing AC table of the loop fails} -body {
+    measure::read_table [file join $cases model_loop_none.txt]
+} -returnCodes error -match glob -result {no data file*}
+
+test loop-check-same {a model that carries the fitted loop departs from it by nothing} -body {
+    lassign [loop_points 48e-6 0.77 33e3 50e-15] frequencies ys
+    set loop [dict create gcm 48e-6 share 0.77 pole 33e3]
+    expr {[model_fit::loop_check $frequencies $ys 48e-6 $loop 50e-15 1e6] < 1e-15}
+} -result 1
+
+test loop-check-pole {a model whose slow pole is twice the fitted one departs by over 1% of its loop} -body {
+    lassign [loop_points 48e-6 0.77 66e3 50e-15] frequencies ys
+    set loop [dict create gcm 48e-6 share 0.77 pole 33e3]
+    expr {[model_fit::loop_check $frequencies $ys 48e-6 $loop 50e-15 1e6] > 0.01 * 48e-6}
+} -result 1
+
+test loop-check-share {a model whose slow share has the other sign departs by over 1% of its loop} -body {
+    lassign [loop_points 48e-6 -0.77 33e3 50e-15] frequencies ys
+    set loop [dict create gcm 48e-6 share 0.77 pole 33e3]
+    expr {[model_fit::loop_check $frequencies $ys 48e-6 $loop 50e-15 1e6] > 0.01 * 48e-6}
+} -result 1
 
 # values echoed by a deck
 test echoed-good {echoed values read by name} -body {
