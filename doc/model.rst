@@ -6,11 +6,12 @@ subcircuit ``ota``, compiled by OpenVAF (``make model``) into
 build/model/ota.osdi. It holds the OTA's differential output current as a
 polynomial of its differential input, fitted at each corner from DC sweeps
 of each of the four extracted OTAs in place, the few effects around it that
-the biquad's loop does not cancel, an even charge that gives the drawn OTA's
-second harmonic, and the lag of the sense stage's boost behind the squared
-input as one or two stages of a continuous-time state, both fitted from AC
-of the same OTAs. It is continuous in time and has no event, delay or
-transition.
+the biquad's loop does not cancel, among them a common-mode loop that
+weakens with the output swing, an even charge that gives the drawn OTA's
+second harmonic, the lag of the sense stage's boost behind the squared input
+as one or two stages of a continuous-time state, and the slow path of the
+common-mode loop behind a pole, the last three fitted from AC of the same
+OTAs. It is continuous in time and has no event, delay or transition.
 
 Equations
 ---------
@@ -62,20 +63,32 @@ and its second harmonic rises 6 dB an octave.
 
 Across the outputs the model has a differential conductance that rises with
 the input swing, as the sense stage's boost raises the tail and fold
-currents::
+currents, and with the output swing::
 
-    gdiff = gout + gout2 vc^2 + gout4 vc^4
+    gdiff = gout + gout2 vc^2 + gout4 vc^4 + vo^2 (gswing + gswing2 vc^2 + gswing4 vc^4)
 
-and the sum of the currents out of OUTP and OUTN is::
+where vo is V(OUTP, OUTN) clamped to +/-vfit. The sum of the currents out of
+OUTP and OUTN is::
 
-    icommon = -gcm (Vsense - VCM - voffset) + qin vc^2 + qout vo^2
+    icommon = -[(1 - slow_share) iloop + slow_share y] + qin vc^2 + qout vo^2
 
-where Vsense is the mean of SENSE_P and SENSE_N and vo is V(OUTP, OUTN)
-clamped to +/-vfit. Both squares are clamped, because unclamped they gave the
-model filter a second DC solution with node A near -21 V. IBN and IBP load
-their bias sources as resistors that carry ibias at vibn and vibp, the
-supply draws idd, and each input and output has its capacitance cin or cout
-to VSS.
+    iloop = (gcm + gcm2 vo^2 + gcm4 vo^4) (Vsense - VCM - voffset)
+
+where Vsense is the mean of SENSE_P and SENSE_N and y follows iloop through
+one pole::
+
+    dy/dt = 2 pi slow_pole (iloop - y)
+
+The loop's conductance falls with the output swing, since the swing drives
+the CMFB's sense pairs towards cut-off, and the slow share is the part of
+the loop that acts through the CMFB's integrator. The swing weakens the loop
+ahead of the pole, as in the CMFB, where the sense pairs feed both paths. y
+lies on an internal node as a 1 pF capacitor, one volt to the microamp. The
+output swing is clamped in every square, because the unclamped squares of
+the common-mode currents gave the model filter a second DC solution with
+node A near -21 V. IBN and IBP load their bias sources as resistors that
+carry ibias at vibn and vibp, the supply draws idd, and each input and
+output has its capacitance cin or cout to VSS.
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +106,18 @@ to VSS.
    * - kicm, vicm
      - sweeps in 25 mV steps with the input common mode 10 mV up and down,
        as the least-squares scale of the whole curve against the fit
-   * - gout, gout2, gout4
-     - sweeps in 25 mV steps with the outputs held 10 mV apart either way
-   * - gcm, voffset
-     - a 20 mV step of the held output common mode, and that common mode
-       less VCM
+   * - gout, gout2, gout4, gswing, gswing2, gswing4
+     - sweeps of the input in 25 mV steps with the outputs held 10, 150 and
+       300 mV apart either way, as one least-squares fit of the conductance
+       in the input and the output swing
+   * - gcm, gcm2, gcm4
+     - sweeps of the outputs over +/-350 mV in 25 mV steps with the output
+       common mode 10 mV up and down
+   * - voffset
+     - the held output common mode less VCM
+   * - slow_share, slow_pole
+     - AC of the output common mode from 1 kHz to 1 MHz, four points a
+       decade, at zero input and output (see the fit of the loop below)
    * - qin, qout
      - the common-mode current of the input sweep and of a sweep of the
        outputs over +/-350 mV
@@ -166,12 +186,38 @@ stages, the share and the pole at +300 mV (``gm1_lag_stages``,
 ``gm1_lag_share_us``, ``gm1_lag_pole_khz`` and so on) and logs each offset's
 share and pole.
 
+The output conductance and the common-mode loop come from the sweeps with
+the outputs held apart and with their common mode moved.
+``model_fit::output_conductance`` takes, at each input and for each pair of
+output offsets +/-vo, the conductance -(i(vo) - i(-vo)) / 2 vo, and fits it
+over all inputs and the three swings at once by least squares as g(v) +
+vo^2 h(v), with g and h even polynomials of the input to the fourth order.
+``model_fit::conductance`` fits the loop's conductance, the change of the
+common-mode current between the output common mode 10 mV up and down, as an
+even polynomial of the output swing. The last analysis of the deck is an AC
+of the output common mode from 1 kHz to 10 MHz with the input and output at
+zero, which writes each OTA's common-mode current. ``model_fit::common_loop``
+takes out the current of the output capacitance, 2 omega cout, and fits a
+conductance and the share of it behind one pole through the points up to
+1 MHz, by the same pole search and least squares as the lag with one stage.
+The loop's fast path has a pole of its own near 3 MHz, which the model does
+not carry, and the band stops below it. If the pole explains less than three
+quarters of the spread of the response, the model carries no slow path. The
+bench prints the loop's conductance at zero swing, its change at 300 mV of
+output swing, the slow share and its pole (``gm1_loop_us``,
+``gm1_loop_swing_pct``, ``gm1_loop_slow_pct``, ``gm1_loop_pole_khz`` and so
+on).
+
 Once the model cards are written, the bench runs the four models in the
-sweeps' fixture with AC at -300 and +300 mV. At every frequency the even part
-of each model's transadmittance must lie within 0.1% of the curve's slope
-from the fitted response P_c'(v) - L(v) [1 - (1 + j f/f(s))^-stages], the
-slope also taken even in the input, or the bench fails. This holds the
-model to the lag that the fit gives. At tt the four lay within 0.001%.
+sweeps' fixture with AC at -300 and +300 mV, and with AC of the output
+common mode at zero input. At every frequency the even part of each model's
+transadmittance must lie within 0.1% of the curve's slope from the fitted
+response P_c'(v) - L(v) [1 - (1 + j f/f(s))^-stages], the slope also taken
+even in the input, and each model's common-mode response, less that of its
+output capacitance, within 0.1% of gcm from the fitted loop up to 1 MHz, or
+the bench fails. This holds the model to the lag and the loop that the fit
+gives. On the schematic the transadmittance lay within 0.001% and the loop
+within 0.003% at every corner.
 
 The bench then builds the filter twice from netlist/biquad.spice, once with
 the extracted OTAs and once with the four fitted models in their places,
@@ -185,19 +231,22 @@ their difference ``thd_error_db`` at 5 kHz, and ``thd_transistor_50k_db``,
 ``thd_model_50k_db`` and ``thd_error_50k_db`` at 50 kHz.
 
 With the clock held the logic does not switch, which keeps the transistor
-filter's run at 5 kHz to about 2 minutes against 11 for the ``thd`` bench
-with the clock running. At tt the transistor filter at 50 kHz with the clock
-held gave -15.57 dB in the model bench, the same figure as the
-``thd_50k`` bench, which holds the clock in its deck too (``signoff sim
-signoff/gigquad.toml thd_50k --corner tt``), both with the extracted OTA.
+filter's run at 5 kHz to about a minute against 11 for the ``thd`` bench
+with the clock running. At 50 kHz with the clock held the model bench's
+transistor filter on the schematic gives -53.48, -49.10 and -57.19 dB at tt,
+ss_cold and ff_hot, against -53.8, -49.4 and -57.2 dB from the ``thd_50k``
+bench (``signoff sim signoff/gigquad.toml thd_50k --corner C --schematic
+--samples 0``, given in the note on the boost lag across the passband),
+which holds the clock in its deck too.
 
 Results
 -------
 
 Every figure below comes from one run of ``signoff sim
-signoff/gigquad.toml model --corner CORNER --samples 0`` for each corner.
-The fit and the transistor THD are of the extracted OTA, the model THD of
-the model fitted in the same run.
+signoff/gigquad.toml model --corner CORNER --schematic --samples 0`` for
+each corner, on the schematic of the redesigned boost path, whose layout is
+yet to be redrawn. The fit and the transistor THD are of the schematic OTA,
+the model THD of the model fitted in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -208,124 +257,130 @@ the model fitted in the same run.
      - ss_cold
      - ff_hot
    * - Gm at zero input, Gm1 (Gm4)
-     - fit of the extracted OTA
-     - 29.65 (29.66) uS
-     - 29.14 (29.15) uS
-     - 30.29 (30.30) uS
+     - fit of the schematic OTA
+     - 30.18 (30.18) uS
+     - 28.86 (28.87) uS
+     - 31.64 (31.63) uS
    * - Current at +300 mV, Gm1
-     - fit of the extracted OTA
-     - 8.854 uA
-     - 8.889 uA
-     - 8.813 uA
+     - fit of the schematic OTA
+     - 9.091 uA
+     - 8.787 uA
+     - 9.405 uA
    * - Fit residual, worst OTA (limit 0.03%)
-     - fit of the extracted OTA
-     - 0.0250%
-     - 0.0188%
-     - 0.0296%
+     - fit of the schematic OTA
+     - 0.0234%
+     - 0.0241%
+     - 0.0254%
    * - Fit residual, test mode of Gm3
-     - fit of the extracted OTA
-     - 0.359%
-     - 0.574%
-     - 0.214%
+     - fit of the schematic OTA
+     - 0.488%
+     - 1.174%
+     - 0.243%
    * - THD of the fitted curve, worst OTA (limit -40 dB)
-     - fit of the extracted OTA
-     - -64.06 dB
-     - -49.63 dB
-     - -47.16 dB
-   * - Even charge ke, Gm1
-     - AC of the extracted OTA
-     - -355.6 fF/V
-     - -234.6 fF/V
-     - -506.1 fF/V
+     - fit of the schematic OTA
+     - -56.26 dB
+     - -49.74 dB
+     - -59.47 dB
    * - Stages of the lag, Gm1
-     - AC of the extracted OTA
+     - AC of the schematic OTA
      - 2
      - 2
      - 2
    * - Lagging share of the Gm at +300 mV, Gm1
-     - AC of the extracted OTA
-     - 13.18 uS
-     - 11.50 uS
-     - 14.77 uS
+     - AC of the schematic OTA
+     - 13.02 uS
+     - 12.41 uS
+     - 14.13 uS
    * - Pole of each stage at +300 mV, Gm1
-     - AC of the extracted OTA
-     - 375.4 kHz
-     - 521.6 kHz
-     - 289.9 kHz
+     - AC of the schematic OTA
+     - 4218 kHz
+     - 4595 kHz
+     - 3885 kHz
    * - Spread of the transadmittance that the lag explains, Gm1
-     - AC of the extracted OTA
-     - 99.37%
-     - 98.78%
-     - 99.42%
+     - AC of the schematic OTA
+     - 99.86%
+     - 99.73%
+     - 99.91%
+   * - Common-mode loop at zero swing, Gm1
+     - sweeps of the schematic OTA
+     - 49.71 uS
+     - 47.66 uS
+     - 50.03 uS
+   * - Change of the loop at 300 mV of output swing, Gm1
+     - sweeps of the schematic OTA
+     - -35.8%
+     - -38.3%
+     - -35.4%
+   * - Slow share of the loop and its pole, Gm1
+     - AC of the schematic OTA
+     - 79.7%, 36.0 kHz
+     - 77.0%, 33.7 kHz
+     - 81.4%, 42.3 kHz
    * - Filter THD, 600 mVpp, 5 kHz
-     - extracted OTA
-     - -66.90 dB
-     - -66.87 dB
-     - -64.46 dB
+     - schematic OTA
+     - -76.54 dB
+     - -68.52 dB
+     - -73.42 dB
    * - Filter THD, 600 mVpp, 5 kHz
      - model
-     - -67.62 dB
-     - -67.67 dB
-     - -64.88 dB
+     - -77.89 dB
+     - -68.94 dB
+     - -73.66 dB
    * - THD error at 5 kHz (limit 3 dB)
-     - model against extracted OTA
-     - 0.73 dB
-     - 0.80 dB
+     - model against schematic OTA
+     - 1.35 dB
      - 0.42 dB
+     - 0.24 dB
    * - Filter THD, 600 mVpp, 50 kHz
-     - extracted OTA
-     - -15.57 dB
-     - -19.19 dB
-     - -13.46 dB
+     - schematic OTA
+     - -53.48 dB
+     - -49.10 dB
+     - -57.19 dB
    * - Filter THD, 600 mVpp, 50 kHz
      - model
-     - -26.57 dB
-     - -31.24 dB
-     - -22.46 dB
+     - -54.62 dB
+     - -49.67 dB
+     - -57.39 dB
    * - THD error at 50 kHz (limit 3 dB)
-     - model against extracted OTA
-     - 11.00 dB
-     - 12.05 dB
-     - 9.00 dB
+     - model against schematic OTA
+     - 1.14 dB
+     - 0.57 dB
+     - 0.20 dB
    * - Run time of the bench
      -
-     - 8.6 min
-     - 9.3 min
-     - 7.0 min
+     - 4.3 min
+     - 5.1 min
+     - 5.1 min
 
-The Gm here is that of idiff, twice the 15 uS of the datasheet, which
-counts half the difference of the output currents. The lag takes 46% of
-the Gm at +300 mV at tt, and its fitted pole runs from 39 kHz at zero state
-to 420 kHz at 350 mV (52 kHz at +50 mV in the log).
+The Gm here is that of idiff, twice the datasheet's, which counts half the
+difference of the output currents. The schematic OTA has no second
+harmonic, so ke is zero at every corner. The lag takes 43% of the Gm at
++300 mV at tt, behind two stages whose pole runs from 3.4 MHz at +50 mV to
+4.3 MHz at +350 mV in the log.
 
-At 5 kHz the model follows the transistors' third harmonic within 3.4 dB
-(-77.7 against -74.3 dB at tt, -72.6 against -69.7 dB at ss_cold, -75.8
-against -79.1 dB at ff_hot) and its second harmonic stays 2.4 to 2.6 dB
-below the extracted filter's (-72.9 against -70.4 dB at tt). The same
-command on the model without the lag gave an error of 1.35 dB at tt.
+At 5 kHz the model's third harmonic is -78.9, -69.5 and -74.1 dB at tt,
+ss_cold and ff_hot against -77.3, -69.3 and -73.8 dB for the transistors,
+and its fifth -86.9, -78.1 and -88.2 dB against -87.3, -76.6 and -89.9 dB.
+At ss_cold the third harmonic comes from the common mode of node B, which
+Gm1 takes as its input common mode: the loop weakens at each peak of the
+output swing, and the common mode falls 7.9 mV on average and swings 9 mV
+at the second harmonic (see the note on the model THD at ss_cold after the
+boost redesign). Before the loop carried the output swing and its slow
+path, the same command gave an error of 5.73 dB at ss_cold, 0.04 dB at tt
+and 0.47 dB at ff_hot at 5 kHz, and 3.04, 3.25 and 0.64 dB at 50 kHz.
 
-At 50 kHz the model misses the row model_thd_50k by 6 to 9 dB at every
-corner, and the row stands in signoff/pending. The extracted filter's
-distortion there comes from its common mode: the fold copies follow the
-boost through one more mirror than the tails and sinks, and their pulses of
-common-mode current pull node B's common mode 255 mV down at each output
-peak at tt, where the output jumps and the third to ninth harmonics lie
-within 8 dB of each other (-20.0, -19.9, -23.0 and -27.9 dB for the odd
-ones at tt). The model's common mode is fitted at the operating point and
-does not follow. The note on the model THD at 50 kHz gives the three
-structures tried and the figures behind this cause. The lag fits the
-small-signal response of the present OTA to 0.6% of its spread, and the
-same fit refits itself on the OTA being redesigned for poles above 2 MHz,
-where the lag and the common-mode pulses that it drives should move a
-decade higher.
+At 50 kHz the model's third harmonic is -55.3, -50.8 and -58.6 dB against
+-54.2, -50.1 and -58.8 dB. The redesigned boost path moved the lag that
+drove the common-mode pulses of the first cut from tens of kHz to some MHz,
+and the common mode that is left at 50 kHz follows the loop's slow path,
+which at 100 kHz keeps 18 uS of its 48 uS at ss_cold. The note on the model
+THD at 50 kHz gives the first cut's figures.
 
-The simulations of a run took the times in the table, with at most one
-other simulation beside them: the sweeps 33 to 146 s, the transistor filter
-at 5 kHz 101 to 129 s and at 50 kHz 198 to 214 s, the model filter 26 to 34 s
-at 5 kHz and 41 to 61 s at 50 kHz. The AC of the lag added about 2 s to the
-sweeps at tt and the check of the models under 0.1 s. The comparison at
-50 kHz added 4.0 to 4.6 minutes a corner, for a bench of about 4 minutes
-before.
+The simulations of a run took 32 to 116 s for the sweeps, 46 to 53 s for
+the transistor filter at 5 kHz and 83 to 106 s at 50 kHz, and 26 to 45 s
+for the model filter at each tone, with other simulations on the machine.
+The sweeps of the output swing and of the loop added six DC sweeps of
+29 points and one AC analysis to the deck.
 
 Planted fault
 -------------
@@ -338,7 +393,11 @@ ota_thd_db of -30.72 dB and a fit residual of 0.0393%, against -64.06 dB and
 0.0250% without it, both of the extracted OTA, and the check of the lag
 passed within 0.001% at every OTA. The fault entry holds it to the row
 model_ota_thd, the specification's THD limit of -40 dB applied to each
-OTA's fitted curve, which the fault misses.
+OTA's fitted curve, which the fault misses. On the schematic of the
+redesigned boost path, ``signoff sim signoff/gigquad.toml model_fit --corner
+tt --schematic --samples 0`` in a copy with the patch gave -30.37 dB and
+0.0383%, and the checks of the lag and of the common-mode loop passed within
+0.002% at every OTA.
 
 Curves
 ------
@@ -355,8 +414,9 @@ the model's extrapolation. The model's curves follow the boost's lag by
 themselves, since the lag is fitted in the same run.
 
 ``make build/curves/tt.log``, with the model carrying the lag, took 14.3
-minutes and gave the tables below from the model filter fitted at tt, with no
-point failed. The transistor column comes from the extracted filter with the
+minutes and gave the tables below from the model filter fitted at tt to the
+first cut's extracted OTA, with no point failed. The curves were not rerun
+on the redesigned boost path. The transistor column comes from the extracted filter with the
 clock held: the ``model`` bench at 5 and 50 kHz, ``signoff sim
 curves/gigquad.toml thd_20k --corner tt`` and ``signoff sim
 signoff/gigquad.toml thd_100k --corner tt``. The earlier column gives the
