@@ -308,10 +308,11 @@ The OTA's Verilog-A model (model/ota.va, compiled by OpenVAF) holds each
 OTA's differential output current as a ninth-order polynomial of its input,
 fitted at each corner from DC sweeps of the four extracted OTAs in place,
 with the output conductance, the common-mode loop, the bias pins and the
-capacitances around it, and the lag of the sense stage's boost as one or two
-stages of a continuous-time state fitted from AC at input offsets. The model
-note (doc/model.rst) gives its equations and fit. The ``model`` bench fits
-it and runs the filter with the extracted OTAs and with the models, at
+capacitances around it, the lag of the sense stage's boost as one or two
+stages of a continuous-time state fitted from AC at input offsets, and the
+common-mode loop's slow path fitted from AC of the output common mode. The
+model note (doc/model.rst) gives its equations and fit. The ``model`` bench
+fits it and runs the filter with the extracted OTAs and with the models, at
 600 mVpp with the clock held, at 5 kHz and at 50 kHz.
 
 .. list-table::
@@ -342,20 +343,18 @@ it and runs the filter with the extracted OTAs and with the models, at
      - -47.2 dB
      - -52.9 dB
 
-The figures above come from the model bench of the sign-off run. Fitted to
-the schematic OTA (``make schematic_model``), the model gives -71.57, -69.24
-and -70.92 dB against -71.44, -68.48 and -72.68 dB for the transistors, an
-error of 0.13, 0.76 and 1.76 dB at tt, ss_cold and ff_hot. The schematic OTA
-has no second harmonic, so its fit carries no even charge.
-
-At 50 kHz the model bench (``signoff sim signoff/gigquad.toml model
---corner CORNER``, extracted OTA) gave the model filter -26.57, -31.24 and
--22.46 dB against -15.57, -19.19 and -13.46 dB for the transistors at tt,
-ss_cold and ff_hot, an error of 11.00, 12.05 and 9.00 dB against the row
-model_thd_50k's 3 dB, which stands in signoff/pending. The model carries the
-boost's lag in the differential current, but not the common-mode pulses
-that the lagging fold copies drive, which pull node B's common mode 255 mV
-down at each peak at tt (the model note).
+The figures above come from the model bench of the sign-off run, with the
+first cut's drawn OTA. On the schematic of the redesigned boost path
+(``signoff sim signoff/gigquad.toml model --corner CORNER --schematic
+--samples 0``) the model gives -77.89, -68.94 and -73.66 dB against -76.54,
+-68.52 and -73.42 dB for the transistors at 5 kHz, an error of 1.35, 0.42
+and 0.24 dB at tt, ss_cold and ff_hot, and -54.62, -49.67 and -57.39 dB
+against -53.48, -49.10 and -57.19 dB at 50 kHz, an error of 1.14, 0.57 and
+0.20 dB against the row model_thd_50k's 3 dB. Its fit residual is 0.0234%,
+0.0241% and 0.0254%. The schematic OTA has no second harmonic, so its fit
+carries no even charge. The model's common-mode loop weakens with the
+output swing and acts partly behind a pole, as the CMFB does, which sets
+the THD at ss_cold through Gm1's input common mode (the model note).
 
 Sign-off rows
 -------------

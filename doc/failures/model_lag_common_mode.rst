@@ -72,9 +72,42 @@ point cannot give.
 Fix
 ---
 
-None on the present design. The model keeps the second attempt's structure,
-one or two stages chosen by the fit, whose small-signal response the bench
-checks against the fit, and the row stands in signoff/pending. The adaptive
-bias being redesigned for poles above about 2 MHz moves the lag and the
-common-mode pulses it drives a decade out, and the same fit then refits
-itself.
+None on the first cut. The model kept the second attempt's structure, one
+or two stages chosen by the fit, whose small-signal response the bench
+checks against the fit.
+
+The redesigned boost path puts the poles of its nodes between 1.3 and
+8.5 MHz (see the note on the boost lag across the passband), and the lag
+fitted from the same AC now lies near 4 MHz. On its schematic the same fit
+refits itself, and the model, with the common-mode loop that weakens with
+the output swing and acts partly behind a pole (see the note on the model
+THD at ss_cold after the boost redesign), meets the row at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 50 kHz, schematic
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Filter THD, transistors
+     - -53.48 dB
+     - -49.10 dB
+     - -57.19 dB
+   * - Filter THD, model before the loop's change
+     - -56.52 dB
+     - -52.35 dB
+     - -57.83 dB
+   * - Filter THD, model
+     - -54.62 dB
+     - -49.67 dB
+     - -57.39 dB
+   * - Error (limit 3 dB)
+     - 1.14 dB
+     - 0.57 dB
+     - 0.20 dB
+
+Each column is one run of ``signoff sim signoff/gigquad.toml model --corner
+C --schematic --samples 0``, before and after the change of the model's
+common-mode loop. The row is to be confirmed on the drawn OTA once its
+layout is redrawn.
