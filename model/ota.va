@@ -129,9 +129,9 @@ module ota(inp, inn, outp, outn, sense_p, sense_n, vcm, ibn, ibp, adapt_off, vdd
         I(outp, vss) <+ -0.5*idiff;
         I(outn, vss) <+ 0.5*idiff;
 
-        // Both swings are clamped to the fitted range, since their squares
-        // would otherwise give the filter a second DC solution tens of volts
-        // away.
+        // The output swing is clamped to the fitted range too, since its
+        // squares would otherwise give the filter a second DC solution tens of
+        // volts away.
         vout = V(outp, outn);
         if (vout > vfit) vout = vfit;
         if (vout < -vfit) vout = -vfit;
