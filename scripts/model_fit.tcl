@@ -3,13 +3,15 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval model_fit {
     variable degree 9
     variable full_scale 0.3
+    variable passes 20
 }
 
-# Least-squares polynomial of the given degree through the points, by
-# Householder QR. The voltages are scaled by span first, because the
-# monomials of a 9th-order fit in volts differ by nine decades.
-# Returns the coefficients c0 to c(degree) in the unscaled units.
-proc model_fit::least_squares {xs ys degree span} {
+# Least-squares polynomial of the given degree through the points, each
+# weighted by its weight if weights are given, by Householder QR. The
+# voltages are scaled by span first, because the monomials of a 9th-order
+# fit in volts differ by nine decades. Returns the coefficients c0 to
+# c(degree) in the unscaled units.
+proc model_fit::least_squares {xs ys degree span {weights {}}} {
     set rows [llength $xs]
     set columns [expr {$degree + 1}]
     if {$rows != [llength $ys]} {
@@ -18,15 +20,20 @@ proc model_fit::least_squares {xs ys degree span} {
     if {$rows < 2 * $columns} {
         error "$rows points are too few for a polynomial of degree $degree"
     }
+    if {$weights eq ""} {
+        set weights [lrepeat $rows 1.0]
+    } elseif {[llength $weights] != $rows} {
+        error "[llength $weights] weights for $rows points"
+    }
 
     # scaled Vandermonde matrix, column by column
     set matrix {}
     for {set k 0} {$k < $columns} {incr k} {
-        lappend matrix [lmap x $xs {expr {pow($x / $span, $k)}}]
+        lappend matrix [lmap x $xs w $weights {expr {$w * pow($x / $span, $k)}}]
     }
     # The currents ride along as a last column, so that each reflection
     # reaches them too.
-    lappend matrix $ys
+    lappend matrix [lmap y $ys w $weights {expr {$w * $y}}]
 
     # triangularise
     for {set k 0} {$k < $columns} {incr k} {
@@ -134,18 +141,33 @@ proc model_fit::sweep {table voltage_name current_name span} {
 # Fits one sweep. Returns a dict of the coefficients, the full-scale
 # current (the current at +300 mV), the largest residual in percent of
 # it, and the small-signal Gm at zero input.
+# The fit starts from least squares and reweights each point by the square
+# root of its residual over the largest, after Lawson, which moves it
+# towards the smallest largest residual, the figure that the fit is judged
+# by. The pass with the smallest largest residual is kept.
 proc model_fit::fit {voltages currents span} {
     variable degree
     variable full_scale
-    set coefficients [model_fit::least_squares $voltages $currents $degree $span]
+    variable passes
     set scale [measure::interpolate $voltages $currents $full_scale]
     if {$scale <= 0} {
         error "the current at +$full_scale V is $scale A, so the sweep has the wrong sign or no gain"
     }
-    set worst 0.0
-    foreach v $voltages i $currents {
-        set worst [expr {max($worst, abs([model_fit::evaluate $coefficients $v] - $i))}]
+    set weights [lrepeat [llength $voltages] 1.0]
+    set best ""
+    for {set pass 0} {$pass <= $passes} {incr pass} {
+        set coefficients [model_fit::least_squares $voltages $currents $degree $span $weights]
+        set residuals [lmap v $voltages i $currents {expr {abs([model_fit::evaluate $coefficients $v] - $i)}}]
+        set worst [tcl::mathfunc::max {*}$residuals]
+        if {$best eq "" || $worst < [lindex $best 1]} {
+            set best [list $coefficients $worst]
+        }
+        if {$worst == 0.0} {
+            break
+        }
+        set weights [lmap w $weights r $residuals {expr {max(1e-6, $w * sqrt($r / $worst))}}]
     }
+    lassign $best coefficients worst
     return [dict create coefficients $coefficients full_scale $scale \
         residual_pct [expr {100.0 * $worst / $scale}] gm [lindex $coefficients 1]]
 }

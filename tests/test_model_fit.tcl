@@ -48,13 +48,53 @@ test fit-exact {an exact polynomial leaves no residual} -body {
     expr {[dict get [model_fit::fit $voltages $currents 0.35] residual_pct] < 1e-6}
 } -result 1
 
-# A 2 nA ripple of alternating sign is nearly orthogonal to the polynomial.
-# Its residual of 0.02962% of the 8.0515 uA full scale is that of an
-# independent least-squares solver on the same points.
-test fit-residual {a 2 nA ripple on an 8 uA full scale reads 0.0296%} -body {
+# A 2 nA ripple of alternating sign is nearly orthogonal to the polynomial,
+# and no polynomial brings its largest residual under 2 nA. Least squares
+# alone left 0.02962% of the 8.0515 uA full scale.
+test fit-residual {a 2 nA ripple on an 8 uA full scale reads 2 nA} -body {
     lassign [curve {expr {[model_fit::evaluate $::known $v] + ($n % 2 ? 2e-9 : -2e-9)}}] v i
-    near [dict get [model_fit::fit $v $i 0.35] residual_pct] 0.029618 1e-5
+    set fit [model_fit::fit $v $i 0.35]
+    near [dict get $fit residual_pct] [expr {100 * 2e-9 / [dict get $fit full_scale]}] 2e-5
 } -result 1
+
+# A 2 nA Chebyshev term of tenth order swings 11 times between its extremes
+# over the range, so the best polynomial of ninth order leaves it whole,
+# 2 nA, where least squares on the even grid leaves 4.08 nA.
+test fit-minimax {a tenth-order Chebyshev term of 2 nA reads 2 nA, half of the least-squares figure} -body {
+    lassign [curve {
+        set x [expr {$v / 0.35}]
+        set t0 1.0
+        set t1 $x
+        for {set k 2} {$k <= 10} {incr k} {
+            set t2 [expr {2 * $x * $t1 - $t0}]
+            set t0 $t1
+            set t1 $t2
+        }
+        expr {[model_fit::evaluate $::known $v] + 2e-9 * $t1}
+    }] v i
+    set fit [model_fit::fit $v $i 0.35]
+    set plain [model_fit::least_squares $v $i 9 0.35]
+    set largest [tcl::mathfunc::max {*}[lmap x $v y $i {expr {abs([model_fit::evaluate $plain $x] - $y)}}]]
+    list [near [dict get $fit residual_pct] [expr {100 * 2e-9 / [dict get $fit full_scale]}] 2e-5] \
+        [near $largest 4.08e-9 0.01e-9]
+} -result {1 1}
+
+test least-squares-weights {a point weighted by almost nothing does not pull the fit} -body {
+    set i [lreplace $currents 90 90 [expr {[lindex $currents 90] + 1e-6}]]
+    set weights [lreplace [lrepeat [llength $currents] 1.0] 90 90 1e-12]
+    set found [model_fit::least_squares $voltages $i 9 0.35 $weights]
+    set errors {}
+    foreach c $found k $known scale {1e-9 1e-9 1e-8 1e-7 1e-6 1e-5 1e-4 1e-3 1e-2 1e-1} {
+        if {![near $c $k [expr {1e-4 * $scale}]]} {
+            lappend errors "$c for $k"
+        }
+    }
+    set errors
+} -result {}
+
+test least-squares-weight-count {weights of the wrong count fail} -body {
+    model_fit::least_squares $voltages $currents 9 0.35 {1 1 1}
+} -returnCodes error -match glob -result {3 weights for 141 points}
 
 test fit-sign {a sweep of the wrong sign fails} -body {
     model_fit::fit $voltages [lmap i $currents {expr {-$i}}] 0.35
