@@ -346,12 +346,12 @@ fits it and runs the filter with the extracted OTAs and with the models, at
 The figures above come from the model bench of the sign-off run, with the
 first cut's drawn OTA. On the schematic of the redesigned boost path
 (``signoff sim signoff/gigquad.toml model --corner CORNER --schematic
---samples 0``) the model gives -77.89, -68.94 and -73.66 dB against -76.54,
--68.52 and -73.42 dB for the transistors at 5 kHz, an error of 1.35, 0.42
-and 0.24 dB at tt, ss_cold and ff_hot, and -54.62, -49.67 and -57.39 dB
-against -53.48, -49.10 and -57.19 dB at 50 kHz, an error of 1.14, 0.57 and
-0.20 dB against the row model_thd_50k's 3 dB. Its fit residual is 0.0234%,
-0.0241% and 0.0254%. The schematic OTA has no second harmonic, so its fit
+--samples 0``) the model gives -77.82, -68.92 and -73.66 dB against -76.54,
+-68.52 and -73.42 dB for the transistors at 5 kHz, an error of 1.28, 0.40
+and 0.23 dB at tt, ss_cold and ff_hot, and -54.59, -49.65 and -57.36 dB
+against -53.48, -49.10 and -57.19 dB at 50 kHz, an error of 1.11, 0.55 and
+0.17 dB against the row model_thd_50k's 3 dB. Its fit residual is 0.0174%,
+0.0195% and 0.0169%. The schematic OTA has no second harmonic, so its fit
 carries no even charge. The model's common-mode loop weakens with the
 output swing and acts partly behind a pole, as the CMFB does, which sets
 the THD at ss_cold through Gm1's input common mode (the model note).

@@ -151,9 +151,14 @@ at those common modes, fed those bias currents, with the tolerances of the
 ``ota`` bench (reltol 1e-6, abstol 1e-14 A).
 
 scripts/model_fit.tcl fits the polynomial by Householder least squares on
-the voltage scaled by vfit, and gives the largest difference of the fit
-from the sweep over +/-350 mV in percent of the current at +300 mV
-(``fit_residual_pct``, worst of the four OTAs), and the THD of each fitted
+the voltage scaled by vfit, then reweights each point by the square root of
+its residual over the largest and fits again, twenty times, after Lawson,
+and keeps the pass with the smallest largest residual. This moves the fit
+towards the smallest largest difference from the sweep, which the row
+judges, where least squares alone leaves the ends of the range worst. It
+gives the largest difference of the fit from the sweep over +/-350 mV in
+percent of the current at +300 mV (``fit_residual_pct``, worst of the four
+OTAs), and the THD of each fitted
 curve for a 600 mVpp sine, through the same harmonic measurement as the
 ``thd`` bench (``ota_thd_db``, worst of the four). The ``model_fit`` bench
 runs the operating point, the sweeps and the fit alone, for the planted
@@ -258,9 +263,9 @@ the model THD of the model fitted in the same run.
      - ff_hot
    * - Gm at zero input, Gm1 (Gm4)
      - fit of the schematic OTA
-     - 30.18 (30.18) uS
-     - 28.86 (28.87) uS
-     - 31.64 (31.63) uS
+     - 30.18 (30.19) uS
+     - 28.87 (28.89) uS
+     - 31.64 (31.64) uS
    * - Current at +300 mV, Gm1
      - fit of the schematic OTA
      - 9.091 uA
@@ -268,18 +273,18 @@ the model THD of the model fitted in the same run.
      - 9.405 uA
    * - Fit residual, worst OTA (limit 0.03%)
      - fit of the schematic OTA
-     - 0.0234%
-     - 0.0241%
-     - 0.0254%
+     - 0.0174%
+     - 0.0195%
+     - 0.0169%
    * - Fit residual, test mode of Gm3
      - fit of the schematic OTA
-     - 0.488%
-     - 1.174%
-     - 0.243%
+     - 0.269%
+     - 0.674%
+     - 0.132%
    * - THD of the fitted curve, worst OTA (limit -40 dB)
      - fit of the schematic OTA
-     - -56.26 dB
-     - -49.74 dB
+     - -56.15 dB
+     - -49.68 dB
      - -59.47 dB
    * - Stages of the lag, Gm1
      - AC of the schematic OTA
@@ -323,14 +328,14 @@ the model THD of the model fitted in the same run.
      - -73.42 dB
    * - Filter THD, 600 mVpp, 5 kHz
      - model
-     - -77.89 dB
-     - -68.94 dB
+     - -77.82 dB
+     - -68.92 dB
      - -73.66 dB
    * - THD error at 5 kHz (limit 3 dB)
      - model against schematic OTA
-     - 1.35 dB
-     - 0.42 dB
-     - 0.24 dB
+     - 1.28 dB
+     - 0.40 dB
+     - 0.23 dB
    * - Filter THD, 600 mVpp, 50 kHz
      - schematic OTA
      - -53.48 dB
@@ -338,19 +343,19 @@ the model THD of the model fitted in the same run.
      - -57.19 dB
    * - Filter THD, 600 mVpp, 50 kHz
      - model
-     - -54.62 dB
-     - -49.67 dB
-     - -57.39 dB
+     - -54.59 dB
+     - -49.65 dB
+     - -57.36 dB
    * - THD error at 50 kHz (limit 3 dB)
      - model against schematic OTA
-     - 1.14 dB
-     - 0.57 dB
-     - 0.20 dB
+     - 1.11 dB
+     - 0.55 dB
+     - 0.17 dB
    * - Run time of the bench
      -
-     - 4.3 min
+     - 3.4 min
      - 5.1 min
-     - 5.1 min
+     - 4.1 min
 
 The Gm here is that of idiff, twice the datasheet's, which counts half the
 difference of the output currents. The schematic OTA has no second
@@ -358,9 +363,14 @@ harmonic, so ke is zero at every corner. The lag takes 43% of the Gm at
 +300 mV at tt, behind two stages whose pole runs from 3.4 MHz at +50 mV to
 4.3 MHz at +350 mV in the log.
 
+Least squares alone, in the runs of the same command before the fit was
+reweighted, left a fit residual of 0.0234%, 0.0241% and 0.0254% and a THD
+error of 1.35, 0.42 and 0.24 dB at 5 kHz and 1.14, 0.57 and 0.20 dB at
+50 kHz.
+
 At 5 kHz the model's third harmonic is -78.9, -69.5 and -74.1 dB at tt,
 ss_cold and ff_hot against -77.3, -69.3 and -73.8 dB for the transistors,
-and its fifth -86.9, -78.1 and -88.2 dB against -87.3, -76.6 and -89.9 dB.
+and its fifth -87.0, -78.2 and -88.1 dB against -87.3, -76.6 and -89.9 dB.
 At ss_cold the third harmonic comes from the common mode of node B, which
 Gm1 takes as its input common mode: the loop weakens at each peak of the
 output swing, and the common mode falls 7.9 mV on average and swings 9 mV
@@ -369,16 +379,17 @@ boost redesign). Before the loop carried the output swing and its slow
 path, the same command gave an error of 5.73 dB at ss_cold, 0.04 dB at tt
 and 0.47 dB at ff_hot at 5 kHz, and 3.04, 3.25 and 0.64 dB at 50 kHz.
 
-At 50 kHz the model's third harmonic is -55.3, -50.8 and -58.6 dB against
+At 50 kHz the model's third harmonic is -55.3, -50.8 and -58.7 dB against
 -54.2, -50.1 and -58.8 dB. The redesigned boost path moved the lag that
 drove the common-mode pulses of the first cut from tens of kHz to some MHz,
 and the common mode that is left at 50 kHz follows the loop's slow path,
 which at 100 kHz keeps 18 uS of its 48 uS at ss_cold. The note on the model
 THD at 50 kHz gives the first cut's figures.
 
-The simulations of a run took 32 to 116 s for the sweeps, 46 to 53 s for
-the transistor filter at 5 kHz and 83 to 106 s at 50 kHz, and 26 to 45 s
+The simulations of a run took 29 to 104 s for the sweeps, 39 to 54 s for
+the transistor filter at 5 kHz and 69 to 89 s at 50 kHz, and 22 to 35 s
 for the model filter at each tone, with other simulations on the machine.
+The reweighted fit adds about half a second a corner.
 The sweeps of the output swing and of the loop added six DC sweeps of
 29 points and one AC analysis to the deck.
 
@@ -395,9 +406,9 @@ passed within 0.001% at every OTA. The fault entry holds it to the row
 model_ota_thd, the specification's THD limit of -40 dB applied to each
 OTA's fitted curve, which the fault misses. On the schematic of the
 redesigned boost path, ``signoff sim signoff/gigquad.toml model_fit --corner
-tt --schematic --samples 0`` in a copy with the patch gave -30.37 dB and
-0.0383%, and the checks of the lag and of the common-mode loop passed within
-0.002% at every OTA.
+tt --schematic --samples 0`` in a copy with the patch gave -30.37 dB and a
+fit residual of 0.0210%, and the checks of the lag and of the common-mode
+loop passed within 0.002% at every OTA.
 
 Curves
 ------

@@ -190,10 +190,11 @@ of the extracted filter (``signoff sim signoff/gigquad.toml ac --corner
 tt``). The bench took 4.1 minutes of CPU, the fit included.
 
 On the schematic of the redesigned boost path, with the model's common-mode
-loop weakening with the output swing and acting partly behind a pole,
+loop weakening with the output swing and acting partly behind a pole and
+the curve's fit reweighted towards its smallest largest residual,
 ``signoff sim signoff/gigquad.toml logic --schematic`` made the same 69
 checks with no failure and no unknown output, and the model filter's cutoff
-was 479.3 kHz, against 483.3 kHz for the schematic filter in the note on the
+was 479.4 kHz, against 483.3 kHz for the schematic filter in the note on the
 boost lag across the passband.
 
 .. list-table::

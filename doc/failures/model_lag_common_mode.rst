@@ -99,15 +99,15 @@ THD at ss_cold after the boost redesign), meets the row at every corner.
      - -52.35 dB
      - -57.83 dB
    * - Filter THD, model
-     - -54.62 dB
-     - -49.67 dB
-     - -57.39 dB
+     - -54.59 dB
+     - -49.65 dB
+     - -57.36 dB
    * - Error (limit 3 dB)
-     - 1.14 dB
-     - 0.57 dB
-     - 0.20 dB
+     - 1.11 dB
+     - 0.55 dB
+     - 0.17 dB
 
 Each column is one run of ``signoff sim signoff/gigquad.toml model --corner
 C --schematic --samples 0``, before and after the change of the model's
-common-mode loop. The row is to be confirmed on the drawn OTA once its
+common-mode loop and of the curve's fit. The row is to be confirmed on the drawn OTA once its
 layout is redrawn.

@@ -119,4 +119,7 @@ With the fix the model filter's node B at ss_cold swings 9.04 mV at the
 second harmonic about a mean 7.9 mV below the operating point, and its third
 harmonic is -69.6 dB against the transistors' -69.3 dB. At tt the model's
 third harmonic stays 1.6 dB below the transistors' (-78.9 against
--77.3 dB). The row model_thd is met at every corner on the schematic.
+-77.3 dB). The row model_thd is met at every corner on the schematic. With
+the curve's fit then reweighted towards its smallest largest residual (the
+model note), the same command gives an error of 1.28, 0.40 and 0.23 dB at
+5 kHz and 1.11, 0.55 and 0.17 dB at 50 kHz at tt, ss_cold and ff_hot.

@@ -204,10 +204,10 @@ ratio of 0.985, 12.7 us of start-up and 356 mVpp, and ota_test gives Gm3t
 Rt of 1.33, the lowest of the nine crossings (1.33 to 2.18, ``signoff sim
 crossings/gigquad.toml ota_test --corner NAME --schematic --samples 0``). The
 test mode is described in the note on the test loop gain. The model bench's
-THD agreement is met at every corner, within 1.35 dB at 5 kHz and 1.14 dB
+THD agreement is met at every corner, within 1.28 dB at 5 kHz and 1.11 dB
 at 50 kHz, once the model's common-mode loop weakens with the output swing
 (see the note on the model THD at ss_cold after the boost redesign), and
-its fit residual is 0.0254% at most.
+its fit residual is 0.0195% at most.
 
 Alternatives
 ------------
