@@ -152,17 +152,16 @@ at those common modes, fed those bias currents, with the tolerances of the
 
 scripts/model_fit.tcl fits the polynomial by Householder least squares on
 the voltage scaled by vfit, then reweights each point by the square root of
-its residual over the largest and fits again, twenty times, after Lawson,
-and keeps the pass with the smallest largest residual. This moves the fit
-towards the smallest largest difference from the sweep, which the row
-judges, where least squares alone leaves the ends of the range worst. It
-gives the largest difference of the fit from the sweep over +/-350 mV in
+its residual over the largest and fits again, twenty times, as in Lawson's
+algorithm, and keeps the pass with the smallest largest residual. This
+moves the fit towards the smallest largest difference from the sweep, the
+figure that the row judges. It gives that difference over +/-350 mV in
 percent of the current at +300 mV (``fit_residual_pct``, worst of the four
-OTAs), and the THD of each fitted
-curve for a 600 mVpp sine, through the same harmonic measurement as the
-``thd`` bench (``ota_thd_db``, worst of the four). The ``model_fit`` bench
-runs the operating point, the sweeps and the fit alone, for the planted
-fault. Each run leaves the model cards in ota_models.spice.
+OTAs), and the THD of each fitted curve for a 600 mVpp sine, through the
+same harmonic measurement as the ``thd`` bench (``ota_thd_db``, worst of
+the four). The ``model_fit`` bench runs the operating point, the sweeps and
+the fit alone, for the planted fault. Each run leaves the model cards in
+ota_models.spice.
 
 After the DC sweeps the same deck runs an AC analysis from 1 kHz to 10 MHz,
 four points a decade, with the input held at each offset from -350 to
