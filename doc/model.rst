@@ -375,8 +375,8 @@ Gm1 takes as its input common mode: the loop weakens at each peak of the
 output swing, and the common mode falls 7.9 mV on average and swings 9 mV
 at the second harmonic (see the note on the model THD at ss_cold after the
 boost redesign). Before the loop carried the output swing and its slow
-path, the same command gave an error of 5.73 dB at ss_cold, 0.04 dB at tt
-and 0.47 dB at ff_hot at 5 kHz, and 3.04, 3.25 and 0.64 dB at 50 kHz.
+path, the same command gave an error of 0.04, 5.73 and 0.47 dB at tt,
+ss_cold and ff_hot at 5 kHz, and 3.04, 3.25 and 0.64 dB at 50 kHz.
 
 At 50 kHz the model's third harmonic is -55.3, -50.8 and -58.7 dB against
 -54.2, -50.1 and -58.8 dB. The redesigned boost path moved the lag that
@@ -388,9 +388,9 @@ THD at 50 kHz gives the first cut's figures.
 The simulations of a run took 29 to 104 s for the sweeps, 39 to 54 s for
 the transistor filter at 5 kHz and 69 to 89 s at 50 kHz, and 22 to 35 s
 for the model filter at each tone, with other simulations on the machine.
-The reweighted fit adds about half a second a corner.
 The sweeps of the output swing and of the loop added six DC sweeps of
-29 points and one AC analysis to the deck.
+29 points and one AC analysis to the deck, and the reweighted fit about
+half a second a corner.
 
 Planted fault
 -------------
