@@ -40,9 +40,9 @@ The common-mode loop's conductance falls with the output swing. In the
 sweeps' fixture at ss_cold, with the output common mode 10 mV up and down,
 it is 47.55 uS at zero swing, 29.2 uS at 300 mV and 22.3 uS at 350 mV of
 differential output. The CMFB's sense pairs (cmfb M1 and M5 against M2 and
-M6) run at about 0.2 uA a side, and a swing of 150 mV on each output drives
-them most of the way to cut-off, so their gain to the common mode falls at
-each peak. The model took gcm from a 20 mV step at zero swing. The common
+M6) run at about 0.2 uA a side, and a swing of 150 mV on each output moves
+them far from balance, so their gain to the common mode falls at each
+peak. The model took gcm from a 20 mV step at zero swing. The common
 mode, pulled down at each peak by the common-mode current of both swings,
 then fell further in the transistor filter than in the model. Solved for
 one node with the pushed current and the loop's fall both in the square of
@@ -53,7 +53,7 @@ in the transistor filter.
 The effect is largest at ss_cold because the common-mode currents of the
 swings are largest there (qin of -3.83 uA/V2 and qout of -1.99 uA/V2,
 against -2.36 and -0.64 uA/V2 at tt), and kicm with them. The CMFB is the
-same in the first cut, which is why the transistors gave the same THD at
+same in the first cut, which fits the transistors giving the same THD at
 ss_cold before and after the redesign. The first cut's model reproduced it
 through its fourth-order output conductance, a term unrelated to the cause.
 
