@@ -3,13 +3,15 @@ source [file join [file dirname [info script]] measure.tcl]
 namespace eval model_fit {
     variable degree 9
     variable full_scale 0.3
+    variable passes 20
 }
 
-# Least-squares polynomial of the given degree through the points, by
-# Householder QR. The voltages are scaled by span first, because the
-# monomials of a 9th-order fit in volts differ by nine decades.
-# Returns the coefficients c0 to c(degree) in the unscaled units.
-proc model_fit::least_squares {xs ys degree span} {
+# Least-squares polynomial of the given degree through the points, each
+# weighted by its weight if weights are given, by Householder QR. The
+# voltages are scaled by span first, because the monomials of a 9th-order
+# fit in volts differ by nine decades. Returns the coefficients c0 to
+# c(degree) in the unscaled units.
+proc model_fit::least_squares {xs ys degree span {weights {}}} {
     set rows [llength $xs]
     set columns [expr {$degree + 1}]
     if {$rows != [llength $ys]} {
@@ -18,15 +20,20 @@ proc model_fit::least_squares {xs ys degree span} {
     if {$rows < 2 * $columns} {
         error "$rows points are too few for a polynomial of degree $degree"
     }
+    if {$weights eq ""} {
+        set weights [lrepeat $rows 1.0]
+    } elseif {[llength $weights] != $rows} {
+        error "[llength $weights] weights for $rows points"
+    }
 
     # scaled Vandermonde matrix, column by column
     set matrix {}
     for {set k 0} {$k < $columns} {incr k} {
-        lappend matrix [lmap x $xs {expr {pow($x / $span, $k)}}]
+        lappend matrix [lmap x $xs w $weights {expr {$w * pow($x / $span, $k)}}]
     }
     # The currents ride along as a last column, so that each reflection
     # reaches them too.
-    lappend matrix $ys
+    lappend matrix [lmap y $ys w $weights {expr {$w * $y}}]
 
     # triangularise
     for {set k 0} {$k < $columns} {incr k} {
@@ -134,18 +141,33 @@ proc model_fit::sweep {table voltage_name current_name span} {
 # Fits one sweep. Returns a dict of the coefficients, the full-scale
 # current (the current at +300 mV), the largest residual in percent of
 # it, and the small-signal Gm at zero input.
+# The fit starts from least squares and reweights each point by the square
+# root of its residual over the largest, after Lawson, which moves it
+# towards the smallest largest residual, the figure that the fit is judged
+# by. The pass with the smallest largest residual is kept.
 proc model_fit::fit {voltages currents span} {
     variable degree
     variable full_scale
-    set coefficients [model_fit::least_squares $voltages $currents $degree $span]
+    variable passes
     set scale [measure::interpolate $voltages $currents $full_scale]
     if {$scale <= 0} {
         error "the current at +$full_scale V is $scale A, so the sweep has the wrong sign or no gain"
     }
-    set worst 0.0
-    foreach v $voltages i $currents {
-        set worst [expr {max($worst, abs([model_fit::evaluate $coefficients $v] - $i))}]
+    set weights [lrepeat [llength $voltages] 1.0]
+    set best ""
+    for {set pass 0} {$pass <= $passes} {incr pass} {
+        set coefficients [model_fit::least_squares $voltages $currents $degree $span $weights]
+        set residuals [lmap v $voltages i $currents {expr {abs([model_fit::evaluate $coefficients $v] - $i)}}]
+        set worst [tcl::mathfunc::max {*}$residuals]
+        if {$best eq "" || $worst < [lindex $best 1]} {
+            set best [list $coefficients $worst]
+        }
+        if {$worst == 0.0} {
+            break
+        }
+        set weights [lmap w $weights r $residuals {expr {max(1e-6, $w * sqrt($r / $worst))}}]
     }
+    lassign $best coefficients worst
     return [dict create coefficients $coefficients full_scale $scale \
         residual_pct [expr {100.0 * $worst / $scale}] gm [lindex $coefficients 1]]
 }
@@ -219,6 +241,42 @@ proc model_fit::conductance {voltages high low step span} {
         lappend conductances [expr {-($above - $below) / $step}]
     }
     return [model_fit::least_squares $squares $conductances 2 [expr {$span * $span}]]
+}
+
+# Output conductance against the input and the output swing, from input
+# sweeps with the outputs held at pairs of opposite offsets, each pair given
+# as its full step and the differential output currents at its high and low
+# offset. The conductance is fitted as g(v) + vo^2 h(v), with g and h even
+# polynomials of the input to the fourth order, and returned as the
+# coefficients of g and then of h.
+proc model_fit::output_conductance {voltages pairs span} {
+    set rows {}
+    set values {}
+    set steps {}
+    foreach {step high low} $pairs {
+        if {[llength $high] != [llength $voltages] || [llength $low] != [llength $voltages]} {
+            error "the output steps of $step V have [llength $high] and [llength $low] points for [llength $voltages] voltages"
+        }
+        if {$step <= 0} {
+            error "the output step $step V is not positive"
+        }
+        lappend steps $step
+        set y [expr {(0.5 * $step / $span) ** 2}]
+        foreach v $voltages above $high below $low {
+            set x [expr {($v / $span) ** 2}]
+            lappend rows [list 1.0 $x [expr {$x * $x}] $y [expr {$x * $y}] [expr {$x * $x * $y}]]
+            lappend values [expr {-($above - $below) / $step}]
+        }
+    }
+    if {[llength [lsort -unique -real $steps]] < 2} {
+        error "[llength [lsort -unique -real $steps]] output step is too few for the conductance against the output swing"
+    }
+    set scaled [model_fit::weighted_fit $rows $values [lrepeat [llength $rows] 1.0]]
+    set coefficients {}
+    foreach c $scaled power {0 2 4 2 4 6} {
+        lappend coefficients [expr {$c / $span ** $power}]
+    }
+    return $coefficients
 }
 
 # least-squares factor by which a sweep's currents exceed the fitted curve
@@ -584,4 +642,58 @@ proc model_fit::lag_check {frequencies ys coefficients lag v span} {
         set largest [expr {max($largest, hypot([lindex $y 0] - $slope - $share * $shape_re, [lindex $y 1] - $share * $shape_im))}]
     }
     return [list $largest $slope]
+}
+
+# Common-mode loop of an OTA from its common-mode transadmittance ys (real and
+# imaginary pairs, positive where the loop pulls the outputs back) at the
+# frequencies, as a conductance of which a share acts behind one pole. The
+# current of the output capacitance cout at each output is taken out first,
+# since the model carries it apart, and only the frequencies up to top are
+# fitted. Returns a dict of the conductance at DC, the slow share, the pole
+# and the part of the response's spread that the pole explains. A slow path
+# that explains less than three quarters of it is not resolved, and the
+# share is then zero.
+proc model_fit::common_loop {frequencies ys cout top} {
+    set fitted {}
+    set points {}
+    foreach f $frequencies y $ys {
+        if {$f <= $top} {
+            lappend fitted $f
+            lappend points [list [lindex $y 0] [expr {[lindex $y 1] - 4 * acos(-1) * $f * $cout}]]
+        }
+    }
+    set fit [model_fit::lag_offset $fitted $points 1]
+    set gcm [dict get $fit gm]
+    if {$gcm <= 0} {
+        error "the common-mode loop's conductance is $gcm S, so the AC has the wrong sign or no loop"
+    }
+    set mean 0.0
+    foreach y $points {
+        set mean [expr {$mean + [lindex $y 0] / [llength $points]}]
+    }
+    set spread 0.0
+    foreach y $points {
+        set spread [expr {$spread + ([lindex $y 0] - $mean) ** 2 + [lindex $y 1] ** 2}]
+    }
+    set explained [expr {$spread > 0 ? 1 - [dict get $fit residual] / $spread : 0.0}]
+    set share [expr {$explained < 0.75 ? 0.0 : [dict get $fit share] / $gcm}]
+    return [dict create gcm $gcm share $share pole [dict get $fit pole] explained $explained]
+}
+
+# Largest difference between a model's common-mode transadmittance ys, less
+# that of its output capacitance, and the loop that the fit gives, at the
+# frequencies up to top, in siemens.
+proc model_fit::loop_check {frequencies ys gcm loop cout top} {
+    set share [dict get $loop share]
+    set largest 0.0
+    foreach f $frequencies y $ys {
+        if {$f > $top} {
+            continue
+        }
+        lassign [model_fit::lag_shape $f [dict get $loop pole] 1] shape_re shape_im
+        set expected_re [expr {$gcm * (1 + $share * $shape_re)}]
+        set expected_im [expr {$gcm * $share * $shape_im + 4 * acos(-1) * $f * $cout}]
+        set largest [expr {max($largest, hypot([lindex $y 0] - $expected_re, [lindex $y 1] - $expected_im))}]
+    }
+    return $largest
 }
