@@ -21,59 +21,59 @@ snap internal
 # evenly among its units.
 set rows {
     {resistors {sequence - {core.R1}}
-        {sequence - {adaptive.R1}}
+        {sequence - {adaptive.R1}}}
+    {resistors {sequence - {core.R2}}
         {sequence - {cmfb.R2}}}
     {resistors {sequence - {cmfb.R4}}}
     {resistors {sequence - {cmfb.R3}}}
-    {nmos {sequence - {adaptive.M19 core.M29 adaptive.M19 core.M29 adaptive.M19
-            adaptive.M19 core.M29 adaptive.M19 core.M29 adaptive.M19} dummies}
-        {alternate 13 {core.M5} dummies 1/2}}
-    {nmos {sequence - {core.M29 adaptive.M19 core.M29 adaptive.M19 core.M29
-            core.M29 adaptive.M19 core.M29 adaptive.M19 core.M29} dummies}
-        {alternate 13 {core.M5} dummies 2/2}}
-    {nmos {sequence - {core.M3 core.M3 core.M3 core.M17 core.M4 core.M4 core.M4} dummies}
+    {nmos {sequence - {core.M5 core.M26 core.M5 core.M26 adaptive.M19 core.M5 core.M26
+            core.M5 core.M26 core.M29 core.M5 core.M26 core.M5 core.M26 core.M5
+            adaptive.M19
+            core.M6 core.M27 core.M6 core.M27 core.M6 core.M29 core.M27 core.M6
+            core.M27 core.M6 adaptive.M19 core.M27 core.M6 core.M27 core.M6} dummies}}
+    {nmos {sequence - {core.M26 core.M5 core.M26 core.M5 core.M26 adaptive.M19 core.M5
+            core.M26 core.M5 core.M26 core.M5 core.M26 core.M5 core.M26
+            core.M29
+            core.M27 core.M6 core.M27 core.M6 core.M27 core.M6 core.M27 core.M6
+            adaptive.M19 core.M27 core.M6 core.M27 core.M6 core.M27} dummies}}
+    {nmos {sequence - {core.M3 core.M17 core.M4} dummies}
         {sequence - {cmfb.M19} dummies}}
     {nmos {sequence - {core.M23}}
-        {alternate 6 {core.M26} dummies 1/2}
-        {sequence - {adaptive.M8 adaptive.M9 adaptive.M9 adaptive.M8} dummies}}
-    {nmos {sequence - {adaptive.M20}}
-        {alternate 6 {core.M26} dummies 2/2}
-        {sequence - {adaptive.M9 adaptive.M8 adaptive.M8 adaptive.M9} dummies}}
+        {sequence - {adaptive.M8 adaptive.M8 adaptive.M9 adaptive.M8 adaptive.M8
+            adaptive.M8 adaptive.M8 adaptive.M9 adaptive.M8 adaptive.M8} dummies}}
     {nmos {sequence - {core.M20}}
-        {alternate 11 {core.M16} dummies 1/2}
+        {alternate 9 {core.M16} dummies 1/2}
         {sequence - {core.M14} dummies}
-        {sequence - {adaptive.M7} dummies}
         {sequence - {cmfb.M8 cmfb.M7} dummies}}
-    {nmos {}
-        {alternate 11 {core.M16} dummies 2/2}
+    {nmos {sequence - {adaptive.M7}}
+        {alternate 9 {core.M16} dummies 2/2}
         {sequence - {core.M14} dummies}
-        {sequence - {adaptive.M7} dummies}
         {sequence - {cmfb.M14} dummies}}
     {nmos {}
         {sequence - {core.M1 core.M1 core.M1 core.M1} dummies}
-        {sequence - {adaptive.M5 adaptive.M5} dummies}
-        {sequence - {adaptive.M6 adaptive.M6 adaptive.M6 adaptive.M6} dummies}
-        {sequence - {cmfb.M6 cmfb.M5 cmfb.M5B cmfb.M6B} dummies}}
+        {sequence - {core.M30}}
+        {sequence - {adaptive.M6 adaptive.M6 adaptive.M5 adaptive.M5 adaptive.M6 adaptive.M6} dummies}
+        {sequence - {cmfb.M6 cmfb.M5 cmfb.M5B cmfb.M6B} dummies}
+        {sequence - {adaptive.M21}}}
     {pmos {sequence - {core.M10 core.M10 core.M10 core.M10 core.M10 cmfb.M9
             core.M9 core.M9 core.M9 core.M9 core.M9} dummies}
         {sequence - {core.M12 core.M12} dummies}
         {sequence - {core.M19}}
         {sequence - {cmfb.M16 cmfb.M18} dummies}}
     {pmos {sequence - {core.M18}}
-        {alternate 13 {core.M8} dummies 1/2}}
+        {alternate 6 {core.M8} dummies 1/2}}
     {pmos {sequence - {core.M22}}
-        {alternate 13 {core.M8} dummies 2/2}
-        {sequence - {adaptive.M1}}}
-    {pmos {sequence - {core.M24 core.M24 core.M24 core.M24 core.M24 core.M28
+        {alternate 6 {core.M8} dummies 2/2}}
+    {pmos {sequence - {core.M24 core.M24 core.M24 core.M24 core.M24 core.M24 core.M24
+            core.M24 core.M24 core.M28 core.M28 core.M25 core.M25 core.M25 core.M25
             core.M25 core.M25 core.M25 core.M25 core.M25} dummies}}
     {pmos {sequence - {core.M21}}
-        {alternate 5 {core.M24} dummies}}
-    {pmos {sequence - {cmfb.MD1 cmfb.MX cmfb.MD2} dummies}
-        {sequence - {adaptive.M2 adaptive.M3 adaptive.M4 adaptive.M2} dummies}}
-    {pmos {sequence - {cmfb.M21}}
-        {sequence - {adaptive.M3 adaptive.M4 adaptive.M2 adaptive.M3} dummies}}
-    {pmos {sequence - {cmfb.M13}}
-        {sequence - {adaptive.M4 adaptive.M2 adaptive.M3 adaptive.M4} dummies}}
+        {alternate 8 {core.M24} dummies}}
+    {pmos {sequence - {cmfb.MD1 cmfb.MX cmfb.MD2} dummies}}
+    {pmos {sequence - {cmfb.M21}}}
+    {pmos {sequence - {cmfb.M13}}}
+    {pmos {sequence - {adaptive.M3 adaptive.M2 adaptive.M4 adaptive.M2 adaptive.M3
+            adaptive.M3 adaptive.M3 adaptive.M2 adaptive.M4 adaptive.M2 adaptive.M3} dummies}}
 }
 
 # Twins, each device of the left half with its mirror image on the right.
@@ -82,11 +82,9 @@ set rows {
 set twins {
     core.M1 core.M2 core.M3 core.M4 core.M5 core.M6 core.M8 core.M7
     core.M10 core.M9 core.M12 core.M11 core.M14 core.M13 core.M16 core.M15
-    core.M24 core.M25 core.M26 core.M27
-    adaptive.M1 adaptive.M10 adaptive.M2 adaptive.M11 adaptive.M3 adaptive.M12
-    adaptive.M4 adaptive.M13 adaptive.M5 adaptive.M14 adaptive.M6 adaptive.M15
-    adaptive.M7 adaptive.M16 adaptive.M8 adaptive.M17 adaptive.M9 adaptive.M18
-    adaptive.R1 adaptive.R2
+    core.M24 core.M25 core.M26 core.M27 core.M30 core.M31
+    adaptive.M5 adaptive.M14 adaptive.M6 adaptive.M15 adaptive.M8 adaptive.M17
+    adaptive.M21 adaptive.M22 adaptive.R1 adaptive.R2
     cmfb.M5 cmfb.M1 cmfb.M5B cmfb.M1B cmfb.M6 cmfb.M2 cmfb.M6B cmfb.M2B
     cmfb.M7 cmfb.M3 cmfb.M8 cmfb.M4 cmfb.R2 cmfb.R1 cmfb.C2 cmfb.C1
 }
