@@ -67,9 +67,9 @@ N 210 -300 210 -280 {}
 N 210 -300 330 -300 {}
 C {devices/lab_pin.sym} 330 -300 0 0 {name=l24 sig_type=std_logic lab=OUTP}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -80 -150 0 0 {name=M1 L=1 W=10 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
-T {input pair, weak inversion at 3 uA} -190 -130 0 0 0.2 0.2 {}
+T {input pair, weak inversion at 3.5 uA, 0.86 mV} -190 -130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 -150 0 1 {name=M2 L=1 W=10 nf=1 mult=4 model=nfet_01v8_lvt spiceprefix=X}
-T {input pair} 100 -130 0 1 0.2 0.2 {}
+T {input pair, 0.86 mV} 100 -130 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -100 -150 0 1 {name=l25 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} -60 -150 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 100 -150 0 0 {name=l27 sig_type=std_logic lab=INN}
@@ -225,7 +225,7 @@ N -250 -200 250 -200 {}
 N 250 -200 980 -200 {}
 C {devices/lab_wire.sym} 600 -200 0 0 {name=l96 sig_type=std_logic lab=cascode_n}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=M17 L=4 W=0.5 nf=1 mult=5 model=nfet_01v8 spiceprefix=X}
-T {IBN diode, 0.2 uA a finger} 1540 -160 0 0 0.2 0.2 {}
+T {IBN diode, 0.2 uA a finger, 1.06 mV} 1540 -160 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -230 0 0 {name=l69 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 1480 -200 0 1 {name=l70 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 1520 -170 0 0 {name=l71 sig_type=std_logic lab=VSS}
@@ -243,13 +243,13 @@ C {devices/lab_pin.sym} 1280 -400 0 1 {name=l76 sig_type=std_logic lab=CASCODE_P
 C {devices/lab_pin.sym} 1320 -370 0 0 {name=l77 sig_type=std_logic lab=IBP}
 C {devices/lab_pin.sym} 1320 -400 0 0 {name=l78 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -400 0 0 {name=M20 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {0.2 uA for the PMOS cascode bias} 1540 -370 0 0 0.2 0.2 {}
+T {0.2 uA for the PMOS cascode bias, 2.37 mV} 1540 -370 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -430 0 0 {name=l79 sig_type=std_logic lab=CASCODE_P}
 C {devices/lab_pin.sym} 1480 -400 0 1 {name=l80 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 1520 -370 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -560 0 0 {name=M21 L=10 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-T {long diode sets 0.35 V across the fold} 1540 -620 0 0 0.2 0.2 {}
+T {long diode sets 0.35 V across the fold, 5.31 mV} 1540 -620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1520 -590 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1520 -560 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1480 -560 0 1 {name=l85 sig_type=std_logic lab=CASCODE_P}

@@ -1,7 +1,7 @@
 Choice of the sense stage
 =========================
 
-The OTA now uses a weak-inversion LVT pair at 3 uA a side with separate tails and a 33 kOhm res_high_po between the sources, and a sense stage that compares each input with a follower of the other input through a res_high_po of the same width, 3.2 times as long. Both sense devices drain into one PMOS diode with a standing current. One copy of the sum feeds the boost diode, and a second copy is turned round by an NMOS mirror and three quarters of the sum is taken out of each follower node, so that each follower carries 0.6 uA at zero input. The sections below describe the stage as it was chosen, when each sense device had its own diode and its own return, which held each follower at a fixed 0.4 uA; the note on the boost lag across the passband gives the present stage and its figures, and the note on the runaway of the boost the small loop that the shared return forms.
+The OTA now uses a weak-inversion LVT pair at 3.5 uA a side with separate tails and a 35 kOhm res_high_po between the sources, and a sense stage that compares each input with a follower of the other input through a res_high_po of the same width, 4.4 times as long. Both sense devices drain into one PMOS diode with a standing current. One copy of the sum feeds the boost diode, and a second copy is turned round by an NMOS mirror and the whole sum is taken out of each follower node, so that each follower carries 0.6 uA at zero input and the other side's sense current. The sections below describe the stage as it was chosen, when each sense device had its own diode and its own return, which held each follower at a fixed 0.4 uA; the note on the boost lag across the passband gives the present stage and its figures, and the note on the runaway of the boost the small loop that the shared return forms.
 
 Two directions were tried on the schematic with scratch decks of the OTA bench (outputs held at VCM, DC sweep of +/-350 mV). The figures below are the largest deviation of the incremental Gm from its value at zero within +/-300 mV.
 
