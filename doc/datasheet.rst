@@ -322,39 +322,52 @@ fits it and runs the filter with the extracted OTAs and with the models, at
      - tt
      - ss_cold
      - ff_hot
-   * - Filter THD, extracted OTAs
-     - -67.88 dB
-     - -66.88 dB
-     - -66.71 dB
-   * - Filter THD, model OTAs fitted to them
-     - -69.82 dB
-     - -68.61 dB
-     - -68.29 dB
-   * - THD error (model_thd, at most 3 dB)
-     - 1.94 dB
-     - 1.73 dB
-     - 1.58 dB
-   * - Fit residual, worst OTA (at most 0.03%)
-     - 0.020%
-     - 0.015%
-     - 0.024%
-   * - THD of the fitted curve alone, worst OTA
-     - -56.1 dB
-     - -47.2 dB
-     - -52.9 dB
+   * - Filter THD at 5 kHz, extracted OTAs
+     - -75.55 dB
+     - -73.99 dB
+     - -73.19 dB
+   * - Filter THD at 5 kHz, model OTAs fitted to them
+     - -76.27 dB
+     - -74.77 dB
+     - -72.89 dB
+   * - THD error at 5 kHz (model_thd, at most 3 dB)
+     - 0.72 dB
+     - 0.78 dB
+     - 0.30 dB
+   * - Filter THD at 50 kHz, extracted OTAs
+     - -51.65 dB
+     - -49.56 dB
+     - -52.99 dB
+   * - Filter THD at 50 kHz, model OTAs fitted to them
+     - -50.88 dB
+     - -48.71 dB
+     - -50.99 dB
+   * - THD error at 50 kHz (model_thd_50k, at most 3 dB)
+     - 0.76 dB
+     - 0.85 dB
+     - 2.00 dB
+   * - Fit residual, worst OTA (model_fit_residual, at most 0.03%)
+     - 0.0065%
+     - 0.0042%
+     - 0.0096%
+   * - THD of the fitted curve alone, worst OTA (model_ota_thd, at most -40 dB)
+     - -55.2 dB
+     - -54.6 dB
+     - -51.3 dB
 
-The figures above come from the model bench of the sign-off run, with the
-first cut's drawn OTA. On the schematic of the redesigned boost path
-(``signoff sim signoff/gigquad.toml model --corner CORNER --schematic
---samples 0``) the model gives -77.82, -68.92 and -73.66 dB against -76.54,
--68.52 and -73.42 dB for the transistors at 5 kHz, an error of 1.28, 0.40
-and 0.23 dB at tt, ss_cold and ff_hot, and -54.59, -49.65 and -57.36 dB
-against -53.48, -49.10 and -57.19 dB at 50 kHz, an error of 1.11, 0.55 and
-0.17 dB against the row model_thd_50k's 3 dB. Its fit residual is 0.0174%,
-0.0195% and 0.0169%. The schematic OTA has no second harmonic, so its fit
-carries no even charge. The model's common-mode loop weakens with the
-output swing and acts partly behind a pole, as the CMFB does, which sets
-the THD at ss_cold through Gm1's input common mode (the model note).
+The figures above come from the model bench alone on the drawn OTA of the
+revised adaptive bias, ``signoff sim signoff/gigquad.toml model --corner
+tt,ss_cold,ff_hot -j 3 --out build/runs/model_extracted`` after ``make
+views``, with the extracted OTA in all four places of the filter and the
+model fitted to it at each corner. The drawn OTA's halves mirror each
+other, so its fit carries an even charge of only about -1 fF/V and the
+filter's second harmonic at 5 kHz lies near -120 dB. The model's
+common-mode loop weakens with the output swing and acts partly behind a
+pole, as the CMFB does (the model note). The planted fault
+sense_device_width still misses model_ota_thd on the drawn OTA, with
+-34.37, -35.45 and -33.31 dB at tt, ss_cold and ff_hot (``make views`` and
+``signoff sim signoff/gigquad.toml model_fit --corner tt,ss_cold,ff_hot -j 3
+--out build/runs/fault_model_fit`` in a copy with the patch).
 
 Sign-off rows
 -------------
@@ -417,14 +430,17 @@ against an ideal second-order Butterworth response at 500 kHz.
 .. image:: plots/thd_frequency.png
 
 THD against amplitude and frequency comes from the model filter, fitted at
-each corner (``make curves``). Above 700 mVpp the input leaves the fitted
-range and the model continues along the slope at its edge. The model follows
-the boost's lag in its differential current, and the transistor filter's
-points at 5, 20, 50, 100 and 200 kHz lie beside it. From 20 kHz up the
-model's curve understates the THD, by 6.6 dB at 20 kHz and 11.0 dB at
-50 kHz at tt (``make build/curves/tt.log`` against the extracted filter),
-because the lagging boost also drives common-mode pulses that the model
-does not carry (the model note).
+each corner to the extracted OTA, and the transistor filter with the
+extracted OTA at 5, 20, 50, 100 and 200 kHz, both from ``taskset -c 2,3,4
+make -j 3 curves`` on the revised adaptive bias. Above 700 mVpp the input
+leaves the fitted range and the model continues along the slope at its
+edge. At 600 mVpp the model lies within 0.9 dB of the extracted filter up
+to 50 kHz at tt and ss_cold, and at ff_hot within 0.3 dB at 5 kHz and
+2.0 dB at 50 kHz, but 4.5 dB above it at 20 kHz, where the extracted
+filter's third harmonic dips. Above 50 kHz it understates the THD, by 3.0
+to 3.8 dB at 100 kHz and 4.4 to 7.0 dB at 200 kHz. The extracted filter
+gives -35.21, -36.07 and -34.71 dB at 100 kHz at tt, ss_cold and ff_hot
+(the model note gives every point).
 
 .. image:: plots/test_mode.png
 

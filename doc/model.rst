@@ -221,7 +221,8 @@ even in the input, and each model's common-mode response, less that of its
 output capacitance, within 0.1% of gcm from the fitted loop up to 1 MHz, or
 the bench fails. This holds the model to the lag and the loop that the fit
 gives. On the schematic the transadmittance lay within 0.001% and the loop
-within 0.003% at every corner.
+within 0.003% at every corner, and on the drawn OTA of the revised adaptive
+bias within 0.001% and 0.003% (the results below).
 
 The bench then builds the filter twice from netlist/biquad.spice, once with
 the extracted OTAs and once with the four fitted models in their places,
@@ -241,16 +242,26 @@ transistor filter on the schematic gives -53.48, -49.10 and -57.19 dB at tt,
 ss_cold and ff_hot, against -53.8, -49.4 and -57.2 dB from the ``thd_50k``
 bench (``signoff sim signoff/gigquad.toml thd_50k --corner C --schematic
 --samples 0``, given in the note on the boost lag across the passband),
-which holds the clock in its deck too.
+which holds the clock in its deck too. On the drawn OTA of the revised
+adaptive bias the model bench's transistor filter gives -75.55, -73.99 and
+-73.19 dB at 5 kHz and -51.65, -49.56 and -52.99 dB at 50 kHz, and the
+``thd`` and ``thd_50k`` benches of ``make curves`` (``signoff sim
+curves/gigquad.toml thd thd_20k thd_50k thd_100k thd_200k --corner CORNER
+--samples 0 -j 1``, extracted OTA) the same to 0.01 dB.
 
 Results
 -------
 
-Every figure below comes from one run of ``signoff sim
-signoff/gigquad.toml model --corner CORNER --schematic --samples 0`` for
-each corner, on the schematic of the redesigned boost path, whose layout is
-yet to be redrawn. The fit and the transistor THD are of the schematic OTA,
-the model THD of the model fitted in the same run.
+Every figure below comes from one run of the model bench on the drawn OTA,
+``signoff sim signoff/gigquad.toml model --corner tt,ss_cold,ff_hot -j 3
+--out build/runs/model_extracted`` after ``make views``, on the revised
+adaptive bias (sum mirror at L = 8 um, the whole sum returned to each
+follower, the boost diode of five units, the fixed sink current moved into
+the tails) and the OTA drawn again for it. The fit and the transistor THD
+are of the extracted OTA in all four places, the model THD of the model
+fitted to it in the same run. signoff labels the rows "on the schematic"
+because the filter around the OTAs is one; the run's cells.spice holds the
+OTA as extracted by the project.
 
 .. list-table::
    :header-rows: 1
@@ -261,153 +272,210 @@ the model THD of the model fitted in the same run.
      - ss_cold
      - ff_hot
    * - Gm at zero input, Gm1 (Gm4)
-     - fit of the schematic OTA
-     - 30.18 (30.19) uS
-     - 28.87 (28.89) uS
-     - 31.64 (31.64) uS
+     - fit of the extracted OTA
+     - 30.24 (30.24) uS
+     - 29.20 (29.22) uS
+     - 31.48 (31.47) uS
    * - Current at +300 mV, Gm1
-     - fit of the schematic OTA
-     - 9.091 uA
-     - 8.787 uA
-     - 9.405 uA
+     - fit of the extracted OTA
+     - 9.088 uA
+     - 8.839 uA
+     - 9.364 uA
    * - Fit residual, worst OTA (limit 0.03%)
-     - fit of the schematic OTA
-     - 0.0174%
-     - 0.0195%
-     - 0.0169%
+     - fit of the extracted OTA
+     - 0.00649%
+     - 0.00415%
+     - 0.00957%
    * - Fit residual, test mode of Gm3
-     - fit of the schematic OTA
-     - 0.269%
-     - 0.674%
-     - 0.132%
+     - fit of the extracted OTA
+     - 0.149%
+     - 0.310%
+     - 0.0805%
    * - THD of the fitted curve, worst OTA (limit -40 dB)
-     - fit of the schematic OTA
-     - -56.15 dB
-     - -49.68 dB
-     - -59.47 dB
+     - fit of the extracted OTA
+     - -55.19 dB
+     - -54.64 dB
+     - -51.29 dB
+   * - Even charge ke, Gm1
+     - AC of the extracted OTA
+     - -1.07 fF/V
+     - -1.01 fF/V
+     - -1.18 fF/V
    * - Stages of the lag, Gm1
-     - AC of the schematic OTA
+     - AC of the extracted OTA
      - 2
-     - 2
+     - 1
      - 2
    * - Lagging share of the Gm at +300 mV, Gm1
-     - AC of the schematic OTA
-     - 13.02 uS
-     - 12.41 uS
-     - 14.13 uS
+     - AC of the extracted OTA
+     - 10.00 uS
+     - 10.31 uS
+     - 11.53 uS
    * - Pole of each stage at +300 mV, Gm1
-     - AC of the schematic OTA
-     - 4218 kHz
-     - 4595 kHz
-     - 3885 kHz
+     - AC of the extracted OTA
+     - 1889 kHz
+     - 1178 kHz
+     - 1606 kHz
    * - Spread of the transadmittance that the lag explains, Gm1
-     - AC of the schematic OTA
-     - 99.86%
-     - 99.73%
-     - 99.91%
+     - AC of the extracted OTA
+     - 99.23%
+     - 98.72%
+     - 99.61%
    * - Common-mode loop at zero swing, Gm1
-     - sweeps of the schematic OTA
-     - 49.71 uS
-     - 47.66 uS
-     - 50.03 uS
+     - sweeps of the extracted OTA
+     - 49.82 uS
+     - 47.50 uS
+     - 50.21 uS
    * - Change of the loop at 300 mV of output swing, Gm1
-     - sweeps of the schematic OTA
-     - -35.8%
-     - -38.3%
+     - sweeps of the extracted OTA
+     - -35.9%
+     - -38.2%
      - -35.4%
    * - Slow share of the loop and its pole, Gm1
-     - AC of the schematic OTA
-     - 79.7%, 36.0 kHz
-     - 77.0%, 33.7 kHz
-     - 81.4%, 42.3 kHz
+     - AC of the extracted OTA
+     - 83.1%, 32.6 kHz
+     - 79.6%, 31.1 kHz
+     - 85.7%, 37.8 kHz
    * - Filter THD, 600 mVpp, 5 kHz
-     - schematic OTA
-     - -76.54 dB
-     - -68.52 dB
-     - -73.42 dB
+     - extracted OTA
+     - -75.55 dB
+     - -73.99 dB
+     - -73.19 dB
    * - Filter THD, 600 mVpp, 5 kHz
      - model
-     - -77.82 dB
-     - -68.92 dB
-     - -73.66 dB
+     - -76.27 dB
+     - -74.77 dB
+     - -72.89 dB
    * - THD error at 5 kHz (limit 3 dB)
-     - model against schematic OTA
-     - 1.28 dB
-     - 0.40 dB
-     - 0.23 dB
+     - model against extracted OTA
+     - 0.72 dB
+     - 0.78 dB
+     - 0.30 dB
    * - Filter THD, 600 mVpp, 50 kHz
-     - schematic OTA
-     - -53.48 dB
-     - -49.10 dB
-     - -57.19 dB
+     - extracted OTA
+     - -51.65 dB
+     - -49.56 dB
+     - -52.99 dB
    * - Filter THD, 600 mVpp, 50 kHz
      - model
-     - -54.59 dB
-     - -49.65 dB
-     - -57.36 dB
+     - -50.88 dB
+     - -48.71 dB
+     - -50.99 dB
    * - THD error at 50 kHz (limit 3 dB)
-     - model against schematic OTA
-     - 1.11 dB
-     - 0.55 dB
-     - 0.17 dB
+     - model against extracted OTA
+     - 0.76 dB
+     - 0.85 dB
+     - 2.00 dB
    * - Run time of the bench
      -
-     - 3.4 min
-     - 5.1 min
-     - 4.1 min
+     - 4.7 min
+     - 4.6 min
+     - 3.5 min
+
+The rows model_thd, model_thd_50k and model_fit_residual are met at every
+corner, and the curve's THD (the figure of the row model_ota_thd, which the
+``model_fit`` bench judges) lies at most -51.29 dB against -40 dB. The
+model's checks held the transadmittance within 0.001% of the fit at
++/-300 mV and the common-mode loop within 0.003% at every OTA and corner. No
+change of the model or the fit was needed for the drawn OTA.
 
 The Gm here is that of idiff, twice the datasheet's, which counts half the
-difference of the output currents. The schematic OTA has no second
-harmonic, so ke is zero at every corner. The lag takes 43% of the Gm at
-+300 mV at tt, behind two stages whose pole runs from 3.4 MHz at +50 mV to
-4.3 MHz at +350 mV in the log.
+difference of the output currents. The drawn OTA's halves now mirror each
+other, and ke is about -1 fF/V at every corner against -307 fF/V at tt on
+the first cut's extraction (see the note on the second harmonic of the
+drawn OTA in the model), so the filter's second harmonic at 5 kHz lies at
+-120.0, -118.8 and -120.9 dB for the extracted OTA. The lag takes 34% of
+the Gm at +300 mV at tt (10.00 of 29.19 uS), behind two stages whose pole
+runs from 1.41 MHz at +50 mV to 1.98 MHz at +350 mV in the log. At
+ss_cold one stage at 1.18 MHz fits the response better than two. The
+revised adaptive bias lowered the pole, and the extraction lowers it
+further: at +300 mV it lies at 4.2, 4.6 and 3.9 MHz on the previous
+revision's schematic, at 2.7, 3.3 and 2.4 MHz on the revised schematic (two
+stages at every corner), and at 1.9, 1.2 and 1.6 MHz on the extracted OTA.
 
-Least squares alone, in the runs of the same command before the fit was
-reweighted, left a fit residual of 0.0234%, 0.0241% and 0.0254% and a THD
-error of 1.35, 0.42 and 0.24 dB at 5 kHz and 1.14, 0.57 and 0.20 dB at
-50 kHz.
+At 5 kHz the model's third harmonic is -78.8, -80.1 and -73.2 dB at tt,
+ss_cold and ff_hot against -77.5, -78.6 and -73.5 dB for the extracted OTA,
+and its fifth -79.8, -76.4 and -84.4 dB against -80.0, -76.0 and -85.2 dB.
+At 50 kHz the third harmonic is -51.7, -50.0 and -51.3 dB against -53.0,
+-51.2 and -53.9 dB, and the fifth -58.7, -54.7 and -64.0 dB against -57.7,
+-54.7 and -61.1 dB. The model overstates the third harmonic at 50 kHz at
+every corner, most at ff_hot, where it leaves 1.0 dB of the row's 3 dB.
+The revised adaptive bias brought that error, not the extraction: its
+schematic gives 1.88 dB at ff_hot at 50 kHz (-54.6 against -57.0 dB in the
+third harmonic), where the previous revision's gave 0.17 dB. These harmonics are measured with ``measure::thd`` on the run's
+filter tables (filter_transistor.txt, filter_model.txt and their _50k
+copies), over the same windows as the bench.
 
-At 5 kHz the model's third harmonic is -78.9, -69.5 and -74.1 dB at tt,
-ss_cold and ff_hot against -77.3, -69.3 and -73.8 dB for the transistors,
-and its fifth -87.0, -78.2 and -88.1 dB against -87.3, -76.6 and -89.9 dB.
-At ss_cold the third harmonic comes from the common mode of node B, which
-Gm1 takes as its input common mode: the loop weakens at each peak of the
-output swing, and the common mode falls 7.9 mV on average and swings 9 mV
-at the second harmonic (see the note on the model THD at ss_cold after the
-boost redesign). Before the loop carried the output swing and its slow
-path, the same command gave an error of 0.04, 5.73 and 0.47 dB at tt,
-ss_cold and ff_hot at 5 kHz, and 3.04, 3.25 and 0.64 dB at 50 kHz.
+The simulations of a run took 34 to 108 s for the sweeps, 47 to 50 s for
+the transistor filter at 5 kHz and 69 to 79 s at 50 kHz, and 18 to 27 s for
+the model filter at each tone, three corners side by side on three cores.
 
-At 50 kHz the model's third harmonic is -55.3, -50.8 and -58.7 dB against
--54.2, -50.1 and -58.8 dB. The redesigned boost path moved the lag that
-drove the common-mode pulses of the first cut from tens of kHz to some MHz,
-and the common mode that is left at 50 kHz follows the loop's slow path,
-which at 100 kHz keeps 18 uS of its 48 uS at ss_cold. The note on the model
-THD at 50 kHz gives the first cut's figures.
+The revised adaptive bias's schematic, the same model bench with the OTA's
+transistor netlist (``signoff sim signoff/gigquad.toml model --schematic
+--corner tt,ss_cold,ff_hot -j 3 --out build/runs/model_schematic``, the
+command of ``make schematic_model`` with another folder), gives a fit
+residual of 0.00648%, 0.00415% and 0.00956%, the transistor filter at
+-75.38, -74.51 and -72.82 dB at 5 kHz and -54.36, -51.58 and -56.04 dB at
+50 kHz, and a THD error of 0.54, 0.67 and 0.24 dB at 5 kHz and 0.72, 0.38
+and 1.88 dB at 50 kHz at tt, ss_cold and ff_hot. Its DC fit is nearly the
+extracted OTA's (Gm1 30.234 against 30.237 uS at tt), and ke is zero. The
+extraction costs the transistor filter 2.0 to 3.1 dB at 50 kHz and moves it
+by less than 0.6 dB either way at 5 kHz.
 
-The simulations of a run took 29 to 104 s for the sweeps, 39 to 54 s for
-the transistor filter at 5 kHz and 69 to 89 s at 50 kHz, and 22 to 35 s
-for the model filter at each tone, with other simulations on the machine.
-The sweeps of the output swing and of the loop added six DC sweeps of
-29 points and one AC analysis to the deck, and the reweighted fit about
-half a second a corner.
+The previous revision's schematic (``signoff sim signoff/gigquad.toml model
+--corner CORNER --schematic --samples 0``, before the adaptive bias was
+resized) gave a fit residual of 0.0174%, 0.0195% and 0.0169% and a THD
+error of 1.28, 0.40 and 0.23 dB at 5 kHz and 1.11, 0.55 and 0.17 dB at
+50 kHz at tt, ss_cold and ff_hot, with the transistor filter at -76.54,
+-68.52 and -73.42 dB at 5 kHz and -53.48, -49.10 and -57.19 dB at 50 kHz.
+There the third harmonic at ss_cold came from the common mode of node B,
+which Gm1 takes as its input common mode: the loop weakens at each peak of
+the output swing (see the note on the model THD at ss_cold after the boost
+redesign). Least squares alone, before the fit was reweighted, left a fit
+residual of 0.0234%, 0.0241% and 0.0254% on that schematic.
 
 Planted fault
 -------------
 
 tests/faults/sense_device_width.patch halves the width of the sense device
 M5 of the adaptive bias in its schematic, from which the layout script
-takes its sizes. In a copy of the project with the patch, ``make views``
-and ``signoff sim signoff/gigquad.toml model_fit --corner tt`` gave an
-ota_thd_db of -30.72 dB and a fit residual of 0.0393%, against -64.06 dB and
-0.0250% without it, both of the extracted OTA, and the check of the lag
-passed within 0.001% at every OTA. The fault entry holds it to the row
-model_ota_thd, the specification's THD limit of -40 dB applied to each
-OTA's fitted curve, which the fault misses. On the schematic of the
-redesigned boost path, ``signoff sim signoff/gigquad.toml model_fit --corner
-tt --schematic --samples 0`` in a copy with the patch gave -30.37 dB and a
-fit residual of 0.0210%, and the checks of the lag and of the common-mode
-loop passed within 0.002% at every OTA.
+takes its sizes. The patch applies unchanged to the revised adaptive bias.
+In a scratch worktree of the project with the patch, ``make views`` and
+``signoff sim signoff/gigquad.toml model_fit --corner tt,ss_cold,ff_hot -j 3
+--out build/runs/fault_model_fit`` gave, on the extracted OTA, whose
+extraction then holds one sense device of w=0.6 l=8 beside its twin of
+w=1.2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted OTA
+     - tt
+     - ss_cold
+     - ff_hot
+   * - THD of the fitted curve, worst OTA, with the fault (limit -40 dB)
+     - -34.37 dB
+     - -35.45 dB
+     - -33.31 dB
+   * - The same without the fault (the model bench above)
+     - -55.19 dB
+     - -54.64 dB
+     - -51.29 dB
+   * - Fit residual, worst OTA, with the fault
+     - 0.0121%
+     - 0.0116%
+     - 0.0133%
+   * - Even charge ke of Gm1, with the fault
+     - 164.8 fF/V
+     - 47.8 fF/V
+     - 317.9 fF/V
+
+The fault misses the row model_ota_thd, the specification's THD limit of
+-40 dB applied to each OTA's fitted curve, at every corner, by 4.55 dB at
+the closest, as its fault entry requires. The checks of the lag and of the
+common-mode loop passed within 0.001% and 0.003% at every OTA. On the
+first cut's extracted OTA the same fault gave -30.72 dB at tt, and on the
+schematic of the previous revision -30.37 dB.
 
 Curves
 ------
@@ -421,92 +489,141 @@ give the THD of each point, or ``failed`` with the simulator's message.
 Beyond 700 mVpp the input leaves the fitted range of +/-350 mV, and the
 model continues each curve along its slope at the edge, so those points are
 the model's extrapolation. The model's curves follow the boost's lag by
-themselves, since the lag is fitted in the same run.
+themselves, since the lag is fitted in the same run. The same target runs
+the transistor filter with the extracted OTA, the clock held, through the
+``thd``, ``thd_20k``, ``thd_50k``, ``thd_100k`` and ``thd_200k`` benches
+(``signoff sim curves/gigquad.toml thd thd_20k thd_50k thd_100k thd_200k
+--corner CORNER --samples 0 -j 1``), and scripts/curve_points.tcl collects
+their THD into build/curves/CORNER_transistor.txt.
 
-``make build/curves/tt.log``, with the model carrying the lag, took 14.3
-minutes and gave the tables below from the model filter fitted at tt to the
-first cut's extracted OTA, with no point failed. The curves were not rerun
-on the redesigned boost path. The transistor column comes from the extracted filter with the
-clock held: the ``model`` bench at 5 and 50 kHz, ``signoff sim
-curves/gigquad.toml thd_20k --corner tt`` and ``signoff sim
-signoff/gigquad.toml thd_100k --corner tt``. The earlier column gives the
-extracted filter's figures of finding 18 in the design review's review of
-the drawn OTA, taken with the netlists of that review, whose bench biased
-the filter at 11.09 uA (finding 20). The other corners were not rerun with
-the lag.
+``taskset -c 2,3,4 make -j 3 curves`` on the revised adaptive bias and the
+OTA drawn again for it took 21 minutes on three cores and gave the tables
+below, with no point failed. The model is fitted to the extracted OTA at
+each corner, and its fit and its points at 5 and 50 kHz are those of the
+model bench's run above to the last digit; the transistor filter's points at
+5 and 50 kHz are those of the model bench's transistor filter to 0.01 dB. The runs lie
+in build/curves/runs/CORNER (model) and build/curves/runs/transistor_CORNER.
 
 .. list-table::
    :header-rows: 1
 
    * - Frequency at 600 mVpp
-     - Model
-     - Extracted OTA
-     - Extracted OTA, earlier
+     - Model, tt
+     - Extracted OTA, tt
+     - Model, ss_cold
+     - Extracted OTA, ss_cold
+     - Model, ff_hot
+     - Extracted OTA, ff_hot
    * - 1 kHz
-     - -70.30 dB
+     - -76.96 dB
      -
+     - -84.35 dB
+     -
+     - -72.78 dB
      -
    * - 2 kHz
-     - -70.28 dB
+     - -76.88 dB
      -
+     - -81.38 dB
+     -
+     - -72.80 dB
      -
    * - 5 kHz
-     - -67.62 dB
-     - -66.90 dB
-     - -67.9 dB
+     - -76.27 dB
+     - -75.55 dB
+     - -74.77 dB
+     - -74.00 dB
+     - -72.89 dB
+     - -73.19 dB
    * - 10 kHz
-     - -57.05 dB
+     - -73.69 dB
      -
-     - -57.5 dB
+     - -68.58 dB
+     -
+     - -72.52 dB
+     -
    * - 20 kHz
-     - -44.02 dB
-     - -37.41 dB
-     - -41.0 dB
-   * - 30 kHz
-     -
-     -
-     - -29.7 dB
+     - -66.01 dB
+     - -66.25 dB
+     - -61.20 dB
+     - -61.28 dB
+     - -66.85 dB
+     - -71.34 dB
    * - 50 kHz
-     - -26.55 dB
-     - -15.57 dB
-     - -19.2 dB
+     - -50.88 dB
+     - -51.65 dB
+     - -48.71 dB
+     - -49.56 dB
+     - -50.99 dB
+     - -52.99 dB
    * - 100 kHz
-     - -17.51 dB
-     - -11.89 dB
-     - -13.8 dB
+     - -38.98 dB
+     - -35.21 dB
+     - -39.10 dB
+     - -36.07 dB
+     - -37.93 dB
+     - -34.71 dB
    * - 200 kHz
-     - -18.22 dB
-     -
-     -
+     - -29.62 dB
+     - -23.81 dB
+     - -31.88 dB
+     - -27.52 dB
+     - -26.61 dB
+     - -19.64 dB
 
 .. list-table::
    :header-rows: 1
 
    * - Amplitude at 5 kHz
      - Model, tt
+     - Model, ss_cold
+     - Model, ff_hot
    * - 100 mVpp
-     - -84.51 dB
+     - -101.99 dB
+     - -94.94 dB
+     - -112.63 dB
    * - 200 mVpp
-     - -76.86 dB
+     - -90.72 dB
+     - -83.90 dB
+     - -100.75 dB
    * - 300 mVpp
-     - -73.45 dB
+     - -85.10 dB
+     - -78.57 dB
+     - -92.80 dB
    * - 400 mVpp
-     - -71.53 dB
+     - -82.24 dB
+     - -76.10 dB
+     - -85.79 dB
    * - 500 mVpp
-     - -70.07 dB
+     - -80.39 dB
+     - -75.53 dB
+     - -79.16 dB
    * - 600 mVpp
-     - -67.62 dB
+     - -76.27 dB
+     - -74.77 dB
+     - -72.89 dB
    * - 700 mVpp
-     - -63.29 dB
+     - -71.16 dB
+     - -68.93 dB
+     - -67.75 dB
    * - 800 mVpp
-     - -62.95 dB
+     - -68.23 dB
+     - -65.70 dB
+     - -66.71 dB
    * - 900 mVpp
-     - -63.23 dB
+     - -66.65 dB
+     - -64.21 dB
+     - -66.37 dB
 
-The model's THD against frequency now rises with the lag, from -67.6 dB at
-5 kHz to -26.6 dB at 50 kHz, where the model without the lag gave -51.96 dB
-(the model filter deck of the ``model`` bench at tt before the lag, rerun at
-50 kHz).
-It stays below the transistors' from 20 kHz up, by 6.6 dB at 20 kHz,
-11.0 dB at 50 kHz and 5.6 dB at 100 kHz, for the common-mode cause given in
-the note on the model THD at 50 kHz.
+Up to 50 kHz the model follows the extracted filter within 0.9 dB at tt and
+ss_cold. At ff_hot and 20 kHz it gives -66.85 dB against -71.34 dB: the
+transistor filter's third harmonic falls there to -76.2 dB, 2.7 dB below its
+value at 5 kHz, where the model's rises to -68.1 dB.
+Above 50 kHz the model understates the THD, by 3.8, 3.0 and 3.2 dB at
+100 kHz and 5.8, 4.4 and 7.0 dB at 200 kHz at tt, ss_cold and ff_hot, all in
+the third harmonic (-39.1 against -35.2 dB at tt and 100 kHz). The rows hold
+the model to 3 dB at 5 and 50 kHz only. The transistor points are measured
+over the last two of five periods and the model's after 200 us; the model's
+tables measured over the transistor's window differ by at most 0.01 dB, so
+the gap is not one of settling. The extracted filter misses the stretch
+row thd_100k's -40 dB at every corner.

@@ -15,3 +15,11 @@ slopes at -300 and +300 mV, as it takes the transadmittance. The same fault
 run then passed the check within 0.001% at all four OTAs and gave an
 ota_thd_db of -30.72 dB, which misses the row model_ota_thd as the fault
 entry requires.
+
+On the revised adaptive bias and the OTA drawn again for it, the same patch
+in a scratch worktree, with ``make views`` and ``signoff sim
+signoff/gigquad.toml model_fit --corner tt,ss_cold,ff_hot -j 3 --out
+build/runs/fault_model_fit``, passed the check within 0.001% at all four
+OTAs at every corner and gave an ota_thd_db of -34.37, -35.45 and
+-33.31 dB at tt, ss_cold and ff_hot, all of the extracted OTA, which still
+miss the row.

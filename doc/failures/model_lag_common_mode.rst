@@ -109,5 +109,38 @@ THD at ss_cold after the boost redesign), meets the row at every corner.
 
 Each column is one run of ``signoff sim signoff/gigquad.toml model --corner
 C --schematic --samples 0``, before and after the change of the model's
-common-mode loop and of the curve's fit. The row is to be confirmed on the drawn OTA once its
-layout is redrawn.
+common-mode loop and of the curve's fit.
+
+The row holds on the drawn OTA too. On the revised adaptive bias and the
+OTA drawn again for it, ``signoff sim signoff/gigquad.toml model --corner
+tt,ss_cold,ff_hot -j 3 --out build/runs/model_extracted`` gave, with the
+extracted OTA in all four places and the model fitted to it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 50 kHz, extracted OTA
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Filter THD, transistors
+     - -51.65 dB
+     - -49.56 dB
+     - -52.99 dB
+   * - Filter THD, model
+     - -50.88 dB
+     - -48.71 dB
+     - -50.99 dB
+   * - Error (limit 3 dB)
+     - 0.76 dB
+     - 0.85 dB
+     - 2.00 dB
+
+The extracted OTA's lag lies at 1.2 to 1.9 MHz at +300 mV, against 2.4 to
+3.3 MHz on the revised schematic and about 4 MHz on the previous
+revision's. The model now overstates the third harmonic at 50 kHz, by
+2.6 dB at ff_hot (-51.3 against -53.9 dB), which leaves 1.0 dB of the row's
+margin there. The revised schematic already gives an error of 1.88 dB at
+ff_hot (``signoff sim signoff/gigquad.toml model --schematic --corner
+tt,ss_cold,ff_hot -j 3 --out build/runs/model_schematic``), so the margin
+went with the revised bias rather than with the extraction.

@@ -93,3 +93,13 @@ The row model_thd is met at every corner. The model's second harmonic stays
 filter, and 3.2 to 3.9 dB below at 10 kHz in one OTA, since the transistor
 OTA's second harmonic rises about 7 dB an octave against the model's 6. The
 small-signal charge does not hold that excess, which grows with frequency.
+
+The OTA drawn again for the revised adaptive bias has halves that mirror
+each other. ``signoff sim signoff/gigquad.toml model --corner
+tt,ss_cold,ff_hot -j 3 --out build/runs/model_extracted`` fits ke of Gm1 at
+-1.07, -1.01 and -1.18 fF/V on its extraction, and the extracted filter's
+second harmonic at 600 mVpp and 5 kHz lies at -120.0, -118.8 and -120.9 dB
+at tt, ss_cold and ff_hot, against -128.6, -139.8 and -124.6 dB for the
+model. The charge stays in the model for a drawn OTA whose halves differ:
+the planted fault sense_device_width gives ke of 164.8, 47.8 and
+317.9 fF/V (see the model note).

@@ -123,3 +123,11 @@ third harmonic stays 1.6 dB below the transistors' (-78.9 against
 the curve's fit then reweighted towards its smallest largest residual (the
 model note), the same command gives an error of 1.28, 0.40 and 0.23 dB at
 5 kHz and 1.11, 0.55 and 0.17 dB at 50 kHz at tt, ss_cold and ff_hot.
+
+On the revised adaptive bias and the OTA drawn again for it, ``signoff sim
+signoff/gigquad.toml model --corner tt,ss_cold,ff_hot -j 3 --out
+build/runs/model_extracted``, with the extracted OTA, gives an error of
+0.72, 0.78 and 0.30 dB at 5 kHz and 0.76, 0.85 and 2.00 dB at 50 kHz with
+the same model. The transistor filter at ss_cold and 5 kHz now gives
+-73.99 dB, with a third harmonic of -78.6 dB against the model's -80.1 dB,
+and the loop there falls 38.2% at 300 mV of output swing, as before.
