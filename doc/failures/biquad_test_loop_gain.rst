@@ -7,4 +7,4 @@ The damping OTA behaves at its test bias like a weakly inverted pair, whose outp
 
 Three attempts were made. Rt of 180 kOhm raised the amplitude to 560 to 590 mVpp and the ratio fell to 0.919 at ss_cold. Rt of 150 kOhm, the present value, gives the figures above. Lowering the test bias from 0.5 uA to 0.35 and 0.25 uA in the ota_test bench narrowed It/Gm3t at ff_hot only from 107 to 100 and 94 mV, because Gm3t falls nearly as fast as It. A damping OTA whose test-mode Gm is set by a resistor of the same kind as Rt, or whose linear range at test bias is much narrower than that of a weakly inverted pair, would restore the margin. The row stands in signoff/pending.
 
-The redesign of the boost path for bandwidth added the switch that this note asks for (see the note on the boost lag across the passband). In test mode ADAPT_OFF closes two LVT switches (core M30, M31) that put a second res_high_po of the pair resistor's size (core R2) across the pair's degeneration, so the damping OTA's linear range narrows while its saturation current stays at the test bias. With Rt of 123 kOhm, ota_test on the schematic gives Gm3t Rt of 1.71 at tt, 1.84 at ss_cold and 1.55 at ff_hot, and 1.33 at ss_hot_low_passives (``signoff sim signoff/gigquad.toml ota_test --corner C --schematic --samples 0`` and the crossings configuration), against 1.29, 1.42, 1.15 and 1.07 before. The test bench gives a ratio of 0.993 to 1.061 and at most 473 mVpp at the three corners, and 0.985, 356 mVpp and 12.7 us of start-up at ss_hot_low_passives. The row's 1.8 is still missed at tt, ff_hot and most crossings.
+The redesign of the boost path for bandwidth added the switch that this note asks for (see the note on the boost lag across the passband). In test mode ADAPT_OFF closes two LVT switches (core M30, M31) that put a second res_high_po of the pair resistor's size (core R2) across the pair's degeneration, so the damping OTA's linear range narrows while its saturation current stays at the test bias. With Rt of 123 kOhm, ota_test on the schematic of the present revision gives Gm3t Rt of 1.79 at tt, 1.99 at ss_cold and 1.58 at ff_hot, and 1.41 at ss_hot_low_passives, the lowest of the nine crossings, whose highest is 2.23 at ff_cold_high_passives (``signoff sim signoff/gigquad.toml ota_test --corner C --schematic --samples 0`` and the crossings configuration), against 1.29, 1.42, 1.15 and 1.07 before the switch. The test bench gives a ratio of 0.983 to 1.055 and at most 559 mVpp at the three corners, and 0.980, 413 mVpp and 10.7 us of start-up at ss_hot_low_passives. The row's 1.8 is still missed at tt, ff_hot and five of the nine crossings, and the project row test_loop_gain_minimum holds the 1.3 that start-up needs at the true bias current.

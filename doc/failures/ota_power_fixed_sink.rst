@@ -17,4 +17,4 @@ The OTA idle current comes from `signoff sim signoff/gigquad.toml ota --corner t
 
 The lower branch current lowers the transconductance of the PMOS cascode, and the fold node's pole with it, so the Gm pole at ff_hot fell from 62 MHz to 51.6 MHz with the kept sinks. The boost fold copies are held narrow for that reason (see the note on the second harmonic across mismatch). The 4 uA sink met the 181 uW idle aim and gave -65.0 dB of THD at ss_cold_low_passives and -65.9 dB at sf_cold (`signoff sim crossings/gigquad.toml thd --corner C --samples 0 --schematic`), but its Gm pole at ff_hot was 49.8 MHz against the 50 MHz floor, so the 4.4 uA sink was kept and the idle figure misses the 181 uW aim by 3.3 uW. A lower idle power needs a smaller fold node capacitance, for example a narrower pair, which moves the pair's Gm and its fit.
 
-The redesign for bandwidth moved most of the fixed currents into the boost copies, which now carry a standing current (see the note on the boost lag across the passband). The fixed sinks (core M15, M16) are 2.2 uA, the boost sinks 2.0 uA at zero input, the fixed tails 1 uA and the boost tails 2.1 uA, and the fixed folds 1.2 uA beside 4.1 uA in the boost fold copies. The sense stage's standing currents raise the power bench at tt to 186.7 uW idle and 225.3 uW at full swing on the schematic (``signoff sim signoff/gigquad.toml power --corner tt --schematic --samples 0``), against 169.3 and 206.4 uW before.
+The redesign for bandwidth moved most of the fixed currents into the boost copies, which now carry a standing current (see the note on the boost lag across the passband). In its present revision the fixed sinks (core M15, M16) carry 1.8 uA and the fixed tails (core M3, M4) 1.4 uA, the boost sinks and the boost tails 2.1 uA each at zero input, 13 units of the boost diode's 0.8 uA over its 5, and the fixed folds 1.2 uA beside 4.1 uA in the boost fold copies. The sense stage's standing currents raise the power bench at tt to 186.7 uW idle and 223.7 uW at full swing on the schematic (``signoff sim signoff/gigquad.toml power --corner tt --schematic --samples 0``), against 169.3 and 206.4 uW before the redesign.
