@@ -54,8 +54,8 @@ IBN or cmfb_control, is shared by both halves. It stops if a pair makes one
 net the twin of two others, and prints a warning if two twins differ in
 size, since the halves then no longer mirror.
 
-The devices stand in rows from the bottom: three rows of resistors, eight
-NMOS rows and eight PMOS rows in one n-well. Each row is laid out from the
+The devices stand in rows from the bottom: four rows of resistors, seven
+NMOS rows and nine PMOS rows in one n-well. Each row is laid out from the
 axis outward. Its centre group straddles the axis and must read the same
 from either end with each unit replaced by its twin; the script stops
 otherwise. Every later group is written for the left half only and placed
@@ -80,14 +80,25 @@ axis, in the same order on both sides, and shared nets that reach one side
 only take the remaining tracks.
 
 A net reached twice on one side, or a port, has a vertical metal3 trunk on
-that side, in a column outside the rows. The column of a net of the left
-half is the mirror image of its twin's on the right, and a shared net has
-the same column on both sides; VSS and VDD stand innermost. A net with
-trunks on both sides that no track joins across the axis, such as INP and
-INN, whose followers sit in the other half, gets a bridge of metal2 above
-the top row between its two trunks. The bridges of a pair of twins run
+that side. The trunks of the rails, the ports, the nets on the capacitors
+and the bridged nets stand in columns outside the rows. The column of a net
+of the left half is the mirror image of its twin's on the right, and a shared
+net has the same column on both sides; VSS and VDD stand innermost. A net
+with trunks on both sides that no track joins across the axis, such as INP
+and INN, whose followers sit in the other half, gets a bridge of metal2
+above the top row between its two trunks. The bridges of a pair of twins run
 between VDD bridges, so that each has the same length, vias and neighbours.
-All contacts and vias are the kit's.
+
+Every other net has its trunk among the rows, in metal3 over the devices,
+at the place where its tracks need the least length beyond its pins, so
+that its wiring spans little more than its pins. The place is chosen in the
+left half, from the ends of the net's spans and their neighbours a trunk
+pitch (1.3 um) apart, for the left net and for its twin's reflection
+together, and the twin's trunk or a shared net's second trunk stands at
+exactly the negated place. Two trunks among the rows that serve a channel in
+common stand at least a pitch apart, and none stands nearer the axis than
+1.15 um, so that a trunk and its reflection keep the pitch too. The nets
+with the most spans choose first. All contacts and vias are the kit's.
 
 The MIM capacitors stand in two banks below the rows, cmfb.C3 and C2 left of
 the axis from the inside out and C4 and C1 right of it, the left bank
@@ -105,51 +116,48 @@ group of each row comes first, and a bar stands for the axis:
 === ============================================== =========================================
 Row Devices                                        Arrangement
 === ============================================== =========================================
-1   core.R1 (degeneration), adaptive.R1 and R2     core.R1 in 4 legs on the axis,
-    (sense), cmfb.R1 and R2                        adaptive.R1 R2 in 13 and cmfb.R1 R2 in 9
-                                                   legs, ``cmfb.R2 adaptive.R1 | core.R1 |
-                                                   adaptive.R2 cmfb.R1``
-2   cmfb.R4 (leak)                                 58 legs on the axis
-3   cmfb.R3 (trim)                                 28 legs on the axis
-4,  adaptive.M19 (boost diode), core.M29           one-finger units of M19 and M29 on the
-5   (boost_fold sink), core.M5, M6 (boost tails)   axis, M19 M29 M19 M29 M19 | M19 M29 M19
-                                                   M29 M19 in row 4 and the same with M19
-                                                   and M29 swapped in row 5; M5 left and M6
-                                                   right in two-finger units, 7 a side in
-                                                   row 4 and 6 in row 5
-6   core.M3, M4 (tails), M17 (IBN diode),          M3 M3 M3 | M17 | M4 M4 M4, five-finger
-    cmfb.M19, M20 (offset and integrator sinks)    units; cmfb.M19 left, M20 right
-7,  core.M23 and adaptive.M20 on the axis,         M23 in row 7 and adaptive.M20 in row 8;
-8   core.M26, M27 (boost sinks), adaptive.M8, M9   M26 left and M27 right in 4-finger units,
-    and M17, M18 (return mirrors)                  3 a side in each row; M8 M9 M9 M8 and
-                                                   M9 M8 M8 M9 on the left
-9,  core.M20 on the axis, core.M16, M15 (sinks),   M20 in row 9; M16 left and M15 right in
-10  core.M14, M13 (cascodes), adaptive.M7, M16     two-finger units, 6 a side in row 9 and
-    (follower sinks), cmfb.M8 M7 and M4 M3 (sense  5 in row 10; one unit of M14 and of
-    tails), cmfb.M14, M15 (trim mirror)            adaptive.M7 a side in each row; cmfb.M8
-                                                   M7 in row 9, cmfb.M14 left and M15 right
-                                                   in row 10
-11  core.M1, M2 (input pair), adaptive.M5, M14     M1 M1 M1 M1 nearest the axis, then
-    (sense), adaptive.M6, M15 (followers),         adaptive.M5 (2 units), adaptive.M6
-    cmfb.M5, M5B, M1, M1B (CMFB sense) and M6,     (4 units), cmfb.M6 M5 M5B M6B on the left
-    M6B, M2, M2B (CMFB reference)
+1   core.R1 (degeneration), adaptive.R1 and R2     core.R1 on the axis, adaptive.R1 left
+    (sense)                                        and R2 right
+2   core.R2 (test), cmfb.R2 and R1 (sense)         core.R2 on the axis, cmfb.R2 left and
+                                                   R1 right
+3   cmfb.R4 (leak)                                 on the axis
+4   cmfb.R3 (trim)                                 on the axis
+5,  adaptive.M19 (boost diode), core.M29           one centre group a row: M5 and M26
+6   (boost_fold sink), core.M5, M6 (boost tails),  interleaved on the left, M6 and M27 on
+    core.M26, M27 (boost sinks)                    the right, 13 units of each over the two
+                                                   rows, with the five units of M19 and the
+                                                   three of M29 among them; M19 on the axis
+                                                   of row 5 and M29 on that of row 6
+7   core.M3, M4 (tails), M17 (IBN diode),          M3 | M17 | M4; cmfb.M19 left, M20 right
+    cmfb.M19, M20 (offset and integrator sinks)
+8   core.M23 (cascode_n diode), adaptive.M8, M17   M23 on the axis; M8 M8 M9 M8 M8 M8 M8 M9
+    (return mirrors), M9 (return diode)            M8 M8 on the left
+9,  core.M20 and adaptive.M7 on the axis,          M20 in row 9 and adaptive.M7 in row 10;
+10  core.M16, M15 (sinks), core.M14, M13           M16 left and M15 right, 5 units a side in
+    (cascodes), cmfb.M8 M7 and M4 M3 (sense        row 9 and 4 in row 10; one unit of M14 a
+    tails), cmfb.M14, M15 (trim mirror)            side in each row; cmfb.M8 M7 in row 9,
+                                                   cmfb.M14 left and M15 right in row 10
+11  core.M1, M2 (input pair), core.M30, M31 (test  M1 M1 M1 M1 nearest the axis, then M30,
+    switches), adaptive.M5, M14 (sense),           adaptive.M6 M6 M5 M5 M6 M6, cmfb.M6 M5
+    adaptive.M6, M15 (followers), cmfb.M5, M5B,    M5B M6B and adaptive.M21 on the left
+    M1, M1B (CMFB sense), M6, M6B, M2, M2B (CMFB
+    reference), adaptive.M21, M22 (follower
+    switches)
 12  core.M10, M9 (CMFB control), cmfb.M9,          M10 M10 M10 M10 M10 | cmfb.M9 | M9 M9 M9
-    core.M12, M11 (cascodes), core.M19 and         M9 M9, one-finger units; two units of M12
-    cmfb.M10, cmfb.M16, M17, M18, M22 (offset      a side; core.M19 left and cmfb.M10
-    mirror)                                        right; M16 M18 | M22 M17
+    core.M12, M11 (cascodes), core.M19 and         M9 M9; two units of M12 a side;
+    cmfb.M10, cmfb.M16, M17, M18, M22 (offset      core.M19 left and cmfb.M10 right;
+    mirror)                                        M16 M18 | M22 M17
 13, core.M18 and M22 on the axis, core.M8, M7      M18 in row 13, M22 in row 14; M8 left and
-14  (fold sources), adaptive.M1, M10 (switches)    M7 right in two-finger units, 7 a side in
-                                                   row 13 and 6 in row 14; adaptive.M1 left
-                                                   and M10 right in row 14
-15, core.M24, M25 (boost fold mirror), M28 (its    M24 M24 M24 M24 M24 | M28 | M25 M25 M25
-16  diode), core.M21                               M25 M25 in two-finger units, M28 in one of
-                                                   four; M21 on the axis of row 16 with five
-                                                   units of M24 and M25 a side
-17, cmfb.MD1 MX MD2 (integrator mirror),           MD1 | MX | MD2, cmfb.M21 and cmfb.M13 on
-18, cmfb.M21 (integrator diode), cmfb.M13          the axis of rows 17 to 19; adaptive.M2,
-19  (trim), adaptive.M2, M3, M4 and M11, M12,      M3 and M4 a Latin square on the left,
-    M13 (sense mirrors)                            M2 M3 M4 M2, M3 M4 M2 M3, M4 M2 M3 M4,
-                                                   and its mirror image on the right
+14  (fold sources)                                 M7 right, 3 units a side in each row
+15, core.M24, M25 (boost fold mirror), M28 (its    M24 nine times, M28 M28, M25 nine times,
+16  diode), core.M21                               across the axis in row 15; M21 on the
+                                                   axis of row 16 with 8 units of M24 and
+                                                   M25 a side
+17, cmfb.MD1 MX MD2 (integrator mirror),           MD1 MX MD2 in row 17, cmfb.M21 in row 18
+18, cmfb.M21 (integrator diode), cmfb.M13          and cmfb.M13 in row 19, each on the axis
+19  (trim)
+20  adaptive.M2 (sum diode), M3 (boost), M4        M3 M2 M4 M2 M3 | M3 | M3 M2 M4 M2 M3
+    (return)
 === ============================================== =========================================
 
 Matching
@@ -238,57 +246,62 @@ wide, as the note on the fixed-width resistor asked.
 Size and checks
 ---------------
 
-The cell is 357.3 um by 356.5 um (build/layout/ota.log), 127,345 um2
-(ota.area_um2), against
-289.0 by 305.5 um (88,261 um2) before the halves were mirrored. The trunks
-of both sides, the bridges and the two rows that hold the trim and leak
-resistors on the axis take the difference. The transistor rows reach 131.8
-um to either side of the axis. ``taskset -c 4,5 signoff run
-signoff/ota.toml -j 2`` gave:
+The cell is 222.6 um by 354.0 um (build/layout/ota.log), 78,810 um2
+(ota.area_um2), against 272.0 by 366.8 um when every trunk stood in the
+outer columns; the trunks among the rows take no width of their own. The
+transistor rows reach 89.2 um to either side of the axis, in the input row.
+``taskset -c 0,1 signoff run signoff/ota.toml -j 2`` gave:
 
 =========== ======================================================
 Check       Result
 =========== ======================================================
 drc         no violation in the kit's KLayout deck or in Magic's full
             rules
-lvs         94 devices, 45 nets and 12 ports match uniquely, in the
+lvs         84 devices and 12 ports match uniquely, in the
             configuration's port order
-pex         8315 fF of wiring capacitance, the most of it on VSS
-            (5060 fF) and VDD (4447 fF); INP and INN carry 141.2 and
-            141.4 fF, OUTP and OUTN 52.4 and 56.2 fF
+pex         4229 fF of wiring capacitance, the most of it on VSS
+            (2803 fF) and VDD (2286 fF); INP and INN carry 115.5 and
+            115.6 fF, OUTP and OUTN 36.1 and 38.4 fF
 faults      the planted ring fault is caught by lvs
-spec        ota_gm_flatness 2.711% at tt, 3.404% at ss_cold,
-            5.12% at ff_hot on the extracted OTA, against 1%
+spec        ota_gm_flatness 3.404% at tt, 2.514% at ss_cold and
+            4.822% at ff_hot on the extracted OTA, against 1%
 =========== ======================================================
 
-Before the halves were mirrored the same row gave 2.717%, 3.401% and
-5.126%, and it misses its 1% aim for the cause given in the note on the
-choice of the sense stage. INP and INN carry 141 fF each against 48 and
-40 fF before, since each has a trunk on both sides joined by a bridge, and
-the filter's cutoff at tt moved from 473.0 to 468.7 kHz (``signoff sim
-signoff/gigquad.toml ac --corner tt --samples 0``, extracted OTA).
+ota_gm_flatness misses its 1% aim for the cause given in the note on the
+choice of the sense stage, and stands in signoff/pending.
 
 The filter benches simulate the project's own extraction,
 build/layout/ota_extracted.spice, which layout/extract.tcl writes from a flat
 copy of the cell with the parallel units merged (see the note on the
-junction areas of the merged extraction). With no mismatch, the thd bench
-gives, on the extracted OTA in all four places:
+junction areas of the merged extraction). With no mismatch, the extracted
+OTA in all four places gave:
 
-============================== ============ ============ ============
-Run                            tt           ss_cold      ff_hot
-============================== ============ ============ ============
-HD2, halves mirrored           -116.3 dB    -115.5 dB    -115.8 dB
-THD, halves mirrored           -70.19 dB    -67.71 dB    -69.50 dB
-HD2, before                    -70.4 dB     -74.2 dB     -67.1 dB
-THD, before                    -66.90 dB    -66.87 dB    -64.46 dB
-============================== ============ ============ ============
+================================== ========== ========== ========== ==========
+Figure (bench)                     tt         ss_cold    ff_hot     Schematic
+================================== ========== ========== ========== ==========
+CMFB phase margin (cmfb)           60.7 deg   68.4 deg   52.7 deg   63.6 deg
+CMFB margin, ADC idle (cmfb_idle)  60.8 deg   68.5 deg   52.8 deg
+Power-up settling (powerup)        3.87 us    4.24 us    2.77 us
+Test frequency ratio (test)        0.992      1.030      0.953
+Test start-up (test)               9.61 us    10.27 us   10.84 us
+Test recovery (test)               5.77 us    4.92 us    5.65 us
+Gm pole (ota)                      55.4 MHz   70.1 MHz   46.8 MHz   54.6 MHz
+HD2 at 5 kHz (thd)                                       -142.3 dB
+THD at 5 kHz (thd)                                       -73.06 dB
+THD at 50 kHz (thd_50k)                                  -54.02 dB
+THD at 100 kHz (thd_100k)          -37.06 dB  -37.73 dB  -36.74 dB  -40.0 dB
+================================== ========== ========== ========== ==========
 
-Each figure comes from ``signoff sim signoff/gigquad.toml thd --corner NAME
---samples 0``. With the tone at 50 kHz (``signoff sim signoff/gigquad.toml
-thd_50k --corner tt --samples 0``) HD2 is -77.5 dB against -36.9 dB before,
-and THD -15.8 dB against -15.6 dB, which the lag of the boost path sets
-through its odd harmonics. The notes on the trunks on one side of the OTA
-and on tracks out of step give the cause and the fix.
+Each figure comes from ``signoff sim signoff/gigquad.toml BENCH --corner
+NAME --samples 0 -j 2``, the bench named in the first column, and the
+schematic's, at ff_hot, from the same with ``--schematic``. The test
+frequency ratio is the oscillation frequency over the cutoff. The halves mirror, so HD2
+stays far under the thd_second_harmonic row's -80 dB. The common-mode margin
+at ff_hot was 43.2 deg, and thd_100k -34.7 dB, while every trunk stood in the
+outer columns; the note on the common-mode margin lost to trunks outside the
+rows gives the cause, the share of each group of nets and the fix. The
+notes on the trunks on one side of the OTA and on tracks out of step give
+the causes of the second harmonic that the halves were mirrored against.
 
 The planted fault, tests/faults/layout_ring_via.patch, drops the vias that
 tie each guard ring on both sides to its rail's metal2 feeds. LVS then finds

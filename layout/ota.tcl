@@ -868,9 +868,99 @@ foreach name [list vss vdd {*}$port_nets] {
     if {$name in $columns && $name ni $first} {lappend first $name}
 }
 set columns [concat $first [lmap name [lsort $columns] {expr {$name in $first ? [continue] : $name}}]]
+
+# A net that is no port and has no bridge or capacitor has its trunks among
+# the rows instead, in metal3 over the devices, where its tracks need the
+# least length beyond its pins. A trunk in the outer columns draws every
+# track of its net to the edge of the cell, and on CMFB_CONTROL that wiring
+# cost the common-mode loop 14 deg of phase margin. The spans of a column
+# are those of the left half, with the right half's reflected.
+set outer_nets [concat vss vdd $port_nets $bridged]
+foreach key $capacitors {
+    lappend outer_nets {*}[dict get $devices $key nets] {*}[dict get $devices [twin_of $key] nets]
+}
+set spans [dict create]
+foreach both $channel_segments index [lsearch -all $channel_segments *] {
+    foreach segment [concat {*}$both] {
+        lassign $segment net part low high
+        if {$net in $outer_nets} continue
+        foreach side [dict get $sides $net] {
+            if {$part ni [list $side across]} continue
+            if {$side eq "right"} {lassign [list [expr {-$high}] [expr {-$low}]] low high}
+            dict lappend spans [column $net $side] [list $low $high $index]
+        }
+    }
+}
+proc extension {list x} {
+    set total 0
+    foreach span $list {
+        lassign $span low high
+        incr total [expr {max(0, $low - $x) + max(0, $x - $high)}]
+    }
+    return $total
+}
+# whether a trunk at x over channels bottom to top keeps a pitch from the others
+proc free {x bottom top} {
+    global taken trunk_pitch
+    foreach place $taken {
+        lassign $place other low high
+        if {abs($x - $other) < $trunk_pitch && $low <= $top && $bottom <= $high} {return 0}
+    }
+    return 1
+}
+# the columns with the most spans choose first
+set inner_columns [lsort -command {apply {{a b} {
+    global spans
+    set order [expr {[llength [dict get $spans $b]] - [llength [dict get $spans $a]]}]
+    expr {$order ? $order : [string compare $a $b]}
+}}} [dict keys $spans]]
+set inner [dict create]
+set taken {}
+foreach name $inner_columns {
+    set list [dict get $spans $name]
+    set indices [lmap span $list {lindex $span 2}]
+    set bottom [tcl::mathfunc::min {*}$indices]
+    set top [tcl::mathfunc::max {*}$indices]
+    # each end of a span and its neighbours a trunk pitch apart, at least
+    # 1.15 um left of the axis so that the reflection stays a pitch away
+    set candidates {}
+    foreach span $list {
+        foreach end [lrange $span 0 1] {
+            for {set step -8} {$step <= 8} {incr step} {
+                set x [expr {min($end + $step * $trunk_pitch, -$trunk_pitch / 2 - $trunk_width)}]
+                lappend candidates [list [extension $list $x] [expr {-$x}] $x]
+            }
+        }
+    }
+    set chosen ""
+    foreach candidate [lsort -integer -index 0 [lsort -integer -index 1 [lsort -unique -integer -index 2 $candidates]]] {
+        set x [lindex $candidate 2]
+        if {[free $x $bottom $top]} {
+            set chosen $x
+            break
+        }
+    }
+    # failing that, the first free place outward of the best
+    for {set x [lindex [lsort -integer -index 0 $candidates] 0 2]} {$chosen eq ""} {incr x -$trunk_pitch} {
+        if {[free $x $bottom $top]} {set chosen $x}
+    }
+    lappend taken [list $chosen $bottom $top]
+    dict set inner $name $chosen
+}
+
 set trunks [dict create]
+dict for {net need} $sides {
+    foreach side $need {
+        set name [column $net $side]
+        if {[dict exists $inner $name]} {
+            set x [dict get $inner $name]
+            dict set trunks $net $side [list [expr {$side eq "left" ? $x : -$x}] $trunk_width]
+        }
+    }
+}
 set offset [expr {$edge + [u 3.0]}]
 foreach name $columns {
+    if {[dict exists $inner $name]} continue
     set width [expr {$name in {vss vdd} ? $power_width : $trunk_width}]
     set x [expr {$offset + $width / 2}]
     dict for {net need} $sides {
