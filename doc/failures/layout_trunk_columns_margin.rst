@@ -12,11 +12,12 @@ every other net. CMFB_CONTROL, which has pins in three channels, carried
 177 fF of wiring on four tracks of 67 to 254 um, and the fold nodes 165 fF
 each.
 
-Copies of the ff_hot deck of the cmfb bench, each with the wiring
+Copies of the deck that ``signoff sim signoff/gigquad.toml cmfb --corner
+ff_hot --samples 0`` writes in its run folder, each with the wiring
 capacitance of one group of nets taken out of the extracted OTA (to the
-rails and to every other net), gave the margin below. The margin is the
-worse of nodes A and B, and node A was the worse in every copy but the last
-two.
+rails and to every other net), run in ngspice and read by the bench's post
+script, gave the margin below. The margin is the worse of nodes A and B,
+and node A was the worse in every copy but the last two.
 
 =========================================== ============ ==========
 Wiring taken out                            Removed (fF) PM (deg)
@@ -36,6 +37,7 @@ CMFB mirror                                 154          45.5
 CMFB offset                                 111          46.4
 CMFB trim                                   118          45.5
 CMFB trim_source                            125          45.0
+CMFB leak_source                            140          43.5
 every CMFB net and CMFB_CONTROL             1263         62.3
 every net but the rails                     3758         63.7
 =========================================== ============ ==========
@@ -82,7 +84,11 @@ The capacitances come from ``signoff extract signoff/ota.toml ota``, which
 keeps the schematic's net names, and each figure from ``signoff sim
 signoff/gigquad.toml BENCH --corner NAME --samples 0``. The phase margin
 now holds the row at every corner with 7.7 deg to spare at ff_hot. The
-boost path still carries 520 fF, since the boost rows span 139 um and the
-sum mirror stands in the top row, 14 rows above them, so thd_100k, a
-stretch row, stays 3.3 dB short at ff_hot; it gives -37.1 dB at tt and
--37.7 dB at ss_cold, against -35.2 and -36.1 dB before.
+boost path still carries 520 fF, most of it in the metal2 tracks along the
+boost rows, which span 139 um, so thd_100k, a stretch row, stays 3.3 dB
+short at ff_hot; it gives -37.1 dB at tt and
+-37.7 dB at ss_cold, against -35.2 and -36.1 dB before. Two further moves
+were run at ff_hot and not kept. Moving the boost rows under the input row
+and the sum mirror into the lowest PMOS row took boost to 203 fF and gave
+-37.0 dB with the same 52.7 deg. A single trunk on the axis for boost took
+it to 207 fF and gave -36.8 dB, with 52.0 deg.
