@@ -132,11 +132,12 @@ Row Devices                                        Arrangement
     cmfb.M19, M20 (offset and integrator sinks)
 8   core.M23 (cascode_n diode), adaptive.M8, M17   M23 on the axis; M8 M8 M9 M8 M8 M8 M8 M9
     (return mirrors), M9 (return diode)            M8 M8 on the left
-9,  core.M20 and adaptive.M7 on the axis,          M20 in row 9 and adaptive.M7 in row 10;
-10  core.M16, M15 (sinks), core.M14, M13           M16 left and M15 right, 5 units a side in
-    (cascodes), cmfb.M8 M7 and M4 M3 (sense        row 9 and 4 in row 10; one unit of M14 a
-    tails), cmfb.M14, M15 (trim mirror)            side in each row; cmfb.M8 M7 in row 9,
-                                                   cmfb.M14 left and M15 right in row 10
+9,  core.M20 (CASCODE_P sink), adaptive.M7       M20 in row 9 and adaptive.M7 in row 10,
+10  (sum sink), core.M16, M15 (sinks), core.M14,   each on the axis; M16 left and M15 right,
+    M13 (cascodes), cmfb.M8 M7 and M4 M3 (sense    5 units a side in row 9 and 4 in row 10;
+    tails), cmfb.M14, M15 (trim mirror)            one unit of M14 a side in each row;
+                                                   cmfb.M8 M7 in row 9, cmfb.M14 left and
+                                                   M15 right in row 10
 11  core.M1, M2 (input pair), core.M30, M31 (test  M1 M1 M1 M1 nearest the axis, then M30,
     switches), adaptive.M5, M14 (sense),           adaptive.M6 M6 M5 M5 M6 M6, cmfb.M6 M5
     adaptive.M6, M15 (followers), cmfb.M5, M5B,    M5B M6B and adaptive.M21 on the left
