@@ -132,7 +132,7 @@ Row Devices                                        Arrangement
     cmfb.M19, M20 (offset and integrator sinks)
 8   core.M23 (cascode_n diode), adaptive.M8, M17   M23 on the axis; M8 M8 M9 M8 M8 M8 M8 M9
     (return mirrors), M9 (return diode)            M8 M8 on the left
-9,  core.M20 (CASCODE_P sink), adaptive.M7       M20 in row 9 and adaptive.M7 in row 10,
+9,  core.M20 (CASCODE_P sink), adaptive.M7         M20 in row 9 and adaptive.M7 in row 10,
 10  (sum sink), core.M16, M15 (sinks), core.M14,   each on the axis; M16 left and M15 right,
     M13 (cascodes), cmfb.M8 M7 and M4 M3 (sense    5 units a side in row 9 and 4 in row 10;
     tails), cmfb.M14, M15 (trim mirror)            one unit of M14 a side in each row;
