@@ -45,9 +45,8 @@ Floorplan
 
 The left half holds the devices of the INP side: core.M1 with the source,
 fold and sink nodes that it drives (source_p, fold_n, sink_n) and OUTN,
-the sense path of adaptive_bias whose sense device has its gate on INP
-(adaptive.M1 to M9 and R1), and side b of the CMFB (cmfb.M5 to M8, R2 and
-C2). The right half holds their twins. The list ``twins`` in the script
+the side of adaptive_bias whose follower has its gate on INP (adaptive.M5,
+M6, M8, M21 and R1), and side b of the CMFB (cmfb.M5 to M8, R2 and C2). The right half holds their twins. The list ``twins`` in the script
 pairs each device of the left half with its twin, and the script derives
 from it the twin of every net; a net that no pair changes, such as boost,
 IBN or cmfb_control, is shared by both halves. It stops if a pair makes one
@@ -172,15 +171,17 @@ cascodes) therefore no longer share a centroid: the units of one device lie
 together in one half, nearest the axis for the input pair, and a gradient
 across the axis appears as an offset. Each group of one half ends in
 dummies, and its units are interdigitated with the devices they copy where
-the schematic gives them in one half, as in the return mirrors
-adaptive.M8 and M9 and the sense mirrors.
+the schematic gives them in one half, as in the return sinks adaptive.M8
+and M17 with the return diode adaptive.M9.
 
 The shared devices are drawn on the axis or as mirrored units. The boost
-diode adaptive.M19 and the boost_fold sink core.M29 share one centroid on
-the axis over two rows, the tails' diode core.M17 stands between the tails,
-the IBP mirror core.M18 and the diode core.M28 of the boost fold mirror
-between their mirrors, and cmfb.M9 between the CMFB control devices of the
-two folds. A unit with an odd number of fingers on the axis has its drain at
+tails and sinks of both sides, the boost diode adaptive.M19 and the
+boost_fold sink core.M29 share one centroid on the axis over two rows, and
+the sum mirror (adaptive.M2, M3 and M4) shares one in a row of its own, so
+that a gradient changes the boost of both sides alike. The tails' diode
+core.M17 stands between the tails, the IBP mirror core.M18 and the diode
+core.M28 of the boost fold mirror between their mirrors, and cmfb.M9
+between the CMFB control devices of the two folds. A unit with an odd number of fingers on the axis has its drain at
 one end and its source at the other, so its shared nets cross the axis and
 only shared nets are out of mirror there.
 
@@ -196,12 +197,11 @@ the finger's width, and the drawn units must simulate as the schematic's.
 The script prints the extent of each row about the axis in
 build/layout/ota.log.
 
-A new device list
------------------
+Changing the device list
+------------------------
 
-The adaptive bias and the boost devices of ota_core (adaptive.M1 to M20,
-core.M5, M6 and M24 to M29) are to change. A new list is drawn by editing
-four lists in the script and nothing else:
+A new device or a new arrangement is drawn by editing four lists in the
+script and nothing else:
 
 ============== ==========================================================
 List           What to edit
