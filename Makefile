@@ -142,7 +142,8 @@ CLOCK_CORNERS := tt ss_hot_low_passives
 CROSSING_SINGLE := $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_CORNERS:%=build/crossings/$(bench).%.log)) \
   $(CLOCK_CORNERS:%=build/crossings/test_clock.%.log)
 CROSSING_RUNS := $(CROSSING_SINGLE) build/crossings/thd_mismatch.tt.log
-CROSSING_INPUTS := $(NETLISTS) $(LOGIC) $(PROBE) $(wildcard benches/* netlist/* scripts/*.tcl) \
+# The crossings simulate the extracted OTA, so a redrawn layout runs them again.
+CROSSING_INPUTS := $(NETLISTS) $(LOGIC) $(PROBE) $(LAYOUT) $(wildcard benches/* netlist/* scripts/*.tcl) \
   $(CONFIG) crossings/corners.toml
 
 # signoff sim exits 1 on any missed row, the tt-only cutoff too, so the
