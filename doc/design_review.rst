@@ -368,3 +368,264 @@ test_ctrl starts from its reset in both cases.
      - documentation
      - Mended by the gnuplot plots.
      - ``make plots``
+
+Review of the drawn OTA with its model, logic and flow
+------------------------------------------------------
+
+The landed design with the drawn OTA was read at its netlists, layout and
+runs: a clean clone of .ci/run (both configurations SIGNOFF OPEN, 37 of 39
+items, DRC and LVS passing), the thd deck with only its tone changed, a
+second draw of mismatch samples, a supply ramp, an overload, and DC
+operating points at three corners. Every binding row was met at every
+corner with the extracted OTA. The cases below are what the rows did not
+show. The figures in the case column are those of that design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - 600 mVpp with the extracted OTA at tt gives -67.9 dB at 5 kHz,
+       -41.0 dB at 20 kHz, -19.2 dB at 50 kHz (ss_cold -22.4, ff_hot
+       -17.3) and -13.8 dB at 100 kHz. At 50 kHz the output follows the
+       sine to about 225 mV and jumps to 362 mV at each peak. The boost
+       path's mirrors hold picofarads of gate at sense currents of
+       nanoamps to a microamp, so their poles lie near 10 to 150 kHz.
+     - the filter is not linear over its own passband
+     - The boost path was redesigned for bandwidth: both sense currents
+       sum in one LVT diode with a standing current, every mirror after it
+       carries a standing current that replaces part of the fixed tail,
+       sink and fold currents, and the nodes' poles lie between 0.9 and
+       4.4 MHz on the schematic, the fold diode and the sum diode under
+       the 2 MHz aim (the note on the boost lag across the passband). The
+       extracted filter gives -75.5, -74.1 and -73.1 dB at 5 kHz,
+       -52.5, -50.2 and -54.0 dB at 50 kHz and -37.1, -37.7 and
+       -36.7 dB at 100 kHz at tt, ss_cold and ff_hot (``signoff run
+       signoff/gigquad.toml``), so the 100 kHz stretch row is missed
+       (case 31).
+     - rows thd_50k and thd_100k (stretch) at the three corners in
+       ``signoff run signoff/gigquad.toml``, the thd deck with its tone
+       changed, and the transistor points of ``make curves``
+   * - 19
+     - The datasheet's THD against frequency came from the model, which
+       gives -50.5 dB at 50 kHz where the transistors give -19.2 dB,
+       because the model holds DC curves and an even charge and no
+       dynamics of the boost.
+     - a published curve is 31 dB wrong
+     - The model carries the boost's lag as a continuous-time state
+       between the squared input and the boost, one or two stages fitted
+       from AC at every 50 mV of input offset in the same run as the DC
+       sweeps, and the common-mode loop's fall with the output swing. The
+       model bench runs the filter at 5 and 50 kHz: on the extracted OTA
+       the model lies within 0.74 dB at 5 kHz and 1.93 dB at 50 kHz.
+       ``make curves`` runs the transistor filter at 5, 20, 50, 100 and
+       200 kHz at the three corners, and the datasheet plots it beside the
+       model, each labelled with its run. Above 50 kHz the model still
+       understates the THD by a few dB, which the datasheet says.
+     - rows model_thd and model_thd_50k of the ``model`` bench, and
+       ``make curves``
+   * - 20
+     - The bench's 1 MOhm from VDD to IBIAS added 1.09 uA at the pin's
+       0.7 V, so every filter bench ran 11% over its 10 uA bias.
+     - hides a start-up miss
+     - The 1 MOhm returns to the pin's own operating point, held by 1 F
+       from the operating point on (from a tracking source until the
+       supply has settled in the power-up bench), so the pin gets exactly
+       10 uA at every corner. At the true bias the extracted filter of
+       that design gave a cutoff of 471.2 kHz at tt, 169.5 uW idle and
+       206.6 uW at full swing, and -15.6 dB at 50 kHz.
+     - every filter bench, and the ``bias_tree`` and logic benches
+   * - 21
+     - At 10 uA the damping OTA's Gm3t Rt is 1.07 at ss_hot_low_passives,
+       where start-up takes about 30 us and passes 50 us once Gm3t Rt
+       falls 2.8%. The test tail's sigma is about 3.5%, led by one
+       4 um2 PMOS half-leg of the bias tree.
+     - misses osc_startup at a crossing across mismatch
+     - In test mode ADAPT_OFF switches a second resistor across the
+       damping OTA's degeneration, which raises Gm3t Rt at the true bias
+       to 1.79, 1.99 and 1.58 at tt, ss_cold and ff_hot on the extracted
+       OTA and to 1.41 at ss_hot_low_passives on the schematic, where
+       start-up takes 10.7 us. The bias tree's test half-leg is drawn as
+       two in series by two in parallel of the same unit as the fixed
+       half. The plan's 1.8 is still missed at ff_hot and stays pending.
+     - the project row test_loop_gain_minimum (1.3) and the pending row
+       test_loop_gain (1.8) on ``ota_test``, and ``ota_test`` and
+       ``test`` at the crossings in ``make crossings``
+   * - 22
+     - With no mismatch the extracted OTA gives an HD2 of -72 dB at tt and
+       -69 dB at ff_hot against -134 dB for the schematic, and -40 dB at
+       50 kHz: the drawn halves are not alike.
+     - costs margin, grows with frequency
+     - The OTA is drawn again as two mirror images about a vertical axis,
+       each device, dummy, track, trunk and bridge of one half the
+       reflection of its twin's (the layout note). The extracted HD2 at
+       5 kHz is -143.5, -132.4 and -142.3 dB at tt, ss_cold and ff_hot,
+       and -99.1 dB at 50 kHz at tt (``signoff run
+       signoff/gigquad.toml``).
+     - the project row thd_second_harmonic (thd.h2_db at most -80 dB)
+       at the three corners
+   * - 23
+     - Idle current at tt is 104.1 uA (187.4 uW) against the product's
+       described hundred microwatts.
+     - 1.9 times the product's power
+     - Held for the issue that lowers the power. This design keeps the
+       power no higher than before at the true bias.
+     - ``power`` at tt
+   * - 24
+     - The test frequency over the cutoff spreads 0.931 to 1.001 over the
+       corners, so one ratio reads the cutoff to about 3.6%.
+     - limits a trimmed cutoff
+     - Held for a later issue, before the count sets a trim.
+     - ``test`` at the corners and in ``make crossings``
+   * - 25
+     - The routed test_ctrl meets its reset break-before-make by 5 ps at
+       ff_100C_1v95, since NORM's set and REV's clear race from RST_N.
+     - a race at reset
+     - Held for the issue that lowers the power, which asks for one gate
+       delay by construction.
+     - ``flow_reset_break``
+   * - 26
+     - Sixty samples of another draw at tt range from -65.0 to -42.6 dB,
+       with the mean plus three standard deviations of the dB figures at
+       -39.3 dB. The boost fold copies carry about a quarter of the HD2
+       variance and the boost sinks a tenth.
+     - thin margin on thd_mismatch
+     - The sum mirror is one row of like units at L = 8 um on a common
+       centroid, and the boost fold copies are at L = 4 um, each with its
+       kit sigma beside it in the schematic. Thirty samples of seed 20261
+       on the schematic give -68.2 to -45.1 dB, a mean plus three standard
+       deviations of -35.6 dB against the aim of -43 dB, which is missed:
+       the boost sinks and fold copies carry two thirds of the HD2
+       variance and the boost and sum diodes three fifths of the HD3
+       variance, and 5.5 times their gate area would slow poles that lie
+       near 2 MHz already (the note on the boost lag across the
+       passband). It stays on the pending list.
+     - ``thd_mismatch`` (10 samples) in the sign-off run, 30 samples of
+       seed 20261 in ``make crossings``, and the pending entry
+       thd_mismatch_three_sigma
+
+Review of the adaptive bias redesigned for bandwidth
+----------------------------------------------------
+
+Two readers who had no part in the adaptive bias read the specification and
+its schematics and ran the ota, ota_test, thd, thd_50k, thd_100k, test,
+powerup and cmfb benches at the corners and crossings, with scratch decks of
+the ota bench for the poles of the boost path, the return loop's gain and the
+headroom of each device. The first read the first revision of the redesign,
+which returned three quarters of the sum to each follower. The second read
+the present revision and checked each of the first reading's cases again.
+Cases 27 to 30 are the first reading's, with the second reading's figures on
+the present revision, and 31 and 32 are new in the second. The common-mode
+margin of case 32 comes from the cmfb bench on the extracted OTA beside the
+review; the second reading ran that bench on the schematic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The boost does not follow the passives. The first revision gave a Gm
+       flatness of 14.4% at ss_cold_low_passives, 12.0% at
+       ss_hot_low_passives and 9.2% at ff_cold_high_passives against 1.2%
+       at tt, and thd_50k of -47.3 dB at ss_cold_low_passives. The present
+       revision gives 13.0%, 8.6% and 3.6% (3.4% at tt), the OTA alone
+       -41.1 dB of THD at 5 kHz at ss_cold_low_passives, and the filter
+       -49.7 dB at 50 kHz and -39.3 dB at 100 kHz there on the schematic.
+     - costs margin at the crossings
+     - None in this revision. The boost's slope follows the sense poly
+       and the followers' gate voltage, not the pair's degeneration; a
+       boost referred to a current that scales as one over the same poly
+       would track it. The row ota_gm_flatness stands in signoff/pending.
+     - ``ota`` and ``thd`` in ``make crossings``
+   * - 28
+     - The return loop's gain was 0.25 to 0.31 at +/-300 mV and 0.50 to
+       0.72 at 600 mV over tt, ss_cold, ff_hot and ss_cold_low_passives,
+       about 250 times the estimate of the note on the runaway of the
+       boost, which left out the conducting sense device's own path
+       through its follower. The present revision gives 0.153 to 0.187 at
+       +/-300 mV and 0.17 to 0.22 at 600 mV, against aims of 0.15 and 0.5.
+     - low, no runaway, raises the boost's sensitivity to the passives
+       about 1.23 times
+     - The whole sum returns to each follower through a copy of half its
+       size, and the note gives the gain measured with the loop broken at
+       the return sinks' gates. The 0.15 aim is missed and stands in
+       signoff/pending.
+     - the scratch deck of the note on the runaway of the boost, and
+       ``thd`` at ss_cold_low_passives in ``make crossings``
+   * - 29
+     - The fold diode and the boost node lay under 2 MHz: the fold diode at
+       1.35 to 2.02 MHz at ss_cold and 1.19 to 1.69 MHz at
+       ss_hot_low_passives, with thd_100k of -39.3 dB at ss_cold. In the
+       present revision the fold diode lies at 0.84 to 1.41 MHz on the
+       schematic and the boost node at 2.5 to 5.3 MHz. Doubling the fold
+       diode's current left the OTA's THD at 100 kHz unchanged at -38.0 dB
+       at ss_hot_low_passives, since its lag reaches only the common mode.
+     - low
+     - None, the fold diode no longer sets the 100 kHz figure (case 31).
+     - ``thd_100k`` (stretch)
+   * - 30
+     - The test oscillation reached 573.8 mVpp with a ratio of 1.084 at
+       ff_cold_high_passives. The present revision gives 680.0 mVpp on the
+       schematic and 717.1 mVpp with the first drawing of its OTA at
+       ff_hot_high_passives, and 640.9 and 679 mVpp at
+       ff_cold_high_passives, against 600 mVpp; the ratio, 1.05, is met.
+       The boost tails' standing current stays on in test mode, so the
+       damping OTA's saturation current is 1.73 to 1.79 uA against the
+       plan's 1 uA.
+     - misses osc_amplitude at two crossings
+     - Open, for the next issue: turn the damping OTA's boost tails off in
+       test mode and shorten the test resistor across its degeneration
+       to keep Gm3t Rt. Lowering Rt alone breaks the 1.3 of
+       test_loop_gain_minimum. The crossing stands in signoff/pending.
+     - ``test`` in ``make crossings``
+   * - 31
+     - The sum mirror at L = 8 um sets the 100 kHz figure. Its node's pole
+       lies at 1.59 to 1.99 MHz on the schematic and 1.06 to 1.26 MHz with
+       the first drawing, and thd_100k misses -40 dB at 7 of 12 corners and
+       crossings on the schematic, the worst -38.2 dB at
+       ss_hot_low_passives, and -34.7 to -36.1 dB at the corners with the
+       first drawing. A copy of the decks with the sum mirror at L = 4 um
+       gave -42.3 and -42.6 dB at ss_cold_low_passives and
+       ss_hot_low_passives.
+     - misses the stretch row and the 100 kHz aim
+     - The OTA's trunks now stand among its rows, which cut the boost
+       path's wiring from 312, 309 and 226 fF to 220, 169 and 131 fF on
+       the boost, fold diode and sum nodes and gave -37.1, -37.7 and
+       -36.7 dB at 100 kHz at the corners. The sum mirror stays at L = 8 um, since it sets most of the third
+       harmonic's spread across mismatch (finding 26). thd_100k_stretch
+       stands in signoff/pending.
+     - ``thd_100k`` (stretch) and ``make curves``
+   * - 32
+     - With the first drawing of the revised OTA, its Gm pole fell to
+       43.5 MHz at tt, 36.2 MHz at ff_hot and 35.1 MHz at
+       ss_hot_low_passives against the plan's 50 MHz, and the common-mode
+       loop's margin to 43.2 deg at ff_hot against the 45 deg row. Every
+       net reached by more than one track on a side had its trunk at the
+       edge of the cell, and CMFB_CONTROL alone cost 14 deg.
+     - misses cmfb_phase_margin at ff_hot
+     - The trunks of the nets that are no port, rail, bridge or capacitor
+       stand among the rows where their tracks are shortest (the note on
+       the common-mode margin lost to trunks outside the rows). The
+       extracted OTA gives a Gm pole of 55.4, 70.1 and 46.8 MHz and a
+       margin of 60.7, 68.4 and 52.7 deg at tt, ss_cold and ff_hot.
+     - ``cmfb_phase_margin`` and the ``ota`` bench's pole
+
+Both readings found no fault in the headroom of the boost path at full swing
+(the boost fold copy core.M25 keeps 43 mV above its saturation voltage at
+ss_cold_low_passives and drops out only near 450 mV), in the start-up of the
+standing currents (every boost node at its standing value within 9 us of a
+100 us supply ramp, and the powerup bench within 2.4 to 3.9 us at every
+corner and crossing on the schematic), in the test mode's sense devices
+(about 1 pA at 350 mV) or in the common-mode loop on the schematic (at least
+61.9 deg at every corner and crossing, 58.3 deg with 300 mV held at the
+input at fs_hot).
