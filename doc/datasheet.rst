@@ -76,68 +76,88 @@ inputs draw no DC current.
      - ff_hot
      - Bench
    * - Cutoff (-3 dB from 5 kHz)
-     - 488.0 kHz
-     - 420.9 kHz
-     - 573.3 kHz
+     - 478.5 kHz
+     - 411.4 kHz
+     - 562.9 kHz
      - ac
    * - Gain at 5 kHz
-     - -0.017 dB
-     - -0.020 dB
-     - -0.016 dB
+     - -0.011 dB
+     - -0.011 dB
+     - -0.012 dB
      - ac
    * - THD, 600 mVpp at 5 kHz
-     - -67.9 dB
-     - -66.9 dB
-     - -66.7 dB
+     - -75.5 dB
+     - -74.1 dB
+     - -73.1 dB
      - thd
+   * - Second harmonic, 600 mVpp at 5 kHz
+     - -143.5 dB
+     - -132.4 dB
+     - -142.3 dB
+     - thd
+   * - THD, 600 mVpp at 50 kHz
+     - -52.5 dB
+     - -50.2 dB
+     - -54.0 dB
+     - thd_50k
+   * - THD, 600 mVpp at 100 kHz
+     - -37.1 dB
+     - -37.7 dB
+     - -36.7 dB
+     - thd_100k
    * - THD, input common mode 50 mV off VCM, the worse
-     - -65.2 dB
-     - -63.9 dB
-     - -65.2 dB
+     - -69.5 dB
+     - -69.2 dB
+     - -69.0 dB
      - thd_cm
    * - Input noise, 100 Hz to 500 kHz, at 85 C
-     - 161.2 uVrms
-     - 190.9 uVrms
-     - 135.8 uVrms
+     - 162.7 uVrms
+     - 193.6 uVrms
+     - 136.3 uVrms
      - noise
    * - 5 MHz tone over 50 kHz tone at the output
-     - -40.8 dB
-     - -42.7 dB
-     - -38.6 dB
+     - -41.0 dB
+     - -43.1 dB
+     - -38.7 dB
      - function
    * - Common-mode loop phase margin, worse node
-     - 58.7 deg
-     - 65.7 deg
-     - 51.4 deg
+     - 60.7 deg
+     - 68.4 deg
+     - 52.7 deg
      - cmfb
    * - Supply power at full swing (idle)
-     - 225.7 uW (187.6 uW)
-     -
-     -
+     - 223.9 uW (186.9 uW)
+     - 
+     - 
      - power
 
 The thd and thd_cm benches hold CLK low after the reset, since the logic
 holds its outputs in normal mode, and a running clock gave the same THD to
-0.01 dB (the note on THD runs and the logic's clock). The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten mismatch samples at tt the THD
-lies between -62.3 and -44.6 dB. Each device's draw follows its place in
-the netlist, which the extraction of the OTA writes in sorted order.
+0.01 dB (the note on THD runs and the logic's clock). The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten
+mismatch samples at tt the THD lies between -60.5 and -41.9 dB. Each
+device's draw follows its place in the netlist, which the extraction of the
+OTA writes in sorted order. The THD rises with the tone's frequency, since
+the adaptive bias follows the square of the input with a lag: a full-scale
+tone meets -40 dB up to 50 kHz at every corner, and at 100 kHz, a fifth of
+the cutoff, it gives -36.7 to -37.7 dB against the stretch row's -40 dB
+(see the curve of THD against frequency below).
 
 Power-up
 --------
 
 The filter needs no start-up circuit beyond the bench's bias current. After
-a 10 us supply ramp the outputs are within 20 mV of VCM 2.3 us after VDD
-reaches 90% at tt, 6.1 us after at ss_cold, at once at ff_hot and 2.1 us
-after at ff_hot with 1.62 V.
+a 10 us supply ramp the outputs are within 20 mV of VCM 3.9 us after VDD
+reaches 90% at tt, 4.2 us after at ss_cold, 2.8 us after at ff_hot and
+3.3 us after at ff_hot with 1.62 V.
 
 Test mode
 ---------
 
 Raising TEST starts the oscillator. test_ctrl synchronises TEST in two
 flip-flops on CLK, then in successive cycles opens the normal gates, enables
-the comparator and halves the damping OTA's bias with its adaptive stage off,
-closes the reversing gates and the 123 kOhm test resistor across the
-outputs, switches 0.53 pF of each side's grounded capacitance off node B, and steps a 0.33 uA kick current into node A. In test mode the
+the comparator and halves the damping OTA's bias with its sense stage off and
+a second resistor across its degeneration, closes the reversing gates and the
+123 kOhm test resistor across the outputs, switches 0.53 pF of each side's grounded capacitance off node B, and steps a 0.33 uA kick current into node A. In test mode the
 input gates are open and Gm4's inputs are tied to VCM, so a signal held at
 the input does not stop the oscillation. Lowering TEST reverses the sequence,
 and no normal and reversing gates are ever closed together.
@@ -151,40 +171,39 @@ and no normal and reversing gates are ever closed together.
      - ff_hot
      - Bench
    * - OSC_OUT frequency over the cutoff
-     - 0.966
-     - 1.001
-     - 0.931
+     - 0.992
+     - 1.030
+     - 0.953
      - test
    * - Start-up, TEST to full amplitude with OSC_OUT rail to rail
-     - 13.8 us
-     - 12.6 us
-     - 14.5 us
+     - 9.6 us
+     - 10.3 us
+     - 10.8 us
      - test
    * - Oscillation amplitude at OUTP, OUTN
-     - 455 mVpp
-     - 491 mVpp
-     - 402 mVpp
+     - 545 mVpp
+     - 570 mVpp
+     - 494 mVpp
      - test
    * - Recovery after TEST falls, to within 20 mV
-     - 4.6 us
-     - 4.5 us
-     - 4.8 us
+     - 5.8 us
+     - 4.9 us
+     - 5.6 us
      - test
    * - Recovery with 300 mV held at the input
-     - 9.6 us
-     - 9.0 us
-     - 12.7 us
+     - 6.7 us
+     - 5.9 us
+     - 6.7 us
      - test_input
 
 The damping OTA's limiting pulls the oscillation under the natural
 frequency, and the capacitance that test mode switches off node B brings it
-back towards the cutoff. The recovery with a held input at ff_hot comes from
-a copy of the test_input run with the present run length of 110 us.
+back towards the cutoff.
 
 The tester should count OSC_OUT over the last part of a test of at least
 50 us and divide by the ratio above. The frequency is measured with the ADC
 in track mode, which ADC_TRACK asks for. With the ADC idle but tracking
-through the test, the ratio is 0.931 to 1.001 (bench test_idle).
+through the test, the ratio is 0.953 to 1.031 (bench test_idle).
 
 Test logic
 ----------
@@ -250,29 +269,34 @@ Cells
      - ff_hot
    * - ota
      - Gm
-     - 14.89 uS
+     - 15.15 uS
      - 14.67 uS
-     - 15.18 uS
+     - 15.74 uS
    * - ota
      - Gm flatness over +/-300 mV
-     - 2.72%
      - 3.40%
-     - 5.13%
+     - 2.51%
+     - 4.82%
    * - ota
      - DC gain
-     - 58.4 dB
-     - 57.0 dB
-     - 59.2 dB
+     - 62.3 dB
+     - 60.6 dB
+     - 63.3 dB
+   * - ota
+     - Gm pole
+     - 55.4 MHz
+     - 70.1 MHz
+     - 46.8 MHz
    * - ota
      - supply current, idle
-     - 17.6 uA
-     - 17.3 uA
-     - 17.7 uA
+     - 20.3 uA
+     - 19.1 uA
+     - 21.1 uA
    * - ota
      - Gm3t Rt at test bias
-     - 1.29
-     - 1.42
-     - 1.15
+     - 1.79
+     - 1.99
+     - 1.58
    * - tgate
      - on-resistance, worst over the signal range
      - 1.4 kOhm
@@ -290,9 +314,9 @@ Cells
      - 36 ns
    * - bias_tree
      - worst output error against its ratio
-     - 1.0%
-     - 1.1%
-     - 1.2%
+     - 3.6%
+     - 2.9%
+     - 3.7%
    * - test_ctrl
      - sequence errors, gate overlap
      - 0, 0 ns
@@ -323,29 +347,29 @@ fits it and runs the filter with the extracted OTAs and with the models, at
      - ss_cold
      - ff_hot
    * - Filter THD at 5 kHz, extracted OTAs
-     - -75.55 dB
-     - -73.99 dB
-     - -73.19 dB
+     - -75.50 dB
+     - -74.13 dB
+     - -73.06 dB
    * - Filter THD at 5 kHz, model OTAs fitted to them
-     - -76.27 dB
-     - -74.77 dB
-     - -72.89 dB
+     - -76.17 dB
+     - -74.87 dB
+     - -72.79 dB
    * - THD error at 5 kHz (model_thd, at most 3 dB)
-     - 0.72 dB
-     - 0.78 dB
-     - 0.30 dB
+     - 0.67 dB
+     - 0.74 dB
+     - 0.27 dB
    * - Filter THD at 50 kHz, extracted OTAs
-     - -51.65 dB
-     - -49.56 dB
-     - -52.99 dB
+     - -52.51 dB
+     - -50.23 dB
+     - -54.02 dB
    * - Filter THD at 50 kHz, model OTAs fitted to them
-     - -50.88 dB
-     - -48.71 dB
-     - -50.99 dB
+     - -51.79 dB
+     - -49.90 dB
+     - -52.09 dB
    * - THD error at 50 kHz (model_thd_50k, at most 3 dB)
-     - 0.76 dB
-     - 0.85 dB
-     - 2.00 dB
+     - 0.72 dB
+     - 0.33 dB
+     - 1.93 dB
    * - Fit residual, worst OTA (model_fit_residual, at most 0.03%)
      - 0.0065%
      - 0.0042%
@@ -355,19 +379,15 @@ fits it and runs the filter with the extracted OTAs and with the models, at
      - -54.6 dB
      - -51.3 dB
 
-The figures above come from the model bench alone on the drawn OTA of the
-revised adaptive bias, ``signoff sim signoff/gigquad.toml model --corner
-tt,ss_cold,ff_hot -j 3 --out build/runs/model_extracted`` after ``make
-views``, with the extracted OTA in all four places of the filter and the
-model fitted to it at each corner. The drawn OTA's halves mirror each
-other, so its fit carries an even charge of only about -1 fF/V and the
-filter's second harmonic at 5 kHz lies near -120 dB. The model's
-common-mode loop weakens with the output swing and acts partly behind a
-pole, as the CMFB does (the model note). The planted fault
-sense_device_width still misses model_ota_thd on the drawn OTA, with
--34.37, -35.45 and -33.31 dB at tt, ss_cold and ff_hot (``make views`` and
-``signoff sim signoff/gigquad.toml model_fit --corner tt,ss_cold,ff_hot -j 3
---out build/runs/fault_model_fit`` in a copy with the patch).
+The figures above come from the model bench of the sign-off run, with the
+extracted OTA in all four places of the filter and the model fitted to it
+at each corner. The drawn OTA's halves mirror each other, so its fit
+carries an even charge of only about -1 fF/V and the filter's second
+harmonic at 5 kHz lies between -132 and -144 dB. The model's common-mode
+loop weakens with the output swing and acts partly behind a pole, as the
+CMFB does (the model note). The planted fault sense_device_width misses
+model_ota_thd in the sign-off run's fault check, with -35.45 to -33.31 dB
+over the three corners.
 
 Sign-off rows
 -------------

@@ -379,6 +379,18 @@ model's checks held the transadmittance within 0.001% of the fit at
 +/-300 mV and the common-mode loop within 0.003% at every OTA and corner. No
 change of the model or the fit was needed for the drawn OTA.
 
+The OTA was then drawn once more, with the trunks of its internal nets
+among the rows (see the note on the common-mode margin lost to trunks
+outside the rows), which lowered the wiring on the boost path. The sign-off
+run on that drawing (``signoff run signoff/gigquad.toml``) gives -75.50,
+-74.13 and -73.06 dB for the extracted OTA and -76.17, -74.87 and
+-72.79 dB for the model at 5 kHz, an error of 0.67, 0.74 and 0.27 dB at
+tt, ss_cold and ff_hot, and -52.51, -50.23 and -54.02 dB against -51.79,
+-49.90 and -52.09 dB at 50 kHz, an error of 0.72, 0.33 and 1.93 dB. Its
+fit residual is 0.0065%, 0.0042% and 0.0096% and the curve's THD
+-55.19, -54.64 and -51.29 dB. The rest of this section is of the first
+drawing.
+
 The Gm here is that of idiff, twice the datasheet's, which counts half the
 difference of the output currents. The drawn OTA's halves now mirror each
 other, and ke is about -1 fF/V at every corner against -307 fF/V at tt on
