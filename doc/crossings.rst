@@ -12,7 +12,8 @@ runs outside CI.
 
 Every figure in this document comes from the runs that ``make crossings``
 made with the drawn OTA's extraction in all four places and the kit's logic
-cells simulated from their extracted layout.
+cells simulated from their extracted layout, on the adaptive bias redesigned
+for bandwidth and its present drawing, whose trunks stand among the rows.
 
 Corners
 -------
@@ -98,8 +99,7 @@ cutoff row, which the specification sets at tt alone, reads as missed at most
 crossings, and the exit status of such a run is 1. The target therefore fails
 only where a run printed no figure, where a post script failed, or where an
 operating point came from ngspice's transient fallback, and leaves the missed
-rows in the summary for this document. It fails today on the power-up run at
-sf_cold that the findings below describe. The rows powerup_low_supply and osc_startup_low_supply, which
+rows in the summary for this document. The rows powerup_low_supply and osc_startup_low_supply, which
 run the power-up and test benches at 1.62 V, make those two benches run a
 second time at 1.62 V at every crossing.
 
@@ -119,103 +119,94 @@ Filter, CMFB and test mode
      - Test start-up (us)
      - Test amplitude (mVpp)
    * - ss_cold_low_passives
-     - 638.9
-     - -70.7
-     - 55.4, 55.6
-     - 3.5
-     - 138
-     - 0.936
-     - 13.4
-     - 357
-   * - ss_hot
-     - 373.7
-     - -64.4
-     - 62.0, 62.1
+     - 625.4
+     - -69.3
+     - 58.4, 58.4
      - 4.4
-     - 191
-     - 0.994
-     - 16.4
-     - 501
+     - 137
+     - 0.956
+     - 10.2
+     - 425
+   * - ss_hot
+     - 367.2
+     - -71.0
+     - 64.3, 64.3
+     - 3.9
+     - 194
+     - 1.022
+     - 11.0
+     - 600
    * - ss_hot_low_passives
-     - 560.9
-     - -64.2
-     - 51.6, 51.9
-     - 2.5
-     - 138
-     - 0.936
-     - 18.5
-     - 329
+     - 551.8
+     - -70.4
+     - 54.3, 54.4
+     - 3.7
+     - 137
+     - 0.952
+     - 11.0
+     - 420
    * - ff_hot_low_supply
-     - 554.6
-     - -62.4
-     - 51.5, 51.6
-     - 2.1
+     - 548.7
+     - -67.8
+     - 53.5, 53.5
+     - 3.3
      - 138
-     - 0.933
-     - 16.8
-     - 366
+     - 0.954
+     - 11.0
+     - 466
    * - ff_hot_high_passives
-     - 379.7
-     - -65.6
-     - 62.4, 62.5
-     - 0.8
-     - 190
-     - 0.991
-     - 13.6
-     - 584
+     - 372.6
+     - -70.7
+     - 63.3, 63.4
+     - 4.2
+     - 193
+     - 1.024
+     - 10.9
+     - 696
    * - ff_cold
-     - 653.6
-     - -66.6
-     - 55.3, 55.5
-     - 1.0
+     - 640.3
+     - -70.6
+     - 56.8, 56.9
+     - 3.3
      - 136
-     - 0.936
-     - 11.6
-     - 404
+     - 0.958
+     - 8.4
+     - 486
    * - ff_cold_high_passives
-     - 427.8
-     - -64.9
-     - 66.5, 66.6
-     - 2.3
-     - 190
-     - 1.001
-     - 12.5
-     - 555
+     - 419.1
+     - -69.0
+     - 67.7, 67.7
+     - 4.3
+     - 193
+     - 1.031
+     - 10.1
+     - 657
    * - sf_cold
-     - 418.3
-     - -65.3
-     - 63.1, 63.3
-     - missed, ends 20.5 mV below VCM
-     - 192
-     - 0.998
-     - 12.7
-     - 502
+     - 409.5
+     - -70.4
+     - 67.3, 67.3
+     - 4.1
+     - 195
+     - 1.032
+     - 10.3
+     - 582
    * - fs_hot
-     - 575.6
-     - -67.0
-     - 48.7, 49.0
-     - 1.2
-     - 135
-     - 0.934
-     - 16.3
-     - 377
+     - 564.3
+     - -73.9
+     - 50.1, 50.2
+     - 2.7
+     - 136
+     - 0.951
+     - 10.8
+     - 468
 
 The benches are ac, thd, cmfb and cmfb_idle, powerup, noise and test. Every
-noise run found its operating point without the transient fallback, the
-runs at ff_hot_high_passives and ff_cold_high_passives only after the noise
-deck's operating point was allowed 2000 iterations (the note on the noise
-operating point). The other seven noise runs were made with the earlier 500
-iterations, and converged by gmin stepping. At
-1.62 V the crossings at 1.98 V give a power-up of 2.9 us (ff_cold), 4.4 us
-(ff_cold_high_passives), 3.6 us (ff_hot_high_passives) and 2.1 us (fs_hot),
-and test start-ups of at most 18.6 us (fs_hot); sf_cold at 1.62 V is the
+noise run found its operating point without the transient fallback. At
+1.62 V the crossings at 1.98 V give a power-up of at most 4.1 us (ff_cold)
+and test start-ups of at most 11.1 us (ff_hot_high_passives), with test
+amplitudes of 658 mVpp at ff_hot_high_passives, 614 mVpp at
+ff_cold_high_passives and 600.2 mVpp at ss_hot; sf_cold at 1.62 V is the
 crossing itself.
-
-The crossing run made before the kit's logic cells were simulated from their
-extracted layout and before the extraction was sorted gave a test start-up of
-24.9 us and an amplitude of 552 mVpp at ff_cold_high_passives, where this run
-gives 12.5 us and 555 mVpp. No other figure of the three tables moved by more
-than one unit of its last digit.
 
 Cells
 -----
@@ -226,73 +217,83 @@ Cells
    * - Crossing
      - OTA Gm flatness (%)
      - OTA DC gain (dB)
+     - Gm pole (MHz)
      - Gm3t Rt
      - Gate on-resistance (kOhm)
      - Comparator hysteresis (mV)
      - Bias tree error (%)
    * - ss_cold_low_passives
-     - 10.99
-     - 58.3
-     - 1.21
+     - 12.97
+     - 61.9
+     - 59.0
+     - 1.64
      - 4.57
      - 12.8
-     - 1.13
+     - 2.92
    * - ss_hot
-     - 1.02
-     - 56.8
-     - 1.27
+     - 1.28
+     - 60.4
+     - 51.9
+     - 1.74
      - 2.40
      - 22.9
-     - 0.66
+     - 4.48
    * - ss_hot_low_passives
-     - 8.60
-     - 57.9
-     - 1.07
+     - 8.63
+     - 61.4
+     - 45.5
+     - 1.41
      - 2.40
      - 22.9
-     - 0.66
+     - 4.48
    * - ff_hot_low_supply
-     - 6.32
-     - 55.9
-     - 1.13
+     - 5.74
+     - 59.9
+     - 44.8
+     - 1.52
      - 1.47
      - 19.7
-     - 0.81
+     - 4.14
    * - ff_hot_high_passives
-     - 2.80
-     - 58.0
-     - 1.37
+     - 2.73
+     - 62.1
+     - 53.0
+     - 1.93
      - 1.00
      - 20.3
-     - 1.21
+     - 3.70
    * - ff_cold
-     - 5.89
-     - 58.5
-     - 1.32
+     - 7.17
+     - 62.5
+     - 61.4
+     - 1.85
      - 0.91
      - 10.5
-     - 1.46
+     - 2.11
    * - ff_cold_high_passives
-     - 5.69
-     - 57.1
-     - 1.54
+     - 3.64
+     - 61.1
+     - 72.6
+     - 2.23
      - 0.91
      - 10.5
-     - 1.46
+     - 2.11
    * - sf_cold
-     - 3.33
-     - 55.6
-     - 1.47
+     - 2.88
+     - 59.3
+     - 66.9
+     - 2.07
      - 3.18
      - 10.8
-     - 1.31
+     - 2.69
    * - fs_hot
-     - 5.04
-     - 60.6
-     - 1.12
+     - 5.84
+     - 64.4
+     - 46.4
+     - 1.52
      - 1.14
      - 18.9
-     - 1.02
+     - 4.08
 
 The benches are ota, ota_test, tgate, comparator and bias_tree.
 
@@ -309,24 +310,24 @@ Clock range
      - Recovery (us)
    * - tt
      - 0.5 MHz
-     - 0.966
-     - 17.2
-     - 8.4
+     - 0.992
+     - 15.1
+     - 8.6
    * - tt
      - 4 MHz
-     - 0.966
-     - 10.5
-     - 2.3
+     - 0.991
+     - 6.3
+     - 2.0
    * - ss_hot_low_passives
      - 0.5 MHz
-     - 0.935
-     - 23.9
-     - 8.1
+     - 0.952
+     - 16.5
+     - 8.2
    * - ss_hot_low_passives
      - 4 MHz
-     - 0.935
-     - 15.2
-     - 2.1
+     - 0.952
+     - 7.6
+     - 2.2
 
 ss_hot_low_passives is the crossing with the lowest Gm3t Rt and one of the
 longest start-ups. The sequence of test_ctrl counts clock periods before the
@@ -338,39 +339,43 @@ Mismatch
 
 The mismatch run of the target draws 30 samples at tt with the seed 20261
 (``signoff sim signoff/gigquad.toml thd --corner tt --samples 30 --seed
-20261``). The 30 samples range from -63.5 to -41.9 dB with a median of
--51.0 dB, all within the specification's -40 dB. Sample 17 is the worst and
-the only one above the design's aim of -43 dB for the drawn OTA, by 1.1 dB,
-and the next three give -44.0, -44.2 and -44.5 dB. The nominal run of the
-same target gives -67.9 dB. The note on the second harmonic across mismatch
-gives the devices that set the spread.
+20261``). The 30 samples range from -64.6 to -44.6 dB with a median of
+-49.4 dB, all within the specification's -40 dB, and the next three give
+-44.8, -45.1 and -45.2 dB. Their mean is -50.7 dB and their standard
+deviation 5.4 dB, so the mean plus three standard deviations is -34.6 dB,
+against the aim of -43 dB that stands in signoff/pending. The nominal run
+of the same target gives -75.5 dB. The note on the boost lag across the
+passband gives the devices that set the spread.
 
 The ten samples of the sign-off run (``signoff run signoff/gigquad.toml``)
-range from -62.3 to -44.6 dB. Each device's draw follows its place in the
-netlist, so these 30 samples, drawn on the sorted extraction, are not the
-draws of the earlier crossing run, which gave -60.2 to -44.0 dB with a median
-of -53.6 dB on the extraction's earlier device order.
+range from -60.5 to -41.9 dB. Each device's draw follows its place in the
+netlist, so the two runs draw different samples.
 
 Findings
 --------
 
-The THD lies between -70.7 and -62.4 dB at every crossing, the worst at
-ff_hot_low_supply, and the common-mode loop keeps at least 48.7 deg of
-margin (fs_hot). The cutoff lies between 374 and 654 kHz over the crossings.
+The THD lies between -73.9 and -67.8 dB at every crossing, the worst at
+ff_hot_low_supply, and the common-mode loop keeps at least 50.1 deg of
+margin (fs_hot). The cutoff lies between 367 and 640 kHz over the crossings.
 The specification sets the untrimmed cutoff at tt alone, and the test ratio,
-which follows the cutoff of the same corner, stays between 0.933 and 1.001
-with start-up within 18.5 us at the 1 MHz clock. The largest test amplitude, 584 mVpp at
-ff_hot_high_passives, stays under the 600 mVpp of the osc_amplitude row,
-which the sign-off corners hold.
+which follows the cutoff of the same corner, stays between 0.951 and 1.032
+with start-up within 11.1 us at the 1 MHz clock. The outputs settle within
+4.4 us of the supply ramp at every crossing, sf_cold included, where the
+first boost path left them 20.5 mV below VCM.
 
-At sf_cold the outputs settle 20.5 mV below VCM, so the power-up bench finds
-no time at which they stay within 20 mV. This is the crossing where the fold
-needs the most current from the CMFB, and the lag of the CMFB's integral path
-has a finite DC gain, which the note on the CMFB windup under mismatch
-explains. It stands in signoff/pending as a crossing miss. No locked corner
-reaches the sf process, so this target is what covers it.
+The test amplitude misses the 600 mVpp of the osc_amplitude row at three
+crossings: 696 mVpp at ff_hot_high_passives, 657 mVpp at
+ff_cold_high_passives and 600.2 mVpp at ss_hot, the crossings with the high
+passives, whose Rt is largest. The boost tails' standing current stays on in
+test mode, so the damping OTA's saturation current is about 1.75 uA against
+the plan's 1 uA, and the amplitude follows its product with Rt. The sign-off
+corners hold the row, with 570 mVpp at ss_cold. This stands in
+signoff/pending as a crossing miss, and the design review's case 30 gives
+the fix asked of the next issue.
 
-The OTA's Gm flatness misses its 1% at every crossing but ss_hot, by the
-most at ss_cold_low_passives (11.0%) and ss_hot_low_passives (8.6%), and
-Gm3t Rt stays between 1.07 and 1.54 against the planned 1.8. Both stand in
-signoff/pending with their rows.
+The OTA's Gm flatness misses its 1% at every crossing, by the most at
+ss_cold_low_passives (13.0%) and ss_hot_low_passives (8.6%), and Gm3t Rt
+lies between 1.41 and 2.23 against the planned 1.8 and the 1.3 that
+start-up needs. Both stand in signoff/pending with their rows. The Gm pole
+falls to 44.8 MHz at ff_hot_low_supply against the plan's 50 MHz, which
+costs the common-mode loop's margin at that crossing (53.5 deg).

@@ -418,24 +418,25 @@ extracted OTA (doc/crossings.rst).
    * - Figure
      - Over the crossings
    * - THD, 600 mVpp at 5 kHz
-     - -70.7 to -62.4 dB, the worst at ff_hot_low_supply
+     - -73.9 to -67.8 dB, the worst at ff_hot_low_supply
    * - Cutoff, untrimmed
-     - 374 to 654 kHz
+     - 367 to 640 kHz
    * - Test frequency over the cutoff
-     - 0.933 to 1.001
+     - 0.951 to 1.032
    * - Test start-up
-     - at most 23.9 us, at the 0.5 MHz clock
+     - at most 16.5 us, at the 0.5 MHz clock
    * - Test amplitude
-     - at most 584 mVpp
+     - at most 696 mVpp, over 600 mVpp at three crossings
    * - Common-mode loop phase margin
-     - at least 48.7 deg
+     - at least 50.1 deg
    * - Outputs within 20 mV of VCM after power-up
-     - missed at sf_cold, 20.5 mV below VCM
+     - at most 4.4 us
    * - THD, 30 mismatch samples at tt
-     - -63.5 to -41.9 dB, median -51.0 dB
+     - -64.6 to -44.6 dB, median -49.4 dB
 
-The power-up miss at sf_cold, the OTA's Gm flatness (up to 11.0% at
-ss_cold_low_passives) and Gm3t Rt (1.07 to 1.54) stand in signoff/pending.
+The test amplitude at the crossings with high passives (696 mVpp at
+ff_hot_high_passives), the OTA's Gm flatness (up to 13.0% at
+ss_cold_low_passives) and Gm3t Rt (1.41 to 2.23) stand in signoff/pending.
 
 Curves
 ------
@@ -451,16 +452,15 @@ against an ideal second-order Butterworth response at 500 kHz.
 
 THD against amplitude and frequency comes from the model filter, fitted at
 each corner to the extracted OTA, and the transistor filter with the
-extracted OTA at 5, 20, 50, 100 and 200 kHz, both from ``taskset -c 2,3,4
-make -j 3 curves`` on the revised adaptive bias. Above 700 mVpp the input
-leaves the fitted range and the model continues along the slope at its
-edge. At 600 mVpp the model lies within 0.9 dB of the extracted filter up
-to 50 kHz at tt and ss_cold, and at ff_hot within 0.3 dB at 5 kHz and
-2.0 dB at 50 kHz, but 4.5 dB above it at 20 kHz, where the extracted
-filter's third harmonic dips. Above 50 kHz it understates the THD, by 3.0
-to 3.8 dB at 100 kHz and 4.4 to 7.0 dB at 200 kHz. The extracted filter
-gives -35.21, -36.07 and -34.71 dB at 100 kHz at tt, ss_cold and ff_hot
-(the model note gives every point).
+extracted OTA at 5, 20, 50, 100 and 200 kHz, both from ``make -j 3
+curves`` on the present drawing. Above 700 mVpp the input leaves the fitted
+range and the model continues along the slope at its edge. At 600 mVpp the
+model lies within 0.8 dB of the extracted filter up to 50 kHz at tt and
+ss_cold, and at ff_hot within 0.3 dB at 5 kHz and 1.9 dB at 50 kHz but
+4.2 dB above it at 20 kHz, where the extracted filter's third harmonic dips.
+Above 50 kHz it understates the THD, by 2.5 to 3.5 dB at 100 kHz and 4.5 to
+4.7 dB at 200 kHz. The extracted filter gives -37.1, -37.7 and -36.7 dB at
+100 kHz at tt, ss_cold and ff_hot, against the stretch row's -40 dB.
 
 .. image:: plots/test_mode.png
 

@@ -576,9 +576,10 @@ review; the second reading ran that bench on the schematic only.
    * - 30
      - The test oscillation reached 573.8 mVpp with a ratio of 1.084 at
        ff_cold_high_passives. The present revision gives 680.0 mVpp on the
-       schematic and 717.1 mVpp with the first drawing of its OTA at
-       ff_hot_high_passives, and 640.9 and 679 mVpp at
-       ff_cold_high_passives, against 600 mVpp; the ratio, 1.05, is met.
+       schematic, 717.1 mVpp with the first drawing of its OTA and
+       696 mVpp with the present one at ff_hot_high_passives, and 640.9,
+       679 and 657 mVpp at ff_cold_high_passives, against 600 mVpp
+       (``make crossings``); the ratio, 1.05, is met.
        The boost tails' standing current stays on in test mode, so the
        damping OTA's saturation current is 1.73 to 1.79 uA against the
        plan's 1 uA.

@@ -508,13 +508,12 @@ the transistor filter with the extracted OTA, the clock held, through the
 --corner CORNER --samples 0 -j 1``), and scripts/curve_points.tcl collects
 their THD into build/curves/CORNER_transistor.txt.
 
-``taskset -c 2,3,4 make -j 3 curves`` on the revised adaptive bias and the
-OTA drawn again for it took 21 minutes on three cores and gave the tables
-below, with no point failed. The model is fitted to the extracted OTA at
-each corner, and its fit and its points at 5 and 50 kHz are those of the
-model bench's run above to the last digit; the transistor filter's points at
-5 and 50 kHz are those of the model bench's transistor filter to 0.01 dB. The runs lie
-in build/curves/runs/CORNER (model) and build/curves/runs/transistor_CORNER.
+``make -j 3 curves`` on the present drawing of the OTA, whose trunks stand
+among its rows, gave the tables below, with no point failed. The model is
+fitted to the extracted OTA at each corner, and its fit and its points at 5
+and 50 kHz are those of the sign-off run's model bench to 0.01 dB, as are
+the transistor filter's points. The runs lie in build/curves/runs/CORNER
+(model) and build/curves/runs/transistor_CORNER.
 
 .. list-table::
    :header-rows: 1
@@ -527,61 +526,61 @@ in build/curves/runs/CORNER (model) and build/curves/runs/transistor_CORNER.
      - Model, ff_hot
      - Extracted OTA, ff_hot
    * - 1 kHz
-     - -76.96 dB
+     - -76.95 dB
      -
-     - -84.35 dB
+     - -84.37 dB
      -
      - -72.78 dB
      -
    * - 2 kHz
-     - -76.88 dB
+     - -76.86 dB
      -
-     - -81.38 dB
+     - -81.43 dB
      -
-     - -72.80 dB
+     - -72.78 dB
      -
    * - 5 kHz
-     - -76.27 dB
-     - -75.55 dB
-     - -74.77 dB
-     - -74.00 dB
-     - -72.89 dB
-     - -73.19 dB
+     - -76.17 dB
+     - -75.50 dB
+     - -74.87 dB
+     - -74.13 dB
+     - -72.79 dB
+     - -73.06 dB
    * - 10 kHz
-     - -73.69 dB
+     - -73.62 dB
      -
-     - -68.58 dB
+     - -68.77 dB
      -
-     - -72.52 dB
+     - -72.30 dB
      -
    * - 20 kHz
-     - -66.01 dB
-     - -66.25 dB
-     - -61.20 dB
-     - -61.28 dB
-     - -66.85 dB
-     - -71.34 dB
+     - -66.41 dB
+     - -66.56 dB
+     - -61.65 dB
+     - -61.53 dB
+     - -67.31 dB
+     - -71.49 dB
    * - 50 kHz
-     - -50.88 dB
-     - -51.65 dB
-     - -48.71 dB
-     - -49.56 dB
-     - -50.99 dB
-     - -52.99 dB
+     - -51.79 dB
+     - -52.51 dB
+     - -49.90 dB
+     - -50.23 dB
+     - -52.09 dB
+     - -54.02 dB
    * - 100 kHz
-     - -38.98 dB
-     - -35.21 dB
-     - -39.10 dB
-     - -36.07 dB
-     - -37.93 dB
-     - -34.71 dB
+     - -40.25 dB
+     - -37.06 dB
+     - -41.22 dB
+     - -37.73 dB
+     - -39.27 dB
+     - -36.74 dB
    * - 200 kHz
-     - -29.62 dB
-     - -23.81 dB
-     - -31.88 dB
-     - -27.52 dB
-     - -26.61 dB
-     - -19.64 dB
+     - -30.94 dB
+     - -26.45 dB
+     - -34.22 dB
+     - -29.71 dB
+     - -27.98 dB
+     - -23.25 dB
 
 .. list-table::
    :header-rows: 1
@@ -592,48 +591,47 @@ in build/curves/runs/CORNER (model) and build/curves/runs/transistor_CORNER.
      - Model, ff_hot
    * - 100 mVpp
      - -101.99 dB
-     - -94.94 dB
-     - -112.63 dB
+     - -94.97 dB
+     - -112.29 dB
    * - 200 mVpp
      - -90.72 dB
-     - -83.90 dB
-     - -100.75 dB
+     - -83.93 dB
+     - -100.36 dB
    * - 300 mVpp
-     - -85.10 dB
-     - -78.57 dB
-     - -92.80 dB
+     - -85.09 dB
+     - -78.61 dB
+     - -92.44 dB
    * - 400 mVpp
-     - -82.24 dB
-     - -76.10 dB
-     - -85.79 dB
+     - -82.20 dB
+     - -76.14 dB
+     - -85.52 dB
    * - 500 mVpp
-     - -80.39 dB
-     - -75.53 dB
-     - -79.16 dB
+     - -80.28 dB
+     - -75.59 dB
+     - -78.98 dB
    * - 600 mVpp
-     - -76.27 dB
-     - -74.77 dB
-     - -72.89 dB
+     - -76.17 dB
+     - -74.87 dB
+     - -72.79 dB
    * - 700 mVpp
-     - -71.16 dB
-     - -68.93 dB
-     - -67.75 dB
+     - -71.10 dB
+     - -69.00 dB
+     - -67.68 dB
    * - 800 mVpp
-     - -68.23 dB
-     - -65.70 dB
-     - -66.71 dB
+     - -68.20 dB
+     - -65.76 dB
+     - -66.65 dB
    * - 900 mVpp
      - -66.65 dB
-     - -64.21 dB
-     - -66.37 dB
+     - -64.27 dB
+     - -66.33 dB
 
-Up to 50 kHz the model follows the extracted filter within 0.9 dB at tt and
-ss_cold. At ff_hot and 20 kHz it gives -66.85 dB against -71.34 dB: the
-transistor filter's third harmonic falls there to -76.2 dB, 2.7 dB below its
-value at 5 kHz, where the model's rises to -68.1 dB.
-Above 50 kHz the model understates the THD, by 3.8, 3.0 and 3.2 dB at
-100 kHz and 5.8, 4.4 and 7.0 dB at 200 kHz at tt, ss_cold and ff_hot, all in
-the third harmonic (-39.1 against -35.2 dB at tt and 100 kHz). The rows hold
+
+Up to 50 kHz the model follows the extracted filter within 0.8 dB at tt and
+ss_cold. At ff_hot and 20 kHz it gives -67.31 dB against -71.49 dB, where
+the transistor filter's third harmonic dips below its value at 5 kHz.
+Above 50 kHz the model understates the THD, by 3.2, 3.5 and 2.5 dB at
+100 kHz and 4.5, 4.5 and 4.7 dB at 200 kHz at tt, ss_cold and ff_hot. The rows hold
 the model to 3 dB at 5 and 50 kHz only. The transistor points are measured
 over the last two of five periods and the model's after 200 us; the model's
 tables measured over the transistor's window differ by at most 0.01 dB, so
