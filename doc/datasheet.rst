@@ -47,7 +47,7 @@ Ports
      - 1 MHz nominal, 0.5 to 4 MHz
    * - RST_N
      - digital input
-     - asynchronous, active low, forces normal mode
+     - asynchronous, active low, forces normal mode, held low at power-up
    * - TEST
      - digital input
      - asynchronous test request
@@ -145,7 +145,10 @@ the cutoff, it gives -36.7 to -37.7 dB against the stretch row's -40 dB
 Power-up
 --------
 
-The filter needs no start-up circuit beyond the bench's bias current. After
+The filter needs no start-up circuit beyond the bench's bias current.
+test_ctrl has no power-on reset, so RST_N must be held low until VDD is
+within its range. With RST_N high and CLK stopped, the logic can come up
+outside normal mode, and the filter then does not pass its input. After
 a 10 us supply ramp the outputs are within 20 mV of VCM 3.9 us after VDD
 reaches 90% at tt, 4.2 us after at ss_cold, 2.8 us after at ff_hot and
 3.3 us after at ff_hot with 1.62 V.
