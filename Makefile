@@ -19,7 +19,7 @@ BENCHES := $(FILTER_BENCHES) $(CELL_BENCHES)
 # the test logic's RTL in Icarus around the model filter, with its reset test
 BENCHES += logic
 
-.PHONY: all views netlists logic logic_cells probe layout model typical test check plots datasheet clean crossings schematic schematic_model curves
+.PHONY: all views netlists logic logic_cells probe layout model typical test check plots datasheet clean crossings schematic schematic_model curves mismatch
 all: views typical
 
 views: netlists logic logic_cells probe layout model
@@ -175,6 +175,25 @@ build/crossings/thd_mismatch.tt.log: $(CROSSING_INPUTS)
 
 build/crossings/%.log: $(CROSSING_INPUTS)
 	$(call run_crossing,$(CROSSING_CONFIG) $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) --samples 0)
+
+# THD across the sign-off draw of mismatch samples at the slow and fast
+# corners, outside CI, judged by the row of mismatch/gigquad.toml. The draw
+# is the sign-off run's, so its first ten samples are those of the
+# thd_mismatch row. Each log ends with its exit status, which is 1 where a
+# sample misses. Run it as make mismatch.
+MISMATCH_CONFIG := mismatch/gigquad.toml
+MISMATCH_CORNERS := ss_cold ff_hot
+MISMATCH_SAMPLES := 60
+MISMATCH_JOBS ?= 6
+mismatch: $(MISMATCH_CORNERS:%=build/mismatch/%.log)
+	@grep -h '^thd \|^row thd_mismatch_corners\|exited with\|^exit' $^
+
+build/mismatch/%.log: $(CROSSING_INPUTS) $(MISMATCH_CONFIG)
+	@mkdir -p build/mismatch
+	rm -rf build/mismatch/runs/$*
+	signoff sim $(MISMATCH_CONFIG) thd --corner $* --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
+	  --out build/mismatch/runs/$* > $@.part 2>&1; \
+	  echo "exit $$?" >> $@.part; mv $@.part $@
 
 # THD of the model filter against amplitude and frequency at each corner,
 # fitted at that corner, and of the transistor filter with the extracted OTA
