@@ -26,29 +26,26 @@ set rows {
         {sequence - {cmfb.R2}}}
     {resistors {sequence - {cmfb.R4}}}
     {resistors {sequence - {cmfb.R3}}}
-    {nmos {sequence - {core.M5 core.M26 core.M5 core.M26 adaptive.M19 core.M5 core.M26
-            core.M5 core.M26 core.M29 core.M5 core.M26 core.M5 core.M26 core.M5
-            adaptive.M19
-            core.M6 core.M27 core.M6 core.M27 core.M6 core.M29 core.M27 core.M6
-            core.M27 core.M6 adaptive.M19 core.M27 core.M6 core.M27 core.M6} dummies}}
-    {nmos {sequence - {core.M26 core.M5 core.M26 core.M5 core.M26 adaptive.M19 core.M5
-            core.M26 core.M5 core.M26 core.M5 core.M26 core.M5 core.M26
-            core.M29
-            core.M27 core.M6 core.M27 core.M6 core.M27 core.M6 core.M27 core.M6
-            adaptive.M19 core.M27 core.M6 core.M27 core.M6 core.M27} dummies}}
+    {nmos {sequence - {core.M5 core.M5 adaptive.M19 core.M5 core.M5 core.M29 core.M5 core.M5
+            core.M5 adaptive.M19 core.M6 core.M6 core.M6 core.M29 core.M6 core.M6
+            adaptive.M19 core.M6 core.M6} dummies}}
+    {nmos {sequence - {core.M5 adaptive.M19 core.M5 core.M5 core.M5 core.M5 core.M5 core.M29
+            core.M6 core.M6 core.M6 core.M6 core.M6 adaptive.M19 core.M6} dummies}}
     {nmos {sequence - {core.M3 core.M17 core.M4} dummies}
         {sequence - {cmfb.M19} dummies}}
     {nmos {sequence - {core.M23}}
         {sequence - {adaptive.M8 adaptive.M8 adaptive.M9 adaptive.M8 adaptive.M8
             adaptive.M8 adaptive.M8 adaptive.M9 adaptive.M8 adaptive.M8} dummies}}
     {nmos {sequence - {core.M20}}
-        {alternate 9 {core.M16} dummies 1/2}
+        {alternate 30 {core.M16} dummies 1/4}
         {sequence - {core.M14} dummies}
         {sequence - {cmfb.M8 cmfb.M7} dummies}}
     {nmos {sequence - {adaptive.M7}}
-        {alternate 9 {core.M16} dummies 2/2}
+        {alternate 30 {core.M16} dummies 2/4}
         {sequence - {core.M14} dummies}
         {sequence - {cmfb.M14} dummies}}
+    {nmos {} {alternate 30 {core.M16} dummies 3/4}}
+    {nmos {} {alternate 30 {core.M16} dummies 4/4}}
     {nmos {}
         {sequence - {core.M1 core.M1 core.M1 core.M1} dummies}
         {sequence - {core.M30}}
@@ -61,14 +58,14 @@ set rows {
         {sequence - {core.M19}}
         {sequence - {cmfb.M16 cmfb.M18} dummies}}
     {pmos {sequence - {core.M18}}
-        {alternate 6 {core.M8} dummies 1/2}}
+        {alternate 26 {core.M8} dummies 1/3}}
     {pmos {sequence - {core.M22}}
-        {alternate 6 {core.M8} dummies 2/2}}
+        {alternate 26 {core.M8} dummies 2/3}}
+    {pmos {} {alternate 26 {core.M8} dummies 3/3}}
     {pmos {sequence - {core.M24 core.M24 core.M24 core.M24 core.M24 core.M24 core.M24
             core.M24 core.M24 core.M28 core.M28 core.M25 core.M25 core.M25 core.M25
             core.M25 core.M25 core.M25 core.M25 core.M25} dummies}}
-    {pmos {sequence - {core.M21}}
-        {alternate 8 {core.M24} dummies}}
+    {pmos {sequence - {core.M21}}}
     {pmos {sequence - {cmfb.MD1 cmfb.MX cmfb.MD2} dummies}}
     {pmos {sequence - {cmfb.M21}}}
     {pmos {sequence - {cmfb.M13}}}
@@ -82,7 +79,7 @@ set rows {
 set twins {
     core.M1 core.M2 core.M3 core.M4 core.M5 core.M6 core.M8 core.M7
     core.M10 core.M9 core.M12 core.M11 core.M14 core.M13 core.M16 core.M15
-    core.M24 core.M25 core.M26 core.M27 core.M30 core.M31
+    core.M24 core.M25 core.M30 core.M31
     adaptive.M5 adaptive.M14 adaptive.M6 adaptive.M15 adaptive.M8 adaptive.M17
     adaptive.M21 adaptive.M22 adaptive.R1 adaptive.R2
     cmfb.M5 cmfb.M1 cmfb.M5B cmfb.M1B cmfb.M6 cmfb.M2 cmfb.M6B cmfb.M2B

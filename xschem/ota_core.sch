@@ -16,18 +16,18 @@ C {devices/opin.sym} -1400 -380 0 0 {name=p9 lab=CASCODE_P}
 C {devices/ipin.sym} -1400 -340 0 0 {name=p10 lab=ADAPT_OFF}
 C {devices/iopin.sym} -1400 -300 0 0 {name=p11 lab=VDD}
 C {devices/iopin.sym} -1400 -260 0 0 {name=p12 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -700 -500 0 0 {name=M24 L=4 W=1.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
-T {boost fold, 8.5 x the fold diode, carries the fold standing current, L=4 for matching within the fold headroom, 0.58 mV} -760 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -500 0 0 {name=M8 L=4 W=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
-T {fixed fold 1.2 uA} -520 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -700 -500 0 0 {name=M24 L=4 W=1.5 nf=1 mult=9 model=pfet_01v8 spiceprefix=X}
+T {boost fold, 4.5 x the fold diode, returns the boost tail current, L=4 for matching within the fold headroom, 0.80 mV} -760 -640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 -500 0 0 {name=M8 L=4 W=1 nf=1 mult=26 model=pfet_01v8_lvt spiceprefix=X}
+T {fixed fold 5.2 uA, 1.07 mV} -520 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -500 0 0 {name=M10 L=3 W=1.26 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
 T {CMFB fold 2 uA at mid range} -330 -640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 1 {name=M9 L=3 W=1.26 nf=1 mult=5 model=pfet_01v8_lvt spiceprefix=X}
 T {CMFB fold 2 uA at mid range} 160 -640 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 1 {name=M7 L=4 W=1 nf=1 mult=6 model=pfet_01v8_lvt spiceprefix=X}
-T {fixed fold 1.2 uA} 460 -610 0 1 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 1 {name=M25 L=4 W=1.5 nf=1 mult=17 model=pfet_01v8 spiceprefix=X}
-T {boost fold, twin of M24, 0.58 mV} 640 -640 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -500 0 1 {name=M7 L=4 W=1 nf=1 mult=26 model=pfet_01v8_lvt spiceprefix=X}
+T {fixed fold 5.2 uA, 1.07 mV} 460 -610 0 1 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -500 0 1 {name=M25 L=4 W=1.5 nf=1 mult=9 model=pfet_01v8 spiceprefix=X}
+T {boost fold, twin of M24, 0.80 mV} 640 -640 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -680 -530 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -680 -500 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -480 -530 0 0 {name=l3 sig_type=std_logic lab=VDD}
@@ -94,37 +94,25 @@ N 210 -420 280 -420 {}
 N 280 -420 480 -420 {}
 N 480 -420 680 -420 {}
 C {devices/lab_wire.sym} 580 -420 0 0 {name=l88 sig_type=std_logic lab=fold_p}
-C {sky130_fd_pr/nfet_01v8.sym} -330 -30 0 0 {name=M16 L=4 W=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
-T {fixed sink 1.8 uA, 0.79 mV} -400 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -480 -30 0 0 {name=M26 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
-T {boost sink, 2.6 x the boost diode, 0.54 mV} -760 20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 330 -30 0 1 {name=M15 L=4 W=0.5 nf=1 mult=9 model=nfet_01v8 spiceprefix=X}
-T {fixed sink 1.8 uA, 0.79 mV} 300 20 0 1 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 -30 0 1 {name=M27 L=3 W=1 nf=1 mult=13 model=nfet_01v8 spiceprefix=X}
-T {boost sink, twin of M26, 0.54 mV} 500 20 0 1 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -330 -30 0 0 {name=M16 L=4 W=0.5 nf=1 mult=30 model=nfet_01v8 spiceprefix=X}
+T {fixed sink 6 uA, the whole output branch, so that no boost current differs between the sides, 0.43 mV} -400 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 330 -30 0 1 {name=M15 L=4 W=0.5 nf=1 mult=30 model=nfet_01v8 spiceprefix=X}
+T {fixed sink 6 uA, twin of M16, 0.43 mV} 300 20 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -310 0 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -310 -30 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -460 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -460 -30 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 310 0 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 310 -30 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 0 0 1 {name=l35 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 460 -30 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -350 -30 0 1 {name=l37 sig_type=std_logic lab=IBN}
 C {devices/lab_pin.sym} 350 -30 0 0 {name=l38 sig_type=std_logic lab=IBN}
-C {devices/lab_pin.sym} -500 -30 0 1 {name=l39 sig_type=std_logic lab=BOOST}
-C {devices/lab_pin.sym} 500 -30 0 0 {name=l40 sig_type=std_logic lab=BOOST}
 N -210 -220 -210 -100 {}
 N -310 -60 -310 -100 {}
-N -460 -60 -460 -100 {}
-N -460 -100 -310 -100 {}
+N -390 -100 -310 -100 {}
 C {devices/lab_wire.sym} -390 -100 0 0 {name=l89 sig_type=std_logic lab=sink_n}
 N -310 -100 -210 -100 {}
 N 210 -220 210 -100 {}
 N 310 -60 310 -100 {}
-N 460 -60 460 -100 {}
 N 210 -100 310 -100 {}
-N 310 -100 460 -100 {}
+N 310 -100 390 -100 {}
 C {devices/lab_wire.sym} 390 -100 0 0 {name=l90 sig_type=std_logic lab=sink_p}
 C {sky130_fd_pr/res_high_po.sym} 0 120 0 0 {name=R1 W=1 L=111 model=res_high_po spiceprefix=X mult=1}
 T {35 kOhm, with the pair at 3.5 uA gives 15 uS} -150 240 0 0 0.2 0.2 {}
