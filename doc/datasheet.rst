@@ -76,70 +76,88 @@ inputs draw no DC current.
      - ff_hot
      - Bench
    * - Cutoff (-3 dB from 5 kHz)
-     - 478.5 kHz
-     - 411.4 kHz
-     - 562.9 kHz
+     - 473.7 kHz
+     - 407.5 kHz
+     - 555.9 kHz
      - ac
    * - Gain at 5 kHz
-     - -0.011 dB
-     - -0.011 dB
-     - -0.012 dB
+     - -0.023 dB
+     - -0.027 dB
+     - -0.022 dB
      - ac
    * - THD, 600 mVpp at 5 kHz
-     - -75.5 dB
-     - -74.1 dB
-     - -73.1 dB
+     - -74.0 dB
+     - -73.2 dB
+     - -73.5 dB
      - thd
    * - Second harmonic, 600 mVpp at 5 kHz
-     - -143.5 dB
-     - -132.4 dB
-     - -142.3 dB
+     - -128.5 dB
+     - -129.2 dB
+     - -128.2 dB
      - thd
    * - THD, 600 mVpp at 50 kHz
-     - -52.5 dB
-     - -50.2 dB
-     - -54.0 dB
+     - -54.5 dB
+     - -52.7 dB
+     - -54.4 dB
      - thd_50k
    * - THD, 600 mVpp at 100 kHz
-     - -37.1 dB
-     - -37.7 dB
-     - -36.7 dB
+     - -41.1 dB
+     - -42.0 dB
+     - -40.1 dB
      - thd_100k
    * - THD, input common mode 50 mV off VCM, the worse
-     - -69.5 dB
-     - -69.2 dB
-     - -69.0 dB
+     - -68.9 dB
+     - -67.3 dB
+     - -69.7 dB
      - thd_cm
    * - Input noise, 100 Hz to 500 kHz, at 85 C
-     - 162.7 uVrms
-     - 193.6 uVrms
-     - 136.3 uVrms
+     - 181.2 uVrms
+     - 216.5 uVrms
+     - 151.1 uVrms
      - noise
    * - 5 MHz tone over 50 kHz tone at the output
-     - -41.0 dB
-     - -43.1 dB
-     - -38.7 dB
+     - -41.1 dB
+     - -43.3 dB
+     - -38.9 dB
      - function
    * - Common-mode loop phase margin, worse node
-     - 60.7 deg
-     - 68.4 deg
-     - 52.7 deg
+     - 61.7 deg
+     - 69.1 deg
+     - 54.2 deg
      - cmfb
    * - Supply power at full swing (idle)
-     - 223.9 uW (186.9 uW)
+     - 238.6 uW (215.2 uW)
      - 
      - 
      - power
 
 The thd and thd_cm benches hold CLK low after the reset, since the logic
 holds its outputs in normal mode, and a running clock gave the same THD to
-0.01 dB (the note on THD runs and the logic's clock). The cutoff is untrimmed and follows the OTAs' Gm over the corners. Over ten
-mismatch samples at tt the THD lies between -60.5 and -41.9 dB. Each
-device's draw follows its place in the netlist, which the extraction of the
-OTA writes in sorted order. The THD rises with the tone's frequency, since
-the adaptive bias follows the square of the input with a lag: a full-scale
-tone meets -40 dB up to 50 kHz at every corner, and at 100 kHz, a fifth of
-the cutoff, it gives -36.7 to -37.7 dB against the stretch row's -40 dB
+0.01 dB (the note on THD runs and the logic's clock). The cutoff is untrimmed and follows the OTAs' Gm over the corners.
+
+Across mismatch the THD at 5 kHz is set by the second harmonic of each
+OTA's mismatch. Each device's draw follows its place in the netlist, which
+the extraction of the OTA writes in sorted order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch run, extracted OTA
+     - THD at 5 kHz, 600 mVpp
+     - Run
+   * - 10 samples at tt
+     - -62.4 to -46.9 dB
+     - sign-off run
+   * - 60 samples at ss_cold, the same draw
+     - -66.0 to -44.3 dB
+     - ``make mismatch``
+   * - 60 samples at ff_hot, the same draw
+     - -70.2 to -44.6 dB
+     - ``make mismatch``
+
+The THD rises with the tone's frequency, since the adaptive bias follows the
+square of the input with a lag. A full-scale tone meets -40 dB at every
+corner up to 100 kHz, a fifth of the cutoff, with -40.1 to -42.0 dB there
 (see the curve of THD against frequency below).
 
 Power-up
@@ -149,9 +167,9 @@ The filter needs no start-up circuit beyond the bench's bias current.
 test_ctrl has no power-on reset, so RST_N must be held low until VDD is
 within its range. With RST_N high and CLK stopped, the logic can come up
 outside normal mode, and the filter then does not pass its input. After
-a 10 us supply ramp the outputs are within 20 mV of VCM 3.9 us after VDD
-reaches 90% at tt, 4.2 us after at ss_cold, 2.8 us after at ff_hot and
-3.3 us after at ff_hot with 1.62 V.
+a 10 us supply ramp the outputs are within 20 mV of VCM 1.1 us after VDD
+reaches 90% at tt, 6.1 us after at ss_cold, 2.2 us after at ff_hot and
+1.1 us after at ff_hot with 1.62 V.
 
 Test mode
 ---------
@@ -174,28 +192,28 @@ and no normal and reversing gates are ever closed together.
      - ff_hot
      - Bench
    * - OSC_OUT frequency over the cutoff
-     - 0.992
-     - 1.030
-     - 0.953
+     - 1.004
+     - 1.042
+     - 0.967
      - test
    * - Start-up, TEST to full amplitude with OSC_OUT rail to rail
      - 9.6 us
      - 10.3 us
-     - 10.8 us
+     - 10.9 us
      - test
    * - Oscillation amplitude at OUTP, OUTN
-     - 545 mVpp
-     - 570 mVpp
-     - 494 mVpp
+     - 522 mVpp
+     - 549 mVpp
+     - 474 mVpp
      - test
    * - Recovery after TEST falls, to within 20 mV
-     - 5.8 us
+     - 5.3 us
      - 4.9 us
-     - 5.6 us
+     - 5.3 us
      - test
    * - Recovery with 300 mV held at the input
-     - 6.7 us
-     - 5.9 us
+     - 6.4 us
+     - 5.3 us
      - 6.7 us
      - test_input
 
@@ -206,7 +224,7 @@ back towards the cutoff.
 The tester should count OSC_OUT over the last part of a test of at least
 50 us and divide by the ratio above. The frequency is measured with the ADC
 in track mode, which ADC_TRACK asks for. With the ADC idle but tracking
-through the test, the ratio is 0.953 to 1.031 (bench test_idle).
+through the test, the ratio is 0.967 to 1.042 (bench test_idle).
 
 Test logic
 ----------
@@ -272,34 +290,34 @@ Cells
      - ff_hot
    * - ota
      - Gm
-     - 15.15 uS
-     - 14.67 uS
-     - 15.74 uS
+     - 15.03 uS
+     - 14.56 uS
+     - 15.60 uS
    * - ota
      - Gm flatness over +/-300 mV
-     - 3.40%
-     - 2.51%
-     - 4.82%
+     - 3.26%
+     - 2.39%
+     - 4.66%
    * - ota
      - DC gain
-     - 62.3 dB
-     - 60.6 dB
-     - 63.3 dB
+     - 56.7 dB
+     - 55.1 dB
+     - 57.5 dB
    * - ota
      - Gm pole
-     - 55.4 MHz
-     - 70.1 MHz
-     - 46.8 MHz
+     - 62.9 MHz
+     - 84.2 MHz
+     - 51.5 MHz
    * - ota
      - supply current, idle
-     - 20.3 uA
-     - 19.1 uA
-     - 21.1 uA
+     - 24.2 uA
+     - 23.4 uA
+     - 24.9 uA
    * - ota
      - Gm3t Rt at test bias
-     - 1.79
-     - 1.99
-     - 1.58
+     - 1.78
+     - 1.97
+     - 1.56
    * - tgate
      - on-resistance, worst over the signal range
      - 1.4 kOhm
@@ -350,46 +368,46 @@ fits it and runs the filter with the extracted OTAs and with the models, at
      - ss_cold
      - ff_hot
    * - Filter THD at 5 kHz, extracted OTAs
-     - -75.50 dB
-     - -74.13 dB
-     - -73.06 dB
+     - -74.04 dB
+     - -73.24 dB
+     - -73.53 dB
    * - Filter THD at 5 kHz, model OTAs fitted to them
-     - -76.17 dB
-     - -74.87 dB
-     - -72.79 dB
+     - -74.05 dB
+     - -73.80 dB
+     - -73.20 dB
    * - THD error at 5 kHz (model_thd, at most 3 dB)
-     - 0.67 dB
-     - 0.74 dB
-     - 0.27 dB
-   * - Filter THD at 50 kHz, extracted OTAs
-     - -52.51 dB
-     - -50.23 dB
-     - -54.02 dB
-   * - Filter THD at 50 kHz, model OTAs fitted to them
-     - -51.79 dB
-     - -49.90 dB
-     - -52.09 dB
-   * - THD error at 50 kHz (model_thd_50k, at most 3 dB)
-     - 0.72 dB
+     - 0.02 dB
+     - 0.56 dB
      - 0.33 dB
-     - 1.93 dB
+   * - Filter THD at 50 kHz, extracted OTAs
+     - -54.52 dB
+     - -52.66 dB
+     - -54.35 dB
+   * - Filter THD at 50 kHz, model OTAs fitted to them
+     - -55.12 dB
+     - -52.45 dB
+     - -53.86 dB
+   * - THD error at 50 kHz (model_thd_50k, at most 3 dB)
+     - 0.60 dB
+     - 0.21 dB
+     - 0.49 dB
    * - Fit residual, worst OTA (model_fit_residual, at most 0.03%)
-     - 0.0065%
-     - 0.0042%
-     - 0.0096%
+     - 0.0068%
+     - 0.0044%
+     - 0.0102%
    * - THD of the fitted curve alone, worst OTA (model_ota_thd, at most -40 dB)
-     - -55.2 dB
+     - -55.8 dB
      - -54.6 dB
-     - -51.3 dB
+     - -51.8 dB
 
 The figures above come from the model bench of the sign-off run, with the
 extracted OTA in all four places of the filter and the model fitted to it
 at each corner. The drawn OTA's halves mirror each other, so its fit
-carries an even charge of only about -1 fF/V and the filter's second
-harmonic at 5 kHz lies between -132 and -144 dB. The model's common-mode
+carries an even charge of under 0.1 fF/V and the filter's second
+harmonic at 5 kHz lies between -128 and -130 dB. The model's common-mode
 loop weakens with the output swing and acts partly behind a pole, as the
 CMFB does (the model note). The planted fault sense_device_width misses
-model_ota_thd in the sign-off run's fault check, with -35.45 to -33.31 dB
+model_ota_thd in the sign-off run's fault check, with -35.49 to -33.32 dB
 over the three corners.
 
 Sign-off rows

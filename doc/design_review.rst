@@ -473,21 +473,21 @@ show. The figures in the case column are those of that design.
      - Idle current at tt is 104.1 uA (187.4 uW) against the product's
        described hundred microwatts.
      - 1.9 times the product's power
-     - Held for the issue that lowers the power. This design keeps the
-       power no higher than before at the true bias.
+     - Open until the power is lowered. This design keeps the power no
+       higher than before at the true bias.
      - ``power`` at tt
    * - 24
      - The test frequency over the cutoff spreads 0.931 to 1.001 over the
        corners, so one ratio reads the cutoff to about 3.6%.
      - limits a trimmed cutoff
-     - Held for a later issue, before the count sets a trim.
+     - Open until the count sets a trim.
      - ``test`` at the corners and in ``make crossings``
    * - 25
      - The routed test_ctrl meets its reset break-before-make by 5 ps at
        ff_100C_1v95, since NORM's set and REV's clear race from RST_N.
      - a race at reset
-     - Held for the issue that lowers the power, which asks for one gate
-       delay by construction.
+     - Open until the power is lowered, with one gate delay of margin by
+       construction.
      - ``flow_reset_break``
    * - 26
      - Sixty samples of another draw at tt range from -65.0 to -42.6 dB,
@@ -584,7 +584,7 @@ review; the second reading ran that bench on the schematic only.
        damping OTA's saturation current is 1.73 to 1.79 uA against the
        plan's 1 uA.
      - misses osc_amplitude at two crossings
-     - Open, for the next issue: turn the damping OTA's boost tails off in
+     - Open. The fix is to turn the damping OTA's boost tails off in
        test mode and shorten the test resistor across its degeneration
        to keep Gm3t Rt. Lowering Rt alone breaks the 1.3 of
        test_loop_gain_minimum. The crossing stands in signoff/pending.
@@ -630,3 +630,22 @@ corner and crossing on the schematic), in the test mode's sense devices
 (about 1 pA at 350 mV) or in the common-mode loop on the schematic (at least
 61.9 deg at every corner and crossing, 58.3 deg with 300 mV held at the
 input at fs_hot).
+
+Cases of later runs
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - Sample 49 of sixty at ss_cold gives -38.95 dB, the second harmonic
+       of the boost sinks' mismatch.
+     - misses thd across mismatch
+     - Boost sinks removed, fixed sinks of 6 uA.
+     - ``make mismatch``

@@ -53,8 +53,8 @@ IBN or cmfb_control, is shared by both halves. It stops if a pair makes one
 net the twin of two others, and prints a warning if two twins differ in
 size, since the halves then no longer mirror.
 
-The devices stand in rows from the bottom: four rows of resistors, seven
-NMOS rows and nine PMOS rows in one n-well. Each row is laid out from the
+The devices stand in rows from the bottom: four rows of resistors, nine
+NMOS rows and ten PMOS rows in one n-well. Each row is laid out from the
 axis outward. Its centre group straddles the axis and must read the same
 from either end with each unit replaced by its twin; the script stops
 otherwise. Every later group is written for the left half only and placed
@@ -121,11 +121,11 @@ Row Devices                                        Arrangement
                                                    R1 right
 3   cmfb.R4 (leak)                                 on the axis
 4   cmfb.R3 (trim)                                 on the axis
-5,  adaptive.M19 (boost diode), core.M29           one centre group a row: M5 and M26
-6   (boost_fold sink), core.M5, M6 (boost tails),  interleaved on the left, M6 and M27 on
-    core.M26, M27 (boost sinks)                    the right, 13 units of each over the two
-                                                   rows, with the five units of M19 and the
-                                                   three of M29 among them; M19 on the axis
+5,  adaptive.M19 (boost diode), core.M29           one centre group a row: M5 on the left
+6   (boost_fold sink), core.M5, M6 (boost tails)   and M6 on the right, 7 units of each in
+                                                   row 5 and 6 in row 6, with three units of
+                                                   M19 and two of M29 among them in row 5
+                                                   and two and one in row 6; M19 on the axis
                                                    of row 5 and M29 on that of row 6
 7   core.M3, M4 (tails), M17 (IBN diode),          M3 | M17 | M4; cmfb.M19 left, M20 right
     cmfb.M19, M20 (offset and integrator sinks)
@@ -133,30 +133,32 @@ Row Devices                                        Arrangement
     (return mirrors), M9 (return diode)            M8 M8 on the left
 9,  core.M20 (CASCODE_P sink), adaptive.M7         M20 in row 9 and adaptive.M7 in row 10,
 10  (sum sink), core.M16, M15 (sinks), core.M14,   each on the axis; M16 left and M15 right,
-    M13 (cascodes), cmfb.M8 M7 and M4 M3 (sense    5 units a side in row 9 and 4 in row 10;
+    M13 (cascodes), cmfb.M8 M7 and M4 M3 (sense    8 units a side in row 9 and 7 in row 10;
     tails), cmfb.M14, M15 (trim mirror)            one unit of M14 a side in each row;
                                                    cmfb.M8 M7 in row 9, cmfb.M14 left and
                                                    M15 right in row 10
-11  core.M1, M2 (input pair), core.M30, M31 (test  M1 M1 M1 M1 nearest the axis, then M30,
+11, core.M16, M15 (sinks)                          M16 left and M15 right, 8 units a side in
+12                                                 row 11 and 7 in row 12
+13  core.M1, M2 (input pair), core.M30, M31 (test  M1 M1 M1 M1 nearest the axis, then M30,
     switches), adaptive.M5, M14 (sense),           adaptive.M6 M6 M5 M5 M6 M6, cmfb.M6 M5
     adaptive.M6, M15 (followers), cmfb.M5, M5B,    M5B M6B and adaptive.M21 on the left
     M1, M1B (CMFB sense), M6, M6B, M2, M2B (CMFB
     reference), adaptive.M21, M22 (follower
     switches)
-12  core.M10, M9 (CMFB control), cmfb.M9,          M10 M10 M10 M10 M10 | cmfb.M9 | M9 M9 M9
+14  core.M10, M9 (CMFB control), cmfb.M9,          M10 M10 M10 M10 M10 | cmfb.M9 | M9 M9 M9
     core.M12, M11 (cascodes), core.M19 and         M9 M9; two units of M12 a side;
     cmfb.M10, cmfb.M16, M17, M18, M22 (offset      core.M19 left and cmfb.M10 right;
     mirror)                                        M16 M18 | M22 M17
-13, core.M18 and M22 on the axis, core.M8, M7      M18 in row 13, M22 in row 14; M8 left and
-14  (fold sources)                                 M7 right, 3 units a side in each row
-15, core.M24, M25 (boost fold mirror), M28 (its    M24 nine times, M28 M28, M25 nine times,
-16  diode), core.M21                               across the axis in row 15; M21 on the
-                                                   axis of row 16 with 8 units of M24 and
-                                                   M25 a side
-17, cmfb.MD1 MX MD2 (integrator mirror),           MD1 MX MD2 in row 17, cmfb.M21 in row 18
-18, cmfb.M21 (integrator diode), cmfb.M13          and cmfb.M13 in row 19, each on the axis
-19  (trim)
-20  adaptive.M2 (sum diode), M3 (boost), M4        M3 M2 M4 M2 M3 | M3 | M3 M2 M4 M2 M3
+15, core.M18 and M22 on the axis, core.M8, M7      M18 in row 15, M22 in row 16; M8 left and
+16, (fold sources)                                 M7 right, 9, 8 and 9 units a side in rows
+17                                                 15, 16 and 17
+18, core.M24, M25 (boost fold mirror), M28 (its    M24 nine times, M28 M28, M25 nine times,
+19  diode), core.M21                               across the axis in row 18; M21 on the
+                                                   axis of row 19
+20, cmfb.MD1 MX MD2 (integrator mirror),           MD1 MX MD2 in row 20, cmfb.M21 in row 21
+21, cmfb.M21 (integrator diode), cmfb.M13          and cmfb.M13 in row 22, each on the axis
+22  (trim)
+23  adaptive.M2 (sum diode), M3 (boost), M4        M3 M2 M4 M2 M3 | M3 | M3 M2 M4 M2 M3
     (return)
 === ============================================== =========================================
 
@@ -175,7 +177,7 @@ the schematic gives them in one half, as in the return sinks adaptive.M8
 and M17 with the return diode adaptive.M9.
 
 The shared devices are drawn on the axis or as mirrored units. The boost
-tails and sinks of both sides, the boost diode adaptive.M19 and the
+tails of both sides, the boost diode adaptive.M19 and the
 boost_fold sink core.M29 share one centroid on the axis over two rows, and
 the sum mirror (adaptive.M2, M3 and M4) shares one in a row of its own, so
 that a gradient changes the boost of both sides alike. The tails' diode
@@ -247,9 +249,10 @@ wide, as the note on the fixed-width resistor asked.
 Size and checks
 ---------------
 
-The cell is 222.6 um by 354.0 um (build/layout/ota.log), 78,810 um2
-(ota.area_um2), against 272.0 by 366.8 um when every trunk stood in the
-outer columns; the trunks among the rows take no width of their own. The
+The cell is 222.6 um by 373.1 um (build/layout/ota.log), 83,069 um2
+(ota.area_um2). The trunks among the rows take no width of their own, and
+the fixed sinks and fixed folds stand in rows of their own, so that no row
+grows wider than the input row. The
 transistor rows reach 89.2 um to either side of the axis, in the input row.
 ``taskset -c 0,1 signoff run signoff/ota.toml -j 2`` gave:
 
@@ -258,14 +261,14 @@ Check       Result
 =========== ======================================================
 drc         no violation in the kit's KLayout deck or in Magic's full
             rules
-lvs         84 devices and 12 ports match uniquely, in the
+lvs         82 devices and 12 ports match uniquely, in the
             configuration's port order
-pex         4229 fF of wiring capacitance, the most of it on VSS
-            (2803 fF) and VDD (2286 fF); INP and INN carry 115.5 and
-            115.6 fF, OUTP and OUTN 36.1 and 38.4 fF
+pex         4682 fF of wiring capacitance, the most of it on VSS
+            (3136 fF) and VDD (2601 fF); INP and INN carry 117.1 and
+            117.2 fF, OUTP and OUTN 33.8 and 35.9 fF
 faults      the planted ring fault is caught by lvs
-spec        ota_gm_flatness 3.404% at tt, 2.514% at ss_cold and
-            4.822% at ff_hot on the extracted OTA, against 1%
+spec        ota_gm_flatness 3.258% at tt, 2.387% at ss_cold and
+            4.656% at ff_hot on the extracted OTA, against 1%
 =========== ======================================================
 
 ota_gm_flatness misses its 1% aim for the cause given in the note on the
@@ -280,22 +283,22 @@ OTA in all four places gave:
 ================================== ========== ========== ========== ==========
 Figure (bench)                     tt         ss_cold    ff_hot     Schematic
 ================================== ========== ========== ========== ==========
-CMFB phase margin (cmfb)           60.7 deg   68.4 deg   52.7 deg   63.6 deg
-CMFB margin, ADC idle (cmfb_idle)  60.8 deg   68.5 deg   52.8 deg
-Power-up settling (powerup)        3.87 us    4.24 us    2.77 us
-Test frequency ratio (test)        0.992      1.030      0.953
-Test start-up (test)               9.61 us    10.27 us   10.84 us
-Test recovery (test)               5.77 us    4.92 us    5.65 us
-Gm pole (ota)                      55.4 MHz   70.1 MHz   46.8 MHz   54.6 MHz
-HD2 at 5 kHz (thd)                                       -142.3 dB
-THD at 5 kHz (thd)                                       -73.06 dB
-THD at 50 kHz (thd_50k)                                  -54.02 dB
-THD at 100 kHz (thd_100k)          -37.06 dB  -37.73 dB  -36.74 dB  -40.0 dB
+CMFB phase margin (cmfb)           61.7 deg   69.1 deg   54.2 deg   64.0 deg
+CMFB margin, ADC idle (cmfb_idle)  61.8 deg   69.2 deg   54.3 deg
+Power-up settling (powerup)        1.06 us    6.12 us    2.22 us
+Test frequency ratio (test)        1.004      1.042      0.967
+Test start-up (test)               9.65 us    10.29 us   10.87 us
+Test recovery (test)               5.32 us    4.92 us    5.28 us
+Gm pole (ota)                      62.9 MHz   84.2 MHz   51.5 MHz   59.7 MHz
+HD2 at 5 kHz (thd)                                       -128.2 dB
+THD at 5 kHz (thd)                                       -73.53 dB
+THD at 50 kHz (thd_50k)                                  -54.35 dB
+THD at 100 kHz (thd_100k)          -41.09 dB  -41.99 dB  -40.12 dB  -43.13 dB
 ================================== ========== ========== ========== ==========
 
-Each figure comes from ``signoff sim signoff/gigquad.toml BENCH --corner
-NAME --samples 0 -j 2``, the bench named in the first column, and the
-schematic's, at ff_hot, from the same with ``--schematic``. The test
+Each figure comes from the sign-off run, ``signoff run
+signoff/gigquad.toml``, and the schematic's, at ff_hot, from ``make
+schematic``. The test
 frequency ratio is the oscillation frequency over the cutoff. The halves mirror, so HD2
 stays far under the thd_second_harmonic row's -80 dB. The common-mode margin
 at ff_hot was 43.2 deg, and thd_100k -34.7 dB, while every trunk stood in the

@@ -388,8 +388,19 @@ run on that drawing (``signoff run signoff/gigquad.toml``) gives -75.50,
 tt, ss_cold and ff_hot, and -52.51, -50.23 and -54.02 dB against -51.79,
 -49.90 and -52.09 dB at 50 kHz, an error of 0.72, 0.33 and 1.93 dB. Its
 fit residual is 0.0065%, 0.0042% and 0.0096% and the curve's THD
--55.19, -54.64 and -51.29 dB. The rest of this section is of the first
-drawing.
+-55.19, -54.64 and -51.29 dB.
+
+The boost sinks were then removed and the OTA drawn again (see the note on
+the second harmonic across mismatch at ss_cold). The sign-off run on that
+drawing gives -74.04, -73.24 and -73.53 dB for the extracted OTA and -74.05,
+-73.80 and -73.20 dB for the model at 5 kHz, an error of 0.02, 0.56 and
+0.33 dB at tt, ss_cold and ff_hot, and -54.52, -52.66 and -54.35 dB against
+-55.12, -52.45 and -53.86 dB at 50 kHz, an error of 0.60, 0.21 and 0.49 dB.
+Its fit residual is 0.0068%, 0.0044% and 0.0102%, the curve's THD -55.84,
+-54.57 and -51.79 dB, ke of Gm1 -0.06, -0.05 and -0.07 fF/V, and the pole of
+the lag at +300 mV 2.5, 1.6 and 2.1 MHz with two, one and two stages. No
+change of the model or the fit was needed. The rest of this section is of
+the first drawing.
 
 The Gm here is that of idiff, twice the datasheet's, which counts half the
 difference of the output currents. The drawn OTA's halves now mirror each

@@ -30,11 +30,12 @@ Fix
 
 The sense stage now sums both sense currents in one PMOS diode that carries a
 standing current, and every mirror after it carries a standing current too,
-whose copies take the place of part of the fixed tail, sink and fold
+whose copies take the place of part of the fixed tail and fold
 currents. The NMOS mirrors are short and run near moderate or strong
 inversion. The PMOS sum mirror is long for matching, and its units are all
-alike. The sizes below are those of the present revision, the second of the
-redesign.
+alike. The sizes below are those of the second revision of the redesign,
+with the sinks and the fold copies as the note on the second harmonic across
+mismatch at ss_cold left them.
 
 * The two sense devices (adaptive M5, M14, two units of 1.2 um by 8 um each)
   drain into one pfet_01v8_lvt diode (adaptive M2, 4 units of 1 um by 8 um).
@@ -42,9 +43,10 @@ redesign.
   it, mirrored from IBN.
 * A copy of 1.25 times the sum (adaptive M3, 5 units of M2's size) feeds the
   NMOS boost diode (adaptive M19, 5 units of 1 um by 3 um), which carries
-  0.8 uA at zero input. The boost tails (core M5, M6), the boost sinks (core
-  M26, M27) and the fold path (core M29) are 1 um by 3 um units of it, 13, 13
-  and 3 units.
+  0.8 uA at zero input. The boost tails (core M5, M6) and the fold path
+  (core M29) are 1 um by 3 um units of it, 13 and 3 units. The second
+  revision also had boost sinks (core M26, M27) of 13 units, which fed the
+  boost to each output branch and are removed.
 * A copy of half the sum (adaptive M4, 2 units) feeds the return diode
   (adaptive M9, 4 units of 0.5 um by 4 um), and each follower node gets twice
   that current, the whole sum, back through adaptive M8 or M17 (8 units
@@ -53,13 +55,15 @@ redesign.
   side's sense current. The other side's current forms a small positive loop
   (see the note on the runaway of the boost).
 * The fold diode (core M28, 2 units of 1.5 um by 4 um) carries 0.49 uA
-  standing, and the fold copies (core M24, M25, 17 units each of the same
-  size) carry the fold's standing current of about 4.1 uA, so the fixed folds
-  fell from 5.2 to 1.2 uA.
-* The fixed tails (core M3, M4) are 7 units and the fixed sinks (core M15,
-  M16) 9 units of 0.5 um by 4 um, 1.4 and 1.8 uA. The revision moved 0.4 uA of
-  each fixed sink into its fixed tail, so that the boost has less compression
-  to undo. The sense resistors (adaptive R1, R2) are res_high_po of 1 um by
+  standing, and the fold copies (core M24, M25, 9 units each of the same
+  size) return the boost tails' current, 2.2 uA standing. With the boost
+  sinks the copies were 17 units and carried 4.1 uA, and the fixed folds
+  only 1.2 uA.
+* The fixed tails (core M3, M4) are 7 units of 0.5 um by 4 um, 1.4 uA. The
+  second revision moved 0.4 uA of each fixed sink into its fixed tail, so
+  that the boost has less compression to undo. The fixed sinks (core M15,
+  M16), then 9 units, are now 30 units, 6 uA, and the fixed folds (core M7,
+  M8) 26 units, 5.2 uA. The sense resistors (adaptive R1, R2) are res_high_po of 1 um by
   490 um, fitted for the boost slope at the three corners, and the pair
   resistor (core R1) 1 um by 111 um, 35 kOhm.
 * The disable switches of the sense supply (adaptive M1, M10) and the
@@ -89,7 +93,9 @@ and fold diode at L = 3 um.
 
 The pole of each node of the boost path, read as the frequency where the
 node's impedance to an injected AC current falls by 3 dB in a scratch deck of
-the ota bench at tt (outputs held at VCM, DC differential input as given):
+the ota bench at tt (outputs held at VCM, DC differential input as given),
+with the sinks and fold copies of the note on the second harmonic across
+mismatch at ss_cold:
 
 .. list-table::
    :header-rows: 1
@@ -103,9 +109,9 @@ the ota bench at tt (outputs held at VCM, DC differential input as given):
      - 0.65, 0.81, 1.22 uA
      - 1.84, 1.77, 1.98 MHz
    * - BOOST
-     - adaptive M19, core M5, M6, M26, M27, M29
+     - adaptive M19, core M5, M6, M29
      - 0.81, 1.02, 1.53 uA
-     - 2.79, 3.30, 4.37 MHz
+     - 5.31, 6.31, 8.41 MHz
    * - return diode
      - adaptive M9, M8, M17
      - 0.33, 0.41, 0.61 uA
@@ -113,18 +119,18 @@ the ota bench at tt (outputs held at VCM, DC differential input as given):
    * - fold diode
      - core M28, M24, M25
      - 0.49, 0.61, 0.92 uA
-     - 0.90, 1.02, 1.24 MHz
+     - 1.68, 1.88, 2.37 MHz
    * - follower nodes
      - adaptive M6, M8, R1 and M15, M17, R2
      - 0.64, 0.62, 0.60 uA in M6
      - 14.3, 14.1, 13.0 MHz on the side of M6, 14.3, 19.4, 30.2 MHz on the
        other
 
-At ss_cold the fold diode's pole is 0.94, 1.08 and 1.29 MHz at 0, 150 and
-300 mV (0.46, 0.59 and 0.89 uA) and the boost node's 2.97, 3.56 and
-4.72 MHz. At the crossing ss_hot_low_passives (ss, 1.62 V, 85 C, low R and
-C) they are 0.82, 0.92 and 1.13 MHz (0.48, 0.58 and 0.87 uA) and 2.48, 2.87
-and 3.83 MHz.
+At ss_cold the fold diode's pole is 1.78, 2.00 and 2.51 MHz at 0, 150 and
+300 mV and the boost node's 5.62, 6.68 and 8.91 MHz. With the boost sinks
+the boost node lay at 2.79, 3.30 and 4.37 MHz at tt and the fold diode at
+0.90, 1.02 and 1.24 MHz, and at 0.82, 0.92 and 1.13 MHz at the crossing
+ss_hot_low_passives.
 
 The first redesign had the sum diode at 8.5, 6.2 and 4.5 MHz, the boost node
 at 2.3, 2.7 and 3.6 MHz, the return diode at 3.7, 3.5 and 3.5 MHz and the
@@ -133,20 +139,24 @@ fold diode at 1.3, 1.5 and 1.9 MHz. The first cut had a sense diode
 0.62 MHz, the fold diode at 0.052, 0.28 and 0.56 MHz and a return diode at
 0.37, 2.8 and 1.7 MHz.
 
-Two nodes now sit below the 2 MHz that the architecture asks of every node
-of the boost path. The sum diode at L = 8 um, taken for the matching of the
-boost's gain between OTAs, lies at 1.8 to 2.0 MHz, and the fold diode at
-0.8 to 1.3 MHz over the three figures above. The fold copies carry up to
-8 uA each with no more than about 0.2 V across them, so they must be wide,
+Two nodes still sit near or below the 2 MHz that the architecture asks of
+every node of the boost path. The sum diode at L = 8 um, taken for the
+matching of the boost's gain between OTAs, lies at 1.8 to 2.1 MHz, and the
+fold diode at 1.7 to 2.0 MHz below 150 mV. The fold copies carry up to
+4 uA each with no more than about 0.2 V across them, so they must be wide,
 and their mismatch sets a third of the second harmonic, which rules out a
-shorter device of the same area. The fold diode's lag sets most of what is
-left at 100 kHz: fold copies of 2.67 um by 4 um lowered it to about 0.6 MHz
-and cost 4 to 5 dB there (see the alternatives below).
+shorter device of the same area. With the boost sinks the fold diode lay at
+0.8 to 1.3 MHz, and its lag set most of what was left at 100 kHz: fold
+copies of 2.67 um by 4 um lowered it to about 0.6 MHz and cost 4 to 5 dB
+there (see the alternatives below).
 
 Results
 -------
 
-All figures are from the schematic, with ``signoff sim
+The figures of this section and the next two are those of the second
+revision, with the boost sinks. The note on the second harmonic across
+mismatch at ss_cold gives those of the present OTA. All figures are from the
+schematic, with ``signoff sim
 signoff/gigquad.toml BENCH --corner tt,ss_cold,ff_hot --schematic --samples
 0``. The 50 and 100 kHz rows are aims of the redesign: -45 dB at 50 kHz with
 margin for the drawn OTA, and -40 dB at 100 kHz, which is also the

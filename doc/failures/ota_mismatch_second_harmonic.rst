@@ -54,4 +54,4 @@ Result
 
 The ten sign-off samples of the kept design gave -54.7 to -45.1 dB, the worst at sample 4 and set by HD2, with -71.0 dB for the nominal run (`signoff sim signoff/gigquad.toml thd --corner tt --samples 10 --schematic`). The thirty samples of seed 2027 have not been run on the kept design. The pair's offset on the curved Gm and the boost fold copies are the largest shares left. A larger pair raises the input capacitance of every OTA and moves the cutoff, and wider fold copies lower the Gm pole below 50 MHz at ff_hot.
 
-The redesign of the boost path for bandwidth replaced the sense mirrors, the boost fold mirror and the boost devices listed above (see the note on the boost lag across the passband). Both sense currents now share one diode, so the sense mirrors no longer take part in the second harmonic. The same method gave an OTA HD2 sigma of 2.39e-3 on the first redesign and gives 1.76e-3 (-55.1 dB) on the present revision, led by the boost sinks (core M26, M27, 36%), the boost fold copies (core M24, M25, 32%), the pair (15%), the sense devices (6%) and the return sinks (adaptive M8, M17, 4%). The shared sum mirror instead spreads the boost's gain between OTAs, which the filter shows as a third harmonic across mismatch. Its HD3 sigma by the same method fell from 2.60e-3 to 1.07e-3 when the sum mirror went to L = 8 um in like units, and the boost diode, the sum diode and the boost copy (adaptive M19, M2, M3) still set 70% of it. The note on the boost lag gives the whole list, the thirty-sample figures and the kit sigmas that the method uses.
+The redesign of the boost path for bandwidth replaced the sense mirrors, the boost fold mirror and the boost devices listed above (see the note on the boost lag across the passband). Both sense currents now share one diode, so the sense mirrors no longer take part in the second harmonic. The same method gave an OTA HD2 sigma of 2.39e-3 on the first redesign and 1.76e-3 (-55.1 dB) on its second revision, led by the boost sinks (core M26, M27, 36%), the boost fold copies (core M24, M25, 32%), the pair (15%), the sense devices (6%) and the return sinks (adaptive M8, M17, 4%). With the boost sinks removed (see the note on the second harmonic across mismatch at ss_cold) it gives 1.22e-3 (-58.3 dB), led by the boost fold copies (35%), the pair (31%), the sense devices (13%) and the return sinks (8%). The shared sum mirror instead spreads the boost's gain between OTAs, which the filter shows as a third harmonic across mismatch. Its HD3 sigma by the same method fell from 2.60e-3 to 1.07e-3 when the sum mirror went to L = 8 um in like units, and the boost diode, the sum diode and the boost copy (adaptive M19, M2, M3) still set 70% of it. The note on the boost lag gives the whole list, the thirty-sample figures and the kit sigmas that the method uses.
