@@ -476,12 +476,11 @@ each corner to the extracted OTA, and the transistor filter with the
 extracted OTA at 5, 20, 50, 100 and 200 kHz, both from ``make -j 3
 curves`` on the present drawing. Above 700 mVpp the input leaves the fitted
 range and the model continues along the slope at its edge. At 600 mVpp the
-model lies within 0.8 dB of the extracted filter up to 50 kHz at tt and
-ss_cold, and at ff_hot within 0.3 dB at 5 kHz and 1.9 dB at 50 kHz but
-4.2 dB above it at 20 kHz, where the extracted filter's third harmonic dips.
-Above 50 kHz it understates the THD, by 2.5 to 3.5 dB at 100 kHz and 4.5 to
-4.7 dB at 200 kHz. The extracted filter gives -37.1, -37.7 and -36.7 dB at
-100 kHz at tt, ss_cold and ff_hot, against the stretch row's -40 dB.
+model lies within 0.6 dB of the extracted filter up to 50 kHz at every
+corner, except at ff_hot at 20 kHz, where it lies 1.0 dB above it. Above
+50 kHz it understates the THD, by 0.6 to 1.9 dB at 100 kHz and 1.3 to
+2.4 dB at 200 kHz. The extracted filter gives -41.1, -42.0 and -40.1 dB at
+100 kHz at tt, ss_cold and ff_hot, within the stretch row's -40 dB.
 
 .. image:: plots/test_mode.png
 

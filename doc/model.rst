@@ -519,8 +519,8 @@ the transistor filter with the extracted OTA, the clock held, through the
 --corner CORNER --samples 0 -j 1``), and scripts/curve_points.tcl collects
 their THD into build/curves/CORNER_transistor.txt.
 
-``make -j 3 curves`` on the present drawing of the OTA, whose trunks stand
-among its rows, gave the tables below, with no point failed. The model is
+``make -j 8 curves`` on the present drawing of the OTA, without boost sinks,
+gave the tables below, with no point failed. The model is
 fitted to the extracted OTA at each corner, and its fit and its points at 5
 and 50 kHz are those of the sign-off run's model bench to 0.01 dB, as are
 the transistor filter's points. The runs lie in build/curves/runs/CORNER
@@ -537,61 +537,61 @@ the transistor filter's points. The runs lie in build/curves/runs/CORNER
      - Model, ff_hot
      - Extracted OTA, ff_hot
    * - 1 kHz
-     - -76.95 dB
+     - -74.67 dB
      -
-     - -84.37 dB
+     - -76.43 dB
      -
-     - -72.78 dB
+     - -73.43 dB
      -
    * - 2 kHz
-     - -76.86 dB
+     - -74.59 dB
      -
-     - -81.43 dB
+     - -76.01 dB
      -
-     - -72.78 dB
+     - -73.40 dB
      -
    * - 5 kHz
-     - -76.17 dB
-     - -75.50 dB
-     - -74.87 dB
-     - -74.13 dB
-     - -72.79 dB
-     - -73.06 dB
+     - -74.05 dB
+     - -74.04 dB
+     - -73.80 dB
+     - -73.24 dB
+     - -73.20 dB
+     - -73.53 dB
    * - 10 kHz
-     - -73.62 dB
+     - -72.34 dB
      -
-     - -68.77 dB
+     - -69.76 dB
      -
-     - -72.30 dB
+     - -72.24 dB
      -
    * - 20 kHz
-     - -66.41 dB
-     - -66.56 dB
-     - -61.65 dB
-     - -61.53 dB
-     - -67.31 dB
-     - -71.49 dB
+     - -67.55 dB
+     - -67.15 dB
+     - -63.63 dB
+     - -63.02 dB
+     - -67.67 dB
+     - -68.64 dB
    * - 50 kHz
-     - -51.79 dB
-     - -52.51 dB
-     - -49.90 dB
-     - -50.23 dB
-     - -52.09 dB
-     - -54.02 dB
+     - -55.11 dB
+     - -54.52 dB
+     - -52.44 dB
+     - -52.66 dB
+     - -53.85 dB
+     - -54.35 dB
    * - 100 kHz
-     - -40.25 dB
-     - -37.06 dB
-     - -41.22 dB
-     - -37.73 dB
-     - -39.27 dB
-     - -36.74 dB
+     - -42.97 dB
+     - -41.09 dB
+     - -42.56 dB
+     - -41.99 dB
+     - -41.04 dB
+     - -40.12 dB
    * - 200 kHz
-     - -30.94 dB
-     - -26.45 dB
-     - -34.22 dB
-     - -29.71 dB
-     - -27.98 dB
-     - -23.25 dB
+     - -32.06 dB
+     - -30.04 dB
+     - -34.55 dB
+     - -33.25 dB
+     - -29.48 dB
+     - -27.12 dB
 
 .. list-table::
    :header-rows: 1
@@ -601,50 +601,49 @@ the transistor filter's points. The runs lie in build/curves/runs/CORNER
      - Model, ss_cold
      - Model, ff_hot
    * - 100 mVpp
-     - -101.99 dB
-     - -94.97 dB
-     - -112.29 dB
+     - -102.34 dB
+     - -95.38 dB
+     - -110.22 dB
    * - 200 mVpp
-     - -90.72 dB
-     - -83.93 dB
-     - -100.36 dB
+     - -91.06 dB
+     - -84.39 dB
+     - -98.74 dB
    * - 300 mVpp
-     - -85.09 dB
-     - -78.61 dB
-     - -92.44 dB
+     - -85.35 dB
+     - -79.15 dB
+     - -91.73 dB
    * - 400 mVpp
-     - -82.20 dB
-     - -76.14 dB
-     - -85.52 dB
+     - -82.12 dB
+     - -76.72 dB
+     - -85.64 dB
    * - 500 mVpp
-     - -80.28 dB
-     - -75.59 dB
-     - -78.98 dB
+     - -79.13 dB
+     - -75.80 dB
+     - -79.44 dB
    * - 600 mVpp
-     - -76.17 dB
-     - -74.87 dB
-     - -72.79 dB
+     - -74.05 dB
+     - -73.80 dB
+     - -73.20 dB
    * - 700 mVpp
-     - -71.10 dB
-     - -69.00 dB
-     - -67.68 dB
+     - -68.54 dB
+     - -69.09 dB
+     - -67.88 dB
    * - 800 mVpp
-     - -68.20 dB
-     - -65.76 dB
-     - -66.65 dB
+     - -66.80 dB
+     - -66.24 dB
+     - -66.85 dB
    * - 900 mVpp
-     - -66.65 dB
-     - -64.27 dB
-     - -66.33 dB
+     - -66.01 dB
+     - -64.77 dB
+     - -66.61 dB
 
-
-Up to 50 kHz the model follows the extracted filter within 0.8 dB at tt and
-ss_cold. At ff_hot and 20 kHz it gives -67.31 dB against -71.49 dB, where
-the transistor filter's third harmonic dips below its value at 5 kHz.
-Above 50 kHz the model understates the THD, by 3.2, 3.5 and 2.5 dB at
-100 kHz and 4.5, 4.5 and 4.7 dB at 200 kHz at tt, ss_cold and ff_hot. The rows hold
+Up to 50 kHz the model follows the extracted filter within 0.6 dB at every
+corner, except at ff_hot and 20 kHz, where it gives -67.67 dB against
+-68.64 dB. Above 50 kHz the model understates the THD, by 1.9, 0.6 and
+0.9 dB at 100 kHz and 2.0, 1.3 and 2.4 dB at 200 kHz at tt, ss_cold and
+ff_hot. The rows hold
 the model to 3 dB at 5 and 50 kHz only. The transistor points are measured
 over the last two of five periods and the model's after 200 us; the model's
 tables measured over the transistor's window differ by at most 0.01 dB, so
-the gap is not one of settling. The extracted filter misses the stretch
+the gap is not one of settling. The extracted filter meets the stretch
 row thd_100k's -40 dB at every corner.
