@@ -12,8 +12,8 @@ runs outside CI.
 
 Every figure in this document comes from the runs that ``make crossings``
 made with the drawn OTA's extraction in all four places and the kit's logic
-cells simulated from their extracted layout, on the adaptive bias redesigned
-for bandwidth and its present drawing, whose trunks stand among the rows.
+cells simulated from their extracted layout, on the present OTA, whose
+output branch has a fixed sink and no boost sink, and its present drawing.
 
 Corners
 -------
@@ -119,94 +119,93 @@ Filter, CMFB and test mode
      - Test start-up (us)
      - Test amplitude (mVpp)
    * - ss_cold_low_passives
-     - 625.4
-     - -69.3
-     - 58.4, 58.4
-     - 4.4
-     - 137
-     - 0.956
-     - 10.2
-     - 425
-   * - ss_hot
-     - 367.2
-     - -71.0
-     - 64.3, 64.3
-     - 3.9
-     - 194
-     - 1.022
-     - 11.0
-     - 600
-   * - ss_hot_low_passives
-     - 551.8
-     - -70.4
-     - 54.3, 54.4
-     - 3.7
-     - 137
-     - 0.952
-     - 11.0
-     - 420
-   * - ff_hot_low_supply
-     - 548.7
-     - -67.8
-     - 53.5, 53.5
-     - 3.3
-     - 138
-     - 0.954
-     - 11.0
-     - 466
-   * - ff_hot_high_passives
-     - 372.6
-     - -70.7
-     - 63.3, 63.4
-     - 4.2
-     - 193
-     - 1.024
-     - 10.9
-     - 696
-   * - ff_cold
-     - 640.3
-     - -70.6
-     - 56.8, 56.9
-     - 3.3
-     - 136
-     - 0.958
-     - 8.4
-     - 486
-   * - ff_cold_high_passives
-     - 419.1
-     - -69.0
-     - 67.7, 67.7
+     - 619.3
+     - -68.6
+     - 59.3, 59.4
      - 4.3
-     - 193
+     - 154
+     - 0.970
+     - 10.2
+     - 408
+   * - ss_hot
+     - 364.2
+     - -67.6
+     - 65.1, 65.2
+     - 4.4
+     - 217
      - 1.031
-     - 10.1
-     - 657
+     - 11.0
+     - 580
+   * - ss_hot_low_passives
+     - 547.2
+     - -65.7
+     - 55.4, 55.5
+     - 2.4
+     - 154
+     - 0.963
+     - 11.0
+     - 407
+   * - ff_hot_low_supply
+     - 541.5
+     - -64.5
+     - 54.8, 54.9
+     - 1.1
+     - 154
+     - 0.967
+     - 11.0
+     - 445
+   * - ff_hot_high_passives
+     - 367.9
+     - -71.9
+     - 64.5, 64.6
+     - 3.4
+     - 214
+     - 1.039
+     - 10.9
+     - 661
+   * - ff_cold
+     - 632.6
+     - -68.9
+     - 58.2, 58.3
+     - 2.3
+     - 151
+     - 0.976
+     - 8.5
+     - 461
+   * - ff_cold_high_passives
+     - 413.6
+     - -70.3
+     - 68.8, 68.9
+     - 0.3
+     - 214
+     - 1.051
+     - 10.2
+     - 620
    * - sf_cold
-     - 409.5
-     - -70.4
-     - 67.3, 67.3
-     - 4.1
-     - 195
-     - 1.032
+     - 404.9
+     - -73.8
+     - 69.0, 69.0
+     - 6.4
+     - 218
+     - 1.044
      - 10.3
-     - 582
+     - 557
    * - fs_hot
-     - 564.3
-     - -73.9
-     - 50.1, 50.2
-     - 2.7
-     - 136
-     - 0.951
+     - 559.0
+     - -71.3
+     - 51.3, 51.4
+     - 2.3
+     - 150
+     - 0.963
      - 10.8
-     - 468
+     - 452
 
 The benches are ac, thd, cmfb and cmfb_idle, powerup, noise and test. Every
 noise run found its operating point without the transient fallback. At
-1.62 V the crossings at 1.98 V give a power-up of at most 4.1 us (ff_cold)
-and test start-ups of at most 11.1 us (ff_hot_high_passives), with test
-amplitudes of 658 mVpp at ff_hot_high_passives, 614 mVpp at
-ff_cold_high_passives and 600.2 mVpp at ss_hot; sf_cold at 1.62 V is the
-crossing itself.
+1.62 V the crossings at 1.98 V give a power-up of at most 5.3 us
+(ff_cold_high_passives) and test start-ups of at most 11.1 us
+(ff_hot_high_passives), with test amplitudes of 627 mVpp at
+ff_hot_high_passives and 583 mVpp at ff_cold_high_passives.
 
 Cells
 -----
@@ -223,74 +222,74 @@ Cells
      - Comparator hysteresis (mV)
      - Bias tree error (%)
    * - ss_cold_low_passives
-     - 12.97
-     - 61.9
-     - 59.0
-     - 1.64
+     - 13.66
+     - 56.6
+     - 68.7
+     - 1.63
      - 4.57
      - 12.8
      - 2.92
    * - ss_hot
      - 1.28
-     - 60.4
-     - 51.9
-     - 1.74
+     - 55.0
+     - 60.1
+     - 1.73
      - 2.40
      - 22.9
      - 4.48
    * - ss_hot_low_passives
-     - 8.63
-     - 61.4
-     - 45.5
-     - 1.41
+     - 8.66
+     - 56.2
+     - 51.8
+     - 1.40
      - 2.40
      - 22.9
      - 4.48
    * - ff_hot_low_supply
-     - 5.74
-     - 59.9
-     - 44.8
-     - 1.52
+     - 5.52
+     - 54.0
+     - 50.1
+     - 1.50
      - 1.47
      - 19.7
      - 4.14
    * - ff_hot_high_passives
-     - 2.73
-     - 62.1
-     - 53.0
-     - 1.93
+     - 2.84
+     - 56.1
+     - 59.1
+     - 1.91
      - 1.00
      - 20.3
      - 3.70
    * - ff_cold
-     - 7.17
-     - 62.5
-     - 61.4
-     - 1.85
+     - 8.88
+     - 56.8
+     - 68.1
+     - 1.83
      - 0.91
      - 10.5
      - 2.11
    * - ff_cold_high_passives
-     - 3.64
-     - 61.1
-     - 72.6
-     - 2.23
+     - 3.83
+     - 55.3
+     - 82.0
+     - 2.20
      - 0.91
      - 10.5
      - 2.11
    * - sf_cold
-     - 2.88
-     - 59.3
-     - 66.9
-     - 2.07
+     - 2.77
+     - 53.6
+     - 80.3
+     - 2.04
      - 3.18
      - 10.8
      - 2.69
    * - fs_hot
-     - 5.84
-     - 64.4
-     - 46.4
-     - 1.52
+     - 5.96
+     - 58.9
+     - 51.3
+     - 1.51
      - 1.14
      - 18.9
      - 4.08
@@ -310,24 +309,24 @@ Clock range
      - Recovery (us)
    * - tt
      - 0.5 MHz
-     - 0.992
-     - 15.1
-     - 8.6
+     - 1.004
+     - 15.2
+     - 8.4
    * - tt
      - 4 MHz
-     - 0.991
+     - 1.004
      - 6.3
-     - 2.0
+     - 1.9
    * - ss_hot_low_passives
      - 0.5 MHz
-     - 0.952
+     - 0.963
      - 16.5
-     - 8.2
+     - 8.0
    * - ss_hot_low_passives
      - 4 MHz
-     - 0.952
+     - 0.963
      - 7.6
-     - 2.2
+     - 2.0
 
 ss_hot_low_passives is the crossing with the lowest Gm3t Rt and one of the
 longest start-ups. The sequence of test_ctrl counts clock periods before the
@@ -339,43 +338,45 @@ Mismatch
 
 The mismatch run of the target draws 30 samples at tt with the seed 20261
 (``signoff sim signoff/gigquad.toml thd --corner tt --samples 30 --seed
-20261``). The 30 samples range from -64.6 to -44.6 dB with a median of
--49.4 dB, all within the specification's -40 dB, and the next three give
--44.8, -45.1 and -45.2 dB. Their mean is -50.7 dB and their standard
-deviation 5.4 dB, so the mean plus three standard deviations is -34.6 dB,
+20261``). The 30 samples range from -64.9 to -47.5 dB with a median of
+-52.7 dB, all within the specification's -40 dB, and the next three give
+-47.5, -47.6 and -47.8 dB. Their mean is -53.8 dB and their standard
+deviation 5.0 dB, so the mean plus three standard deviations is -38.6 dB,
 against the aim of -43 dB that stands in signoff/pending. The nominal run
-of the same target gives -75.5 dB. The note on the boost lag across the
-passband gives the devices that set the spread.
+of the same target gives -74.0 dB. The note on the second harmonic across
+mismatch at ss_cold gives the devices that set the spread.
 
 The ten samples of the sign-off run (``signoff run signoff/gigquad.toml``)
-range from -60.5 to -41.9 dB. Each device's draw follows its place in the
-netlist, so the two runs draw different samples.
+range from -62.4 to -46.9 dB. Each device's draw follows its place in the
+netlist, so the two runs draw different samples. ``make mismatch`` runs the
+sign-off run's draw over 60 samples at ss_cold and at ff_hot, outside this
+target, and gives -66.0 to -44.3 dB and -70.2 to -44.6 dB.
 
 Findings
 --------
 
-The THD lies between -73.9 and -67.8 dB at every crossing, the worst at
-ff_hot_low_supply, and the common-mode loop keeps at least 50.1 deg of
-margin (fs_hot). The cutoff lies between 367 and 640 kHz over the crossings.
+The THD lies between -73.8 and -64.5 dB at every crossing, the worst at
+ff_hot_low_supply, and the common-mode loop keeps at least 51.3 deg of
+margin (fs_hot). The cutoff lies between 364 and 633 kHz over the crossings.
 The specification sets the untrimmed cutoff at tt alone, and the test ratio,
-which follows the cutoff of the same corner, stays between 0.951 and 1.032
+which follows the cutoff of the same corner, stays between 0.963 and 1.051
 with start-up within 11.1 us at the 1 MHz clock. The outputs settle within
-4.4 us of the supply ramp at every crossing, sf_cold included, where the
+6.4 us of the supply ramp at every crossing, sf_cold included, where the
 first boost path left them 20.5 mV below VCM.
 
-The test amplitude misses the 600 mVpp of the osc_amplitude row at three
-crossings: 696 mVpp at ff_hot_high_passives, 657 mVpp at
-ff_cold_high_passives and 600.2 mVpp at ss_hot, the crossings with the high
-passives, whose Rt is largest. The boost tails' standing current stays on in
+The test amplitude misses the 600 mVpp of the osc_amplitude row at two
+crossings: 661 mVpp at ff_hot_high_passives and 620 mVpp at
+ff_cold_high_passives, the crossings with the high passives at 1.98 V, whose
+Rt is largest. The boost tails' standing current stays on in
 test mode, so the damping OTA's saturation current is about 1.75 uA against
 the plan's 1 uA, and the amplitude follows its product with Rt. The sign-off
-corners hold the row, with 570 mVpp at ss_cold. This stands in
+corners hold the row, with 549 mVpp at ss_cold. This stands in
 signoff/pending as a crossing miss, and the design review's case 30 gives
-the fix asked of the next issue.
+the fix.
 
 The OTA's Gm flatness misses its 1% at every crossing, by the most at
-ss_cold_low_passives (13.0%) and ss_hot_low_passives (8.6%), and Gm3t Rt
-lies between 1.41 and 2.23 against the planned 1.8 and the 1.3 that
-start-up needs. Both stand in signoff/pending with their rows. The Gm pole
-falls to 44.8 MHz at ff_hot_low_supply against the plan's 50 MHz, which
-costs the common-mode loop's margin at that crossing (53.5 deg).
+ss_cold_low_passives (13.7%), ff_cold (8.9%) and ss_hot_low_passives
+(8.7%), and Gm3t Rt lies between 1.40 and 2.20 against the planned 1.8 and
+the 1.3 that start-up needs. Both stand in signoff/pending with their rows.
+The Gm pole is lowest at ff_hot_low_supply, 50.1 MHz against the plan's
+50 MHz, where the common-mode loop keeps 54.8 deg.

@@ -439,25 +439,25 @@ extracted OTA (doc/crossings.rst).
    * - Figure
      - Over the crossings
    * - THD, 600 mVpp at 5 kHz
-     - -73.9 to -67.8 dB, the worst at ff_hot_low_supply
+     - -73.8 to -64.5 dB, the worst at ff_hot_low_supply
    * - Cutoff, untrimmed
-     - 367 to 640 kHz
+     - 364 to 633 kHz
    * - Test frequency over the cutoff
-     - 0.951 to 1.032
+     - 0.963 to 1.051
    * - Test start-up
      - at most 16.5 us, at the 0.5 MHz clock
    * - Test amplitude
-     - at most 696 mVpp, over 600 mVpp at three crossings
+     - at most 661 mVpp, over 600 mVpp at two crossings
    * - Common-mode loop phase margin
-     - at least 50.1 deg
+     - at least 51.3 deg
    * - Outputs within 20 mV of VCM after power-up
-     - at most 4.4 us
+     - at most 6.4 us
    * - THD, 30 mismatch samples at tt
-     - -64.6 to -44.6 dB, median -49.4 dB
+     - -64.9 to -47.5 dB, median -52.7 dB
 
-The test amplitude at the crossings with high passives (696 mVpp at
-ff_hot_high_passives), the OTA's Gm flatness (up to 13.0% at
-ss_cold_low_passives) and Gm3t Rt (1.41 to 2.23) stand in signoff/pending.
+The test amplitude at the crossings with high passives (661 mVpp at
+ff_hot_high_passives), the OTA's Gm flatness (up to 13.7% at
+ss_cold_low_passives) and Gm3t Rt (1.40 to 2.20) stand in signoff/pending.
 
 Curves
 ------
