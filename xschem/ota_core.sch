@@ -95,7 +95,7 @@ N 280 -420 480 -420 {}
 N 480 -420 680 -420 {}
 C {devices/lab_wire.sym} 580 -420 0 0 {name=l88 sig_type=std_logic lab=fold_p}
 C {sky130_fd_pr/nfet_01v8.sym} -330 -30 0 0 {name=M16 L=4 W=0.5 nf=1 mult=30 model=nfet_01v8 spiceprefix=X}
-T {fixed sink 6 uA, the whole output branch, so that no boost current differs between the sides, 0.43 mV} -400 20 0 0 0.2 0.2 {}
+T {fixed sink 6 uA with no boost part, so that no boost copy differs between the sides, keeps 1.1 uA in the branch at the 4.5 uA peak, 0.43 mV} -400 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 330 -30 0 1 {name=M15 L=4 W=0.5 nf=1 mult=30 model=nfet_01v8 spiceprefix=X}
 T {fixed sink 6 uA, twin of M16, 0.43 mV} 300 20 0 1 0.2 0.2 {}
 C {devices/lab_pin.sym} -310 0 0 0 {name=l29 sig_type=std_logic lab=VSS}
