@@ -162,9 +162,10 @@ crossings: $(CROSSING_SINGLE)
 	@! grep -q '^no figure\|^failed run\|^operating point from' build/crossings/summary.txt
 
 # A run that fails still leaves its log, with the exit status as its last line.
-run_crossing = rm -rf build/crossings/runs/$(notdir $(basename $@)); mkdir -p build/crossings/runs; \
-  signoff sim $(1) --out build/crossings/runs/$(notdir $(basename $@)) > $@.part 2>&1; \
+run_logged = rm -rf $(2); mkdir -p $(dir $(2)); \
+  signoff sim $(1) --out $(2) > $@.part 2>&1; \
   echo "exit $$?" >> $@.part; mv $@.part $@
+run_crossing = $(call run_logged,$(1),build/crossings/runs/$(notdir $(basename $@)))
 
 build/crossings/test_clock.%.log: $(CROSSING_INPUTS)
 	$(call run_crossing,$(CROSSING_CONFIG) test --corner $* --samples 0 --at clock_period=2u$(,)0.25u)
@@ -180,20 +181,22 @@ build/crossings/%.log: $(CROSSING_INPUTS)
 # corners, outside CI, judged by the row of mismatch/gigquad.toml. The draw
 # is the sign-off run's, so its first ten samples are those of the
 # thd_mismatch row. Each log ends with its exit status, which is 1 where a
-# sample misses. Run it as make mismatch.
+# sample misses, and the missed row stays in the log. The target fails only
+# where a run crashed or judged fewer samples. Run it as make mismatch.
 MISMATCH_CONFIG := mismatch/gigquad.toml
 MISMATCH_CORNERS := ss_cold ff_hot
 MISMATCH_SAMPLES := 60
 MISMATCH_JOBS ?= 6
 mismatch: $(MISMATCH_CORNERS:%=build/mismatch/%.log)
 	@grep -h '^thd \|^row thd_mismatch_corners\|exited with\|^exit' $^
+	@for log in $^; do \
+	  grep -q '^row thd_mismatch_corners, \(met\|missed\).*; $(MISMATCH_SAMPLES) values ' $$log \
+	    || { echo "$$log: the row judged no $(MISMATCH_SAMPLES) samples"; exit 1; }; \
+	done
+	@! grep -l 'exited with' $^
 
 build/mismatch/%.log: $(CROSSING_INPUTS) $(MISMATCH_CONFIG)
-	@mkdir -p build/mismatch
-	rm -rf build/mismatch/runs/$*
-	signoff sim $(MISMATCH_CONFIG) thd --corner $* --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
-	  --out build/mismatch/runs/$* > $@.part 2>&1; \
-	  echo "exit $$?" >> $@.part; mv $@.part $@
+	$(call run_logged,$(MISMATCH_CONFIG) thd --corner $* --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS),build/mismatch/runs/$*)
 
 # THD of the model filter against amplitude and frequency at each corner,
 # fitted at that corner, and of the transistor filter with the extracted OTA
