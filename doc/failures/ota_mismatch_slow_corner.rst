@@ -41,16 +41,17 @@ no longer carries any current that grows with the boost, so no copy of the
 boost differs between the two sides except in the fold copies.
 
 * The fixed sinks (core M15, M16) are 30 units of the IBN mirror's
-  0.5 um by 4 um, 6 uA, and keep the output branch at 1.1 uA or more at
-  +/-300 mV at the three corners on the schematic with the outputs held. The architecture's budget asks for at
-  least 1.2 times the 4.5 uA peak current.
+  0.5 um by 4 um, 6 uA, at least the 1.2 times the 4.5 uA peak current that
+  the architecture's budget asks for. They keep the output branch at 1.1 uA
+  or more at +/-300 mV at the three corners, on the schematic with the
+  outputs held.
 * The boost fold copies (core M24, M25) are 9 units of the fold diode's
   1.5 um by 4 um, 4.5 times its current, which matches the boost tails'
   2.6 times the boost diode through the 0.6 of core M29.
 * The fixed folds (core M7, M8) are 26 units of the IBP mirror, 5.2 uA, so
   that the CMFB's fold sources (core M9, M10) keep 1.84 uA at tt, as before.
 
-The extracted OTA is drawn again with the sinks in four NMOS rows and the
+The OTA is drawn again with the sinks in four NMOS rows and the
 fixed folds in three PMOS rows (the OTA layout note). The cell is 222.6 um
 by 373.1 um against 354.0 um before, and DRC and LVS pass.
 
