@@ -49,7 +49,7 @@ The OTA is drawn (layout/ota.tcl, doc/layout.rst), and every filter bench simula
 | Damping OTA's Gm3t Rt in test mode | 1.8 | 1.56, missed | 1.56, missed | ota_test |
 | Damping OTA's Gm3t Rt, least for start-up | 1.3 | 1.56 at ff_hot | 1.56 at ff_hot | ota_test |
 
-The model rows of the schematic column come from `signoff sim signoff/gigquad.toml model --schematic --corner tt,ss_cold,ff_hot`, the model bench alone, as `make schematic_model` runs it. The logic and flow rows do not depend on the OTA and are given once, from the sign-off run, where the logic bench's model is fitted to the extracted OTA. The OTA's Gm flatness and Gm3t Rt miss their rows and stand in signoff/pending with their causes, which the design notes in doc/failures explain. The same list holds the aims and crossing misses that no row of the sign-off run holds: the spread of THD across 30 mismatch samples, the gain of the boost's return loop and the test amplitude at the crossings with high passives. Every other row is met at every corner with the extracted OTA, the stretch row at 100 kHz too, and the five planted faults (two entries for the circuit slip of the damping OTA's sense stage, one for the width of a sense device, one in the layout, one in the logic) are caught. The two mismatch columns draw their samples on different netlists, since each device's draw follows its place in the netlist. Both columns were run on the same netlists, the kit's logic cells simulated from their extracted layout in each. The THD benches hold the clock, which the note on THD runs and the logic's clock shows to change no harmonic. The crossings of the specification's ranges, the test bench at 0.5 and 4 MHz and 30 mismatch samples are run by `make crossings`, outside CI (doc/crossings.rst). The last clean-clone run of `.ci/run`, with an empty HOME, took 22 minutes and ended SIGNOFF OPEN for both configurations.
+The model rows of the schematic column come from `signoff sim signoff/gigquad.toml model --schematic --corner tt,ss_cold,ff_hot`, the model bench alone, as `make schematic_model` runs it. The logic and flow rows do not depend on the OTA and are given once, from the sign-off run, where the logic bench's model is fitted to the extracted OTA. The OTA's Gm flatness and Gm3t Rt miss their rows and stand in signoff/pending with their causes, which the design notes in doc/failures explain. The same list holds the aims and crossing misses that no row of the sign-off run holds: the spread of THD across 30 mismatch samples, the gain of the boost's return loop and the test amplitude at the crossings with high passives. Every other row is met at every corner with the extracted OTA, the stretch row at 100 kHz too, and the five planted faults (two entries for the circuit slip of the damping OTA's sense stage, one for the width of a sense device, one in the layout, one in the logic) are caught. The two mismatch columns draw their samples on different netlists, since each device's draw follows its place in the netlist. Both columns were run on the same netlists, the kit's logic cells simulated from their extracted layout in each. The THD benches hold the clock, which the note on THD runs and the logic's clock shows to change no harmonic. The crossings of the specification's ranges, the test bench at 0.5 and 4 MHz and 30 mismatch samples are run by `make crossings`, outside CI (doc/crossings.rst). The last clean-clone run of `.ci/run`, with an empty HOME, took 30 minutes with other simulations sharing the machine (22 minutes alone in the run before it) and ended SIGNOFF OPEN for both configurations.
 
 ![Frequency response](doc/plots/frequency_response.png)
 
